@@ -1,0 +1,38 @@
+isabo_core alone through the gray-level sequence, offset hold on, no trim
+.include ip/isabo_core.sp
+vdd VDD 0 {vdd}
+vbias bsup 0 {vdd}
+ibias bsup IBIAS 1u
+vph1 ph1s 0 pulse({vdd} 0 9.9u 10n 10n 10.09u 20u)
+rph1 ph1s PH1 1k
+vph2 ph2s 0 pulse(0 {vdd} 10u 10n 10n 9.89u 20u)
+rph2 ph2s PH2 1k
+vlvl lvl 0 pwl(0 1.85 40u 1.85 40.05u 1.3 60u 1.3 60.05u 2.4 80u 2.4 80.05u 1.3
++ 100u 1.3 100.05u 1.85 120u 1.85 120.05u 2.4 140u 2.4 140.05u 1.85 180u 1.85)
+xrsrc lvl VIN 0 rppd w=0.5u l=38u
+xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+rl1 OUT l1 2k
+cl1 l1 0 4p
+rl2 l1 l2 2k
+cl2 l2 0 4p
+rl3 l2 l3 2k
+cl3 l3 0 4p
+rl4 l3 l4 2k
+cl4 l4 0 4p
+rl5 l4 FAR 2k
+cl5 FAR 0 4p
+* the shunt lets the operating point converge with every switch of the hold open
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+tran 50n 180.1u
+let ph1 = v(PH1)
+let ph2 = v(PH2)
+let out = v(OUT)
+let far = v(FAR)
+let level = v(lvl)
+let inn = v(xdut.inn)
+set wr_singlescale
+set wr_vecnames
+wrdata untrimmed.txt ph1 ph2 out far level inn
+.endc
+.end

@@ -1,0 +1,55 @@
+isabo_core phase-one loop gain with CH, the source resistor and the line in place
+.include ip/isabo_core.sp
+.param iload=0
+vdd VDD 0 {vdd}
+vbias bsup 0 {vdd}
+ibias bsup IBIAS 1u
+
+* the input is forced at the pin, so the closed-loop ratio OUT/VIN is L/(1+L)
+* for the loop through T1; CH still loads the output through T2
+vin VIN 0 dc 1.85 ac 1
+vph1 PH1 0 {vdd}
+vph2 PH2 0 0
+xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+iload OUT 0 {iload}
+
+rl1 OUT l1 2k
+cl1 l1 0 4p
+rl2 l1 l2 2k
+cl2 l2 0 4p
+rl3 l2 l3 2k
+cl3 l3 0 4p
+rl4 l3 l4 2k
+cl4 l4 0 4p
+rl5 l4 FAR 2k
+cl5 FAR 0 4p
+
+.control
+let worst = 180
+let slowest = 1e12
+* the pull-down path holds at most about 17 uA of steady load, so the range stops at 10 uA
+foreach load -10u -1u 0 1u 10u
+  alterparam iload=$load
+  reset
+  op
+  ac dec 40 1k 100Meg
+  let closed = v(OUT)/v(VIN)
+  let loop = closed/(1-closed)
+  let mag = db(loop)
+  let phase = 180/pi*cph(loop)
+  meas ac ugf when mag=0 fall=1
+  meas ac phase_ugf find phase when mag=0 fall=1
+  let pm = 180 + phase_ugf
+  echo "load $load: unity gain at $&ugf Hz, phase margin $&pm degrees"
+  if pm < worst
+    let worst = pm
+  end
+  if ugf < slowest
+    let slowest = ugf
+  end
+end
+let ugf_mhz = slowest/1e6
+echo "pm_deg = $&worst"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

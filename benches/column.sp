@@ -1,0 +1,36 @@
+ISABO column: reset, calibration at 1.85 V, then seven gray levels
+.include $ROOT/ip/isabo_core.sp
+.include $ROOT/ip/isabo_trim_dac.sp
+.include $ROOT/ip/isabo_comparator.sp
+.include $ROOT/ip/isabo_level_up.sp
+.include $ROOT/ip/isabo_level_down.sp
+.include $ROOT/ip/isabo_column.sp
+.include $ROOT/benches/stimulus.inc
+
+* reset released 0.3 us after a PH1 falling edge, the worst alignment
+vrst rsts 0 pwl(0 0 10.2u 0 10.21u {vddd})
+rrst rsts RST_N 1k
+vcal cals 0 {vddd}
+rcal cals CAL_EN 1k
+
+* calibration at 1.85 V, then one line each from 240 us
+vlvl lvl 0 pwl(0 1.85 240u 1.85 240.05u 1.3 260u 1.3 260.05u 2.4 280u 2.4 280.05u 1.3
++ 300u 1.3 300.05u 1.85 320u 1.85 320.05u 2.4 340u 2.4 340.05u 1.85 380u 1.85)
+
+* the shunt lets the operating point converge with every switch of the hold open
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+tran 50n 380.1u
+let ph1 = v(PH1)
+let ph2 = v(PH2)
+let out = v(OUT)
+let far = v(FAR)
+let level = v(lvl)
+let done = v(DONE)
+let rst = v(RST_N)
+let isupply = -i(vdd) - i(vddd)
+set wr_singlescale
+set wr_vecnames
+wrdata column.txt ph1 ph2 out far level done rst isupply
+.endc
+.end

@@ -1,0 +1,31 @@
+* supplies, bias, phases and the data line shared by the column benches
+vdd VDD 0 {vdd}
+vddd VDDD 0 {vddd}
+* the bias comes from its own supply, so the supply current leaves it out
+vbias bsup 0 {vdd}
+ibias bsup IBIAS 1u
+
+* PH1 high 9.9 us, 100 ns gap, PH2 high 9.9 us, 100 ns gap
+* PH1 starts high, so the hold capacitor has a DC path at the operating point
+vph1 ph1s 0 pulse({vdd} 0 9.9u 10n 10n 10.09u 20u)
+rph1 ph1s PH1 1k
+vph2 ph2s 0 pulse(0 {vdd} 10u 10n 10n 9.89u 20u)
+rph2 ph2s PH2 1k
+
+* DAC level through its 20 kOhm source
+xrsrc lvl VIN 0 rppd w=0.5u l=38u
+
+xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE isabo_column
+cdone DONE 0 10f
+
+* data line, five sections of 2 kOhm and 4 pF
+rl1 OUT l1 2k
+cl1 l1 0 4p
+rl2 l1 l2 2k
+cl2 l2 0 4p
+rl3 l2 l3 2k
+cl3 l3 0 4p
+rl4 l3 l4 2k
+cl4 l4 0 4p
+rl5 l4 FAR 2k
+cl5 FAR 0 4p

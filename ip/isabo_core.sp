@@ -1,0 +1,100 @@
+* isabo_core: class-B unity-gain buffer with switched offset hold
+
+.subckt isabo_core VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN
+
+* bias
+* 1 uA at w/l = 0.5 sets VBN; the mirrors below reuse this w and l
+xm1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* filter against kicks from the comparator and the trim DAC mirrors
+xrbias IBIAS VBN VSS rppd w=0.5u l=19u
+xcbias VBN VSS cap_cmim w=26u l=26u
+
+* tail, four unit mirrors for 4 uA
+xm2a TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xm2b TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xm2c TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xm2d TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* input pair, weak inversion for gm near 50 uS at 2 uA
+* INN drives the diode side, so the first-stage output TRIMB rises with INN
+xm3 TRIMA INN SA VSS sg13_hv_nmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=32u pd=32u
+xm4 TRIMB VIN SB VSS sg13_hv_nmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=32u pd=32u
+* degeneration halves gm and widens the linear range, so the loop needs
+* half the Miller cap and slews out of a 100 mV step with less overshoot
+xra SA TAIL VSS rppd w=0.5u l=38u
+xrb SB TAIL VSS rppd w=0.5u l=38u
+
+* mirror load; wide so the drains stay high for a 2.4 V input at slow_cold
+xm5 TRIMA TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+xm6 TRIMB TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+
+* skewed slew-rate enhancement stage, gates on the first-stage output
+* m8 sinks 5% under and m10 5% over the 2 uA of m7 and m9 at balance, so
+* each excess mirror idles near 0.1 uA and never starves (see design notes)
+xm7 GA TRIMB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+xm8 GA VBN VSS VSS sg13_hv_nmos w=3.8u l=4u as=1.3p ad=1.3p ps=8.3u pd=8.3u
+xm9 GB TRIMB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+xm10 GB VBN VSS VSS sg13_hv_nmos w=4.2u l=4u as=1.4p ad=1.4p ps=9.1u pd=9.1u
+
+* excess-current mirrors
+* only the excess over m8 (or m10) flows in the diodes m13 and m14; one more
+* mirror each makes the second stage inverting, so cc can be a plain Miller
+* cap from the output to TRIMB, and keeps GA to GD low-impedance
+xm13 GA GA VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xm15 GC GA VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xm16 GC GC VDD VDD sg13_hv_pmos w=3u l=0.5u as=1.0p ad=1.0p ps=6.7u pd=6.7u
+xm14 GB GB VDD VDD sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xm17 GD GB VDD VDD sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xm18 GD GD VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* push-pull output, off at rest, eight times its diode
+xm11 OUT GC VDD VDD sg13_hv_pmos w=24u l=0.5u ng=4 as=4.1p ad=4.1p ps=34u pd=34u
+xm12 OUT GD VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+
+* compensation
+xcc OUT TRIMB cap_cmim w=65u l=65u
+
+* offset hold
+xch INN CHB cap_cmim w=36.5u l=36.5u
+* t1: output to the inverting input, phase one
+xt1n OUT P1F INN VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xt1p OUT P1FB INN VDD sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+* t2: plate B to the input, phase one
+* the series resistor keeps the output's pull on VIN through CH small
+* above 0.4 MHz, where it would act as positive feedback
+xr2 VIN VINS VSS rppd w=0.5u l=190u
+xt2n VINS P1S CHB VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xt2p VINS P1SB CHB VDD sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+* t3: plate B to the output, phase two
+xt3n OUT P2F CHB VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xt3p OUT P2FB CHB VDD sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+
+* phase inverters
+* t2's chain starts with a long, weak inverter, so t1 opens first
+xi1n P1FB PH1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xi1p P1FB PH1 VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xi2n P1F P1FB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xi2p P1F P1FB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xi3n P1SB PH1 VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xi3p P1SB PH1 VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xi4n P1S P1SB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xi4p P1S P1SB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xi5n P2FB PH2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xi5p P2FB PH2 VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xi6n P2F P2FB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xi6p P2F P2FB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* estimated wire loads
+xw1 INN VSS cparasitic c=8f
+xw2 TRIMA VSS cparasitic c=10f
+xw3 TRIMB VSS cparasitic c=10f
+xw4 GA VSS cparasitic c=6f
+xw5 GB VSS cparasitic c=6f
+xw11 GC VSS cparasitic c=6f
+xw12 GD VSS cparasitic c=6f
+xw6 OUT VSS cparasitic c=20f
+xw7 TAIL VSS cparasitic c=6f
+xw8 CHB VSS cparasitic c=8f
+xw9 VBN VSS cparasitic c=10f
+xw10 VIN VSS cparasitic c=8f
+.ends isabo_core
