@@ -114,19 +114,18 @@ def residual(time, far, level, line):
     return abs(mean_over(time, far, end - SETTLED_WINDOW, end) - level)
 
 
-def settle_time(time, far, level, line, band):
-    """Time from the start of phase two until the far end stays within band of level."""
-    start, end = line[2], line[3]
+def settle_time(time, far, level, start, end, band):
+    """Time from start until the far end stays within band of level up to end."""
     inside = _window(time, start, end)
     t, v = time[inside], far[inside]
     if abs(mean_over(time, far, end - SETTLED_WINDOW, end) - level) > band:
-        raise MeasureError(f"far end not within {band * 1e3:g} mV of {level:g} V at the end of phase two")
+        raise MeasureError(f"far end not within {band * 1e3:g} mV of {level:g} V at the end of the window")
     outside = np.nonzero(np.abs(v - level) > band)[0]
     if not len(outside):
         return 0.0
     last = outside[-1]
     if last + 1 >= len(t):
-        raise MeasureError("far end leaves the band at the end of phase two")
+        raise MeasureError("far end leaves the band at the end of the window")
     # interpolate the final crossing into the band
     v0, v1 = abs(v[last] - level), abs(v[last + 1] - level)
     t0, t1 = t[last], t[last + 1]

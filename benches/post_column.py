@@ -61,7 +61,10 @@ def column_figures(table):
     rising = [index for index in steps if values[index] > values[index - 1]]
     if not rising:
         raise measure.MeasureError("no rising full-scale step in the sequence")
-    settle = measure.settle_time(time, far, values[rising[0]], lines[rising[0]], SETTLE_BAND)
+    step = lines[rising[0]]
+    settle = measure.settle_time(time, far, values[rising[0]], step[2], step[3], SETTLE_BAND)
+    # not judged: the same band reached within phase one, from the level change
+    settle_phase1 = measure.settle_time(time, far, values[rising[0]], step[0], step[1], SETTLE_BAND)
     # T1 opens as PH1 falls; the approach is extrapolated from the last microsecond
     phase1 = measure.worst(measure.remaining_error(time, out, lines[index][1] - 20e-9, 0.5e-6) for index in steps)
     last = lines[-1]
@@ -71,6 +74,7 @@ def column_figures(table):
     return {
         "residual_mv": residual_mv(table, lines),
         "settle_us": settle * 1e6,
+        "settle_phase1_us": settle_phase1 * 1e6,
         "done_us": (done_at - release) * 1e6,
         "iq_ua": measure.average_current(time, supply, last[0], last[0] + period) * 1e6,
         "phase1_error_mv": phase1 * 1e3,

@@ -9,7 +9,8 @@ xenp enable enable_bar VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u 
 xenn enable enable_bar VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * unit sinks
-* a unit is 0.4u x 40u, 1/50 of the w/l of the core's bias diode (20 nA);
+* a unit is 0.4u x 40u, 1/50 of the w/l of the core's bias diode; the long
+* channel passes about 16 nA, which gives 1.6 mV steps on the degenerated pair;
 * bit k has 2^k such fingers, so every finger sees the same narrow-width shift
 xsink0 d0 VBN foot VSS sg13_hv_nmos w=0.4u l=40u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 xsink1 d1 VBN foot VSS sg13_hv_nmos w=0.8u l=40u ng=2 as=0.24p ad=0.24p ps=2.2u pd=2.2u

@@ -140,7 +140,7 @@ def test_settle_time_of_exponential():
     since = np.clip(time - line[2], 0, None)
     far = 2.4 - 0.1 * np.exp(-since / tau)
     expected = tau * np.log(0.1 / 4e-3)
-    assert measure.settle_time(time, far, 2.4, line, 4e-3) == pytest.approx(expected, rel=0.01)
+    assert measure.settle_time(time, far, 2.4, line[2], line[3], 4e-3) == pytest.approx(expected, rel=0.01)
 
 
 def test_settle_time_from_below_and_above_agree():
@@ -149,21 +149,21 @@ def test_settle_time_from_below_and_above_agree():
     since = np.clip(time - line[2], 0, None)
     below = 2.4 - 0.05 * np.exp(-since / 0.5e-6)
     above = 2.4 + 0.05 * np.exp(-since / 0.5e-6)
-    assert measure.settle_time(time, below, 2.4, line, 4e-3) == pytest.approx(
-        measure.settle_time(time, above, 2.4, line, 4e-3), rel=1e-3)
+    assert measure.settle_time(time, below, 2.4, line[2], line[3], 4e-3) == pytest.approx(
+        measure.settle_time(time, above, 2.4, line[2], line[3], 4e-3), rel=1e-3)
 
 
 def test_settle_time_already_settled_is_zero():
     time = np.linspace(0, LINE + 1e-6, 21001)
     line = line_of(time)
-    assert measure.settle_time(time, np.full_like(time, 2.401), 2.4, line, 4e-3) == 0.0
+    assert measure.settle_time(time, np.full_like(time, 2.401), 2.4, line[2], line[3], 4e-3) == 0.0
 
 
 def test_settle_time_never_settles():
     time = np.linspace(0, LINE + 1e-6, 21001)
     line = line_of(time)
     with pytest.raises(measure.MeasureError, match="not within"):
-        measure.settle_time(time, np.full_like(time, 2.41), 2.4, line, 4e-3)
+        measure.settle_time(time, np.full_like(time, 2.41), 2.4, line[2], line[3], 4e-3)
 
 
 # step measure
@@ -301,6 +301,7 @@ def test_column_figures_of_synthetic_run():
     assert figures["done_us"] == pytest.approx(219.7, abs=0.01)
     assert figures["iq_ua"] == pytest.approx(12.0, rel=1e-3)
     assert figures["settle_us"] == 0.0
+    assert figures["settle_phase1_us"] == 0.0
     assert figures["phase1_error_mv"] == 0.0
 
 

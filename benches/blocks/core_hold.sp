@@ -34,5 +34,20 @@ let inn = v(xdut.inn)
 set wr_singlescale
 set wr_vecnames
 wrdata untrimmed.txt ph1 ph2 out far level inn
+* far end against the level over the last 50 ns of each phase two
+let worst = 0
+let line = 2
+while line < 9
+  let stop = line*20e-6 + 19.9e-6
+  let start = stop - 50e-9
+  meas tran far_end avg v(FAR) from=$&start to=$&stop
+  meas tran ideal avg v(lvl) from=$&start to=$&stop
+  let error = abs(far_end - ideal)*1e3
+  if error > worst
+    let worst = error
+  end
+  let line = line + 1
+end
+echo "residual_mv = $&worst"
 .endc
 .end

@@ -1,0 +1,50 @@
+Design notes
+============
+
+Failures met while the column was designed, each with its cause and fix. Figures are from block benches run with scripts/blocksim on the schematic at the corner named.
+
+Output stage oscillated with its gates on the skewed nodes
+----------------------------------------------------------
+
+With M11 and M12 driven straight from the nodes between M7/M8 and M9/M10, the buffer has three high-impedance nodes (the first-stage output, the skewed nodes and OUT). A Miller capacitor from OUT to the mirror diode, with further Miller capacitors across the output devices, gave a rail-to-rail relaxation oscillation near 2 MHz at typical. Above about 1.3 MHz the capacitor's impedance falls below the 20 kOhm of the mirror diode, so the path stops being a current feedback and becomes a second voltage loop through M6.
+
+The fix puts a diode on each skewed node (M13, M14), so that only the excess current of a branch flows, and mirrors it once more (M15 to M18) before the output pair copies it eight times. The second stage is then inverting, so the compensation is a plain Miller capacitor from OUT to the first-stage output (TRIMB), and every node after the first stage is low-impedance. Since INN now drives the diode side of the input pair, a higher trim code raises the output, and the comparator's inputs are wired as INA = VIN and INB = OUT.
+
+Limit cycle at the edge of the dead band
+----------------------------------------
+
+With the skew of the plan (M8 above and M10 below the branch current), both excess mirrors rest at zero current. Their poles move to zero at the edge of the dead band, the phase margin there is negative, and the loop settled into a 400 kHz limit cycle with 20 to 30 mV at OUT (typical, phase one, 1.95 V). The skew was reversed and set to 5%: M8 sinks 1.9 uA and M10 2.1 uA against 2 uA in M7 and M9. Each excess mirror then idles near 0.2 uA, the output pair rests at about 1.9 uA (block bench core_dac_rest, typical), and the buffer is class AB with a small rest current. The first-stage gain still divides the dead band, which is what finding R5 asked for. The 5% skew is about three sigma of the branch mismatch, so a seed can still fall back to class B with a small dead band.
+
+A factor of four in the output mirrors instead of eight halved the rest current, but the output pole moved down and the 100 mV step overshot by 13 to 17%, so eight was kept.
+
+Phase-one overshoot from the hold capacitor's path
+--------------------------------------------------
+
+With an undegenerated pair and a 4.5 pF Miller capacitor, a 100 mV step at 1.85 V overshot by 27% in phase one at typical. The pair leaves its linear range, and CH pulls VIN along with OUT through T2. The fix degenerates each side of the pair with 20 kOhm (rppd), which halves gm and doubles the linear range, raises the Miller capacitor to 6.3 pF (unity-gain frequency near 0.45 MHz) and adds a 100 kOhm rppd in series with T2. The overshoot of the same step fell to 2 to 2.5% at typical and slow_cold. The series resistor only slows the charging of CH, whose time constant stays near 0.25 us against the 9.9 us phase.
+
+The output pair can sink at most eight times the current of M10 as a steady load, about 17 uA. A display line draws no steady current, so this only limits the falling slew to about 0.8 V/us into 20 pF.
+
+Operating point did not converge
+--------------------------------
+
+With both phases low at time zero, the hold capacitor's plates had no DC path, and ngspice stopped with 'timestep too small' at the operating point. PH1 now starts high in every bench. The whole column still failed to converge, with the comparator's latch and the parked DAC buses among its floating nodes, so every column bench sets rshunt=1e12. That adds 1 pA per volt at each node, a droop below 10 uV on CH over a phase.
+
+Column run took over ten minutes
+--------------------------------
+
+ngspice limits its internal step to the print step, so 'tran 5n' held every step at 5 ns through the quiet parts of the line, and the first DAC had 146 devices, mostly gates and series stacks. The print step is now 50 ns, and the DAC was redrawn with one long device per bit (a unit is 0.4 um by 40 um, and bit k has 2^k such fingers), shared enable switches on two buses, and 46 devices. The level-up shifter takes its output from the latch and lost its output inverter. A column run at typical then took 2 min 55 s.
+
+Trim DAC disturbed VBN
+----------------------
+
+Turning the long sink stacks on and off at each PH2 edge pulled their channel charge through VBN, a 45 mV dip on the core's bias that took a microsecond to recover. The sinks now run whenever TRIM_ON is high. Outside phase two both buses are parked on the cancellation bias vbp, where the sinks and the cancellation sources carry equal and opposite currents, so vbp holds and the sink drains move only between vbp and their load node.
+
+Comparator decisions followed the previous one
+----------------------------------------------
+
+The set-reset latch was driven straight from the regenerative latch, whose load then changed with the stored state, and 10 of 12 small steps were decided wrongly. Equal inverters now buffer both latch outputs into a NOR set-reset latch. A tail device on VBN with a power-down switch in its drain also put about 9 fC on VBN at each EN edge (8.7 mV). Only a 0.25 uA reference device sits on VBN now, and a local diode biases the tail, which brings the kick to 0.8 mV.
+
+Logic came out of reset without an edge
+---------------------------------------
+
+In Verilator's two-state model, a reset held low from time zero gives no falling edge, so the flip-flops stayed at zero until the first clock edge. The library is built with --x-initial-edge, which gives the X-to-0 edge that an event-driven simulator would.
