@@ -17,7 +17,7 @@ rcal cals CAL_EN 1k
 vlvl lvl 0 pwl(0 1.85 240u 1.85 240.05u 1.3 260u 1.3 260.05u 2.4 280u 2.4 280.05u 1.3
 + 300u 1.3 300.05u 1.85 320u 1.85 320.05u 2.4 340u 2.4 340.05u 1.85 380u 1.85)
 
-* the shunt lets the operating point converge with every switch of the hold open
+* the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 50n 380.1u

@@ -14,7 +14,7 @@ rcal cals CAL_EN 1k
 
 vlvl lvl 0 pwl(0 1.8 20u 1.8 20.05u 1.9 40u 1.9 40.05u 1.8 60u 1.8)
 
-* the shunt lets the operating point converge with every switch of the hold open
+* the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 50n 60.1u

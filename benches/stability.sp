@@ -18,7 +18,7 @@ vlvl lvl 0 pwl(0 1.3 32u 1.3 32.05u {1.3+s} 40u {1.3+s} 40.05u 1.3 60u 1.3 60.05
 + 80u 1.3 80.05u 1.85 112u 1.85 112.05u {1.85+s} 120u {1.85+s} 120.05u 1.85 140u 1.85 140.05u {1.85+s} 152u {1.85+s} 152.05u 1.85
 + 160u 1.85 160.05u 2.4 192u 2.4 192.05u {2.4+s} 200u {2.4+s} 200.05u 2.4 220u 2.4 220.05u {2.4+s} 232u {2.4+s} 232.05u 2.4 240u 2.4)
 
-* the shunt lets the operating point converge with every switch of the hold open
+* the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 50n 240.1u

@@ -15,7 +15,7 @@ rcal cals CAL_EN 1k
 vlvl lvl 0 pwl(0 1.85 40u 1.85 40.05u 1.3 60u 1.3 60.05u 2.4 80u 2.4 80.05u 1.3
 + 100u 1.3 100.05u 1.85 120u 1.85 120.05u 2.4 140u 2.4 140.05u 1.85 180u 1.85)
 
-* the shunt lets the operating point converge with every switch of the hold open
+* the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 50n 180.1u

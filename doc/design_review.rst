@@ -16,7 +16,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - In phase one, CH joins OUT to VIN behind the 20 kOhm source, a path from the output back to the non-inverting input. A loop tuned without it overshoots by 7 to 28%.
      - serious
      - The phase-one loop is compensated with the path in place. The Miller capacitor sets the unity-gain frequency near 0.45 MHz, the input pair is degenerated, and a 100 kOhm resistor in series with T2 keeps the output's pull on VIN small above 0.4 MHz.
-     - Block bench core_loop (phase margin with CH, T2 and the line in place); overshoot and stability benches, which keep the 20 kOhm source and CH.
+     - Block bench core_loop (phase margin with the 20 kOhm source, CH, T2 and the line in place); overshoot and stability benches, which keep the 20 kOhm source and CH.
    * - R2
      - A 2.4 V line after 1.3 V at slow_cold. An approach time constant of 3 us leaves about 1 mV when T1 opens, and the hold returns it in phase two.
      - moderate

@@ -21,7 +21,7 @@ rl4 l3 l4 2k
 cl4 l4 0 4p
 rl5 l4 FAR 2k
 cl5 FAR 0 4p
-* the shunt lets the operating point converge with every switch of the hold open
+* the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 50n 180.1u

@@ -5,9 +5,9 @@ vdd VDD 0 {vdd}
 vbias bsup 0 {vdd}
 ibias bsup IBIAS 1u
 
-* the input is forced at the pin, so the closed-loop ratio OUT/VIN is L/(1+L)
-* for the loop through T1; CH still loads the output through T2
-vin VIN 0 dc 1.85 ac 1
+* the DAC level through its 20 kOhm source, so CH's path from OUT back to VIN counts
+vsrc src 0 dc 1.85 ac 1
+xrsrc src VIN 0 rppd w=0.5u l=38u
 vph1 PH1 0 {vdd}
 vph2 PH2 0 0
 xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
@@ -26,6 +26,7 @@ cl5 FAR 0 4p
 
 .control
 let worst = 180
+let worst_inner = 180
 let slowest = 1e12
 * the pull-down path holds at most about 17 uA of steady load, so the range stops at 10 uA
 foreach load -10u -1u 0 1u 10u
@@ -33,16 +34,28 @@ foreach load -10u -1u 0 1u 10u
   reset
   op
   ac dec 40 1k 100Meg
-  let closed = v(OUT)/v(VIN)
+  * whole loop, T1 and CH's path together: with nothing else on the VIN pin
+  * the source network divides as a and 1 - a, and OUT/src is L/(1+L)
+  let closed = v(OUT)/v(src)
   let loop = closed/(1-closed)
   let mag = db(loop)
   let phase = 180/pi*cph(loop)
   meas ac ugf when mag=0 fall=1
   meas ac phase_ugf find phase when mag=0 fall=1
   let pm = 180 + phase_ugf
-  echo "load $load: unity gain at $&ugf Hz, phase margin $&pm degrees"
+  * loop through T1 alone, exact: OUT = A (VIN - OUT)
+  let inner = v(OUT)/(v(VIN)-v(OUT))
+  let inner_mag = db(inner)
+  let inner_phase = 180/pi*cph(inner)
+  meas ac inner_ugf when inner_mag=0 fall=1
+  meas ac inner_phase_ugf find inner_phase when inner_mag=0 fall=1
+  let inner_pm = 180 + inner_phase_ugf
+  echo "load $load: unity gain at $&ugf Hz, phase margin $&pm degrees; through T1 alone $&inner_ugf Hz, $&inner_pm degrees"
   if pm < worst
     let worst = pm
+  end
+  if inner_pm < worst_inner
+    let worst_inner = inner_pm
   end
   if ugf < slowest
     let slowest = ugf
@@ -50,6 +63,7 @@ foreach load -10u -1u 0 1u 10u
 end
 let ugf_mhz = slowest/1e6
 echo "pm_deg = $&worst"
+echo "pm_t1_deg = $&worst_inner"
 echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

@@ -22,8 +22,9 @@ rreset reset_source RST_N 1k
 venable enable_source 0 pwl(0 {vddd} 560u {vddd} 560.01u 0 615u 0 615.01u {vddd})
 renable enable_source CAL_EN 1k
 
-* comparator: OUT - VIN is (ideal - applied trim) steps, decided at the fall
-* of PH2 and held for a line; a comparator that is off at the strobe gives 0
+* comparator: COMP is high while the applied trim is below the ideal one, as
+* when OUT is below VIN, decided at the fall of PH2 and held for a line; a
+* comparator that is off at the strobe gives 0
 btrim trim 0 v = 16*(v(B4) > {vdd/2}) + 8*(v(B3) > {vdd/2}) + 4*(v(B2) > {vdd/2})
 + + 2*(v(B1) > {vdd/2}) + (v(B0) > {vdd/2}) + 0.5*(v(H) > {vdd/2})
 bdecide decide 0 v = (v(COMP_EN) > {vdd/2}) * ((v(SWAP) > {vdd/2})

@@ -50,12 +50,13 @@ One column run, 380 us of simulated time, took 191 s at slow_cold (signoff run, 
 | logic_slack_slow | logic_flow.slack_slow_ns | at least 0 ns | not measured | flow not built | pending |
 | logic_slack_fast | logic_flow.slack_fast_ns | at least 0 ns | not measured | flow not built | pending |
 
-Further block figures, from block benches run with `scripts/blocksim` on the schematic:
+Further block figures, from block benches run with `scripts/blocksim` on the schematic with nominal devices. The phase-one loop gain is taken from the closed-loop response to the source as L = H/(1 - H), which holds while the VIN pin carries little capacitance besides CH's path (its gate load is about 2% of the source conductance at 1 MHz).
 
 | figure | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| phase-one loop: least phase margin over output currents of -10 to +10 uA | 59 deg | 59 deg | 57 deg | core_loop |
-| phase-one loop: unity-gain frequency at rest | 0.48 MHz | 0.42 MHz | 0.52 MHz | core_loop |
+| phase-one loop with the 20 kOhm source and CH in place: phase margin at rest | 73 deg | 74 deg | 72 deg | core_loop |
+| the same, least phase margin over output currents of -10 to +10 uA | 56 deg | 56 deg | 54 deg | core_loop |
+| the same, unity-gain frequency at rest | 0.45 MHz | 0.40 MHz | 0.50 MHz | core_loop |
 | output pair rest current, DAC off and at codes 0 and 31 | 1.9 uA | 1.8 uA | 2.0 uA | core_dac_rest |
 | core alone, residual without trim (nominal devices) | 0.51 mV | 0.34 mV | 0.72 mV | core_hold |
 | far end within 4 mV after the 1.3 to 2.4 V step, from PH1 rising (column bench figure settle_phase1_us) | | 3.4 us | | column, signoff run |
