@@ -1,5 +1,3 @@
-* isabo_core: class-B unity-gain buffer with switched offset hold
-
 .subckt isabo_core VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN
 
 * bias
@@ -19,8 +17,8 @@ xm2d TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 * INN drives the diode side, so the first-stage output TRIMB rises with INN
 xm3 TRIMA INN SA VSS sg13_hv_nmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=32u pd=32u
 xm4 TRIMB VIN SB VSS sg13_hv_nmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=32u pd=32u
-* degeneration halves gm and widens the linear range, so the loop needs
-* half the Miller cap and slews out of a 100 mV step with less overshoot
+* degeneration halves gm and doubles the linear range, which lowers the
+* unity-gain frequency and the overshoot out of a 100 mV step
 xra SA TAIL VSS rppd w=0.5u l=38u
 xrb SB TAIL VSS rppd w=0.5u l=38u
 
@@ -30,7 +28,7 @@ xm6 TRIMB TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12
 
 * skewed slew-rate enhancement stage, gates on the first-stage output
 * m8 sinks 5% under and m10 5% over the 2 uA of m7 and m9 at balance, so
-* each excess mirror idles near 0.1 uA and never starves (see design notes)
+* each excess mirror idles near 0.2 uA and never starves (see design notes)
 xm7 GA TRIMB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
 xm8 GA VBN VSS VSS sg13_hv_nmos w=3.8u l=4u as=1.3p ad=1.3p ps=8.3u pd=8.3u
 xm9 GB TRIMB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
@@ -47,7 +45,7 @@ xm14 GB GB VDD VDD sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xm17 GD GB VDD VDD sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xm18 GD GD VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* push-pull output, off at rest, eight times its diode
+* push-pull output, eight times its diode, about 2 uA at rest
 xm11 OUT GC VDD VDD sg13_hv_pmos w=24u l=0.5u ng=4 as=4.1p ad=4.1p ps=34u pd=34u
 xm12 OUT GD VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
 
