@@ -28,7 +28,7 @@ Every bias is mirrored from IBIAS through the core's diode M1, so no block needs
 
 Each figure below is from a whole `signoff run` of signoff/isabo.toml on the schematic (no block is drawn yet, so every block carries estimated wire loads). Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
 
-One column run, 380 us of simulated time, took 191 s at slow_cold (signoff run, eight runs sharing eight cores). A whole `signoff run` took about 17 minutes on eight cores.
+One column run, 380 us of simulated time, took 200 s at slow_cold in the signoff run of a clean-clone CI run, with eight runs sharing eight cores. That CI run (`bash .ci/run`) took 15 minutes in all.
 
 | row | figure | limit | result | run | status |
 |---|---|---|---|---|---|
