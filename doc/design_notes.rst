@@ -48,3 +48,8 @@ Logic came out of reset without an edge
 ---------------------------------------
 
 In Verilator's two-state model, a reset held low from time zero gives no falling edge, so the flip-flops stayed at zero until the first clock edge. The library is built with --x-initial-edge, which gives the X-to-0 edge that an event-driven simulator would.
+
+Loop gain read from the first unity crossing
+--------------------------------------------
+
+An early loop-gain run of the phase-one loop reported 120 degrees of margin for a core whose transient oscillated. Its loop gain hovered near 0 dB from 2 to 6 MHz and peaked again at 10 MHz, and the measurement took the first crossing only. The core_loop bench now prints the loop through T1 alone, taken exactly from OUT/(VIN - OUT), beside the whole loop with the 20 kOhm source. On the present core both have a single crossing and agree within 4 degrees. The overshoot and stability benches remain the judge of the closed loop.
