@@ -3,7 +3,7 @@ RTL := rtl/isabo_cal.sv rtl/isabo_cal_cosim.sv
 CONFIG := signoff/isabo.toml
 CORNER ?= typical
 
-.PHONY: all clean test column signoff blocks
+.PHONY: all clean test column signoff blocks layout
 
 all: $(BUILD)/isabo_cal.so
 
@@ -19,6 +19,15 @@ $(BUILD)/isabo_cal.so: $(RTL)
 		--top-module isabo_cal_cosim isabo_cal.v $(abspath rtl/isabo_cal_cosim.sv)
 	mv $(BUILD)/isabo_cal/isabo_cal.so $@
 
+# the drawn core, in a folder of its own because Magic writes beside its cell
+layout: $(BUILD)/layout/isabo_core.mag
+
+$(BUILD)/layout/isabo_core.mag: layout/isabo_core.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(abspath layout/isabo_core.tcl) </dev/null
+
 # the column bench at one corner, as signoff runs it
 column: all
 	signoff sim $(CONFIG) column --corner $(CORNER)
@@ -30,10 +39,12 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# block benches, outside sign-off
-BLOCKS := $(wildcard benches/blocks/*.sp)
+# block benches at one corner with nominal devices, and the rest-current
+# bench with its seeds
+BLOCKS := core_loop core_hold comparator trim_dac level_shifters logic_cosim
 blocks: all
-	@for deck in $(BLOCKS); do echo "== $$deck $(CORNER)"; scripts/blocksim $$deck $(CORNER) || exit 1; done
+	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) --samples 0
+	signoff sim signoff/rest.toml rest --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

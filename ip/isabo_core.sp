@@ -28,22 +28,26 @@ xm6 TRIMB TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12
 
 * skewed slew-rate enhancement stage, gates on the first-stage output
 * m8 sinks 5% under and m10 5% over the 2 uA of m7 and m9 at balance, so
-* each excess mirror idles near 0.2 uA and never starves (see design notes)
-xm7 GA TRIMB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+* each excess mirror idles near 0.2 uA and never starves (see design notes).
+* m7 and m9 have four times the area of m5 at its w/l, for matching
+xm7 GA TRIMB VDD VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
 xm8 GA VBN VSS VSS sg13_hv_nmos w=3.8u l=4u as=1.3p ad=1.3p ps=8.3u pd=8.3u
-xm9 GB TRIMB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+xm9 GB TRIMB VDD VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
 xm10 GB VBN VSS VSS sg13_hv_nmos w=4.2u l=4u as=1.4p ad=1.4p ps=9.1u pd=9.1u
 
 * excess-current mirrors
 * only the excess over m8 (or m10) flows in the diodes m13 and m14; one more
 * mirror each makes the second stage inverting, so cc can be a plain Miller
-* cap from the output to TRIMB, and keeps GA to GD low-impedance
-xm13 GA GA VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xm15 GC GA VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xm16 GC GC VDD VDD sg13_hv_pmos w=3u l=0.5u as=1.0p ad=1.0p ps=6.7u pd=6.7u
-xm14 GB GB VDD VDD sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xm17 GD GB VDD VDD sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xm18 GD GD VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* cap from the output to TRIMB, and keeps GA to GD low-impedance.
+* each device here scales the output's rest current, so all are sized for
+* matching. m16 and m18 are long, but m11 and m12 keep l=0.5u, because their
+* gate capacitance sets the output pole
+xm13 GA GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+xm15 GC GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+xm16 GC GC VDD VDD sg13_hv_pmos w=6u l=1u as=2p ad=2p ps=13u pd=13u
+xm14 GB GB VDD VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xm17 GD GB VDD VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xm18 GD GD VSS VSS sg13_hv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
 * push-pull output, eight times its diode, about 2 uA at rest
 xm11 OUT GC VDD VDD sg13_hv_pmos w=24u l=0.5u ng=4 as=4.1p ad=4.1p ps=34u pd=34u
@@ -82,17 +86,4 @@ xi5p P2FB PH2 VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xi6n P2F P2FB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xi6p P2F P2FB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* estimated wire loads
-xw1 INN VSS cparasitic c=8f
-xw2 TRIMA VSS cparasitic c=10f
-xw3 TRIMB VSS cparasitic c=10f
-xw4 GA VSS cparasitic c=6f
-xw5 GB VSS cparasitic c=6f
-xw11 GC VSS cparasitic c=6f
-xw12 GD VSS cparasitic c=6f
-xw6 OUT VSS cparasitic c=20f
-xw7 TAIL VSS cparasitic c=6f
-xw8 CHB VSS cparasitic c=8f
-xw9 VBN VSS cparasitic c=10f
-xw10 VIN VSS cparasitic c=8f
 .ends isabo_core

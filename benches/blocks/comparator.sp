@@ -1,5 +1,5 @@
 isabo_comparator block bench
-.include ip/isabo_comparator.sp
+.include $ROOT/ip/isabo_comparator.sp
 
 .param level=1.85
 

@@ -1,5 +1,5 @@
 isabo_core alone through the gray-level sequence, offset hold on, no trim
-.include ip/isabo_core.sp
+.include $ROOT/ip/isabo_core.sp
 vdd VDD 0 {vdd}
 vbias bsup 0 {vdd}
 ibias bsup IBIAS 1u
@@ -11,16 +11,7 @@ vlvl lvl 0 pwl(0 1.85 40u 1.85 40.05u 1.3 60u 1.3 60.05u 2.4 80u 2.4 80.05u 1.3
 + 100u 1.3 100.05u 1.85 120u 1.85 120.05u 2.4 140u 2.4 140.05u 1.85 180u 1.85)
 xrsrc lvl VIN 0 rppd w=0.5u l=38u
 xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
-rl1 OUT l1 2k
-cl1 l1 0 4p
-rl2 l1 l2 2k
-cl2 l2 0 4p
-rl3 l2 l3 2k
-cl3 l3 0 4p
-rl4 l3 l4 2k
-cl4 l4 0 4p
-rl5 l4 FAR 2k
-cl5 FAR 0 4p
+.include $ROOT/benches/line.inc
 * the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

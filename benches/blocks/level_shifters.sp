@@ -1,6 +1,6 @@
 level shifters at the corner supplies and the four supply extremes
-.include ip/isabo_level_up.sp
-.include ip/isabo_level_down.sp
+.include $ROOT/ip/isabo_level_up.sp
+.include $ROOT/ip/isabo_level_down.sp
 
 * one level_up and one level_down on their own supplies, with their loads
 .subckt shifter_set vss supply=3.3 logic=1.2

@@ -1,6 +1,6 @@
 calibration logic through d_cosim with a behavioural comparator
-.include ip/isabo_level_up.sp
-.include ip/isabo_level_down.sp
+.include $ROOT/ip/isabo_level_up.sp
+.include $ROOT/ip/isabo_level_down.sp
 
 * ideal trim and comparator offset, in trim steps
 .param ideal=18.4 offset=1.3

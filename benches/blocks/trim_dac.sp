@@ -1,6 +1,6 @@
 trim DAC block bench
 
-.include ip/isabo_trim_dac.sp
+.include $ROOT/ip/isabo_trim_dac.sp
 
 * supplies, the bias reference apart so that it stays out of the supply current
 vsupply vdd 0 {vdd}
