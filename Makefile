@@ -3,7 +3,7 @@ RTL := rtl/isabo_cal.sv rtl/isabo_cal_cosim.sv
 CONFIG := signoff/isabo.toml
 CORNER ?= typical
 
-.PHONY: all clean test column signoff blocks layout
+.PHONY: all clean test column signoff blocks layout rest-record crossings
 
 all: $(BUILD)/isabo_cal.so
 
@@ -22,11 +22,17 @@ $(BUILD)/isabo_cal.so: $(RTL)
 # the drawn core, in a folder of its own because Magic writes beside its cell
 layout: $(BUILD)/layout/isabo_core.mag
 
-$(BUILD)/layout/isabo_core.mag: layout/isabo_core.tcl
+$(BUILD)/layout/isabo_core.mag: layout/isabo_core.tcl layout/extblock.py
 	rm -rf $(BUILD)/layout
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		$(abspath layout/isabo_core.tcl) </dev/null
+	test -f $(BUILD)/layout/isabo_core.mag && test -f $(BUILD)/layout/isabo_core.gds
+
+# picture of the drawn core
+.PHONY: layout-plot
+layout-plot: layout
+	python3 layout/plot.py $(BUILD)/layout/isabo_core.gds layout/isabo_core.png
 
 # the column bench at one corner, as signoff runs it
 column: all
@@ -45,6 +51,17 @@ BLOCKS := core_loop core_hold comparator trim_dac level_shifters logic_cosim
 blocks: all
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) --samples 0
 	signoff sim signoff/rest.toml rest --corner $(CORNER)
+
+# every bench once at the crossings of the supply, temperature and process
+# ranges, outside CI
+crossings: all
+	signoff run $(if $(JOBS),-j $(JOBS)) benches/crossings.toml
+
+# 100 seeds of the rest-current bench at five corners, outside CI
+RECORD_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_cold
+rest-record:
+	signoff sim $(if $(JOBS),-j $(JOBS)) signoff/rest.toml rest --corner $(RECORD_CORNERS) --samples 100 --out $(BUILD)/rest_record
+	python3 scripts/rest_record.py $(BUILD)/rest_record/spec/rest
 
 clean:
 	rm -rf $(BUILD)
