@@ -39,7 +39,7 @@ column: all
 	signoff sim $(CONFIG) column --corner $(CORNER)
 
 test: all
-	python3 -m pip install -q scipy matplotlib pytest
+	python3 -m pip install -q scipy matplotlib pytest klayout
 	python3 -m pytest -q tests
 
 signoff: all

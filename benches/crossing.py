@@ -2,8 +2,8 @@
 
 usage: crossing.py up|down [--lines N]
 
-Runs benches/crossing.sp in one ngspice session under sign-off, so that the search and
-the gray levels see the same mismatch draw, and prints the figures.
+The search and the gray levels run in one ngspice session, because the same seed in
+another session is another mismatch draw.
 """
 
 import argparse
@@ -18,15 +18,19 @@ import post_column
 
 # the bench sets both temperatures itself; process and supply come from the corner
 DIRECTIONS = {"up": (-20.0, 85.0), "down": (85.0, -20.0)}
-DECK = Path(__file__).resolve().with_name("crossing.sp")
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "crossing.sp"
 LEVELS = (1.3, 2.4, 1.3, 1.85)
 LEVEL_TOLERANCE = 1e-3
 BITS = 5
 TABLES = {"residual_cal_mv": "trimmed_cal.txt", "residual_mv": "trimmed_use.txt",
           "residual_untrimmed_mv": "untrimmed_use.txt"}
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+ERRORS = re.compile(r"^.*(\b(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|no such vector|is not a valid .* line|undefined parameter|"
-                    r"unable to open|unknown subckt|transient op finished", re.IGNORECASE | re.MULTILINE)
+                    r"unable to open|unknown subckt|transient op finished).*$", re.IGNORECASE | re.MULTILINE)
+STALL = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+RETRY = re.compile(r"^retry \S+ \S+\s*$", re.MULTILINE)
+ANALYSIS = re.compile(r"(?=Doing analysis at TEMP)")
 TRIAL = re.compile(r"^trial (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 CODES = re.compile(r"^codes (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
@@ -94,10 +98,21 @@ def codes(log, lines):
     return first, second, total, changed
 
 
+def problems(log):
+    """Error lines of the log, less the stalls of trials that the deck ran again."""
+    found = []
+    for block in ANALYSIS.split(log):
+        retry = RETRY.search(block)
+        for match in ERRORS.finditer(block):
+            if not (retry and STALL.search(match.group(0)) and match.start() < retry.start()):
+                found.append(match.group(0).strip())
+    return found
+
+
 def check_temperatures(log, calibrate, use):
     """Every analysis ran at the temperature that its step asks for."""
     seen = [float(word) for word in TEMPERATURE.findall(log)]
-    expected = [calibrate] * (2 * BITS + 1) + [use] * 2
+    expected = [calibrate] * (2 * BITS + len(RETRY.findall(log)) + 1) + [use] * 2
     if len(seen) != len(expected) or any(abs(a - b) > 0.01 for a, b in zip(seen, expected)):
         raise measure.MeasureError(f"analyses ran at {seen} C, expected {expected} C")
 
@@ -128,7 +143,7 @@ def simulate(direction, lines):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     if not DECK.is_file():
         raise measure.MeasureError(f"no deck {DECK}")
-    title, *body = DECK.read_text().splitlines()
+    title, *body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
     deck = folder / "crossing.sp"
     deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
                                f".param tcal={calibrate:g} tuse={use:g} lines={lines}", *body]) + "\n")
@@ -136,9 +151,9 @@ def simulate(direction, lines):
     with open(log, "w") as output:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    problems = [match.group(0).strip() for match in ERRORS.finditer(text)]
-    if code or problems:
-        raise measure.MeasureError(f"ngspice exited {code}: {problems[:2]}; see {log}")
+    found = problems(text)
+    if code or found:
+        raise measure.MeasureError(f"ngspice exited {code}: {found[:2]}; see {log}")
     check_temperatures(text, calibrate, use)
     return text
 
@@ -153,7 +168,8 @@ def main():
         first, second, total, changed = codes(log, arguments.lines)
         folder = Path(environment("SIGNOFF_DIR"))
         figures = {name: residual_mv(measure.read_table(folder / table)) for name, table in TABLES.items()}
-        figures |= {"code_first": first, "code_second": second, "code_half_steps": total}
+        figures |= {"code_first": first, "code_second": second, "code_half_steps": total,
+                    "trial_retries": len(RETRY.findall(log))}
         if arguments.lines > 1:
             figures["decision_changes"] = changed
         measure.report(figures)

@@ -1,6 +1,6 @@
 ISABO core, trim DAC and comparator: trim search at one temperature, gray levels at another
-* benches/crossing.py runs this deck: it puts the models, the cells and the parameters
-* tcal, tuse and lines (lines of each trial) between the title and the first line below
+* run by benches/crossing.py, which adds the models, the cells and the parameters tcal,
+* tuse and lines (lines per trial) after the title
 
 * supplies, bias and phases as in the column benches
 vdd VDD 0 {vdd}
@@ -58,17 +58,7 @@ xwireb1 B1 0 cparasitic c=5f
 xwireb0 B0 0 cparasitic c=5f
 xwirecompout COMPOUT 0 cparasitic c=3f
 
-* data line, five sections of 2 kOhm and 4 pF
-rl1 OUT l1 2k
-cl1 l1 0 4p
-rl2 l1 l2 2k
-cl2 l2 0 4p
-rl3 l2 l3 2k
-cl3 l3 0 4p
-rl4 l3 l4 2k
-cl4 l4 0 4p
-rl5 l4 FAR 2k
-cl5 FAR 0 4p
+.include $ROOT/benches/line.inc
 
 .csparam supply={vdd}
 .csparam tcal={tcal}
@@ -78,23 +68,23 @@ cl5 FAR 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ph1) v(ph2) v(out) v(far) v(lvl) v(compout)
+save v(ph1) v(ph2) v(far) v(lvl) v(compout)
 
-* option temp alone moves every device to the new temperature and keeps the draw;
-* reset would read the deck's .temp again and undo it
+* option temp alone moves every device to the new temperature and keeps the draw.
+* A reset would read the deck's .temp again and undo it.
 option temp=$&tcal
 
 * search conditions: level held at 1.85 V, H low, TRIM_ON high
 * COMP_EN rises 1 us into each trial, because a latch strobed at the operating point
-* can settle there half way between the rails and stall the run at the next strobe
+* can settle there half way between the rails and stall the run at the next strobe.
 alter @vlvl[pwl] = [ 0 1.85 1 1.85 ]
 alter vtrimon dc = $&supply
 alter @vcompen[pwl] = [ 0 0 1u 0 1.01u $&supply ]
 alter vh dc = 0
 
 * two five-bit searches from 10000, the second with SWAP high and the decision inverted
-* each trial starts from the operating point with PH1 high; the comparator strobes as
-* PH2 falls, and its output is read 0.5 us later in every line of the trial
+* each trial starts from the operating point with PH1 high. The comparator strobes as
+* PH2 falls, and its output is read 0.5 us later in every line of the trial.
 * the state lives in shell variables, because every tran opens a new plot
 let stop = 20u*lines + 0.5u
 set stoptime = $&stop
@@ -114,6 +104,15 @@ while $search < 2
       set bit = $&next
     end
     tran 50n $stoptime
+    * a run that stalls at the strobe edge (seen at ff and -20 C with reltol=1e-4) is run
+    * again at a tighter tolerance, which the rest of the run keeps
+    let finish = time[length(time) - 1]
+    if finish lt stop - 1n
+      destroy
+      option reltol=1e-5
+      echo "retry $search $code"
+      tran 50n $stoptime
+    end
     set line = 0
     while $line < lines
       let instant = 20u*$line + 20.4u
@@ -171,29 +170,26 @@ alter @vlvl[pwl] = [ 0 1.85 20u 1.85 20.05u 1.3 40u 1.3 40.05u 2.4 60u 2.4 60.05
 tran 50n 100.1u
 let ph1 = v(ph1)
 let ph2 = v(ph2)
-let out = v(out)
 let far = v(far)
 let level = v(lvl)
-wrdata trimmed_cal.txt ph1 ph2 out far level
+wrdata trimmed_cal.txt ph1 ph2 far level
 destroy
 
 option temp=$&tuse
 tran 50n 100.1u
 let ph1 = v(ph1)
 let ph2 = v(ph2)
-let out = v(out)
 let far = v(far)
 let level = v(lvl)
-wrdata trimmed_use.txt ph1 ph2 out far level
+wrdata trimmed_use.txt ph1 ph2 far level
 destroy
 
 alter vtrimon dc = 0
 tran 50n 100.1u
 let ph1 = v(ph1)
 let ph2 = v(ph2)
-let out = v(out)
 let far = v(far)
 let level = v(lvl)
-wrdata untrimmed_use.txt ph1 ph2 out far level
+wrdata untrimmed_use.txt ph1 ph2 far level
 .endc
 .end

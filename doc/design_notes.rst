@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while the column was designed, each with its cause and fix. Figures are from block benches run with scripts/blocksim on the schematic at the corner named.
+Failures met while the column was designed, each with its cause and fix. Figures are from block benches on the schematic at the corner named, run with nominal devices unless seeds are given. Block benches ran with a standalone corner script until they became benches of the sign-off configuration.
 
 Output stage oscillated with its gates on the skewed nodes
 ----------------------------------------------------------
@@ -13,7 +13,7 @@ The fix puts a diode on each skewed node (M13, M14), so that only the excess cur
 Limit cycle at the edge of the dead band
 ----------------------------------------
 
-With the skew of the plan (M8 above and M10 below the branch current), both excess mirrors rest at zero current. Their poles move to zero at the edge of the dead band, the phase margin there is negative, and the loop settled into a 400 kHz limit cycle with 20 to 30 mV at OUT (typical, phase one, 1.95 V). The skew was reversed and set to 5%: M8 sinks 1.9 uA and M10 2.1 uA against 2 uA in M7 and M9. Each excess mirror then idles near 0.2 uA, the output pair rests at about 1.9 uA (block bench core_dac_rest, typical), and the buffer is class AB with a small rest current. The first-stage gain still divides the dead band, which is what finding R5 asked for. The 5% skew is about three sigma of the branch mismatch, so a seed can still fall back to class B with a small dead band.
+With the skew of the plan (M8 above and M10 below the branch current), both excess mirrors rest at zero current. Their poles move to zero at the edge of the dead band, the phase margin there is negative, and the loop settled into a 400 kHz limit cycle with 20 to 30 mV at OUT (typical, phase one, 1.95 V). The skew was reversed and set to 5%: M8 sinks 1.9 uA and M10 2.1 uA against 2 uA in M7 and M9. Each excess mirror then idles near 0.2 uA, the output pair rests at about 1.9 uA (block bench core_dac_rest, typical), and the buffer is class AB with a small rest current. The first-stage gain still divides the dead band, which is what finding R5 asked for. An earlier version of this note counted the margin against one branch's mismatch alone, about three sigma. That count is wrong in both directions. The rest current depends on all four skewed devices and on the ratios of the excess mirrors, and a column falls back only when the whole output stage runs out of rest current. The rest-current bench with seeds measures exactly that (see the next note).
 
 A factor of four in the output mirrors instead of eight halved the rest current, but the output pole moved down and the 100 mV step overshot by 13 to 17%, so eight was kept.
 
@@ -53,3 +53,27 @@ Loop gain read from the first unity crossing
 --------------------------------------------
 
 An early loop-gain run of the phase-one loop reported 120 degrees of margin for a core whose transient oscillated. Its loop gain hovered near 0 dB from 2 to 6 MHz and peaked again at 10 MHz, and the measurement took the first crossing only. The core_loop bench now prints the loop through T1 alone, taken exactly from OUT/(VIN - OUT), beside the whole loop with the 20 kOhm source. On the present core both have a single crossing and agree within 4 degrees. The overshoot and stability benches remain the judge of the closed loop.
+
+Rest-current margin short of five sigma
+---------------------------------------
+
+Over 40 seeds, the output pair's rest current had a mean only 4.3 sigma above zero at sf and -20 C (sigma/mean 0.233, rest-current bench). A 256-column driver needs at least 5 sigma in every column. Most of the spread scaled with the mean, because the excess mirrors M13 to M18 were small (0.5 to 2 um2) and their ratio errors multiply the rest current. A wider skew therefore bought little: at 7.5% sigma/mean was 0.207, and at 10% 0.193 at fs and -20 C, for up to 0.7 uA more supply current. Lengthening the output pair to 1 um as well moved the output pole down, and the 100 mV step overshot by 5.8 to 9.8% at fast_hot.
+
+The fix costs no current. M13, M15, M14 and M17 have four times their former area, M16 and M18 are four times larger at l=1u, and M7 and M9 have four times the area of M5 at its w/l. M11 and M12 keep l=0.5u. Over 40 seeds, sigma/mean fell to 0.131 at typical, 0.150 at sf and -20 C and 0.137 at fs and -20 C. The 100 mV step at fast_hot overshoots by 1.8%, and the least phase-one margin at fast_hot rose from 54 to 57 degrees (block bench core_loop).
+
+Clock tracks coupled into the hold path
+---------------------------------------
+
+The first extracted core left 1.53 mV at the far end of the 1.3 V line at slow_cold with nominal devices, against 0.50 mV for the schematic. The operating points of the two netlists agreed to 1 uV, so the error was dynamic. The held level in phase two sat 1.5 mV higher after a 16 mV kick at the start of the phase (5 mV on the schematic). Adding the extracted couplings to the schematic one group at a time showed the cause. Those onto VINS, the node between R2 and T2, raised the residual most, because the metal4 spine and both switch channels ran VINS beside P1F and P1FB (7.0 and 4.2 fF). The unequal coupling put a few femtocoulombs on CH at the edge that opens T1, and T2 opened before R2 could return it.
+
+The spine and the channels now keep every phase line at one end, then VSS and the quiet nets, with OUT, INN, CHB, VINS and VIN together at the other end. The couplings of the phase lines onto VINS, INN and CHB fell below 0.15 fF each, and the residual of the same run fell to 0.45 mV.
+
+rppd not recognised in the drawn core
+-------------------------------------
+
+Magic writes the kit's rppd without the EXTBlock layer, so the kit's decks found no resistor in the layout and LVS failed. Each resistor bar is now written to GDS, given EXTBlock over its poly and read back read-only, which keeps the layer in every later GDS (layout/extblock.py).
+
+Metal2 end cap at the tie strips
+--------------------------------
+
+The metal2 stub from each tie strip's via started at the via's centre, so metal2 had no end cap over the via (rule M2.c1, five errors). The stub now starts at the top edge of the via pad.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case, its severity, what was done and the test or run that covers it. Findings R1 to R10 come from the first review of the plan. S1 to S4 come from a second reading of the plan and the specification, in which no simulation was run.
+The architecture was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case, its severity, what was done and the test or run that covers it. Findings R1 to R10 come from the first review of the plan. S1 to S4 come from a second reading of the plan and the specification, in which no simulation was run. T1 to T5 come from the review of the first whole column, which read the as-built netlists and ran the column at further corners and seeds.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - In phase one, CH joins OUT to VIN behind the 20 kOhm source, a path from the output back to the non-inverting input. A loop tuned without it overshoots by 7 to 28%.
      - serious
      - The phase-one loop is compensated with the path in place. The Miller capacitor sets the unity-gain frequency near 0.45 MHz, the input pair is degenerated, and a 100 kOhm resistor in series with T2 keeps the output's pull on VIN small above 0.4 MHz.
-     - Block bench core_loop (phase margin with the 20 kOhm source, CH, T2 and the line in place); overshoot and stability benches, which keep the 20 kOhm source and CH.
+     - Row phase_margin_one (block bench core_loop with the 20 kOhm source, CH, T2 and the line in place, every corner, extracted core); overshoot and stability benches, which keep the 20 kOhm source and CH.
    * - R2
      - A 2.4 V line after 1.3 V at slow_cold. An approach time constant of 3 us leaves about 1 mV when T1 opens, and the hold returns it in phase two.
      - moderate
@@ -31,7 +31,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - Steering all 31 units puts about 0.5 uA of common-mode current on each load node of the first stage, enough to move the output stage's rest point in every phase two.
      - serious
      - Fixed cancellation sources of 15.75 units into each node, from the same bias and switched with the same enable. Outside phase two the sinks and the sources are parked together on the cancellation bias.
-     - Block bench trim_dac (common_mode_na); block bench core_dac_rest (output-stage rest current at codes 0 and 31 against the DAC off); column bench iq_ua.
+     - Row trim_dac_common_mode (block bench trim_dac, every corner); rest-current bench, whose rest currents are the lesser of codes 0 and 31; column bench iq_ua.
    * - R5
      - M7 and M9 gated from the mirror diode give a dead zone of 2 dI/gm, several millivolts, and a held value that depends on the direction of approach.
      - serious
@@ -55,8 +55,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - R9
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn core would never be checked against its schematic.
      - serious
-     - When the core is drawn it gets its layout key and a configuration of kind analog.
-     - Not built yet; the drawn core is listed in signoff/pending.
+     - The core is drawn. It has its layout key in the column's configuration, so every row simulates the extracted core, and a configuration of kind analog runs DRC, LVS and extraction with one row on the core alone.
+     - signoff run of the core's configuration in CI (DRC, LVS, extraction, phase_margin at three corners); the planted layout fault sink_width.
    * - R10
      - The CPU budget was too small for the plan's own ceilings.
      - moderate
@@ -82,3 +82,23 @@ The architecture was reviewed before design work by reviewers who had no part in
      - moderate
      - Both sequences now hold a 1.3 V line right after a 2.4 V line. It counts in residual_mv, and phase1_error_mv reports the worse of the two full steps.
      - Column and untrimmed benches.
+   * - T1
+     - The 5% skew set a rest current whose mean was only 4.0 to 4.3 sigma above zero over 40 seeds at ss, sf and fs at -20 C and at typical. About 1 driver in 120 of 256 columns would hold a column that falls back into the dead band, where the output hunts by 1 to 3 mV.
+     - moderate, yield
+     - The excess mirrors M13 to M18 and the devices M7 and M9 were enlarged for matching, at no extra current. The margin per branch counted in the design notes was corrected.
+     - Rows rest_pmos and rest_nmos (sigma/mean at most 0.2, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold, schematic, in CI); the 100-seed record of `make rest-record` in doc/crossings.rst; the planted fault skew_reversed.
+   * - T2
+     - Untrimmed, the hold leaves nearly the same residual in every column, and the trim's half-step resolution adds a spread larger than the residual it removes.
+     - moderate
+     - None in the circuit, because the trim range and step are the specification's. The model is to report the quantization as its own column-to-column term.
+     - Not covered yet. The model and its bench are not built and are listed in signoff/pending.
+   * - T3
+     - A standalone corner script rebuilt the kit's corner set-up, had no sf, fs or low-supply fast corner, and the block benches were judged nowhere.
+     - moderate
+     - The script was removed. The block benches are benches of the column's configuration with rows of the project's own, and the crossings are a configuration of their own that `make crossings` runs outside CI.
+     - Rows phase_margin_one, phase_margin_two, core_residual, comparator_errors, trim_dac_common_mode, level_shifter_errors and logic_cosim_errors at every corner in CI; doc/crossings.rst.
+   * - T4
+     - Level-up at sf, -20 C, VDD 3.6 V and VDDD 1.08 V, where the pull-down barely exceeds the cross-coupled load. No run had tried it.
+     - moderate
+     - Run at that crossing.
+     - Corner sf_cold of the crossings configuration, bench level_shifters (doc/crossings.rst).

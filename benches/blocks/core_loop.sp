@@ -14,9 +14,9 @@ xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
 iload OUT 0 {iload}
 .include $ROOT/benches/line.inc
 
-* in phase two INN floats on CH; 1 GOhm to OUT gives it its phase-one level at
-* the operating point and carries under 0.1% of the signal above 100 kHz
-rhold OUT xdut.inn 1g
+* in phase two INN floats on CH; 100 MOhm to OUT gives it its phase-one level at
+* the operating point and carries under 0.2% of the signal at the unity-gain frequency
+rhold OUT xdut.inn 100meg
 
 .control
 let worst = 180
