@@ -77,3 +77,18 @@ Metal2 end cap at the tie strips
 --------------------------------
 
 The metal2 stub from each tie strip's via started at the via's centre, so metal2 had no end cap over the via (rule M2.c1, five errors). The stub now starts at the top edge of the via pad.
+
+Comparator latch undefined at the operating point
+-------------------------------------------------
+
+In the temperature-crossing bench, each trial starts at an operating point with the comparator enabled. The latch was then strobed at time zero and could settle half way between the rails, drawing 0.23 to 0.66 mA, and one run stalled at the next strobe. COMP_EN now rises 1 us into each trial, which gives the latch a defined start as in the column, where COMP_EN follows the logic.
+
+Stall at the PH2 falling edge at ff and -20 C
+---------------------------------------------
+
+The cold trim search at fast_hot (ff at -20 C) stopped once in 40 runs on 'timestep too small' at a PH2 falling edge with reltol=1e-4. The bench reruns such a trial at reltol=1e-5 and keeps that tolerance for the rest of the run, and the figures of a rerun run moved by at most 4 uV.
+
+Comparator bench stalls at sf and -20 C
+---------------------------------------
+
+In the crossings run, the comparator's block bench stopped on 'timestep too small' at a PH2 rising edge, 4 ns into the latch's precharge, at sf, -20 C, 3.6 V (every time, for a trial 4 mV above the switching point) and once at fs, -20 C. The bench's rerun at reltol=1e-5 stalls at the same instant, and so do gear of order 2, the trapezoidal method, a 10 ns step limit and a filtered bias as in the core. Other tolerances (abstol, vntol or chgtol) got past that trial but not reliably. The latch had already decided correctly, and the whole column calibrates and meets its rows at both corners. It is not mended and stays listed in signoff/pending.

@@ -39,9 +39,9 @@ The architecture was reviewed before design work by reviewers who had no part in
      - Column and untrimmed benches, whose sequences reach 1.85 V from below and from above; residual rows with mismatch seeds.
    * - R6
      - Calibrated at -20 C and used at 85 C, the trim grows with 1/(gm/ID) and leaves new error.
-     - serious, no row
-     - Not closed. See S3.
-     - Listed in signoff/pending under the key temperature-crossing.
+     - serious
+     - Closed with S3 and T5.
+     - Rows crossing_cold_to_hot and crossing_hot_to_cold.
    * - R7
      - CAL_EN raised 2 us after a PH2 falling edge. The first decision reads a latch strobed while the comparator was off.
      - serious
@@ -75,8 +75,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - S3
      - Calibrated at -20 C with a 3 mV untrimmed residual, then warmed to 85 C. The trim is worth 1.4 times as much and overcorrects by 1.2 mV, which the 4 mV budget does not hold.
      - serious
-     - Still open. The untrimmed residual of this core is below 1 mV at each corner on the schematic, which bounds the drift to about 0.4 mV, but no run crosses temperatures yet.
-     - Listed in signoff/pending under the key temperature-crossing.
+     - The untrimmed residual of this core stays below 1 mV, so the searches end within 1.5 half steps of zero trim and the crossing moves the residual by about 0.3 mV per half step. The temperature-crossing benches run the case.
+     - Rows crossing_cold_to_hot and crossing_hot_to_cold (5 seeds at slow_cold and fast_hot, extracted core).
    * - S4
      - No bench drives the full falling step from 2.4 V to 1.3 V, whose recovery differs from the rising one, and phase1_error_mv was read on the rising line only.
      - moderate
@@ -86,7 +86,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - The 5% skew set a rest current whose mean was only 4.0 to 4.3 sigma above zero over 40 seeds at ss, sf and fs at -20 C and at typical. About 1 driver in 120 of 256 columns would hold a column that falls back into the dead band, where the output hunts by 1 to 3 mV.
      - moderate, yield
      - The excess mirrors M13 to M18 and the devices M7 and M9 were enlarged for matching, at no extra current. The margin per branch counted in the design notes was corrected.
-     - Rows rest_pmos and rest_nmos (sigma/mean at most 0.2, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold, schematic, in CI); the 100-seed record of `make rest-record` in doc/crossings.rst; the planted fault skew_reversed.
+     - Rows rest_pmos and rest_nmos (sigma/mean at most 0.2, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold, schematic, in CI); the 100-seed record of `make rest-record` in the crossings record; the planted fault skew_reversed.
    * - T2
      - Untrimmed, the hold leaves nearly the same residual in every column, and the trim's half-step resolution adds a spread larger than the residual it removes.
      - moderate
@@ -101,4 +101,9 @@ The architecture was reviewed before design work by reviewers who had no part in
      - Level-up at sf, -20 C, VDD 3.6 V and VDDD 1.08 V, where the pull-down barely exceeds the cross-coupled load. No run had tried it.
      - moderate
      - Run at that crossing.
-     - Corner sf_cold of the crossings configuration, bench level_shifters (doc/crossings.rst).
+     - Corner sf_cold of the crossings configuration, bench level_shifters (crossings record).
+   * - T5
+     - No run calibrated at one end of the temperature range and drove the levels at the other (carried from S3).
+     - serious, no row
+     - Two benches find the trim with the transistor comparator at one temperature and drive 1.3, 2.4, 1.3 and 1.85 V at the other, in one ngspice session, so the mismatch draw is kept. Their search follows the calibration logic step by step.
+     - Rows crossing_cold_to_hot and crossing_hot_to_cold, at most 4 mV with 5 seeds at slow_cold and fast_hot, extracted core, in CI.
