@@ -27,13 +27,14 @@ xm5 TRIMA TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12
 xm6 TRIMB TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
 
 * skewed slew-rate enhancement stage, gates on the first-stage output
-* m8 sinks 5% under and m10 5% over the 2 uA of m7 and m9 at balance, so
-* each excess mirror idles near 0.2 uA and never starves (see design notes).
+* m8 sinks 7.5% under and m10 7.5% over the 2 uA of m7 and m9 at balance, so
+* each excess mirror idles near 0.3 uA and never starves (see design notes).
+* a smaller skew leaves the wired gate nodes too slow after a large step
 * m7 and m9 have four times the area of m5 at its w/l, for matching
 xm7 GA TRIMB VDD VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
-xm8 GA VBN VSS VSS sg13_hv_nmos w=3.8u l=4u as=1.3p ad=1.3p ps=8.3u pd=8.3u
+xm8 GA VBN VSS VSS sg13_hv_nmos w=3.7u l=4u as=1.3p ad=1.3p ps=8.3u pd=8.3u
 xm9 GB TRIMB VDD VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
-xm10 GB VBN VSS VSS sg13_hv_nmos w=4.2u l=4u as=1.4p ad=1.4p ps=9.1u pd=9.1u
+xm10 GB VBN VSS VSS sg13_hv_nmos w=4.3u l=4u as=1.4p ad=1.4p ps=9.1u pd=9.1u
 
 * excess-current mirrors
 * only the excess over m8 (or m10) flows in the diodes m13 and m14; one more

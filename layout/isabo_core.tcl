@@ -1,8 +1,8 @@
 # device sizes (um)
 set w_bias 2.0
 set l_bias 4.0
-set w_sink_low 3.8
-set w_sink_high 4.2
+set w_sink_low 3.7
+set w_sink_high 4.3
 set w_pair 5.0
 set l_pair 2.0
 set w_load 4.0
@@ -224,8 +224,8 @@ proc join_plates {size x1 y1 x2 y2} {
 }
 
 # floor plan, from the bottom: capacitors, resistors, then the transistor rows
-set spine_nets {P1F P1FB P1S P1SB P2F P2FB PH1 PH2 VSS GA GB GC GD TAIL SA SB TRIMA TRIMB
-    VBN IBIAS VDD OUT INN CHB VINS VIN}
+set spine_nets {PH2 PH1 P1F P1FB P1S P1SB P2F P2FB VSS VDD GA GB GC GD TAIL SA SB TRIMA
+    TRIMB VBN IBIAS OUT INN CHB VINS VIN}
 set xstart [expr {$spine_left + [llength $spine_nets] * $pitch + 2.0}]
 
 # compensation CC in 3 x 2 units and hold CH in 2 units
@@ -288,7 +288,7 @@ stub res_high VBN [expr {$cbias_x + 6}] [top_plate $cbias_x $cbias_y $cbias_unit
 # finger: instance, w, l, gate, source, drain
 set y [expr {$y + 0.5}]
 row switch n VSS {P1FB P1F P1SB P1S P2FB P2F VSS GA GC GD OUT INN CHB VINS} \
-    {GA GD P1F P1S P2F PH1 P1FB P1SB PH2 P2FB} [subst {
+    {GA GD VSS P1F P1S P2F PH1 P1FB P1SB PH2 P2FB} [subst {
     {xm13 $w_diode $l_diode GA VSS GA}
     {xm15 $w_diode $l_diode GA VSS GC}
     {xm18 $w_diode $l_m18 GD VSS GD}
@@ -304,6 +304,9 @@ row switch n VSS {P1FB P1F P1SB P1S P2FB P2F VSS GA GC GD OUT INN CHB VINS} \
     {xi5n $w_inv_n $l_inv PH2 VSS P2FB}
     {xi6n $w_inv_n $l_inv P2FB VSS P2F}
 }]
+
+# a supply track shields the output-stage gates from the phase lines over the whole row
+reach switch_gate VSS $row_end(switch)
 
 # bias row: M1 in the middle, M8 and M10 on either side of it, tail units outside
 row bias n VSS {VSS TAIL GA IBIAS GB} {VSS VBN IBIAS} [subst {
@@ -343,10 +346,11 @@ foreach device {7 9 9 7 5 6 6 5 7 9 9 7} {
     lappend mirror [list xm${device}_[dict get $count $device] {*}[dict get $fingers $device]]
 }
 lappend mirror [subst {xdm_2 $w_slew $l_slew VDD VDD VDD}]
-row mirror p VDD {VDD GA GB TRIMA TRIMB} {VDD TRIMB TRIMA} $mirror
+row mirror p VDD {VDD GA GB TRIMA TRIMB} {TRIMB TRIMA VDD} $mirror
+reach mirror_gate VDD $row_end(mirror)
 
 row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS} \
-    {GC GB P1FB P1SB P2FB PH1 PH2} [subst {
+    {GC GB VDD P1FB P1SB P2FB PH1 PH2} [subst {
     {xm16 $w_m16 $l_m16 GC VDD GC}
     {xm14 $w_m14 $l_m14 GB VDD GB}
     {xm17 $w_m14 $l_m14 GB VDD GD}
@@ -364,6 +368,8 @@ row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS} \
     {xi5p $w_inv_p $l_inv PH2 VDD P2FB}
     {xi6p $w_inv_p $l_inv P2FB VDD P2F}
 }]
+
+reach output_gate VDD $row_end(output)
 
 # one n-well over both PMOS rows
 set well_right [expr {max($row_end(mirror), $row_end(output)) + 0.5}]

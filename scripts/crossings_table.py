@@ -20,7 +20,7 @@ FIGURES = {
     "logic_cosim": ("errors", "done_us", "done_short_us"),
 }
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-STALL = re.compile(r"Timestep too small; time = (\S+)")
+STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
 def figures(run):
@@ -40,8 +40,9 @@ def cell(run, values, name):
         return "not run"
     log = (run / "run.log").read_text(errors="replace") if (run / "run.log").is_file() else ""
     stall = STALL.search(log)
-    if stall and name in ("errors", "residual_mv"):
-        return f"stalled at {float(stall.group(1)) * 1e6:.3f} us"
+    if stall:
+        first = name == FIGURES[run.parent.name][0]
+        return f"stalled at {float(stall.group(1)) * 1e6:.3f} us" if first else "voided"
     if name not in values:
         return "no value"
     return f"{values[name]:.4g}"

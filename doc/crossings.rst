@@ -1,0 +1,456 @@
+Crossings record
+================
+
+The corners of the locked configuration run each process at its own end of the supply and temperature ranges. The crossings below combine them otherwise. Every block bench and the whole column bench ran once at each crossing with nominal devices, on the extracted core with every other block as a schematic. The run was made outside CI with::
+
+    make crossings JOBS=4
+
+which runs ``signoff run -j 4 benches/crossings.toml``. The overshoot and stability benches, and mismatch seeds, were not run at the crossings.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - name
+     - process
+     - VDD (V)
+     - VDDD (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - sf_cold
+     - sf
+     - 3.6
+     - 1.08
+     - -20
+     - typical
+   * - sf_hot
+     - sf
+     - 3.0
+     - 1.32
+     - 85
+     - typical
+   * - fs_cold
+     - fs
+     - 3.0
+     - 1.32
+     - -20
+     - typical
+   * - fs_hot
+     - fs
+     - 3.6
+     - 1.08
+     - 85
+     - typical
+   * - fast_hot_low
+     - ff
+     - 3.0
+     - 1.08
+     - 85
+     - fast (bcs)
+   * - slow_cold_high
+     - ss
+     - 3.6
+     - 1.32
+     - -20
+     - slow (wcs)
+   * - slow_fast_passives
+     - ss
+     - 3.0
+     - 1.08
+     - -20
+     - fast (bcs)
+   * - fast_slow_passives
+     - ff
+     - 3.6
+     - 1.32
+     - 85
+     - slow (wcs)
+
+Results
+-------
+
+Every row of the crossings configuration was met wherever its bench gave a value: the whole column's residual (at most 4 mV), settling (at most 8 us) and calibration time (at most 240 us), both phase margins (at least 45 degrees), the core's untrimmed residual (at most 3 mV), the trim DAC's common-mode current (at most 5 nA), and the level shifters' and the logic's error counts (0). The least phase-one margin, 48.2 degrees, is at sf_hot.
+
+The comparator's block bench failed to run at two crossings. At sf_cold it stopped on 'timestep too small' at a PH2 rising edge, 4 ns into the latch's precharge, in every trial that lay 4 mV above the switching point, and at fs_cold once in its decision sequence. ngspice stopped there with every tolerance and integration method tried (see the design notes), and the sign-off voids a run that shows an ngspice error, so the row comparator_errors has no value at these two crossings. The whole column, whose comparator makes every decision of the calibration, calibrated and met its rows at both. The case is listed in signoff/pending.
+
+The level-up shifter at sf, -20 C, VDD 3.6 V and VDDD 1.08 V, where the pull-down barely exceeds the cross-coupled load, switched correctly with 1.43 ns rising and 1.52 ns falling delay (bench level_shifters, set d of corner sf_cold). Its static current was under 0.1 nA.
+
+The tables below were printed by ``python3 scripts/crossings_table.py`` from that run. A run that ngspice stopped reads 'stalled', and its other figures 'voided'.
+
+.. list-table:: column
+   :header-rows: 1
+
+   * - corner
+     - residual_mv
+     - settle_us
+     - done_us
+     - iq_ua
+   * - sf_cold
+     - 0.3458
+     - 0
+     - 219.7
+     - 13.88
+   * - sf_hot
+     - 0.6119
+     - 0
+     - 219.7
+     - 11.61
+   * - fs_cold
+     - 0.4231
+     - 0
+     - 219.7
+     - 12.7
+   * - fs_hot
+     - 0.3857
+     - 0
+     - 219.7
+     - 13
+   * - fast_hot_low
+     - 0.5888
+     - 0
+     - 219.7
+     - 12.72
+   * - slow_cold_high
+     - 0.3238
+     - 0
+     - 219.7
+     - 12.67
+   * - slow_fast_passives
+     - 0.4283
+     - 0
+     - 219.7
+     - 11.75
+   * - fast_slow_passives
+     - 0.4188
+     - 0
+     - 219.7
+     - 14.02
+
+.. list-table:: core_loop
+   :header-rows: 1
+
+   * - corner
+     - pm_deg
+     - pm_phase2_deg
+     - ugf_mhz
+   * - sf_cold
+     - 59.45
+     - 63.89
+     - 0.4296
+   * - sf_hot
+     - 48.22
+     - 53.09
+     - 0.3477
+   * - fs_cold
+     - 63.32
+     - 68.81
+     - 0.444
+   * - fs_hot
+     - 55.04
+     - 59.36
+     - 0.3765
+   * - fast_hot_low
+     - 54.97
+     - 60.24
+     - 0.4359
+   * - slow_cold_high
+     - 57.74
+     - 61.85
+     - 0.3662
+   * - slow_fast_passives
+     - 51.53
+     - 57.24
+     - 0.4574
+   * - fast_slow_passives
+     - 60.31
+     - 64.63
+     - 0.3445
+
+.. list-table:: core_hold
+   :header-rows: 1
+
+   * - corner
+     - residual_mv
+   * - sf_cold
+     - 0.716
+   * - sf_hot
+     - 0.498
+   * - fs_cold
+     - 0.548
+   * - fs_hot
+     - 0.716
+   * - fast_hot_low
+     - 0.598
+   * - slow_cold_high
+     - 0.646
+   * - slow_fast_passives
+     - 0.565
+   * - fast_slow_passives
+     - 0.68
+
+.. list-table:: comparator
+   :header-rows: 1
+
+   * - corner
+     - errors
+     - offset_mv
+     - on_ua
+     - noise_uv
+   * - sf_cold
+     - stalled at 10.004 us
+     - voided
+     - voided
+     - voided
+   * - sf_hot
+     - 0
+     - 0
+     - 4.947
+     - 88.18
+   * - fs_cold
+     - stalled at 309.952 us
+     - voided
+     - voided
+     - voided
+   * - fs_hot
+     - 0
+     - 0
+     - 5.06
+     - 81.55
+   * - fast_hot_low
+     - 0
+     - 0
+     - 5.006
+     - 88.96
+   * - slow_cold_high
+     - 0
+     - 0
+     - 5.052
+     - 59.45
+   * - slow_fast_passives
+     - 0
+     - 0
+     - 4.947
+     - 72.53
+   * - fast_slow_passives
+     - 0
+     - 0
+     - 5.097
+     - 76.42
+
+.. list-table:: trim_dac
+   :header-rows: 1
+
+   * - corner
+     - unit_na
+     - common_mode_na
+     - avg_ua
+   * - sf_cold
+     - 14.56
+     - 1.47
+     - 0.5801
+   * - sf_hot
+     - 17.89
+     - 1.173
+     - 0.6663
+   * - fs_cold
+     - 14.41
+     - 1.046
+     - 0.5441
+   * - fs_hot
+     - 17.92
+     - 1.466
+     - 0.6897
+   * - fast_hot_low
+     - 17.83
+     - 1.239
+     - 0.6714
+   * - slow_cold_high
+     - 14.6
+     - 1.096
+     - 0.5683
+   * - slow_fast_passives
+     - 14.54
+     - 0.9822
+     - 0.5417
+   * - fast_slow_passives
+     - 17.9
+     - 1.934
+     - 0.7026
+
+.. list-table:: level_shifters
+   :header-rows: 1
+
+   * - corner
+     - errors
+     - up_rise_ns
+     - up_fall_ns
+     - static_na
+   * - sf_cold
+     - 0
+     - 1.525
+     - 1.52
+     - 0.06354
+   * - sf_hot
+     - 0
+     - 2.071
+     - 1.692
+     - 0.08829
+   * - fs_cold
+     - 0
+     - 1.563
+     - 1.333
+     - 0.0634
+   * - fs_hot
+     - 0
+     - 2.134
+     - 1.405
+     - 0.1006
+   * - fast_hot_low
+     - 0
+     - 1.694
+     - 1.043
+     - 0.1733
+   * - slow_cold_high
+     - 0
+     - 1.954
+     - 2.141
+     - 0.06338
+   * - slow_fast_passives
+     - 0
+     - 1.693
+     - 1.951
+     - 0.06338
+   * - fast_slow_passives
+     - 0
+     - 1.97
+     - 1.155
+     - 0.1733
+
+.. list-table:: logic_cosim
+   :header-rows: 1
+
+   * - corner
+     - errors
+     - done_us
+     - done_short_us
+   * - sf_cold
+     - 0
+     - 205
+     - 219.5
+   * - sf_hot
+     - 0
+     - 205
+     - 219.5
+   * - fs_cold
+     - 0
+     - 205
+     - 219.5
+   * - fs_hot
+     - 0
+     - 205
+     - 219.5
+   * - fast_hot_low
+     - 0
+     - 205
+     - 219.5
+   * - slow_cold_high
+     - 0
+     - 205
+     - 219.5
+   * - slow_fast_passives
+     - 0
+     - 205
+     - 219.5
+   * - fast_slow_passives
+     - 0
+     - 205
+     - 219.5
+
+Rest current over 100 seeds
+---------------------------
+
+The output pair's rest current must stay clear of zero in every column of a 256-column driver. The rest-current bench (core and trim DAC at codes 0 and 31, the lesser of both phases) ran with 100 mismatch seeds at five corners on the core's schematic, whose device probes an extracted netlist renumbers. The run was made outside CI with::
+
+    make rest-record JOBS=3
+
+and its table was printed by ``scripts/rest_record.py``. The mean is at least 5.7 sigma above zero at every corner, with the least margin at slow_cold. M11 and M12 carry the same current at rest, so their figures agree.
+
+.. list-table:: Rest current, 100 seeds, schematic
+   :header-rows: 1
+
+   * - corner
+     - device
+     - samples
+     - mean (uA)
+     - sigma (uA)
+     - mean/sigma
+     - least (uA)
+   * - typical
+     - M11
+     - 100
+     - 2.052
+     - 0.303
+     - 6.8
+     - 1.174
+   * - typical
+     - M12
+     - 100
+     - 2.052
+     - 0.303
+     - 6.8
+     - 1.174
+   * - slow_cold
+     - M11
+     - 100
+     - 1.608
+     - 0.283
+     - 5.7
+     - 0.819
+   * - slow_cold
+     - M12
+     - 100
+     - 1.608
+     - 0.283
+     - 5.7
+     - 0.818
+   * - fast_hot
+     - M11
+     - 100
+     - 2.409
+     - 0.297
+     - 8.1
+     - 1.538
+   * - fast_hot
+     - M12
+     - 100
+     - 2.409
+     - 0.297
+     - 8.1
+     - 1.538
+   * - sf_cold
+     - M11
+     - 100
+     - 2.125
+     - 0.361
+     - 5.9
+     - 1.113
+   * - sf_cold
+     - M12
+     - 100
+     - 2.125
+     - 0.361
+     - 5.9
+     - 1.113
+   * - fs_cold
+     - M11
+     - 100
+     - 2.595
+     - 0.398
+     - 6.5
+     - 1.411
+   * - fs_cold
+     - M12
+     - 100
+     - 2.594
+     - 0.398
+     - 6.5
+     - 1.411
