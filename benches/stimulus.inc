@@ -4,6 +4,9 @@ vddd VDDD 0 {vddd}
 * the bias comes from its own supply, so the supply current leaves it out
 vbias bsup 0 {vdd}
 ibias bsup IBIAS 1u
+* the bias line from the driver; an ideal source alone left the diode node so
+* bare that ngspice stalled at a phase edge in one seed of a hundred
+xwbias IBIAS 0 cparasitic c=100f
 
 * PH1 high 9.9 us, 100 ns gap, PH2 high 9.9 us, 100 ns gap
 * PH1 starts high, so the hold capacitor has a DC path at the operating point

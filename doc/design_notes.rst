@@ -13,7 +13,7 @@ The fix puts a diode on each skewed node (M13, M14), so that only the excess cur
 Limit cycle at the edge of the dead band
 ----------------------------------------
 
-With the skew of the plan (M8 above and M10 below the branch current), both excess mirrors rest at zero current. Their poles move to zero at the edge of the dead band, the phase margin there is negative, and the loop settled into a 400 kHz limit cycle with 20 to 30 mV at OUT (typical, phase one, 1.95 V). The skew was reversed and set to 5%: M8 sinks 1.9 uA and M10 2.1 uA against 2 uA in M7 and M9. Each excess mirror then idles near 0.2 uA, the output pair rests at about 1.9 uA (block bench core_dac_rest, typical), and the buffer is class AB with a small rest current. The first-stage gain still divides the dead band, which is what finding R5 asked for. An earlier version of this note counted the margin against one branch's mismatch alone, about three sigma. That count is wrong in both directions. The rest current depends on all four skewed devices and on the ratios of the excess mirrors, and a column falls back only when the whole output stage runs out of rest current. The rest-current bench with seeds measures exactly that (see the next note).
+With the skew of the plan (M8 above and M10 below the branch current), both excess mirrors rest at zero current. Their poles move to zero at the edge of the dead band, the phase margin there is negative, and the loop settled into a 400 kHz limit cycle with 20 to 30 mV at OUT (typical, phase one, 1.95 V). The skew was reversed and set to 5%: M8 sinks 1.9 uA and M10 2.1 uA against 2 uA in M7 and M9. Each excess mirror then idles near 0.2 uA, the output pair rests at about 1.9 uA (block bench core_dac_rest, typical), and the buffer is class AB with a small rest current. The first-stage gain still divides the dead band, which is what finding R5 asked for. An earlier version of this note counted the margin against one branch's mismatch alone, about three sigma. That count is wrong in both directions. The rest current depends on all four skewed devices and on the ratios of the excess mirrors, and a column falls back only when the whole output stage runs out of rest current. The rest-current bench with seeds measures exactly that (see the next note). The skew is now 7.5%, for the reason given in the note on overshoot of the extracted core.
 
 A factor of four in the output mirrors instead of eight halved the rest current, but the output pole moved down and the 100 mV step overshot by 13 to 17%, so eight was kept.
 
@@ -59,7 +59,7 @@ Rest-current margin short of five sigma
 
 Over 40 seeds, the output pair's rest current had a mean only 4.3 sigma above zero at sf and -20 C (sigma/mean 0.233, rest-current bench). A 256-column driver needs at least 5 sigma in every column. Most of the spread scaled with the mean, because the excess mirrors M13 to M18 were small (0.5 to 2 um2) and their ratio errors multiply the rest current. A wider skew therefore bought little: at 7.5% sigma/mean was 0.207, and at 10% 0.193 at fs and -20 C, for up to 0.7 uA more supply current. Lengthening the output pair to 1 um as well moved the output pole down, and the 100 mV step overshot by 5.8 to 9.8% at fast_hot.
 
-The fix costs no current. M13, M15, M14 and M17 have four times their former area, M16 and M18 are four times larger at l=1u, and M7 and M9 have four times the area of M5 at its w/l. M11 and M12 keep l=0.5u. Over 40 seeds, sigma/mean fell to 0.131 at typical, 0.150 at sf and -20 C and 0.137 at fs and -20 C. The 100 mV step at fast_hot overshoots by 1.8%, and the least phase-one margin at fast_hot rose from 54 to 57 degrees (block bench core_loop).
+The fix costs no current by itself. M13, M15, M14 and M17 have four times their former area, M16 and M18 are four times larger at l=1u, and M7 and M9 have four times the area of M5 at its w/l. M11 and M12 keep l=0.5u. Over 40 seeds, sigma/mean fell to 0.131 at typical, 0.150 at sf and -20 C and 0.137 at fs and -20 C. The 100 mV step at fast_hot overshoots by 1.8%, and the least phase-one margin at fast_hot rose from 54 to 57 degrees (block bench core_loop). The skew was later widened for another reason (see the note on overshoot of the extracted core), which raised the margin further.
 
 Clock tracks coupled into the hold path
 ---------------------------------------
@@ -92,3 +92,13 @@ Comparator bench stalls at sf and -20 C
 ---------------------------------------
 
 In the crossings run, the comparator's block bench stopped on 'timestep too small' at a PH2 rising edge, 4 ns into the latch's precharge, at sf, -20 C, 3.6 V (every time, for a trial 4 mV above the switching point) and once at fs, -20 C. The bench's rerun at reltol=1e-5 stalls at the same instant, and so do gear of order 2, the trapezoidal method, a 10 ns step limit and a filtered bias as in the core. Other tolerances (abstol, vntol or chgtol) got past that trial but not reliably. The latch had already decided correctly, and the whole column calibrates and meets its rows at both corners. It is not mended and stays listed in signoff/pending.
+
+Phase lines coupled into the output-stage gates
+-----------------------------------------------
+
+The first clean-clone CI run of the drawn core missed the stability row (16.8% at typical, 15.3% at fast_hot), while the schematic gave 2.2%. The worst step was a 20 mV fall at 2.4 V at the start of phase one, where OUT dipped by 24 mV within 10 ns of PH1 rising. The gate channels of both output-stage rows ran GD beside P1F (2.2 fF) and GB beside P1FB (1.9 fF), and the mirror row's gate channel ran TRIMA beside P1FB (1.5 fF). Each phase edge then kicked the diode nodes of the excess mirrors by tens of millivolts, and M12 pulsed. A supply track now shields the gate channels of the switch, output and mirror rows from the phase lines, and the spine keeps both supplies between the phase lines and GA to GD. No phase line couples more than 0.15 fF to any other signal net, and the stability bench reads 2.1 to 2.2% at the three corners on the extracted core.
+
+Overshoot of the extracted core at slow_cold
+--------------------------------------------
+
+With the 5% skew, the falling 100 mV step at slow_cold overshot by 6.5% on the extracted core against 2.6% on the schematic. The wiring adds 30 to 45 fF to each of GA to GD, and at slow_cold the excess mirrors carry only about 0.2 uA, so those nodes recover slowly after the slew. Adding 30 fF to each node of the schematic reproduced it (5.8%). The skew is now 7.5% (M8 at 3.7 um, M10 at 4.3 um), which raises the excess currents by half and brings the same step to 2.5% on the extracted core, for about 1 uA more supply current at typical.

@@ -85,7 +85,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - T1
      - The 5% skew set a rest current whose mean was only 4.0 to 4.3 sigma above zero over 40 seeds at ss, sf and fs at -20 C and at typical. About 1 driver in 120 of 256 columns would hold a column that falls back into the dead band, where the output hunts by 1 to 3 mV.
      - moderate, yield
-     - The excess mirrors M13 to M18 and the devices M7 and M9 were enlarged for matching, at no extra current. The margin per branch counted in the design notes was corrected.
+     - The excess mirrors M13 to M18 and the devices M7 and M9 were enlarged for matching, and the skew was later widened to 7.5% for the extracted core's overshoot, which adds margin. The margin per branch counted in the design notes was corrected.
      - Rows rest_pmos and rest_nmos (sigma/mean at most 0.2, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold, schematic, in CI); the 100-seed record of `make rest-record` in the crossings record; the planted fault skew_reversed.
    * - T2
      - Untrimmed, the hold leaves nearly the same residual in every column, and the trim's half-step resolution adds a spread larger than the residual it removes.

@@ -6,6 +6,9 @@ isabo_core output-stage rest current with the trim DAC at its end codes
 vdd VDD 0 {vdd}
 vbias bsup 0 {vdd}
 ibias bsup IBIAS 1u
+* the bias line from the driver; an ideal source alone left the diode node so
+* bare that ngspice stalled at a phase edge in one seed of a hundred
+xwbias IBIAS 0 cparasitic c=100f
 vph1 ph1s 0 pulse({vdd} 0 9.9u 10n 10n 10.09u 20u)
 rph1 ph1s PH1 1k
 vph2 ph2s 0 pulse(0 {vdd} 10u 10n 10n 9.89u 20u)
