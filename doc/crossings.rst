@@ -3,9 +3,9 @@ Crossings record
 
 The corners of the locked configuration run each process at its own end of the supply and temperature ranges. The crossings below combine them otherwise. Every block bench and the whole column bench ran once at each crossing with nominal devices, on the extracted core with every other block as a schematic. The run was made outside CI with::
 
-    make crossings JOBS=4
+    make crossings JOBS=8
 
-which runs ``signoff run -j 4 benches/crossings.toml``. The overshoot and stability benches, and mismatch seeds, were not run at the crossings.
+which runs ``signoff run -j 8 benches/crossings.toml``. The overshoot and stability benches, and mismatch seeds, were not run at the crossings.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -68,7 +68,7 @@ which runs ``signoff run -j 4 benches/crossings.toml``. The overshoot and stabil
 Results
 -------
 
-Every row of the crossings configuration was met wherever its bench gave a value: the whole column's residual (at most 4 mV), settling (at most 8 us) and calibration time (at most 240 us), both phase margins (at least 45 degrees), the core's untrimmed residual (at most 3 mV), the trim DAC's common-mode current (at most 5 nA), and the level shifters' and the logic's error counts (0). The least phase-one margin, 48.2 degrees, is at sf_hot.
+Every row of the crossings configuration was met wherever its bench gave a value: the whole column's residual (at most 4 mV), settling (at most 8 us) and calibration time (at most 240 us), both phase margins (at least 45 degrees), the core's untrimmed residual (at most 3 mV), the trim DAC's common-mode current (at most 5 nA), and the level shifters' and the logic's error counts (0). The least phase-one margin, 49.0 degrees, is at sf_hot.
 
 The comparator's block bench failed to run at two crossings. At sf_cold it stopped on 'timestep too small' at a PH2 rising edge, 4 ns into the latch's precharge, in every trial that lay 4 mV above the switching point, and at fs_cold once in its decision sequence. ngspice stopped there with every tolerance and integration method tried (see the design notes), and the sign-off voids a run that shows an ngspice error, so the row comparator_errors has no value at these two crossings. The whole column, whose comparator makes every decision of the calibration, calibrated and met its rows at both. The case is listed in signoff/pending.
 
@@ -85,45 +85,45 @@ The tables below were printed by ``python3 scripts/crossings_table.py`` from tha
      - done_us
      - iq_ua
    * - sf_cold
-     - 0.3458
+     - 0.3405
      - 0
      - 219.7
-     - 13.88
+     - 14.78
    * - sf_hot
-     - 0.6119
+     - 0.6308
      - 0
      - 219.7
-     - 11.61
+     - 12.3
    * - fs_cold
-     - 0.4231
+     - 0.447
      - 0
      - 219.7
-     - 12.7
+     - 13.69
    * - fs_hot
-     - 0.3857
+     - 0.4211
      - 0
      - 219.7
-     - 13
+     - 13.79
    * - fast_hot_low
-     - 0.5888
+     - 0.614
      - 0
      - 219.7
-     - 12.72
+     - 13.59
    * - slow_cold_high
-     - 0.3238
+     - 0.3543
      - 0
      - 219.7
-     - 12.67
+     - 13.44
    * - slow_fast_passives
-     - 0.4283
+     - 0.4489
      - 0
      - 219.7
-     - 11.75
+     - 12.5
    * - fast_slow_passives
-     - 0.4188
+     - 0.4537
      - 0
      - 219.7
-     - 14.02
+     - 14.91
 
 .. list-table:: core_loop
    :header-rows: 1
@@ -133,37 +133,37 @@ The tables below were printed by ``python3 scripts/crossings_table.py`` from tha
      - pm_phase2_deg
      - ugf_mhz
    * - sf_cold
-     - 59.45
-     - 63.89
-     - 0.4296
+     - 59.87
+     - 64.34
+     - 0.4309
    * - sf_hot
-     - 48.22
-     - 53.09
-     - 0.3477
+     - 49
+     - 53.91
+     - 0.3498
    * - fs_cold
-     - 63.32
-     - 68.81
-     - 0.444
+     - 63.57
+     - 69.09
+     - 0.4447
    * - fs_hot
-     - 55.04
-     - 59.36
-     - 0.3765
+     - 55.55
+     - 59.91
+     - 0.3778
    * - fast_hot_low
-     - 54.97
-     - 60.24
-     - 0.4359
+     - 55.41
+     - 60.7
+     - 0.4373
    * - slow_cold_high
-     - 57.74
-     - 61.85
-     - 0.3662
+     - 58.28
+     - 62.43
+     - 0.3675
    * - slow_fast_passives
-     - 51.53
-     - 57.24
-     - 0.4574
+     - 52.11
+     - 57.86
+     - 0.4596
    * - fast_slow_passives
-     - 60.31
-     - 64.63
-     - 0.3445
+     - 60.7
+     - 65.06
+     - 0.3453
 
 .. list-table:: core_hold
    :header-rows: 1
@@ -171,21 +171,21 @@ The tables below were printed by ``python3 scripts/crossings_table.py`` from tha
    * - corner
      - residual_mv
    * - sf_cold
-     - 0.716
+     - 0.647
    * - sf_hot
-     - 0.498
+     - 0.451
    * - fs_cold
-     - 0.548
+     - 0.483
    * - fs_hot
-     - 0.716
+     - 0.657
    * - fast_hot_low
-     - 0.598
+     - 0.544
    * - slow_cold_high
-     - 0.646
+     - 0.584
    * - slow_fast_passives
-     - 0.565
+     - 0.496
    * - fast_slow_passives
-     - 0.68
+     - 0.623
 
 .. list-table:: comparator
    :header-rows: 1
@@ -370,9 +370,9 @@ Rest current over 100 seeds
 
 The output pair's rest current must stay clear of zero in every column of a 256-column driver. The rest-current bench (core and trim DAC at codes 0 and 31, the lesser of both phases) ran with 100 mismatch seeds at five corners on the core's schematic, whose device probes an extracted netlist renumbers. The run was made outside CI with::
 
-    make rest-record JOBS=3
+    make rest-record JOBS=8
 
-and its table was printed by ``scripts/rest_record.py``. The mean is at least 5.7 sigma above zero at every corner, with the least margin at slow_cold. M11 and M12 carry the same current at rest, so their figures agree.
+and its table was printed by ``scripts/rest_record.py``. All 500 runs completed. The mean is at least 6.8 sigma above zero at every corner, with the least margin at slow_cold. M11 and M12 carry the same current at rest, so their figures agree.
 
 .. list-table:: Rest current, 100 seeds, schematic
    :header-rows: 1
@@ -387,70 +387,70 @@ and its table was printed by ``scripts/rest_record.py``. The mean is at least 5.
    * - typical
      - M11
      - 100
-     - 2.052
-     - 0.303
-     - 6.8
-     - 1.174
+     - 2.710
+     - 0.338
+     - 8.0
+     - 1.823
    * - typical
      - M12
      - 100
-     - 2.052
-     - 0.303
+     - 2.710
+     - 0.338
+     - 8.0
+     - 1.823
+   * - slow_cold
+     - M11
+     - 100
+     - 2.178
+     - 0.322
      - 6.8
-     - 1.174
-   * - slow_cold
-     - M11
-     - 100
-     - 1.608
-     - 0.283
-     - 5.7
-     - 0.819
+     - 1.370
    * - slow_cold
      - M12
      - 100
-     - 1.608
-     - 0.283
-     - 5.7
-     - 0.818
+     - 2.178
+     - 0.322
+     - 6.8
+     - 1.370
    * - fast_hot
      - M11
      - 100
-     - 2.409
-     - 0.297
-     - 8.1
-     - 1.538
+     - 3.113
+     - 0.328
+     - 9.5
+     - 2.232
    * - fast_hot
      - M12
      - 100
-     - 2.409
-     - 0.297
-     - 8.1
-     - 1.538
+     - 3.112
+     - 0.328
+     - 9.5
+     - 2.232
    * - sf_cold
      - M11
      - 100
-     - 2.125
-     - 0.361
-     - 5.9
-     - 1.113
+     - 2.826
+     - 0.404
+     - 7.0
+     - 1.811
    * - sf_cold
      - M12
      - 100
-     - 2.125
-     - 0.361
-     - 5.9
-     - 1.113
+     - 2.825
+     - 0.404
+     - 7.0
+     - 1.810
    * - fs_cold
      - M11
      - 100
-     - 2.595
-     - 0.398
-     - 6.5
-     - 1.411
+     - 3.379
+     - 0.432
+     - 7.8
+     - 2.224
    * - fs_cold
      - M12
      - 100
-     - 2.594
-     - 0.398
-     - 6.5
-     - 1.411
+     - 3.378
+     - 0.432
+     - 7.8
+     - 2.224

@@ -102,3 +102,8 @@ Overshoot of the extracted core at slow_cold
 --------------------------------------------
 
 With the 5% skew, the falling 100 mV step at slow_cold overshot by 6.5% on the extracted core against 2.6% on the schematic. The wiring adds 30 to 45 fF to each of GA to GD, and at slow_cold the excess mirrors carry only about 0.2 uA, so those nodes recover slowly after the slew. Adding 30 fF to each node of the schematic reproduced it (5.8%). The skew is now 7.5% (M8 at 3.7 um, M10 at 4.3 um), which raises the excess currents by half and brings the same step to 2.5% on the extracted core, for about 1 uA more supply current at typical.
+
+Stall at a bias diode in one seed
+---------------------------------
+
+In the 100-seed record of the rest-current bench, one run (typical, seed 23) stopped on 'timestep too small' at a PH2 falling edge, with ngspice naming the core's IBIAS node. The bench fed that node from an ideal current source, so it carried only the capacitance of M1 and the bias resistor once the schematic lost its estimated wire loads. Every bench that feeds IBIAS now adds 100 fF for the bias line from the driver, and the same seed runs through. The comparator's block bench stalls in a similar way at its own bias node (see the note on the comparator bench), where a decoupling capacitor already sits, and it is not mended.
