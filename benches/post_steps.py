@@ -9,10 +9,18 @@ import numpy as np
 
 import measure
 
+# an edge of the bench's level moves faster than this, and lasts at most EDGE
+SLOPE = 1e3
+EDGE = 100e-9
+
 
 def level_steps(time, level, size):
     """(time, signed size) of each change of the ideal level by about size."""
-    moving = np.abs(np.diff(level)) > 1e-6
+    # judged by slope, because a tiny time step inside an edge moves the level
+    # by less than any fixed amount and would split one edge into two
+    span = np.diff(time)
+    rise = np.abs(np.diff(level))
+    moving = (rise > 1e-6) | ((span > 0) & (rise > SLOPE * np.where(span > 0, span, 1.0)))
     steps = []
     index = 0
     while index < len(moving):
@@ -20,7 +28,7 @@ def level_steps(time, level, size):
             index += 1
             continue
         start = index
-        while index < len(moving) and moving[index]:
+        while index < len(moving) and (moving[index] or time[index] - time[start] < EDGE):
             index += 1
         before = measure.at(time, level, max(time[0], time[start] - 100e-9))
         after = measure.at(time, level, min(time[-1], time[index] + 100e-9))

@@ -107,3 +107,8 @@ Stall at a bias diode in one seed
 ---------------------------------
 
 In the 100-seed record of the rest-current bench, one run (typical, seed 23) stopped on 'timestep too small' at a PH2 falling edge, with ngspice naming the core's IBIAS node. The bench fed that node from an ideal current source, so it carried only the capacitance of M1 and the bias resistor once the schematic lost its estimated wire loads. Every bench that feeds IBIAS now adds 100 fF for the bias line from the driver, and the same seed runs through. The comparator's block bench stalls in a similar way at its own bias node (see the note on the comparator bench), where a decoupling capacitor already sits, and it is not mended.
+
+Step benches split one edge in two
+----------------------------------
+
+A clean-clone CI run found 13 steps in the stability bench at typical, where 12 were expected, and the run gave no value. ngspice had placed two time points 0.1 fs apart inside one 50 ns edge of the level, and the step finder, which looked for a change of more than 1 uV between samples, read the edge as two. It now looks for a slope above 1 mV/us and joins the parts of one edge within 100 ns. A measurement test holds that case.

@@ -278,6 +278,15 @@ def test_step_in_phase_two_measured_to_phase_two_end():
     assert post_steps.step_overshoots(table, 0.02) == pytest.approx([5.0], abs=1e-6)
 
 
+def test_edge_with_a_tiny_time_step_is_one_step():
+    # 50 ns edge sampled 0.1 fs apart in its middle, as ngspice does near a breakpoint
+    time = np.array([0, 10e-6, 10.01e-6, 10.02e-6, 10.02e-6 + 1e-16, 10.03e-6, 10.05e-6, 20e-6])
+    level = np.interp(time, [0, 10e-6, 10.05e-6, 20e-6], [1.85, 1.85, 1.83, 1.83])
+    steps = post_steps.level_steps(time, level, 0.02)
+    assert len(steps) == 1
+    assert steps[0][1] == pytest.approx(-0.02, abs=1e-9)
+
+
 def column_run(residual_at_24=1e-3):
     """A synthetic column run: release at 10.2 us, DONE at 229.9 us, seven lines."""
     time = np.linspace(0, 380.1e-6, 380101)

@@ -73,7 +73,7 @@ Further block figures, from block benches run with `scripts/blocksim` on the sch
 
 The project needs `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
-It also needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, a C++ compiler and make, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), and Python 3 with numpy. The tests install scipy, matplotlib and pytest from PyPI.
+It also needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic, a C++ compiler and make, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), and Python 3 with numpy. The tests install scipy, matplotlib, pytest and klayout from PyPI.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -82,7 +82,15 @@ make column     # builds the logic model and runs the column bench at typical
 make test       # installs the Python packages, builds, and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: it installs the system packages, runs `make test`, then `signoff run` whole on each configuration in signoff/, and prints the open items. `make blocks CORNER=slow_cold` runs every block bench at one corner.
+`bash .ci/run` is what CI runs: it installs the system packages, runs `make test`, draws the core (`make layout`) and checks two of the kit's rules on it (`python3 layout/rules.py build/layout/isabo_core.gds`), then runs `signoff run` whole on each configuration in signoff/ and prints the open items.
+
+| command | what it runs |
+|---|---|
+| `make blocks CORNER=slow_cold` | every block bench at one corner with nominal devices (`signoff sim`), and the rest-current bench with its seeds |
+| `make layout` | the drawn core, build/layout/isabo_core.mag and .gds |
+| `make layout-plot` | layout/isabo_core.png from the drawn core |
+| `make crossings JOBS=8` | every bench once at the crossings of the ranges, outside CI (crossings record) |
+| `make rest-record JOBS=8` | 100 seeds of the rest-current bench at five corners, outside CI (crossings record) |
 
 ## Ports
 
@@ -105,8 +113,10 @@ make test       # installs the Python packages, builds, and runs the tests
 |---|---|
 | ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, and the top isabo_column |
 | rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim |
-| benches/ | column, untrimmed, overshoot and stability decks, their shared stimulus, and the measurement scripts |
-| benches/blocks/ | block benches, run with scripts/blocksim outside sign-off |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| tests/ | measurement tests, their input cases, and the planted fault |
-| doc/ | design review and design notes |
+| layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
+| benches/ | column, untrimmed, overshoot, stability and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
+| benches/blocks/ | block benches, benches of the column's configuration |
+| signoff/ | isabo.toml (the column, on the extracted core), core.toml (the drawn core: DRC, LVS, extraction), rest.toml (rest current on the core's schematic), the limits and the pending list |
+| scripts/ | summaries of the rest-current record and tables of the crossings run |
+| tests/ | measurement and rule tests, their input cases, and the planted faults |
+| doc/ | design review, design notes and the crossings record |
