@@ -26,48 +26,41 @@ Every bias is mirrored from IBIAS through the core's diode M1, so no block needs
 
 ## Results
 
-Each figure below is from a whole `signoff run` of signoff/isabo.toml on the schematic (no block is drawn yet, so every block carries estimated wire loads). Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
+Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 986 s on 8 cores) at the commit that follows the step-finder fix. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
 
-One column run, 380 us of simulated time, took 200 s at slow_cold in the signoff run of a clean-clone CI run, with eight runs sharing eight cores. That CI run (`bash .ci/run`) took 15 minutes in all.
-
-| row | figure | limit | result | run | status |
+| row | figure | limit | result | netlist | status |
 |---|---|---|---|---|---|
-| residual_trimmed | column.residual_mv, 3 corners x 5 seeds | at most 4 mV | 0.98 mV (typical, seed 1) | signoff run, schematic | met |
-| residual_untrimmed | untrimmed.residual_mv, 3 corners x 10 seeds | at most 20 mV | 0.72 mV (fast_hot, seed 3) | signoff run, schematic | met |
-| settling | column.settle_us | at most 8 us | 0 us at every corner | signoff run, schematic | met |
-| overshoot | overshoot.overshoot_pct | at most 5% | 2.9% (fast_hot) | signoff run, schematic | met |
-| quiescent_current | column.iq_ua, typical | at most 20 uA | 13.8 uA | signoff run, schematic | met |
-| calibration_time | column.done_us | at most 240 us | 219.7 us (slow_cold) | signoff run, schematic | met |
+| residual_trimmed | column.residual_mv, 3 corners x 5 seeds | at most 4 mV | 1.01 mV (typical, seed 1) | extracted core | met |
+| residual_untrimmed | untrimmed.residual_mv, 3 corners x 10 seeds | at most 20 mV | 0.80 mV (fast_hot, seed 1) | extracted core | met |
+| settling | column.settle_us | at most 8 us | 0 us at every corner | extracted core | met |
+| overshoot | overshoot.overshoot_pct | at most 5% | 2.47% (slow_cold) | extracted core | met |
+| quiescent_current | column.iq_ua, typical | at most 20 uA | 13.7 uA | extracted core | met |
+| calibration_time | column.done_us | at most 240 us | 219.7 us | extracted core | met |
 | model_agreement | model.residual_error_mv | at most 1 mV | not measured | model not built | pending |
-| residual_trimmed_stretch | column.residual_mv | at most 2 mV (stretch) | 0.98 mV | signoff run, schematic | met |
+| residual_trimmed_stretch | column.residual_mv | at most 2 mV (stretch) | 1.01 mV | extracted core | met |
 | column_sigma_stretch | model.column_sigma_mv | at most 0.7 mV (stretch) | not measured | model not built | pending |
-| function_typical | column.residual_mv, typical, nominal | at most 4 mV | 0.55 mV | signoff run, schematic | met |
-| function_corners | column.residual_mv, nominal | at most 4 mV | 0.55 mV (typical) | signoff run, schematic | met |
-| stability | stability.overshoot_pct | at most 10% | 4.1% (fast_hot) | signoff run, schematic | met |
-| logic_bench | logic.failures | 0 | not measured | bench not built | pending |
-| logic_reset | logic_reset.unknown_outputs | 0 | not measured | bench not built | pending |
-| logic_routing | logic_flow.route_violations | 0 | not measured | flow not built | pending |
-| logic_slack_slow | logic_flow.slack_slow_ns | at least 0 ns | not measured | flow not built | pending |
-| logic_slack_fast | logic_flow.slack_fast_ns | at least 0 ns | not measured | flow not built | pending |
+| function_typical | column.residual_mv, typical, nominal | at most 4 mV | 0.50 mV | extracted core | met |
+| function_corners | column.residual_mv, nominal | at most 4 mV | 0.50 mV (typical) | extracted core | met |
+| stability | stability.overshoot_pct | at most 10% | 2.25% (slow_cold) | extracted core | met |
+| logic_bench, logic_reset, logic_routing, logic_slack_slow, logic_slack_fast | logic benches and flow | as locked | not measured | not built | pending |
 
-Further block figures, from block benches run with `scripts/blocksim` on the schematic with nominal devices. The phase-one loop gain is taken from the closed-loop response to the source as L = H/(1 - H), which holds while the VIN pin carries little capacitance besides CH's path (its gate load is about 2% of the source conductance at 1 MHz).
+Rows of the project's own, from the same run:
 
-| figure | typical | slow_cold | fast_hot | bench |
+| row | configuration | limit | result | netlist |
 |---|---|---|---|---|
-| phase-one loop with the 20 kOhm source and CH in place: phase margin at rest | 73 deg | 74 deg | 72 deg | core_loop |
-| the same, least phase margin over output currents of -10 to +10 uA | 56 deg | 56 deg | 54 deg | core_loop |
-| the same, unity-gain frequency at rest | 0.45 MHz | 0.40 MHz | 0.50 MHz | core_loop |
-| output pair rest current, DAC off and at codes 0 and 31 | 1.9 uA | 1.8 uA | 2.0 uA | core_dac_rest |
-| core alone, residual without trim (nominal devices) | 0.51 mV | 0.34 mV | 0.72 mV | core_hold |
-| far end within 4 mV after the 1.3 to 2.4 V step, from PH1 rising (column bench figure settle_phase1_us) | | 3.4 us | | column, signoff run |
-| trim DAC unit current | 16.1 nA | 14.5 nA | 17.9 nA | trim_dac |
-| trim DAC common-mode current, worst code | 1.2 nA | 1.0 nA | 1.9 nA | trim_dac |
-| trim DAC supply current, averaged over a line | 0.61 uA | 0.54 uA | 0.70 uA | trim_dac |
-| comparator supply current, on / off | 5.0 uA / 0.12 nA | 4.9 uA / 0.10 nA | 5.1 uA / 0.55 nA | comparator |
-| comparator input noise, estimate from .noise | 72 uV rms | 66 uV rms | 85 uV rms | comparator |
-| comparator decisions wrong out of 16 (0.2 to 10 mV, both swaps) | 0 | 0 | 0 | comparator |
-| level shifters, wrong levels at the supply extremes | 0 | 0 | 0 | level_shifters |
-| logic in d_cosim: DONE after a short reset released just after an edge | 219.5 us | 219.5 us | 219.5 us | logic_cosim |
+| crossing_cold_to_hot (trim at -20 C, levels at 85 C, 5 seeds at slow_cold and fast_hot) | column | at most 4 mV | 1.50 mV (fast_hot, seed 3) | extracted core |
+| crossing_hot_to_cold (trim at 85 C, levels at -20 C) | column | at most 4 mV | 0.80 mV (slow_cold, seed 1) | extracted core |
+| phase_margin_one, phase-one loop with the 20 kOhm source and CH, -10 to +10 uA | column | at least 45 deg | 56.3 deg (fast_hot) | extracted core |
+| phase_margin_two, phase-two loop with CH in series | column | at least 45 deg | 60.9 deg (fast_hot) | extracted core |
+| core_residual, core alone through the levels, no trim | column | at most 3 mV | 0.76 mV (fast_hot) | extracted core |
+| comparator_errors | column | 0 | 0 | schematic |
+| trim_dac_common_mode | column | at most 5 nA | 1.93 nA (fast_hot) | schematic |
+| level_shifter_errors | column | 0 | 0 | schematic |
+| logic_cosim_errors | column | 0 | 0 | schematic |
+| rest_pmos, rest_nmos: output rest current sigma/mean, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold | rest | at most 0.2 | 0.141 (slow_cold), 7.1 sigma | schematic |
+| phase_margin on the core alone, DRC errors, LVS | core | at least 45 deg, 0, match | 56.3 deg (fast_hot), 0 DRC errors, LVS match, area 29,856 um2 | extracted core |
+
+The three planted faults were caught in that run: miller_on_diode (overshoot, schematic and layout alike), sink_width (LVS of the drawn core) and skew_reversed (rest current). The crossings of the ranges and the 100-seed rest-current record (at least 6.8 sigma at every corner) are in the crossings record. The layout picture, layout/isabo_core.png, is remade by `make layout-plot` from the drawn core.
 
 ## Tools and set-up
 
