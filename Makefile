@@ -3,7 +3,7 @@ RTL := rtl/isabo_cal.sv rtl/isabo_cal_cosim.sv
 CONFIG := signoff/isabo.toml
 CORNER ?= typical
 
-.PHONY: all clean test column signoff blocks layout rest-record crossings
+.PHONY: all clean test column model signoff blocks layout rest-record crossings datasheet-plots
 
 all: $(BUILD)/isabo_cal.so
 
@@ -37,6 +37,14 @@ layout-plot: layout
 # the column bench at one corner, as signoff runs it
 column: all
 	signoff sim $(CONFIG) column --corner $(CORNER)
+
+# the column model against the transistors at one corner, with its seeds
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# datasheet figures from a whole signoff run
+datasheet-plots:
+	python3 scripts/datasheet_plots.py $(BUILD)/signoff doc/figures
 
 test: all
 	python3 -m pip install -q scipy matplotlib pytest klayout

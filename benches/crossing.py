@@ -7,7 +7,6 @@ another session is another mismatch draw.
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -130,17 +129,10 @@ def residual_mv(table):
     return post_column.residual_mv(table, lines)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
 def simulate(direction, lines):
     calibrate, use = DIRECTIONS[direction]
-    folder = Path(environment("SIGNOFF_DIR"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    folder = Path(measure.environment("SIGNOFF_DIR"))
+    header, netlist = measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST")
     if not DECK.is_file():
         raise measure.MeasureError(f"no deck {DECK}")
     title, *body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
@@ -166,7 +158,7 @@ def main():
     try:
         log = simulate(arguments.direction, arguments.lines)
         first, second, total, changed = codes(log, arguments.lines)
-        folder = Path(environment("SIGNOFF_DIR"))
+        folder = Path(measure.environment("SIGNOFF_DIR"))
         figures = {name: residual_mv(measure.read_table(folder / table)) for name, table in TABLES.items()}
         figures |= {"code_first": first, "code_second": second, "code_half_steps": total,
                     "trial_retries": len(RETRY.findall(log))}

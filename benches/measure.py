@@ -13,6 +13,14 @@ class MeasureError(Exception):
     pass
 
 
+def environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
 def run_file(name):
     """A file of the current run: in $SIGNOFF_DIR under sign-off, else as given."""
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
