@@ -112,3 +112,23 @@ Step benches split one edge in two
 ----------------------------------
 
 A clean-clone CI run found 13 steps in the stability bench at typical, where 12 were expected, and the run gave no value. ngspice had placed two time points 0.1 fs apart inside one 50 ns edge of the level, and the step finder, which looked for a change of more than 1 uV between samples, read the edge as two. It now looks for a slope above 1 mV/us and joins the parts of one edge within 100 ns. A measurement test holds that case.
+
+Model bench read the offset against the level
+---------------------------------------------
+
+The first model bench read the trim DAC and the offset change between the phases as Vout less the ideal level, with PH1 and PH2 both held high. With T1 to T3 closed, the output also drives the VIN pin through T2, T3, the 100 kOhm resistor and the 20 kOhm source, so the pin follows the output and the buffer amplifies its own offset by about 1.2. The offset change between the phases then read 0.5 mV and the trim range 1.2 times too wide. Every static figure is now read against the VIN pin, which is what the buffer's input sees, and the offset change reads below 1 uV at typical.
+
+DC loop gain hidden by the common-mode slope
+--------------------------------------------
+
+The closed-loop gain from .tf read 1 + 1e-6 at 1.3 V, because the offset's slope with the common-mode level (about 10 uV/V) is larger than 1/(1 + A). The loop gain is read at 1 kHz instead (about 490, 54 dB at typical), which is a lower bound of the DC gain. The stored offset returns divided by that gain, so the term stays below a microvolt either way.
+
+Model bench operating point in one draw
+---------------------------------------
+
+With reltol=1e-7 and abstol=1e-15, the operating point with both phases high at 2.4 V failed in one of ten draws, after gmin and source stepping. The static solutions now use reltol=1e-6 and vntol=1e-9 with the default abstol, which keeps a resolution of a few microvolts on the figures. ngspice's notes on stderr had also split echoed figures on a shared stream, so the bench now reads stdout alone and searches both streams for errors.
+
+Comparator enable in the logic bench
+------------------------------------
+
+The first self-checking bench took a decision as valid only when COMP_EN had been high from the rise of PH1 to the fall of PH2, and counted nine misses: a CAL_EN glitch in ARM, CAL_EN raised after reset and before the first sampling edge, and two short resets from the finished state. In each, COMP_EN was high through the whole of PH2 before the decision, and the comparator decides from that phase alone (its latch is precharged while PH2 is high and cleared while EN is low). The bench now follows the comparator: a decision counts when COMP_EN was high through the PH2 pulse, and it is lost if COMP_EN drops before the logic samples it. The RTL was not changed, and all 184 cases pass.

@@ -90,8 +90,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - T2
      - Untrimmed, the hold leaves nearly the same residual in every column, and the trim's half-step resolution adds a spread larger than the residual it removes.
      - moderate
-     - None in the circuit, because the trim range and step are the specification's. The model is to report the quantization as its own column-to-column term.
-     - Not covered yet. The model and its bench are not built and are listed in signoff/pending.
+     - None in the circuit, because the trim range and step are the specification's. The model reports the quantization as its own column-to-column term, and the datasheet states it beside the other terms of the error budget.
+     - Figures quantisation_sigma_mv, column_sigma_unquantised_mv and column_sigma_mv of the model bench (typical, ten draws characterised on the extracted core, 256 columns), judged by row column_sigma_stretch; the datasheet's error budget.
    * - T3
      - A standalone corner script rebuilt the kit's corner set-up, had no sf, fs or low-supply fast corner, and the block benches were judged nowhere.
      - moderate

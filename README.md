@@ -66,7 +66,7 @@ The three planted faults were caught in that run: miller_on_diode (overshoot, sc
 
 The project needs `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
-It also needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic, a C++ compiler and make, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), and Python 3 with numpy. The tests install scipy, matplotlib, pytest and klayout from PyPI.
+It also needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Icarus Verilog, Magic, OpenROAD-flow-scripts under `$FLOW_HOME` with its platform ihp-sg13g2, a C++ compiler, make and patch, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), and Python 3 with numpy. The tests install scipy, matplotlib, pytest and klayout from PyPI.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -79,6 +79,8 @@ make test       # installs the Python packages, builds, and runs the tests
 
 | command | what it runs |
 |---|---|
+| `make model` | the model bench at typical, nominal and with its ten seeds |
+| `make datasheet-plots` | the datasheet's figures (doc/figures) from the whole signoff run in build/signoff |
 | `make blocks CORNER=slow_cold` | every block bench at one corner with nominal devices (`signoff sim`), and the rest-current bench with its seeds |
 | `make layout` | the drawn core, build/layout/isabo_core.mag and .gds |
 | `make layout-plot` | layout/isabo_core.png from the drawn core |
@@ -109,7 +111,11 @@ make test       # installs the Python packages, builds, and runs the tests
 | layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
 | benches/ | column, untrimmed, overshoot, stability and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
+| benches/model.sp, benches/model_bench.py | model bench: characterisation and the untrimmed levels in one ngspice session, then the model's prediction and the 256-column spread |
+| benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
+| model/isabo_model.py | the column model |
+| flow/ | the logic through the stock OpenROAD flow: configuration, constraints and the script that reads route violations and slack |
 | signoff/ | isabo.toml (the column, on the extracted core), core.toml (the drawn core: DRC, LVS, extraction), rest.toml (rest current on the core's schematic), the limits and the pending list |
-| scripts/ | summaries of the rest-current record and tables of the crossings run |
+| scripts/ | summaries of the rest-current record, tables of the crossings run, and the datasheet's figures |
 | tests/ | measurement and rule tests, their input cases, and the planted faults |
-| doc/ | design review, design notes and the crossings record |
+| doc/ | datasheet with its figures, design review, design notes and the crossings record |
