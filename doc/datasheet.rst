@@ -1,0 +1,373 @@
+ISABO column output buffer
+==========================
+
+ISABO is one column of the source driver of an always-on memory-in-pixel LCD. A class-B unity-gain buffer drives the data line to the DAC level, a switched offset hold removes the buffer's offset in every line, and a start-up calibration trims what the hold leaves. It is built on IHP SG13G2 with sg13_hv devices and draws 13.7 uA at typical after calibration (extracted core, in the CI run named under Characteristics).
+
+.. code-block:: text
+
+               VIN (DAC level, 1.3 to 2.4 V, 20 kOhm source)
+                |
+      +---------+-------------------------------+
+      |  isabo_core                             |        line: 5 x (2 kOhm, 4 pF)
+      |  buffer  +  T1 T2 T3  +  CH (2 pF)      |--OUT--R--+--R--+-- ... --R--+ far end
+      |     ^ TRIMA/TRIMB        VBN            |          C     C            C
+      +-----|-----------------------|-----------+
+            |                       |              OUT, VIN
+      isabo_trim_dac (phase two)    +---------> isabo_comparator (swap, preamplifier, latch)
+            ^ B[4:0] H TRIM_ON                     | COMPOUT   ^ SWAP COMP_EN
+      isabo_level_up x9                         isabo_level_down x2 (COMP, and CLK from PH1)
+            ^                                      |
+      sg13g2_buf_1 x10 <-- isabo_cal (calibration logic) <-- RST_N CAL_EN ; --> DONE
+
+Operation
+---------
+
+A line lasts 20 us. In phase one (PH1 high, 9.9 us), T1 closes the buffer in unity feedback and T2 holds plate B of the hold capacitor CH at VIN, so CH stores the buffer's offset. After a 100 ns gap, phase two (PH2 high, 9.9 us) joins plate B to OUT through T3, and CH in series with the inverting input cancels the stored offset. The DAC level changes at the rising edge of PH1, and the line settles within phase one.
+
+After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at each falling edge of PH2 whether OUT is above VIN, and the logic takes the decision at the next falling edge of PH1. Two five-bit searches run, the second with the comparator inputs swapped and its decision inverted, and the sum of the two codes plus one is applied in half steps. The trim DAC unbalances the first stage's loads only while PH2 is high, so the hold never sees the trim. DONE rises at most 11 lines after reset release, the comparator then powers down, and the trim stays on. With CAL_EN low the column runs untrimmed. Raising CAL_EN again starts a new calibration, which ends at most 12 lines later.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply
+   * - VSS
+     - ground
+     - 0
+     - common ground
+   * - VIN
+     - input
+     - 1.3 to 2.4 V
+     - DAC level, through the DAC's source impedance
+   * - OUT
+     - output
+     - 1.3 to 2.4 V
+     - data line
+   * - PH1, PH2
+     - input
+     - 0 to VDD
+     - non-overlapping phases, 50 kHz, 9.9 us high with 100 ns gaps
+   * - IBIAS
+     - input
+     - 1 uA into the column
+     - bias reference
+   * - RST_N
+     - input
+     - 0 to VDDD
+     - reset, active low, asynchronous
+   * - CAL_EN
+     - input
+     - 0 to VDDD
+     - calibration enable, sampled at PH1 falling edges
+   * - DONE
+     - output
+     - 0 to VDDD
+     - calibration done
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - analog supply VDD
+     - 3.0 to 3.6 V
+   * - logic supply VDDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - input level
+     - 1.3 to 2.4 V, from a 20 kOhm source
+   * - load
+     - five RC sections of 2 kOhm and 4 pF
+   * - bias
+     - 1 uA into IBIAS
+   * - phases
+     - 50 kHz, each high for 9.9 us, 100 ns gaps, 10 ns edges
+
+The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss, 3.0 V and 1.08 V, -20 C, resistors and capacitors at their worst case) and fast_hot (ff, 3.6 V and 1.32 V, 85 C, at their best case). Mismatch runs use fixed seeds.
+
+Characteristics
+---------------
+
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit f361172, a whole `signoff run` of each configuration). In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+   :widths: 30 12 14 12 32
+
+   * - row
+     - limit
+     - worst figure
+     - margin
+     - run and netlist
+   * - residual after hold and trim, 1.3, 1.85 and 2.4 V, three corners, 5 seeds
+     - at most 4 mV
+     - 1.01 mV
+     - 2.99 mV
+     - bench column (typical, seed 1), extracted core
+   * - residual after hold, before trim, three corners, 10 seeds
+     - at most 20 mV
+     - 0.80 mV
+     - 19.2 mV
+     - bench untrimmed (fast_hot, seed 1), extracted core
+   * - settling of a 1.3 to 2.4 V step to 4 mV at the far end, from the start of phase two
+     - at most 8 us
+     - 0 us
+     - 8 us
+     - bench column, every corner, extracted core
+   * - overshoot of 100 mV steps at 1.85 V
+     - at most 5%
+     - 2.47%
+     - 2.53%
+     - bench overshoot (slow_cold), extracted core
+   * - quiescent current after calibration, typical
+     - at most 20 uA
+     - 13.7 uA
+     - 6.3 uA
+     - bench column, extracted core
+   * - DONE after reset release
+     - at most 240 us
+     - 219.7 us
+     - 20.3 us
+     - bench column (every corner), extracted core
+   * - model's before-trim residual against the transistors, typical, 10 seeds
+     - at most 1 mV
+     - 0.012 mV
+     - 0.99 mV
+     - bench model (seed 2), model against the extracted core
+   * - residual after hold and trim (stretch)
+     - at most 2 mV
+     - 1.01 mV
+     - 0.99 mV
+     - bench column (typical, seed 1), extracted core
+   * - column-to-column sigma over a 256-column driver (stretch)
+     - at most 0.7 mV
+     - 0.36 mV
+     - 0.34 mV
+     - bench model, nominal run at typical, model from ten draws on the extracted core
+   * - whole column, typical, nominal devices
+     - at most 4 mV
+     - 0.50 mV
+     - 3.50 mV
+     - bench column, extracted core
+   * - whole column, every corner, nominal devices
+     - at most 4 mV
+     - 0.50 mV (typical)
+     - 3.50 mV
+     - bench column, extracted core
+   * - stability, 20 mV steps at three levels in both phases
+     - at most 10%
+     - 2.25%
+     - 7.75%
+     - bench stability (slow_cold), extracted core
+   * - logic's self-checking bench, failed checks
+     - 0
+     - 0 of 1097 checks in 184 cases
+     - met
+     - bench logic, RTL in Icarus Verilog around the model
+   * - logic outputs unknown after reset
+     - 0
+     - 0
+     - met
+     - bench logic_reset, RTL in Icarus Verilog
+   * - violations after detailed routing
+     - 0
+     - 0
+     - met
+     - bench logic_flow, stock OpenROAD flow on ihp-sg13g2
+   * - worst slack at the slow corner, 5% derate
+     - at least 0 ns
+     - 0.411 ns (hold)
+     - 0.411 ns
+     - bench logic_flow, routed netlist with extracted parasitics
+   * - worst slack at the fast corner, 5% derate
+     - at least 0 ns
+     - 0.146 ns (hold)
+     - 0.146 ns
+     - bench logic_flow, routed netlist with extracted parasitics
+
+.. list-table:: Further rows judged in CI
+   :header-rows: 1
+   :widths: 30 12 14 12 32
+
+   * - row
+     - limit
+     - worst figure
+     - margin
+     - run and netlist
+   * - trimmed at -20 C, levels at 85 C, slow_cold and fast_hot, 5 seeds
+     - at most 4 mV
+     - 1.50 mV
+     - 2.50 mV
+     - bench crossing_up (fast_hot, seed 3), extracted core
+   * - trimmed at 85 C, levels at -20 C
+     - at most 4 mV
+     - 0.80 mV
+     - 3.20 mV
+     - bench crossing_down (slow_cold, seed 1), extracted core
+   * - phase-one loop, 20 kOhm source and CH in place, -10 to +10 uA
+     - at least 45 deg
+     - 56.3 deg
+     - 11.3 deg
+     - bench core_loop (fast_hot), extracted core
+   * - phase-two loop, CH in series with INN
+     - at least 45 deg
+     - 60.9 deg
+     - 15.9 deg
+     - bench core_loop (fast_hot), extracted core
+   * - core alone through the levels, no trim
+     - at most 3 mV
+     - 0.76 mV
+     - 2.24 mV
+     - bench core_hold (fast_hot), extracted core
+   * - comparator, wrong or late decisions out of 16
+     - 0
+     - 0
+     - met
+     - bench comparator, schematic
+   * - trim DAC common-mode current, worst code
+     - at most 5 nA
+     - 1.93 nA
+     - 3.07 nA
+     - bench trim_dac (fast_hot), schematic
+   * - level shifters, wrong levels
+     - 0
+     - 0
+     - met
+     - bench level_shifters, schematic
+   * - logic in d_cosim with the level shifters, errors
+     - 0
+     - 0
+     - met
+     - bench logic_cosim, schematic with the Verilated logic
+   * - output rest current, sigma/mean, 20 seeds at typical, slow_cold, fast_hot, sf_cold, fs_cold
+     - at most 0.2
+     - 0.141 (slow_cold, 7.1 sigma)
+     - 0.059
+     - bench rest (configuration rest), core schematic
+   * - drawn core: DRC errors, LVS, phase-one phase margin at three corners
+     - 0, match, at least 45 deg
+     - 0, match, 56.3 deg
+     - met
+     - configuration core, drawn and extracted core (29,856 um2)
+
+Outside CI, the crossings of the supply, temperature and process ranges and a 100-seed rest-current record are kept in the crossings record (doc/crossings.rst). The rest current's mean lies at least 6.8 sigma above zero at the five corners of that record.
+
+Column model
+------------
+
+The model (model/isabo_model.py) predicts the residual at the end of phase two from figures that the model bench measures on the blocks in the same ngspice session as the transistor run, so both share one mismatch draw. CH stores the phase-one error e1 (Vout - Vin with T1 closed). Through the hold, the voltage across CH then moves by dc (the charge and feedthrough of T1, and droop) and by e_s, the error left when T1 opens after the level has changed. In phase two, CH sits in series with INN, the loop gain is A2 = A1 CH / (CH + C_INN), and the residual is
+
+    r = e1 / (1 + A2) - A2 / (1 + A2) (dc + e_s - d_os)
+
+where d_os is the offset that only phase two sees and C_INN is the wiring capacitance of INN in the extracted core (the input device's gate is left out, which moves A2 by a few percent). The trim adds the measured shift of the DAC at the applied code, bit by bit and with its half element. Each search is simulated decision by decision, with the comparator's measured offset in each swap state and its noise.
+
+The bench measures e1, d_os and the trim DAC's shifts at the operating point, the loop gain A1 at 1 kHz (the DC gain is higher, and is hidden under the offset's common-mode slope), dc in one hold step at each level, the settling error in phase one after each level change of the run, the comparator's preamplifier offset and gain, CH from the devices, and two noise estimates from .noise: the comparator's input noise and the buffer's noise at the far end. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure below is an estimate.
+
+The driver's spread is drawn from the mean and covariance of ten characterised draws (seeds 1 to 10 of the kit's mismatch models at typical), for 256 columns with a fixed seed. kT/C, the buffer noise and the comparator noise are drawn for every line and every decision.
+
+.. list-table:: Error budget at typical, from the model bench of the CI run (nominal run, which characterises ten draws)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - term
+     - before trim
+     - after trim
+     - source
+   * - stored offset returned through the phase-two loop gain (offset 2.0 mV sigma over the seeds, A1 of 54 dB at 1 kHz)
+     - below 1 uV
+     - below 1 uV
+     - extracted core
+   * - charge and feedthrough of T1 at 1.85 V (-0.65 fC across CH)
+     - +0.32 mV
+     - removed, up to the quantisation
+     - extracted core
+   * - its change with the level (1.33 fC between 1.3 and 2.4 V)
+     - +0.56 mV at 1.3 V, -0.09 mV at 2.4 V
+     - +0.25 mV at 1.3 V, -0.41 mV at 2.4 V
+     - extracted core
+   * - offset change between the phases
+     - 0.3 uV at most
+     - 0.3 uV at most
+     - extracted core
+   * - error left when T1 opens
+     - below 0.1 uV
+     - below 0.1 uV
+     - extracted core
+   * - kT/C of CH (2.04 pF), estimate
+     - 45 uV rms
+     - 45 uV rms
+     - model, CH of the extracted core
+   * - buffer noise at the far end, estimate from .noise
+     - 80 uV rms
+     - 80 uV rms
+     - extracted core
+   * - trim quantisation (half step 0.78 mV, step 1.59 mV, range -25.0 to +25.0 mV)
+     - none
+     - 0.34 mV sigma
+     - model
+   * - comparator offset (1.3 mV sigma over the seeds)
+     - none
+     - cancelled by the swapped search
+     - schematic
+   * - comparator input noise, estimate from .noise
+     - none
+     - 125 uV rms in each decision
+     - schematic
+   * - column-to-column sigma over 256 columns
+     - 0.10 mV
+     - 0.36 mV
+     - model
+
+Untrimmed, the hold leaves nearly the same residual in every column (0.30 to 0.36 mV at 1.85 V over ten seeds), so the trim's half-step quantisation is the largest column-to-column term after trim. The trim range and step are the specification's, so the quantisation stays. The model agrees with the untrimmed transistor run to 12 uV or better at every seed.
+
+Main curves
+-----------
+
+Each figure is drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of the CI run named above.
+
+.. figure:: figures/transient.png
+
+   Whole column from reset through calibration and the gray levels at typical, slow_cold and fast_hot, nominal devices (bench column, extracted core), and the 1.3 to 2.4 V line against the 4 mV band.
+
+.. figure:: figures/residual_levels.png
+
+   Residual at each level after hold and trim (bench column, seeds 1 to 5) and before trim (bench untrimmed, seeds 1 to 10), three corners, extracted core.
+
+.. figure:: figures/rest_current.png
+
+   Rest current of both output devices, 20 seeds at five corners, with the mean and 5 sigma marks (configuration rest, bench rest, core schematic).
+
+.. figure:: figures/model_histogram.png
+
+   The model's 256-column driver at typical: residual before and after trim at each level (bench model, nominal run, ten characterised draws on the extracted core).
+
+.. figure:: ../layout/isabo_core.png
+
+   The drawn core (`make layout-plot`), 29,856 um2, zero DRC errors and an LVS match in the CI run.
+
+Calibration logic
+-----------------
+
+The logic (rtl/isabo_cal.sv) runs on CLK, the level-shifted PH1, and acts on its falling edge, with an asynchronous reset. In the column it runs in ngspice through d_cosim and Verilator. Its self-checking bench runs it in Icarus Verilog around the model. Each comparator decision comes from the model's residual at the trial code with the comparator's offset and noise, over residuals across the whole trim range and beyond, both offset signs, every reset alignment within a line, short resets, and CAL_EN dropped, raised and glitched mid-search. A decision counts when COMP_EN was high through the whole of PH2, and it is lost if COMP_EN falls before the logic samples it. The stock OpenROAD flow places and routes the logic on the kit's standard cells (182 cells, 30% of an 89 um core) with a 20 us clock.
+
+Known limits
+------------
+
+The comparator's block bench stops on 'timestep too small' at a PH2 rising edge at sf and -20 C (and once at fs and -20 C) outside CI, so its decision count has no value there. The whole column calibrates and meets its rows at those corners. This item stays on the pending list.

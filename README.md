@@ -26,7 +26,7 @@ Every bias is mirrored from IBIAS through the core's diode M1, so no block needs
 
 ## Results
 
-Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 986 s on 8 cores) at the commit that follows the step-finder fix. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
+The datasheet (doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 1176 s on 8 cores) at commit f361172, in which all three configurations ended SIGNOFF PASS. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
 
 | row | figure | limit | result | netlist | status |
 |---|---|---|---|---|---|
@@ -36,13 +36,17 @@ Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 986 s on
 | overshoot | overshoot.overshoot_pct | at most 5% | 2.47% (slow_cold) | extracted core | met |
 | quiescent_current | column.iq_ua, typical | at most 20 uA | 13.7 uA | extracted core | met |
 | calibration_time | column.done_us | at most 240 us | 219.7 us | extracted core | met |
-| model_agreement | model.residual_error_mv | at most 1 mV | not measured | model not built | pending |
+| model_agreement | model.residual_error_mv, typical, 10 seeds | at most 1 mV | 0.012 mV (seed 2) | model against the extracted core | met |
 | residual_trimmed_stretch | column.residual_mv | at most 2 mV (stretch) | 1.01 mV | extracted core | met |
-| column_sigma_stretch | model.column_sigma_mv | at most 0.7 mV (stretch) | not measured | model not built | pending |
+| column_sigma_stretch | model.column_sigma_mv, typical, 256 columns | at most 0.7 mV (stretch) | 0.36 mV (0.34 mV of it the trim's quantisation) | model, from ten draws on the extracted core | met |
 | function_typical | column.residual_mv, typical, nominal | at most 4 mV | 0.50 mV | extracted core | met |
 | function_corners | column.residual_mv, nominal | at most 4 mV | 0.50 mV (typical) | extracted core | met |
 | stability | stability.overshoot_pct | at most 10% | 2.25% (slow_cold) | extracted core | met |
-| logic_bench, logic_reset, logic_routing, logic_slack_slow, logic_slack_fast | logic benches and flow | as locked | not measured | not built | pending |
+| logic_bench | logic.failures | 0 | 0 of 1097 checks in 184 cases | RTL in Icarus Verilog around the model | met |
+| logic_reset | logic_reset.unknown_outputs | 0 | 0 | RTL in Icarus Verilog | met |
+| logic_routing | logic_flow.route_violations | 0 | 0 | stock OpenROAD flow on ihp-sg13g2 | met |
+| logic_slack_slow | logic_flow.slack_slow_ns, 5% derate | at least 0 ns | 0.411 ns (hold) | routed logic, extracted parasitics | met |
+| logic_slack_fast | logic_flow.slack_fast_ns, 5% derate | at least 0 ns | 0.146 ns (hold) | routed logic, extracted parasitics | met |
 
 Rows of the project's own, from the same run:
 
@@ -60,7 +64,7 @@ Rows of the project's own, from the same run:
 | rest_pmos, rest_nmos: output rest current sigma/mean, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold | rest | at most 0.2 | 0.141 (slow_cold), 7.1 sigma | schematic |
 | phase_margin on the core alone, DRC errors, LVS | core | at least 45 deg, 0, match | 56.3 deg (fast_hot), 0 DRC errors, LVS match, area 29,856 um2 | extracted core |
 
-The three planted faults were caught in that run: miller_on_diode (overshoot, schematic and layout alike), sink_width (LVS of the drawn core) and skew_reversed (rest current). The crossings of the ranges and the 100-seed rest-current record (at least 6.8 sigma at every corner) are in the crossings record. The layout picture, layout/isabo_core.png, is remade by `make layout-plot` from the drawn core.
+The five planted faults were caught in that run: miller_on_diode (overshoot, schematic and layout alike), wide_t1 (core residual; in a model bench run on a patched copy outside CI it moved the model's predicted untrimmed residual at typical, seed 1, from 0.37 to 3.29 mV at 1.85 V, and the model still agreed with the transistors to 12 uV), second_not_inverted (logic bench), sink_width (LVS of the drawn core) and skew_reversed (rest current). The crossings of the ranges and the 100-seed rest-current record (at least 6.8 sigma at every corner) are in the crossings record. The layout picture, layout/isabo_core.png, is remade by `make layout-plot` from the drawn core.
 
 ## Tools and set-up
 
@@ -117,5 +121,5 @@ make test       # installs the Python packages, builds, and runs the tests
 | flow/ | the logic through the stock OpenROAD flow: configuration, constraints and the script that reads route violations and slack |
 | signoff/ | isabo.toml (the column, on the extracted core), core.toml (the drawn core: DRC, LVS, extraction), rest.toml (rest current on the core's schematic), the limits and the pending list |
 | scripts/ | summaries of the rest-current record, tables of the crossings run, and the datasheet's figures |
-| tests/ | measurement and rule tests, their input cases, and the planted faults |
+| tests/ | tests of the measurements, rules, model, logic benches, flow script and plots, their input cases, and the planted faults |
 | doc/ | datasheet with its figures, design review, design notes and the crossings record |
