@@ -132,3 +132,8 @@ Comparator enable in the logic bench
 ------------------------------------
 
 The first self-checking bench took a decision as valid only when COMP_EN had been high from the rise of PH1 to the fall of PH2, and counted nine misses: a CAL_EN glitch in ARM, CAL_EN raised after reset and before the first sampling edge, and two short resets from the finished state. In each, COMP_EN was high through the whole of PH2 before the decision, and the comparator decides from that phase alone (its latch is precharged while PH2 is high and cleared while EN is low). The bench now follows the comparator: a decision counts when COMP_EN was high through the PH2 pulse, and it is lost if COMP_EN drops before the logic samples it. The RTL was not changed, and all 184 cases pass.
+
+Model agreement taken for a figure without its prefix
+-----------------------------------------------------
+
+The first clean-clone CI run with the model bench failed the model_agreement row, because signoff read residual_error_mv = 0.0118 against a limit of 1 mV as a figure that had lost its unit's prefix. The figure is in millivolts as printed, since the model follows the transistors to about 10 uV, so the bench lists it under as_printed. The next clean-clone run passed every row.

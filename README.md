@@ -26,7 +26,7 @@ Every bias is mirrored from IBIAS through the core's diode M1, so no block needs
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 1176 s on 8 cores) at commit f361172, in which all three configurations ended SIGNOFF PASS. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
+The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 1176 s on 8 cores) at commit f361172, in which all three configurations ended SIGNOFF PASS. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
 
 | row | figure | limit | result | netlist | status |
 |---|---|---|---|---|---|
