@@ -24,9 +24,6 @@ LEVEL_TOLERANCE = 1e-3
 BITS = 5
 TABLES = {"residual_cal_mv": "trimmed_cal.txt", "residual_mv": "trimmed_use.txt",
           "residual_untrimmed_mv": "untrimmed_use.txt"}
-ERRORS = re.compile(r"^.*(\b(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such command|no such vector|is not a valid .* line|undefined parameter|"
-                    r"unable to open|unknown subckt|transient op finished).*$", re.IGNORECASE | re.MULTILINE)
 STALL = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 RETRY = re.compile(r"^retry \S+ \S+\s*$", re.MULTILINE)
 ANALYSIS = re.compile(r"(?=Doing analysis at TEMP)")
@@ -102,7 +99,7 @@ def problems(log):
     found = []
     for block in ANALYSIS.split(log):
         retry = RETRY.search(block)
-        for match in ERRORS.finditer(block):
+        for match in measure.NGSPICE_ERRORS.finditer(block):
             if not (retry and STALL.search(match.group(0)) and match.start() < retry.start()):
                 found.append(match.group(0).strip())
     return found
@@ -133,12 +130,8 @@ def simulate(direction, lines):
     calibrate, use = DIRECTIONS[direction]
     folder = Path(measure.environment("SIGNOFF_DIR"))
     header, netlist = measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST")
-    if not DECK.is_file():
-        raise measure.MeasureError(f"no deck {DECK}")
-    title, *body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
     deck = folder / "crossing.sp"
-    deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
-                               f".param tcal={calibrate:g} tuse={use:g} lines={lines}", *body]) + "\n")
+    measure.command_deck(DECK, deck, header, netlist, f".param tcal={calibrate:g} tuse={use:g} lines={lines}")
     log = folder / "crossing.log"
     with open(log, "w") as output:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +10,31 @@ import numpy as np
 SETTLED_WINDOW = 50e-9
 
 
+# lines of an ngspice log that void a run
+NGSPICE_ERRORS = re.compile(r"^.*(\b(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                            r"no such command|no such vector|is not a valid .* line|undefined parameter|"
+                            r"unable to open|unknown subckt|transient op finished).*$", re.IGNORECASE | re.MULTILINE)
+
+
 class MeasureError(Exception):
     pass
+
+
+def command_deck(template, path, header, netlist, parameters, fills=None):
+    """A command bench's deck: the template's title, signoff's header and netlist, then its body.
+
+    fills maps a placeholder word of the template to the lines that stand in for it.
+    """
+    template = Path(template)
+    if not template.is_file():
+        raise MeasureError(f"no deck {template}")
+    text = template.read_text().replace("$ROOT", str(Path(__file__).resolve().parent.parent))
+    for word, lines in (fills or {}).items():
+        if word not in text:
+            raise MeasureError(f"{template} has no {word} to fill")
+        text = text.replace(word, lines)
+    title, *body = text.splitlines()
+    Path(path).write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', parameters, *body]) + "\n")
 
 
 def environment(name):
@@ -116,10 +140,15 @@ def phases(time, ph1, ph2, vdd):
     return lines
 
 
+def signed_residual(time, far, level, line):
+    """V(far) - level in the last 50 ns of phase two."""
+    end = line[3]
+    return mean_over(time, far, end - SETTLED_WINDOW, end) - level
+
+
 def residual(time, far, level, line):
     """|V(far) - level| in the last 50 ns of phase two."""
-    end = line[3]
-    return abs(mean_over(time, far, end - SETTLED_WINDOW, end) - level)
+    return abs(signed_residual(time, far, level, line))
 
 
 def settle_time(time, far, level, start, end, band):

@@ -74,8 +74,6 @@ option reltol=1e-6 vntol=1e-9
 * phase one held: PH1 high, PH2 low, trim off
 alter @vph1[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]
 alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
-* the loop gain is read at 1 kHz, because at DC the offset's common-mode slope
-* hides it; the DC gain is higher still
 op
 HOLDCAPS
 destroy
@@ -86,6 +84,8 @@ foreach level 1.3 1.85 2.4
   let held = v(xcore.inn) - v(xcore.chb)
   echo "char phase_one $level $&error $&held"
   destroy
+* the loop gain is read at 1 kHz, because at DC the offset's common-mode slope
+* hides it; the DC gain is higher still
   ac lin 1 1k 1k
   let loop = mag(v(out)/(1 - v(out)))
   echo "char gain_one $level $&loop"

@@ -30,13 +30,10 @@ LEVEL_TOLERANCE = 1e-3
 DRIVER_COLUMNS = 256
 DRIVER_SEED = 1
 CHAR = re.compile(r"^char (\S+)((?: \S+)*)\s*$", re.MULTILINE)
-ERRORS = re.compile(r"^.*(\b(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such command|no such vector|is not a valid .* line|undefined parameter|"
-                    r"unable to open|unknown subckt|transient op finished).*$", re.IGNORECASE | re.MULTILINE)
 MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 EXPECTED = {"phase_one": 3, "gain_one": 3, "both_off": 3, "trim": 8, "preamp": 2, "preamp_gain": 2,
             "comparator_noise": 1, "buffer_noise": 1, "hold": 3, "settle": 3, "hold_capacitor": None}
-TRIM_SETTINGS = ("off", "0", "b0", "b1", "b2", "b3", "b4", "h", "31")
+TRIM_SETTINGS = ("0", "b0", "b1", "b2", "b3", "b4", "h", "31")
 
 
 def number(word, what):
@@ -94,6 +91,13 @@ def capacitance_lines(netlist):
 
 # ngspice
 
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no characterisation log {path}")
+    return path.read_text(errors="replace")
+
+
 def mismatch_header(header, seed):
     """The run's header with the kit's mismatch sections and another seed."""
     lines = []
@@ -111,30 +115,21 @@ def mismatch_header(header, seed):
 
 
 def simulate(folder, header, netlist, full, name):
-    title, *body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    body = "\n".join(body).replace("HOLDCAPS", capacitance_lines(Path(netlist).read_text()))
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
-                               f".param full={int(full)}", body]) + "\n")
+    measure.command_deck(DECK, deck, header, netlist, f".param full={int(full)}",
+                         {"HOLDCAPS": capacitance_lines(Path(netlist).read_text())})
     # ngspice's notes on stderr would split the echoed lines on a shared stream
     log, notes = folder / f"{name}.log", folder / f"{name}.err"
     with open(log, "w") as output, open(notes, "w") as errors:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
-    text = log.read_text(errors="replace")
-    found = [match.group(0).strip() for match in ERRORS.finditer(text + notes.read_text(errors="replace"))]
+    text = read_log(log)
+    found = [match.group(0).strip() for match in measure.NGSPICE_ERRORS.finditer(text + notes.read_text(errors="replace"))]
     if code or found:
         raise measure.MeasureError(f"ngspice exited {code}: {found[:2]}; see {log} and {notes}")
     return text
 
 
 # characterisation
-
-def read_log(path):
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"no characterisation log {path}")
-    return path.read_text(errors="replace")
-
 
 def records(log):
     found = {}
@@ -147,17 +142,28 @@ def records(log):
     return found
 
 
-def by_level(entries, what, column=1):
-    values = {}
-    for words in entries:
-        level = number(words[0], f"{what} level")
-        matches = [candidate for candidate in LEVELS if abs(candidate - level) < LEVEL_TOLERANCE]
-        if not matches or len(words) <= column:
-            raise measure.MeasureError(f"{what} line {words} names no level of the run")
-        values[matches[0]] = number(words[column], what)
+def level_of(word, what):
+    """The run's level that a logged level names."""
+    level = number(word, f"{what} level")
+    matches = [candidate for candidate in LEVELS if abs(candidate - level) < LEVEL_TOLERANCE]
+    if not matches:
+        raise measure.MeasureError(f"{what} at {word} V, which is no level of the run")
+    return matches[0]
+
+
+def every_level(values, what):
     if sorted(values) != sorted(LEVELS):
         raise measure.MeasureError(f"{what} at levels {sorted(values)}, expected {list(LEVELS)}")
     return values
+
+
+def by_level(entries, what, column=1):
+    values = {}
+    for words in entries:
+        if len(words) <= column:
+            raise measure.MeasureError(f"{what} line {words} is cut short")
+        values[level_of(words[0], what)] = number(words[column], what)
+    return every_level(values, what)
 
 
 def settle_errors(entries, held):
@@ -166,14 +172,9 @@ def settle_errors(entries, held):
     for words in entries:
         if len(words) != 3:
             raise measure.MeasureError(f"settle line {words} is not 'from to held'")
-        level = number(words[1], "settle level")
-        matches = [candidate for candidate in LEVELS if abs(candidate - level) < LEVEL_TOLERANCE]
-        if not matches:
-            raise measure.MeasureError(f"settle line {words} names no level of the run")
-        errors[matches[0]] = number(words[2], "settled hold voltage") - held[matches[0]]
-    if sorted(errors) != sorted(LEVELS):
-        raise measure.MeasureError(f"settling at levels {sorted(errors)}, expected {list(LEVELS)}")
-    return errors
+        level = level_of(words[1], "settle")
+        errors[level] = number(words[2], "settled hold voltage") - held[level]
+    return every_level(errors, "settling")
 
 
 def characterise(log, temperature):
@@ -182,8 +183,8 @@ def characterise(log, temperature):
     held = by_level(found["phase_one"], "phase-one hold voltage", 2)
     both = by_level(found["both_off"], "both-phase error")
     trim = {words[0]: number(words[1], f"trim {words[0]}") for words in found["trim"]}
-    if sorted(trim) != sorted(TRIM_SETTINGS[1:]):
-        raise measure.MeasureError(f"trim settings {sorted(trim)}, expected {sorted(TRIM_SETTINGS[1:])}")
+    if sorted(trim) != sorted(TRIM_SETTINGS):
+        raise measure.MeasureError(f"trim settings {sorted(trim)}, expected {sorted(TRIM_SETTINGS)}")
     preamp = {words[0]: (number(words[1], "preamplifier output"), number(words[2], "comparator input"))
               for words in found["preamp"]}
     gain = {words[0]: number(words[1], "preamplifier gain") for words in found["preamp_gain"]}
@@ -232,8 +233,7 @@ def simulated_residuals(table):
         value = measure.at(time, level, line[3])
         if abs(value - expected) > LEVEL_TOLERANCE:
             raise measure.MeasureError(f"level {value} V in a line that should be at {expected} V")
-        end = line[3]
-        result[expected] = measure.mean_over(time, far, end - measure.SETTLED_WINDOW, end) - value
+        result[expected] = measure.signed_residual(time, far, value, line)
     return result
 
 
@@ -292,8 +292,6 @@ def main():
         folder = Path(measure.environment("SIGNOFF_DIR"))
         header_path, netlist = measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST")
         temperature = number(measure.environment("SIGNOFF_TEMP"), "temperature")
-        if not DECK.is_file():
-            raise measure.MeasureError(f"no deck {DECK}")
         header = Path(header_path).read_text()
 
         log = simulate(folder, header_path, netlist, True, "model")

@@ -45,17 +45,27 @@ def full_steps(table, lines):
     return found
 
 
-def column_figures(table):
+def column_lines(table):
+    """(reset release, DONE, the gray-level lines after DONE) of the column bench."""
     time = measure.signal(table, "time")
     rst = measure.signal(table, "rst")
-    done = measure.signal(table, "done")
+    logic_high = float(rst.max())
+    release = measure.first_rise(time, rst, logic_high / 2, time[0])
+    done_at = measure.first_rise(time, measure.signal(table, "done"), logic_high / 2, release)
+    return release, done_at, sequence(table, done_at)
+
+
+def untrimmed_lines(table):
+    # reset ends at 10 us and the line at 20 us is the warm-up
+    return sequence(table, 30e-6)
+
+
+def column_figures(table):
+    time = measure.signal(table, "time")
     far = measure.signal(table, "far")
     out = measure.signal(table, "out")
     supply = measure.signal(table, "isupply")
-    logic_high = float(rst.max())
-    release = measure.first_rise(time, rst, logic_high / 2, time[0])
-    done_at = measure.first_rise(time, done, logic_high / 2, release)
-    lines = sequence(table, done_at)
+    release, done_at, lines = column_lines(table)
     values = levels(table, lines)
     steps = full_steps(table, lines)
     rising = [index for index in steps if values[index] > values[index - 1]]
@@ -82,9 +92,7 @@ def column_figures(table):
 
 
 def untrimmed_figures(table):
-    # reset ends at 10 us and the line at 20 us is the warm-up
-    lines = sequence(table, 30e-6)
-    return {"residual_mv": residual_mv(table, lines)}
+    return {"residual_mv": residual_mv(table, untrimmed_lines(table))}
 
 
 def main():

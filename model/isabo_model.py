@@ -20,13 +20,6 @@ class ModelError(Exception):
 
 # offset hold
 
-def loop_gain(closed_loop_gain):
-    """Loop gain A of a unity-gain follower whose closed-loop gain is A / (1 + A)."""
-    if not 0 < closed_loop_gain < 1:
-        raise ModelError(f"closed-loop gain {closed_loop_gain!r} is not between 0 and 1")
-    return closed_loop_gain / (1 - closed_loop_gain)
-
-
 def hold_divider(hold_capacitance, inverting_capacitance):
     """Share of an output change that reaches INN through CH in phase two."""
     if hold_capacitance <= 0 or inverting_capacitance < 0:
@@ -78,11 +71,12 @@ def comparator_decision(residual, swapped, offset, noise=0.0):
     return difference + offset + noise > 0
 
 
-def search(residual, step, offset, swapped, noise=(0.0,) * BITS):
+def successive_approximation(residual, shift, offset, swapped, noise):
     """Result of one five-bit search of isabo_cal, and the codes that it tried.
 
-    Trials apply the code alone (no half step). The logic keeps the bit under test
-    when COMP is high, or low in the swapped search.
+    shift(code) is the trim's output shift at a trial code. Trials apply the code
+    alone (no half step). The logic keeps the bit under test when COMP is high, or
+    low in the swapped search.
     """
     if len(noise) != BITS:
         raise ModelError(f"{len(noise)} noise samples for a {BITS}-bit search")
@@ -90,11 +84,15 @@ def search(residual, step, offset, swapped, noise=(0.0,) * BITS):
     for position, sample in zip(reversed(range(BITS)), noise):
         tried.append(code)
         mask = 1 << position
-        comp = comparator_decision(residual + trim_shift(2 * code, step), swapped, offset, sample)
-        keep = comp != swapped
-        decided = code if keep else code & ~mask
+        comp = comparator_decision(residual + shift(code), swapped, offset, sample)
+        decided = code if comp != swapped else code & ~mask
         code = decided | (mask >> 1)
     return decided, tried
+
+
+def search(residual, step, offset, swapped, noise=(0.0,) * BITS):
+    """One search with an ideal DAC of the given step."""
+    return successive_approximation(residual, lambda code: trim_shift(2 * code, step), offset, swapped, noise)
 
 
 def calibrate(residual, step, offset, noise=(0.0,) * (2 * BITS)):
@@ -169,14 +167,8 @@ class Column:
 # trim search with the measured DAC
 
 def column_search(column, residual, swapped, noise):
-    code = 1 << (BITS - 1)
-    for position, sample in zip(reversed(range(BITS)), noise):
-        mask = 1 << position
-        offset = column.comparator_offset[1 if swapped else 0]
-        comp = comparator_decision(residual + column.trim(2 * code), swapped, offset, sample)
-        decided = code if comp != swapped else code & ~mask
-        code = decided | (mask >> 1)
-    return decided
+    offset = column.comparator_offset[1 if swapped else 0]
+    return successive_approximation(residual, lambda code: column.trim(2 * code), offset, swapped, noise)[0]
 
 
 def column_calibration(column, residual, noise):
@@ -200,9 +192,8 @@ def draw_columns(columns, count, rng):
     vectors = np.array([[column.untrimmed(level) for level in LEVELS] + [column.trim_zero] +
                         list(column.trim_weights) + [column.trim_half] + list(column.comparator_offset)
                         for column in columns])
-    mean = vectors.mean(axis=0)
     covariance = np.cov(vectors, rowvar=False)
-    return mean, rng.multivariate_normal(mean, covariance, size=count, method="eigh")
+    return rng.multivariate_normal(vectors.mean(axis=0), covariance, size=count, method="eigh")
 
 
 def driver(columns, count=256, seed=1):
@@ -215,7 +206,7 @@ def driver(columns, count=256, seed=1):
     """
     rng = np.random.default_rng(seed)
     reference = columns[0]
-    mean, draws = draw_columns(columns, count, rng)
+    draws = draw_columns(columns, count, rng)
     sampled = np.mean([column.kt_c() for column in columns])
     buffer_noise = np.mean([column.buffer_noise for column in columns])
     comparator_noise = np.mean([column.comparator_noise for column in columns])

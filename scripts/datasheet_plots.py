@@ -40,8 +40,6 @@ UNTRIMMED_LIMIT_MV = 20.0
 MODEL_COLUMNS = 256
 MODEL_HEADER = ["column", "level_v", "untrimmed_mv", "trimmed_mv"]
 REST_SIGMAS = 5
-# the untrimmed bench's reset and warm-up line end here, as in its post-processing
-UNTRIMMED_AFTER = 30e-6
 FIGURE_SIZE = (6.0, 3.5)
 DPI = 100
 
@@ -135,27 +133,12 @@ def netlist_text(netlists):
 
 # column and untrimmed tables
 
-def column_lines(table):
-    """The seven gray-level lines after DONE, as the column bench's post-processing finds them."""
-    time = measure.signal(table, "time")
-    rst = measure.signal(table, "rst")
-    done = measure.signal(table, "done")
-    high = float(rst.max())
-    release = measure.first_rise(time, rst, high / 2, time[0])
-    done_at = measure.first_rise(time, done, high / 2, release)
-    return done_at, post_column.sequence(table, done_at)
-
-
 def signed_residuals(table, lines):
-    """[(level, Vfar - level in mV)] for each line, averaged as measure.residual does."""
+    """[(level, Vfar - level in mV)] for each line."""
     time = measure.signal(table, "time")
     far = measure.signal(table, "far")
-    result = []
-    for level, line in zip(post_column.levels(table, lines), lines):
-        end = line[3]
-        value = measure.mean_over(time, far, end - measure.SETTLED_WINDOW, end) - level
-        result.append((level, value * 1e3))
-    return result
+    return [(level, 1e3 * measure.signed_residual(time, far, level, line))
+            for level, line in zip(post_column.levels(table, lines), lines)]
 
 
 def worst_per_level(residuals, source):
@@ -204,7 +187,7 @@ def load_transient(signoff):
     for corner in ("typical", "slow_cold", "fast_hot"):
         run = folder(bench / corner, "column run")
         table = read_bench_table(run, "column.txt")
-        done_at, lines = column_lines(table)
+        _, done_at, lines = post_column.column_lines(table)
         check_against_post(run, signed_residuals(table, lines))
         runs.append({"corner": corner, "facts": deck_facts(run), "netlist": core_netlist(run),
                      "table": table, "done": done_at, "lines": lines})
@@ -268,13 +251,14 @@ def plot_transient(runs, output):
 def load_residuals(signoff):
     spec = signoff / "isabo" / "spec"
     benches = {}
-    for bench, name, after in (("column", "column.txt", None), ("untrimmed", "untrimmed.txt", UNTRIMMED_AFTER)):
+    for bench, name, find_lines in (("column", "column.txt", lambda table: post_column.column_lines(table)[2]),
+                                    ("untrimmed", "untrimmed.txt", post_column.untrimmed_lines)):
         bench_folder = folder(spec / bench, f"{bench} bench")
         points = []
         for corner, runs in sample_runs(bench_folder).items():
             for run in runs:
                 table = read_bench_table(run, name)
-                lines = column_lines(table)[1] if after is None else post_column.sequence(table, after)
+                lines = find_lines(table)
                 residuals = signed_residuals(table, lines)
                 check_against_post(run, residuals)
                 facts = deck_facts(run)

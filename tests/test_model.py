@@ -41,12 +41,6 @@ def test_one_femtocoulomb_on_two_picofarads():
     assert model.injection_error(-1e-15, 2e-12) == pytest.approx(-0.5e-3, rel=1e-9)
 
 
-def test_loop_gain_from_closed_loop_gain():
-    assert model.loop_gain(0.999) == pytest.approx(999.0)
-    with pytest.raises(model.ModelError):
-        model.loop_gain(1.0)
-
-
 def test_hold_divider():
     assert model.hold_divider(2e-12, 0.5e-12) == pytest.approx(0.8)
 

@@ -503,7 +503,10 @@ def check_calibration(case, result, model, expected, steps, end):
         add("model_code", end is not None and end.trim_on == 1 and final == total,
             f"applied {final} half steps with TRIM_ON {end.trim_on if end else None}, model {total}")
 
-    # the applied trim against the ideal one
+    # the applied trim against the ideal one. Where only one of the two searches
+    # ends at an end of the code range, their mean can't reach the ideal trim, so
+    # the exact match with the model's searches above is the check there, and main
+    # prints how many cases that is
     where = search_range(case, model)
     if where != "edge":
         final = half_steps(end) if end is not None else None
@@ -537,20 +540,26 @@ def run(command, folder, what):
     return done
 
 
-def simulate(cases, model, rtl, folder):
-    rtl = Path(rtl)
+def icarus(testbench, rtl, folder, plusargs=()):
+    """Compile a testbench with the RTL in Icarus Verilog and run it in folder."""
+    rtl, testbench = Path(rtl), Path(testbench)
     if not rtl.is_file():
         raise BenchError(f"no RTL file {rtl}")
-    if not TESTBENCH.is_file():
-        raise BenchError(f"no testbench {TESTBENCH}")
+    if not testbench.is_file():
+        raise BenchError(f"no testbench {testbench}")
     compiler, simulator = tool("iverilog"), tool("vvp")
     folder.mkdir(parents=True, exist_ok=True)
+    image = f"{testbench.stem}.vvp"
+    run([compiler, "-g2012", "-o", image, str(testbench), str(rtl.resolve())], folder, "iverilog")
+    return run([simulator, "-n", image, *plusargs], folder, "vvp")
+
+
+def simulate(cases, model, rtl, folder):
+    folder.mkdir(parents=True, exist_ok=True)
     write_stimulus(folder / "logic_stimulus.txt", cases, model)
-    run([compiler, "-g2012", "-o", "tb_isabo_cal.vvp", str(TESTBENCH), str(rtl.resolve())], folder, "iverilog")
     trace = folder / "logic_trace.txt"
     trace.unlink(missing_ok=True)
-    run([simulator, "-n", "tb_isabo_cal.vvp", "+stimulus=logic_stimulus.txt", f"+trace={trace.name}"],
-        folder, "vvp")
+    icarus(TESTBENCH, rtl, folder, ["+stimulus=logic_stimulus.txt", f"+trace={trace.name}"])
     return parse_trace(trace, len(cases))
 
 
@@ -574,8 +583,10 @@ def main(argv=None):
     listing.write_text("".join(f"{check.case} {check.name}: {check.detail}\n" for check in failed))
     for check in failed:
         print(f"failed: {check.case} {check.name}: {check.detail}", file=sys.stderr)
+    edge = sum(expectation(case).calibrated and search_range(case, model) == "edge" for case in cases)
     print(f"cases = {len(cases)}")
     print(f"checks = {len(checks)}")
+    print(f"ideal_trim_not_applicable = {edge}")
     print(f"failures = {len(failed)}")
     return 0
 

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from logic_bench import BenchError, run, tool
+from logic_bench import BenchError, icarus
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "isabo_cal.sv"
@@ -52,15 +52,7 @@ def unknown(samples):
 
 
 def simulate(rtl, folder):
-    rtl = Path(rtl)
-    if not rtl.is_file():
-        raise ResetError(f"no RTL file {rtl}")
-    if not TESTBENCH.is_file():
-        raise ResetError(f"no testbench {TESTBENCH}")
-    compiler, simulator = tool("iverilog"), tool("vvp")
-    folder.mkdir(parents=True, exist_ok=True)
-    run([compiler, "-g2012", "-o", "tb_isabo_cal_reset.vvp", str(TESTBENCH), str(rtl.resolve())], folder, "iverilog")
-    return parse(run([simulator, "-n", "tb_isabo_cal_reset.vvp"], folder, "vvp").stdout)
+    return parse(icarus(TESTBENCH, rtl, folder).stdout)
 
 
 def main(argv=None):
