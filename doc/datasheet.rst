@@ -105,7 +105,7 @@ The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss,
 Characteristics
 ---------------
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit f361172, a whole `signoff run` of each configuration). In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit b8878ad, a whole `signoff run` of each configuration). In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -365,7 +365,7 @@ Each figure is drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from
 Calibration logic
 -----------------
 
-The logic (rtl/isabo_cal.sv) runs on CLK, the level-shifted PH1, and acts on its falling edge, with an asynchronous reset. In the column it runs in ngspice through d_cosim and Verilator. Its self-checking bench runs it in Icarus Verilog around the model. Each comparator decision comes from the model's residual at the trial code with the comparator's offset and noise, over residuals across the whole trim range and beyond, both offset signs, every reset alignment within a line, short resets, and CAL_EN dropped, raised and glitched mid-search. A decision counts when COMP_EN was high through the whole of PH2, and it is lost if COMP_EN falls before the logic samples it. The stock OpenROAD flow places and routes the logic on the kit's standard cells (182 cells, 30% of an 89 um core) with a 20 us clock.
+The logic (rtl/isabo_cal.sv) runs on CLK, the level-shifted PH1, and acts on its falling edge, with an asynchronous reset. In the column it runs in ngspice through d_cosim and Verilator. Its self-checking bench runs it in Icarus Verilog around the model. Each comparator decision comes from the model's residual at the trial code with the comparator's offset and noise, over residuals across the whole trim range and beyond, both offset signs, every reset alignment within a line, short resets, and CAL_EN dropped, raised and glitched mid-search. A decision counts when COMP_EN was high through the whole of PH2, and it is lost if COMP_EN falls before the logic samples it. The final code is checked against the model's two searches and against the ideal trim (half a step plus three sigma of the comparator noise). In 19 cases only one of the two searches ends at an end of the code range, so the ideal trim is out of reach of their mean, and there the final code is checked against the model's searches alone; the bench prints that count. The stock OpenROAD flow places and routes the logic on the kit's standard cells (182 cells, 30% of an 89 um core) with a 20 us clock.
 
 Known limits
 ------------

@@ -26,7 +26,7 @@ Every bias is mirrored from IBIAS through the core's diode M1, so no block needs
 
 ## Results
 
-The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 1176 s on 8 cores) at commit f361172, in which all three configurations ended SIGNOFF PASS. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
+The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 1120 s on 8 cores) at commit b8878ad, in which all three configurations ended SIGNOFF PASS. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
 
 | row | figure | limit | result | netlist | status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's 
 | function_typical | column.residual_mv, typical, nominal | at most 4 mV | 0.50 mV | extracted core | met |
 | function_corners | column.residual_mv, nominal | at most 4 mV | 0.50 mV (typical) | extracted core | met |
 | stability | stability.overshoot_pct | at most 10% | 2.25% (slow_cold) | extracted core | met |
-| logic_bench | logic.failures | 0 | 0 of 1097 checks in 184 cases | RTL in Icarus Verilog around the model | met |
+| logic_bench | logic.failures | 0 | 0 of 1097 checks in 184 cases (in 19 the ideal-trim check does not apply, see the datasheet) | RTL in Icarus Verilog around the model | met |
 | logic_reset | logic_reset.unknown_outputs | 0 | 0 | RTL in Icarus Verilog | met |
 | logic_routing | logic_flow.route_violations | 0 | 0 | stock OpenROAD flow on ihp-sg13g2 | met |
 | logic_slack_slow | logic_flow.slack_slow_ns, 5% derate | at least 0 ns | 0.411 ns (hold) | routed logic, extracted parasitics | met |
