@@ -3,7 +3,7 @@ RTL := rtl/isabo_cal.sv rtl/isabo_cal_cosim.sv
 CONFIG := signoff/isabo.toml
 CORNER ?= typical
 
-.PHONY: all clean test column model signoff blocks layout rest-record crossings datasheet-plots
+.PHONY: all clean test column model signoff blocks layout rest-record crossings datasheet-plots slow-edges
 
 all: $(BUILD)/isabo_cal.so
 
@@ -70,6 +70,18 @@ RECORD_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_cold
 rest-record:
 	signoff sim $(if $(JOBS),-j $(JOBS)) signoff/rest.toml rest --corner $(RECORD_CORNERS) --samples 100 --out $(BUILD)/rest_record
 	python3 scripts/rest_record.py $(BUILD)/rest_record/spec/rest
+
+# the column bench with 50 ns phase edges beside the usual 10 ns, at two corners
+# with nominal devices, then the times at which T1 and T2 open; outside CI
+EDGE_CORNERS := typical,slow_cold
+slow-edges: all
+	status=0; \
+	signoff sim $(if $(JOBS),-j $(JOBS)) $(CONFIG) column --corner $(EDGE_CORNERS) --samples 0 \
+		--at phase_edge=10n,50n --out $(BUILD)/slow_edges || status=$$?; \
+	for run in $(BUILD)/slow_edges/spec/column/*/; do \
+		echo "== $$run"; python3 benches/post_column.py switches $$run/column.txt || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

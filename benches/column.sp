@@ -14,8 +14,10 @@ vcal cals 0 {vddd}
 rcal cals CAL_EN 1k
 
 * calibration at 1.85 V, then one line each from 240 us
+* the line at 320 us holds 1.3 V through phase one and steps to 2.4 V as PH2 rises,
+* so the far end has to settle in phase two, the case of the settling row
 vlvl lvl 0 pwl(0 1.85 240u 1.85 240.05u 1.3 260u 1.3 260.05u 2.4 280u 2.4 280.05u 1.3
-+ 300u 1.3 300.05u 1.85 320u 1.85 320.05u 2.4 340u 2.4 340.05u 1.85 380u 1.85)
++ 300u 1.3 300.05u 1.85 320u 1.85 320.05u 1.3 330u 1.3 330.05u 2.4 340u 2.4 340.05u 1.85 380u 1.85)
 
 * the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -29,8 +31,13 @@ let level = v(lvl)
 let done = v(DONE)
 let rst = v(RST_N)
 let isupply = -i(vdd) - i(vddd)
+* gates of T1 and T2, named alike in the extracted core
+let p1f = v(xdut.xcore.p1f)
+let p1fb = v(xdut.xcore.p1fb)
+let p1s = v(xdut.xcore.p1s)
+let p1sb = v(xdut.xcore.p1sb)
 set wr_singlescale
 set wr_vecnames
-wrdata column.txt ph1 ph2 out far level done rst isupply
+wrdata column.txt ph1 ph2 out far level done rst isupply p1f p1fb p1s p1sb
 .endc
 .end

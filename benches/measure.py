@@ -170,6 +170,35 @@ def settle_time(time, far, level, start, end, band):
     return float(crossing - start)
 
 
+def settle_to_final(time, far, start, end, band):
+    """Time from start until the far end stays within band of its own final value.
+
+    The final value is the mean of the window's last 50 ns, so the figure exists for
+    a far end that settles anywhere, not only at the level.
+    """
+    final = mean_over(time, far, end - SETTLED_WINDOW, end)
+    return settle_time(time, far, final, start, end, band)
+
+
+def change_time(time, value, start, stop):
+    """Time at which value passes half-way from its value at start to its value at stop."""
+    before, after = at(time, value, start), at(time, value, stop)
+    if before == after:
+        raise MeasureError(f"no change between {start:g} and {stop:g}")
+    return first_crossing(time, value, (before + after) / 2, start, stop, after > before)
+
+
+def first_crossing(time, value, threshold, start, stop, rising):
+    """The first crossing of threshold in the given direction between start and stop."""
+    _window(time, start, stop)
+    found = edges(time, value, threshold, rising)
+    found = found[(found >= start) & (found <= stop)]
+    if not len(found):
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {threshold:g} between {start:g} and {stop:g}")
+    return float(found[0])
+
+
 def overshoot(time, value, start, end, step):
     """Overshoot in percent of a step of signed size step applied at start.
 

@@ -1,6 +1,7 @@
-ISABO column blocks: characterisation for the column model, then the untrimmed gray levels
+ISABO column blocks: block figures for the column model, then the untrimmed gray levels
 * run by benches/model_bench.py, which adds the models, the cells and the parameter
-* full (1: the untrimmed transient follows the characterisation) after the title
+* full (1: the nominal figures, the .noise estimates and the untrimmed transient)
+* after the title, and fills in the lines that depend on the core's netlist
 
 vdd VDD 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -60,6 +61,10 @@ xwirecompout COMPOUT 0 cparasitic c=3f
 
 .include $ROOT/benches/line.inc
 
+* in phase two INN floats on CH; rhold gives it a DC level for the phase-two .ac
+* alone and is 1e15 Ohm everywhere else
+rhold OUT xcore.inn 1e15
+
 .csparam supply={vdd}
 .csparam full={full}
 
@@ -75,20 +80,60 @@ option reltol=1e-6 vntol=1e-9
 alter @vph1[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]
 alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
 op
-HOLDCAPS
+CAPACITANCES
 destroy
+
+* offset against the level, phase one
+dc vlvl 1.3 2.4 0.55
+let error = v(out) - v(vin)
+foreach level 1.3 1.85 2.4
+  meas dc offset find error at=$level
+  echo "char phase_one $level $&offset"
+end
+destroy
+
+* loop gain at 1 kHz through T1, because at DC the offset's common-mode slope hides it
 foreach level 1.3 1.85 2.4
   alter @vlvl[pwl] = [ 0 $level 1 $level ]
-  op
-  let error = v(out) - v(vin)
-  let held = v(xcore.inn) - v(xcore.chb)
-  echo "char phase_one $level $&error $&held"
-  destroy
-* the loop gain is read at 1 kHz, because at DC the offset's common-mode slope
-* hides it; the DC gain is higher still
   ac lin 1 1k 1k
   let loop = mag(v(out)/(1 - v(out)))
   echo "char gain_one $level $&loop"
+  destroy
+end
+
+* the hold's share of INN: phase two's loop gain through CH against phase one's, at
+* 100 kHz, where rhold is a hundredth of CH's impedance; mismatch barely moves it and
+* the approach below, so the draws take both from the nominal run
+if full = 1
+  option reltol=1e-4 vntol=1e-6
+  foreach level 1.3 1.85 2.4
+    alter @vlvl[pwl] = [ 0 $level 1 $level ]
+    alter @vph1[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]
+    alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
+    ac lin 1 100k 100k
+    let one = mag(v(out)/(1 - v(out)))
+    set one = $&one
+    destroy
+    alter @vph1[pulse] = [ 0 0 1 1n 1n 1 2 ]
+    alter @vph2[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]
+    alter rhold = 100meg
+    ac lin 1 100k 100k
+    let two = mag(v(xcore.inn)/(v(vin) - v(xcore.inn)))
+    let share = two/$one
+    echo "char share $level $&share"
+    destroy
+    alter rhold = 1e15
+  end
+  option reltol=1e-6 vntol=1e-9
+
+  * phase-one approach: at low frequencies the error across CH rises as 2 pi f tau,
+  * and tau is the time constant that settling leaves on CH
+  alter @vlvl[pwl] = [ 0 1.85 1 1.85 ]
+  alter @vph1[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]
+  alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
+  ac lin 1 1k 1k
+  let approach = mag(v(xcore.inn) - v(xcore.chb))/(2*pi*1k)
+  echo "char approach $&approach"
   destroy
 end
 
@@ -98,7 +143,7 @@ foreach level 1.3 1.85 2.4
   alter @vlvl[pwl] = [ 0 $level 1 $level ]
   op
   let error = v(out) - v(vin)
-  echo "char both_off $level $&error"
+  echo "char both_on $level $&error"
   destroy
 end
 
@@ -153,52 +198,20 @@ end
 alter vswap dc = 0
 
 * noise estimates; noise below 1 kHz holds still over a calibration and counts as offset
-option reltol=1e-4 vntol=1e-6 abstol=1e-12
-noise v(xcomp.prep, xcomp.pren) vprobe dec 10 1k 10g
-echo "char comparator_noise $&onoise_total"
-destroy all
+if full = 1
+  option reltol=1e-4 vntol=1e-6 abstol=1e-12
+  noise v(xcomp.prep, xcomp.pren) vprobe dec 10 1k 10g
+  echo "char comparator_noise $&onoise_total"
+  destroy all
+  alter vcompen dc = 0
+  alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
+  noise v(far) vlvl dec 10 1k 1g
+  echo "char buffer_noise $&onoise_total"
+  destroy all
+  option reltol=1e-6 vntol=1e-9
+end
 alter vcompen dc = 0
 alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
-noise v(far) vlvl dec 10 1k 1g
-echo "char buffer_noise $&onoise_total"
-destroy all
-
-* hold step at a steady level: phase one, T1 and T2 open, T3 closes, end of phase two
-alter @vph1[pulse] = [ $&supply 0 0.2u 10n 10n 100u 200u ]
-alter @vph2[pulse] = [ 0 $&supply 0.3u 10n 10n 9.89u 200u ]
-foreach level 1.3 1.85 2.4
-  alter @vlvl[pwl] = [ 0 $level 1 $level ]
-  tran 20n 10.25u
-  let across = v(xcore.inn) - v(xcore.chb)
-  meas tran start avg across from=0 to=0.15u
-  meas tran final avg across from=10.14u to=10.19u
-  let change = final - start
-  echo "char hold $level $&change"
-  destroy
-end
-
-* phase-one settling after each level change of the gray-level run, read on CH
-* where T1 opens, 9.9 us after the level starts to move
-alter @vph1[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]
-alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
-alter @vlvl[pwl] = [ 0 1.85 0.1u 1.85 0.15u 1.3 1 1.3 ]
-tran 20n 10u
-let across = v(xcore.inn) - v(xcore.chb)
-meas tran held find across at=10u
-echo "char settle 1.85 1.3 $&held"
-destroy
-alter @vlvl[pwl] = [ 0 1.3 0.1u 1.3 0.15u 2.4 1 2.4 ]
-tran 20n 10u
-let across = v(xcore.inn) - v(xcore.chb)
-meas tran held find across at=10u
-echo "char settle 1.3 2.4 $&held"
-destroy
-alter @vlvl[pwl] = [ 0 2.4 0.1u 2.4 0.15u 1.85 1 1.85 ]
-tran 20n 10u
-let across = v(xcore.inn) - v(xcore.chb)
-meas tran held find across at=10u
-echo "char settle 2.4 1.85 $&held"
-destroy
 
 * untrimmed gray levels: a warm-up line at 1.85 V, then 1.3, 2.4 and 1.85 V
 if full = 0

@@ -1,12 +1,12 @@
 """Column model against the transistors.
 
-usage: model_bench.py [--seeds N]
+usage: model_bench.py [--draws N]
 
-One ngspice session characterises the blocks and then runs the untrimmed gray levels,
-so the model's parameters and the transistors share one mismatch draw. The model
-predicts the untrimmed residual from the characterisation alone. A run with nominal
-devices also characterises N mismatch draws of its own and predicts the spread over
-a 256-column driver from them.
+One ngspice session measures the block figures and then runs the untrimmed gray
+levels, so both share one mismatch draw. The model predicts the untrimmed residual
+from the block figures alone: no figure of the prediction is read across CH or at
+OUT in a transient of the column. A run with nominal devices also measures the block
+figures of N mismatch draws and predicts the spread over a 256-column driver.
 """
 
 import argparse
@@ -25,15 +25,33 @@ sys.path.insert(0, str(ROOT / "model"))
 import isabo_model as model  # noqa: E402
 
 DECK = ROOT / "benches" / "model.sp"
+SWITCH_DECK = ROOT / "benches" / "switches.sp"
 LEVELS = model.LEVELS
 LEVEL_TOLERANCE = 1e-3
 DRIVER_COLUMNS = 256
 DRIVER_SEED = 1
+SPREAD_RESAMPLES = 100
+LEAST_DRAWS = 30
 CHAR = re.compile(r"^char (\S+)((?: \S+)*)\s*$", re.MULTILINE)
 MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
-EXPECTED = {"phase_one": 3, "gain_one": 3, "both_off": 3, "trim": 8, "preamp": 2, "preamp_gain": 2,
-            "comparator_noise": 1, "buffer_noise": 1, "hold": 3, "settle": 3, "hold_capacitor": None}
+EXPECTED = {"capacitance": 1, "phase_one": 3, "gain_one": 3, "both_on": 3, "trim": 8, "preamp": 2,
+            "preamp_gain": 2, "switch": 3, "overlap": 9}
+# the nominal run alone measures these; a draw takes them from it
+NOMINAL = {"share": 3, "approach": 1, "comparator_noise": 1, "buffer_noise": 1}
 TRIM_SETTINGS = ("0", "b0", "b1", "b2", "b3", "b4", "h", "31")
+SWITCHES = ("t1", "t2", "t3")
+
+# the untrimmed run: each line's level and the step that led to it
+RUN_LEVELS = ((1.3, -0.55), (2.4, 1.1), (1.85, -0.55))
+
+# nets of the hold and of the switches' own world in isabo_core
+PHASE_NETS = {"p1f", "p1fb", "p1s", "p1sb", "p2f", "p2fb"}
+SWITCH_PORTS = ("vdd", "vss", "ph1", "ph2", "out", "inn", "chb", "vins")
+HELD_NODE = {frozenset({"out", "inn"}): ("t1", "inn"), frozenset({"vins", "chb"}): ("t2", "chb"),
+             frozenset({"out", "chb"}): ("t3", "chb")}
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
 
 
 def number(word, what):
@@ -46,13 +64,20 @@ def number(word, what):
     return value
 
 
-# hold capacitor devices
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise measure.MeasureError(f"unreadable value {word!r} in the core's netlist")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+# the core's netlist
 
 def subcircuit(netlist, name):
     lines, inside = [], False
     for raw in netlist.splitlines():
         words = raw.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
             inside = True
@@ -63,29 +88,108 @@ def subcircuit(netlist, name):
     raise measure.MeasureError(f"no subcircuit {name} in the netlist")
 
 
-def hold_devices(netlist):
-    """ngspice names of the capacitors between INN and CHB, and of the others on INN."""
-    hold, inverting = [], []
-    for words in subcircuit(netlist, "isabo_core"):
+def transistors(core):
+    """(name, drain, gate, source, bulk, model, parameters) of the core's MOS devices."""
+    found = []
+    for words in core:
+        if words[0][0].lower() == "x" and len(words) > 5 and words[5].lower() in MOS_MODELS:
+            found.append((words[0].lower(), *(net.lower() for net in words[1:5]), words[5].lower(), words[6:]))
+    return found
+
+
+def wiring(core):
+    """(net, net, farads) of the core's plain capacitors and wire loads."""
+    found = []
+    for words in core:
         kind = words[0][0].lower()
-        nets = {words[1].lower(), words[2].lower()} if len(words) > 2 else set()
-        if kind == "x" and words[3].lower() == "cap_cmim" and nets == {"inn", "chb"}:
-            hold.append(f"@c.xcore.{words[0].lower()}.c1[capacitance]")
-        elif kind == "c" and nets == {"inn", "chb"}:
-            hold.append(f"@c.xcore.{words[0].lower()}[capacitance]")
-        elif kind == "c" and "inn" in nets:
-            inverting.append(f"@c.xcore.{words[0].lower()}[capacitance]")
-    if not hold:
-        raise measure.MeasureError("no hold capacitor between INN and CHB in isabo_core")
-    return hold, inverting
+        if kind == "c" and len(words) > 3:
+            found.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+        elif kind == "x" and len(words) > 4 and words[3].lower() == "cparasitic":
+            values = [word.split("=", 1)[1] for word in words[4:] if word.lower().startswith("c=")]
+            if not values:
+                raise measure.MeasureError(f"wire load {words[0]} has no c=")
+            found.append((words[1].lower(), words[2].lower(), spice_number(values[0])))
+    return found
+
+
+def wire_sum(pieces, net, exclude):
+    return sum(value for first, second, value in pieces
+               if net in (first, second) and not ({first, second} & exclude) and first != second)
 
 
 def capacitance_lines(netlist):
-    hold, inverting = hold_devices(netlist)
+    """Control lines that print hold, output, gate and plate capacitance (F)."""
+    core = subcircuit(netlist, "isabo_core")
+    hold = [f"@c.xcore.{words[0].lower()}.c1[capacitance]" for words in core
+            if words[0][0].lower() == "x" and len(words) > 3 and words[3].lower() == "cap_cmim"
+            and {words[1].lower(), words[2].lower()} == {"inn", "chb"}]
+    if not hold:
+        raise measure.MeasureError("no hold capacitor between INN and CHB in isabo_core")
+    gates = [f"@n.xcore.{name}.n{kind}[cgg]" for name, drain, gate, source, bulk, kind, _ in transistors(core)
+             if gate == "inn"]
+    if not gates:
+        raise measure.MeasureError("no transistor with its gate on INN in isabo_core")
+    pieces = wiring(core)
+    hold_wire = sum(value for first, second, value in pieces if {first, second} == {"inn", "chb"})
+    output = sum(value for first, second, value in pieces if {first, second} == {"inn", "out"})
+    quiet = wire_sum(pieces, "inn", {"chb", "out"} | PHASE_NETS)
+    plate = wire_sum(pieces, "chb", {"inn"} | PHASE_NETS) + wire_sum(pieces, "vins", {"chb"} | PHASE_NETS)
+    return "\n".join([
+        f"let hold = {' + '.join(hold)} + {hold_wire:.6g}",
+        f"let output = {output:.6g}",
+        f"let gate = {' + '.join(gates)} + {quiet:.6g}",
+        f"let plate = {plate:.6g}",
+        'echo "char capacitance $&hold $&output $&gate $&plate"'])
+
+
+def switch_netlist(netlist):
+    """T1 to T3, their phase inverters and the phase lines' wiring, copied from the core."""
+    core = subcircuit(netlist, "isabo_core")
+    world = set(SWITCH_PORTS) | PHASE_NETS
+    lines = [f".subckt isabo_switches {' '.join(SWITCH_PORTS)}"]
+    switches = {name: 0 for name in SWITCHES}
+    for name, drain, gate, source, bulk, kind, parameters in transistors(core):
+        if not {drain, gate, source} & PHASE_NETS:
+            continue
+        held = HELD_NODE.get(frozenset({drain, source}))
+        if held and gate in PHASE_NETS:
+            switches[held[0]] += 1
+        elif not {drain, source} & PHASE_NETS or gate not in PHASE_NETS | {"ph1", "ph2"}:
+            raise measure.MeasureError(f"{name} joins {drain} and {source} under {gate}, neither switch nor phase inverter")
+        lines.append(" ".join([name, drain, gate, source, bulk, kind, *parameters]))
+    missing = [name for name, count in switches.items() if count != 2]
+    if missing:
+        raise measure.MeasureError(f"switches {missing} are not one NMOS and one PMOS each in isabo_core")
+    for index, (first, second, value) in enumerate(wiring(core)):
+        if not {first, second} & PHASE_NETS:
+            continue
+        first, second = (net if net in world else "vss" for net in (first, second))
+        if first != second:
+            lines.append(f"cwire{index} {first} {second} {value:.6g}")
+    lines.append(".ends isabo_switches")
+    return "\n".join(lines)
+
+
+def overlap_lines(netlist):
+    """Control lines that print each switch's gate overlap onto its held node at each level."""
+    core = subcircuit(netlist, "isabo_core")
+    probes = {name: [] for name in SWITCHES}
+    for name, drain, gate, source, bulk, kind, _ in transistors(core):
+        held = HELD_NODE.get(frozenset({drain, source})) if gate in PHASE_NETS else None
+        if held:
+            terminal = "s" if source == held[1] else "d"
+            device = f"@n.xswitches.{name}.n{kind}"
+            probes[held[0]].append(f"abs({device}[cg{terminal}]) + abs({device}[cg{terminal}ol])")
     lines = []
-    for kind, names in (("hold_capacitor", hold), ("inverting_capacitor", inverting)):
-        for name in names:
-            lines += [f"let part = {name}", f'echo "char {kind} $&part"']
+    for phase, switches in (("one", ("t3",)), ("two", ("t1", "t2"))):
+        if phase == "two":
+            lines += ["alter @vph1[pulse] = [ 0 0 1 1n 1n 1 2 ]",
+                      "alter @vph2[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]"]
+        lines += ["foreach level 1.3 1.85 2.4", "  alter vlevel dc = $level", "  op"]
+        for switch in switches:
+            lines += [f"  let overlap = {' + '.join(probes[switch])}",
+                      f'  echo "char overlap {switch} $level $&overlap"']
+        lines += ["  destroy", "end"]
     return "\n".join(lines)
 
 
@@ -114,10 +218,9 @@ def mismatch_header(header, seed):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, netlist, full, name):
+def run_deck(template, folder, name, header, netlist, parameters, fills):
     deck = folder / f"{name}.sp"
-    measure.command_deck(DECK, deck, header, netlist, f".param full={int(full)}",
-                         {"HOLDCAPS": capacitance_lines(Path(netlist).read_text())})
+    measure.command_deck(template, deck, header, netlist, parameters, fills)
     # ngspice's notes on stderr would split the echoed lines on a shared stream
     log, notes = folder / f"{name}.log", folder / f"{name}.err"
     with open(log, "w") as output, open(notes, "w") as errors:
@@ -129,16 +232,50 @@ def simulate(folder, header, netlist, full, name):
     return text
 
 
-# characterisation
+def edge_capacitances(hold, output, gate, plate):
+    """What INN and plate B present while the switches open (F).
 
-def records(log):
+    Within the edge R2 holds VINS no better than its own wiring, so INN sees its gate
+    and wiring with CH in series with plate B's wiring, and plate B, after T1 has
+    opened, its wiring with CH in series with INN's.
+    """
+    if hold <= 0 or min(output, gate, plate) < 0:
+        raise measure.MeasureError(f"capacitances {hold}, {output}, {gate} and {plate} F")
+    inn = gate + output + hold * plate / (hold + plate)
+    plate_b = plate + hold * (gate + output) / (hold + gate + output)
+    return inn, plate_b
+
+
+def capacitances(log):
+    lines = [words.split() for kind, words in CHAR.findall(log) if kind == "capacitance"]
+    if len(lines) != 1 or len(lines[0]) != 4:
+        raise measure.MeasureError(f"capacitance lines {lines} are not one 'hold output gate plate'")
+    return tuple(number(word, "capacitance") for word in lines[0])
+
+
+def simulate(folder, header, netlist, full, name):
+    """Logs of the blocks' session and of the switches' run, one after the other."""
+    text = Path(netlist).read_text()
+    log = run_deck(DECK, folder, name, header, netlist, f".param full={int(full)}",
+                   {"CAPACITANCES": capacitance_lines(text)})
+    inn, plate = edge_capacitances(*capacitances(log))
+    switches = run_deck(SWITCH_DECK, folder, f"{name}_switches", header, netlist,
+                        f".param inn_edge={inn:.6g} plate_edge={plate:.6g}",
+                        {"SWITCHES": switch_netlist(text), "OVERLAPS": overlap_lines(text)})
+    return log + switches
+
+
+# block figures
+
+def records(log, nominal):
     found = {}
     for kind, words in CHAR.findall(log):
         found.setdefault(kind, []).append(words.split())
-    for kind, count in EXPECTED.items():
-        if kind not in found or (count is not None and len(found[kind]) != count):
+    expected = EXPECTED | (NOMINAL if nominal else {})
+    for kind, count in expected.items():
+        if len(found.get(kind, [])) != count:
             raise measure.MeasureError(f"{len(found.get(kind, []))} lines 'char {kind}' in the ngspice log, "
-                                       f"expected {count or 'some'}")
+                                       f"expected {count}")
     return found
 
 
@@ -157,34 +294,37 @@ def every_level(values, what):
     return values
 
 
-def by_level(entries, what, column=1):
+def by_level(entries, what, column=1, width=None):
     values = {}
     for words in entries:
-        if len(words) <= column:
-            raise measure.MeasureError(f"{what} line {words} is cut short")
+        if len(words) <= column or (width is not None and len(words) != width):
+            raise measure.MeasureError(f"{what} line {words} has {len(words)} fields")
         values[level_of(words[0], what)] = number(words[column], what)
     return every_level(values, what)
 
 
-def settle_errors(entries, held):
-    """Error on CH where T1 opens, by the level that the run's line settles to."""
-    errors = {}
+def switch_figures(entries):
+    """Charges, leakage and the T1 to T2 lead of the switch run, by level."""
+    names = ("switch_charge", "line_charge", "leakage", "plate_charge", "release_charge", "t2_lead")
+    figures = {name: by_level(entries, f"switch {name}", index + 1, len(names) + 1) for index, name in enumerate(names)}
+    lead = figures["t2_lead"]
+    if any(abs(value) > 1e-6 for value in lead.values()):
+        raise measure.MeasureError(f"T1 and T2 open {lead} s apart, more than a microsecond")
+    return figures
+
+
+def overlap_figures(entries):
+    overlaps = {name: {} for name in SWITCHES}
     for words in entries:
-        if len(words) != 3:
-            raise measure.MeasureError(f"settle line {words} is not 'from to held'")
-        level = level_of(words[1], "settle")
-        errors[level] = number(words[2], "settled hold voltage") - held[level]
-    return every_level(errors, "settling")
+        if len(words) != 3 or words[0] not in overlaps:
+            raise measure.MeasureError(f"overlap line {words} is not 'switch level farads'")
+        overlaps[words[0]][level_of(words[1], "overlap")] = number(words[2], "overlap")
+    for name, values in overlaps.items():
+        every_level(values, f"{name} overlap")
+    return overlaps
 
 
-def characterise(log, temperature):
-    found = records(log)
-    phase_one = by_level(found["phase_one"], "phase-one error")
-    held = by_level(found["phase_one"], "phase-one hold voltage", 2)
-    both = by_level(found["both_off"], "both-phase error")
-    trim = {words[0]: number(words[1], f"trim {words[0]}") for words in found["trim"]}
-    if sorted(trim) != sorted(TRIM_SETTINGS):
-        raise measure.MeasureError(f"trim settings {sorted(trim)}, expected {sorted(TRIM_SETTINGS)}")
+def comparator_offsets(found):
     preamp = {words[0]: (number(words[1], "preamplifier output"), number(words[2], "comparator input"))
               for words in found["preamp"]}
     gain = {words[0]: number(words[1], "preamplifier gain") for words in found["preamp_gain"]}
@@ -199,22 +339,47 @@ def characterise(log, temperature):
             raise measure.MeasureError(f"preamplifier gain {gain[swap]} with SWAP {swap} has the wrong sign")
         difference = inputs if swap == "0" else -inputs
         offsets.append(output / straight - difference)
+    return tuple(offsets), gain["0"]
+
+
+def characterise(log, temperature, nominal=None):
+    """A column from the block figures of a log.
+
+    A draw's log lacks the figures that only the nominal run measures (the hold's
+    share, the approach and the noise estimates); nominal is then that run's column.
+    """
+    found = records(log, nominal is None)
+    hold, output, gate, plate = capacitances(log)
+    phase_one = by_level(found["phase_one"], "phase-one offset", width=2)
+    both = by_level(found["both_on"], "both-phase offset", width=2)
+    trim = {words[0]: number(words[1], f"trim {words[0]}") for words in found["trim"]}
+    if sorted(trim) != sorted(TRIM_SETTINGS):
+        raise measure.MeasureError(f"trim settings {sorted(trim)}, expected {sorted(TRIM_SETTINGS)}")
+    offsets, gain = comparator_offsets(found)
+    if nominal is None:
+        time_constant = number(found["approach"][0][0], "phase-one approach")
+        if time_constant <= 0:
+            raise measure.MeasureError(f"phase-one approach time constant {time_constant} s")
+        shared = {"hold_share": by_level(found["share"], "hold's share of INN", width=2),
+                  "time_constant": time_constant,
+                  "comparator_noise": number(found["comparator_noise"][0][0], "comparator noise") / abs(gain),
+                  "buffer_noise": number(found["buffer_noise"][0][0], "buffer noise")}
+    else:
+        shared = {name: getattr(nominal, name) for name in
+                  ("hold_share", "time_constant", "comparator_noise", "buffer_noise")}
     return model.Column(
         phase_one_error=phase_one,
-        gain_one=by_level(found["gain_one"], "loop gain at 1 kHz"),
+        open_loop_gain=by_level(found["gain_one"], "loop gain at 1 kHz", width=2),
         offset_change={level: both[level] - phase_one[level] for level in LEVELS},
-        hold_error=by_level(found["hold"], "hold change"),
-        settle_error=settle_errors(found["settle"], held),
-        hold_capacitance=sum(number(words[0], "hold capacitance") for words in found["hold_capacitor"]),
-        inverting_capacitance=sum(number(words[0], "INN capacitance")
-                                  for words in found.get("inverting_capacitor", [])),
+        **switch_figures(found["switch"]),
+        overlaps=overlap_figures(found["overlap"]),
+        hold_capacitance=hold, output_capacitance=output, gate_capacitance=gate, plate_capacitance=plate,
         trim_zero=trim["0"] - both[model.CALIBRATION_LEVEL],
         trim_weights=tuple(trim[f"b{bit}"] - trim["0"] for bit in range(model.BITS)),
         trim_half=trim["h"] - trim["0"],
-        comparator_offset=tuple(offsets),
-        comparator_noise=number(found["comparator_noise"][0][0], "comparator noise") / abs(gain["0"]),
-        buffer_noise=number(found["buffer_noise"][0][0], "buffer noise"),
-        temperature=temperature)
+        comparator_offset=offsets,
+        temperature=temperature,
+        **shared)
 
 
 # the untrimmed transient
@@ -224,17 +389,22 @@ def simulated_residuals(table):
     ph1 = measure.signal(table, "ph1")
     lines = measure.phases(time, ph1, measure.signal(table, "ph2"), float(ph1.max()))
     # the warm-up line starts with PH1 high, so it has no rising edge and no line
-    if len(lines) != len(LEVELS):
-        raise measure.MeasureError(f"{len(lines)} whole lines after the warm-up, expected {len(LEVELS)}")
+    if len(lines) != len(RUN_LEVELS):
+        raise measure.MeasureError(f"{len(lines)} whole lines after the warm-up, expected {len(RUN_LEVELS)}")
     far = measure.signal(table, "far")
     level = measure.signal(table, "level")
     result = {}
-    for line, expected in zip(lines, (1.3, 2.4, 1.85)):
+    for line, (expected, _) in zip(lines, RUN_LEVELS):
         value = measure.at(time, level, line[3])
         if abs(value - expected) > LEVEL_TOLERANCE:
             raise measure.MeasureError(f"level {value} V in a line that should be at {expected} V")
         result[expected] = measure.signed_residual(time, far, value, line)
     return result
+
+
+def predicted_residuals(column):
+    """The model's untrimmed residual in each line of the transient run."""
+    return {level: column.untrimmed(level, step) for level, step in RUN_LEVELS}
 
 
 # the driver
@@ -250,28 +420,46 @@ def driver_figures(columns, folder):
                                  f"{1e3 * result['trimmed'][index, place]:.5f}"])
     sigma = {name: 1e3 * values.std(axis=0, ddof=1) for name, values in result.items()}
     quantisation = 1e3 * (result["trimmed"] - result["unquantised"]).std(axis=0, ddof=1)
+    low, high = model.spread_interval(columns, DRIVER_COLUMNS, DRIVER_SEED, SPREAD_RESAMPLES)
+    untrimmed = np.array([[column.untrimmed(level) for level in LEVELS] for column in columns])
     return {"column_sigma_mv": float(sigma["trimmed"].max()),
+            "column_sigma_low_mv": 1e3 * low,
+            "column_sigma_high_mv": 1e3 * high,
             "column_sigma_untrimmed_mv": float(sigma["untrimmed"].max()),
             "column_sigma_unquantised_mv": float(sigma["unquantised"].max()),
             "quantisation_sigma_mv": float(quantisation.max()),
             "column_mean_trimmed_mv": float(1e3 * np.abs(result["trimmed"].mean(axis=0)).max()),
-            "kt_c_uv_estimate": 1e6 * float(np.mean([column.kt_c() for column in columns])),
-            "buffer_noise_uv_estimate": 1e6 * float(np.mean([column.buffer_noise for column in columns])),
-            "comparator_noise_uv_estimate": 1e6 * float(np.mean([column.comparator_noise for column in columns])),
+            "draws_untrimmed_sigma_mv": float(1e3 * untrimmed.std(axis=0, ddof=1).max()),
             "draws": len(columns)}
 
 
 def column_figures(column):
-    figures = {f"predicted_{tag}_mv": 1e3 * column.untrimmed(level) for tag, level in zip(("low", "mid", "high"), LEVELS)}
+    level = model.CALIBRATION_LEVEL
+    terms = {name: 1e3 * value for name, value in column.terms(level).items()}
+    figures = {f"predicted_{tag}_mv": 1e3 * column.untrimmed(value) for tag, value in zip(("low", "mid", "high"), LEVELS)}
+    figures["untrimmed_predicted_mv"] = max(abs(figures[f"predicted_{tag}_mv"]) for tag in ("low", "mid", "high"))
+    figures |= {f"term_{name}_mv": value for name, value in terms.items()}
     figures |= {
-        "gain_one_db": 20 * np.log10(min(column.gain_one.values())),
-        "gain_two_db": 20 * np.log10(min(column.gain_two(level) for level in LEVELS)),
+        "gain_one_db": 20 * np.log10(min(column.open_loop_gain.values())),
+        "hold_share": min(column.hold_share.values()),
+        "hold_share_model": column.model_share(),
         "hold_pf": 1e12 * column.hold_capacitance,
-        "charge_fc": 1e15 * column.injected_charge(model.CALIBRATION_LEVEL),
-        "charge_change_fc": 1e15 * (column.injected_charge(2.4) - column.injected_charge(1.3)),
-        "offset_mv": 1e3 * column.phase_one_error[model.CALIBRATION_LEVEL],
+        "output_ff": 1e15 * column.output_capacitance,
+        "gate_ff": 1e15 * column.gate_capacitance,
+        "plate_ff": 1e15 * column.plate_capacitance,
+        "t1_charge_fc": 1e15 * column.switch_charge[level],
+        "t1_charge_change_fc": 1e15 * (column.switch_charge[2.4] - column.switch_charge[1.3]),
+        "line_charge_fc": 1e15 * column.line_charge[level],
+        "t2_charge_fc": 1e15 * column.plate_charge[level],
+        "t3_charge_fc": 1e15 * column.release_charge[level],
+        "t2_lead_ns": 1e9 * min(column.t2_lead.values()),
+        "leakage_pa": 1e12 * max(column.leakage.values(), key=abs),
+        "t1_overlap_af": 1e18 * column.overlaps["t1"][level],
+        "t2_overlap_af": 1e18 * column.overlaps["t2"][level],
+        "t3_overlap_af": 1e18 * column.overlaps["t3"][level],
+        "offset_mv": 1e3 * column.phase_one_error[level],
         "offset_change_uv": 1e6 * max(abs(value) for value in column.offset_change.values()),
-        "settle_error_uv": 1e6 * max(abs(value) for value in column.settle_error.values()),
+        "approach_us": 1e6 * column.time_constant,
         "trim_step_mv": 1e3 * column.step,
         "trim_half_mv": 1e3 * column.trim_half,
         "trim_low_mv": 1e3 * column.trim(0),
@@ -286,27 +474,30 @@ def column_figures(column):
 
 def main():
     parser = argparse.ArgumentParser(description="column model against the transistors")
-    parser.add_argument("--seeds", type=int, default=10, help="draws for the driver in a nominal run")
+    parser.add_argument("--draws", type=int, default=LEAST_DRAWS, help="mismatch draws for the driver in a nominal run")
     arguments = parser.parse_args()
     try:
+        if arguments.draws < LEAST_DRAWS:
+            raise measure.MeasureError(f"{arguments.draws} draws; the driver's spread needs at least {LEAST_DRAWS}")
         folder = Path(measure.environment("SIGNOFF_DIR"))
         header_path, netlist = measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST")
         temperature = number(measure.environment("SIGNOFF_TEMP"), "temperature")
         header = Path(header_path).read_text()
 
-        log = simulate(folder, header_path, netlist, True, "model")
-        column = characterise(log, temperature)
+        column = characterise(simulate(folder, header_path, netlist, True, "model"), temperature)
         simulated = simulated_residuals(measure.read_table(folder / "untrimmed.txt"))
+        predicted = predicted_residuals(column)
         figures = {f"simulated_{tag}_mv": 1e3 * simulated[level] for tag, level in zip(("low", "mid", "high"), LEVELS)}
         figures |= column_figures(column)
-        figures["residual_error_mv"] = 1e3 * max(abs(column.untrimmed(level) - simulated[level]) for level in LEVELS)
+        figures["residual_error_mv"] = 1e3 * max(abs(predicted[level] - simulated[level]) for level in LEVELS)
 
         if "_mismatch" not in header:
             columns = []
-            for seed in range(1, arguments.seeds + 1):
+            for seed in range(1, arguments.draws + 1):
                 draw = folder / f"header_seed_{seed}.spice"
                 draw.write_text(mismatch_header(header, seed))
-                columns.append(characterise(simulate(folder, draw, netlist, False, f"draw_{seed}"), temperature))
+                log = simulate(folder, draw, netlist, False, f"draw_{seed}")
+                columns.append(characterise(log, temperature, column))
             figures |= driver_figures(columns, folder)
         measure.report(figures)
     except (measure.MeasureError, model.ModelError) as error:

@@ -1,6 +1,6 @@
-"""Figures of the column and untrimmed benches.
+"""Figures of the column and untrimmed benches, and the opening of T1 and T2.
 
-usage: post_column.py column TABLE | post_column.py untrimmed TABLE
+usage: post_column.py column TABLE | post_column.py untrimmed TABLE | post_column.py switches TABLE
 """
 
 import sys
@@ -24,9 +24,16 @@ def sequence(table, after):
 
 
 def levels(table, lines):
+    """The level of each line at the end of its phase two, where the residual is judged."""
     time = measure.signal(table, "time")
     level = measure.signal(table, "level")
     return [measure.at(time, level, line[3]) for line in lines]
+
+
+def phase1_levels(table, lines):
+    time = measure.signal(table, "time")
+    level = measure.signal(table, "level")
+    return [measure.at(time, level, line[1]) for line in lines]
 
 
 def residual_mv(table, lines):
@@ -37,12 +44,34 @@ def residual_mv(table, lines):
 
 
 def full_steps(table, lines):
-    """Indices of the lines that follow a change of the level by a volt or more."""
-    values = levels(table, lines)
-    found = [index for index in range(1, len(values)) if abs(values[index] - values[index - 1]) >= FULL_STEP]
+    """Indices of the lines whose level changed by a volt or more as their phase one began."""
+    before = levels(table, lines)
+    values = phase1_levels(table, lines)
+    found = [index for index in range(1, len(values)) if abs(values[index] - before[index - 1]) >= FULL_STEP]
     if not found:
-        raise measure.MeasureError("no full-scale step in the sequence")
+        raise measure.MeasureError("no full-scale step at the start of a line")
     return found
+
+
+def settling_line(table, lines):
+    """Index of the first line whose level rises by a volt or more as its phase two begins."""
+    start = phase1_levels(table, lines)
+    end = levels(table, lines)
+    found = [index for index in range(len(lines)) if end[index] - start[index] >= FULL_STEP]
+    if not found:
+        raise measure.MeasureError("no rising full-scale step at the start of a phase two")
+    return found[0]
+
+
+def phase1_settle_time(table, lines, index):
+    """From the level change to within the band of the far end's own value at the end of phase one."""
+    time = measure.signal(table, "time")
+    change = measure.change_time(time, measure.signal(table, "level"), lines[index - 1][3], lines[index][1])
+    return measure.settle_to_final(time, measure.signal(table, "far"), change, lines[index][1], SETTLE_BAND)
+
+
+class Unmeasured(str):
+    """Why a figure has no value."""
 
 
 def column_lines(table):
@@ -68,22 +97,32 @@ def column_figures(table):
     release, done_at, lines = column_lines(table)
     values = levels(table, lines)
     steps = full_steps(table, lines)
-    rising = [index for index in steps if values[index] > values[index - 1]]
-    if not rising:
-        raise measure.MeasureError("no rising full-scale step in the sequence")
-    step = lines[rising[0]]
-    settle = measure.settle_time(time, far, values[rising[0]], step[2], step[3], SETTLE_BAND)
-    # not judged: the same band reached within phase one, from the level change
-    settle_phase1 = measure.settle_time(time, far, values[rising[0]], step[0], step[1], SETTLE_BAND)
+
+    # a far end that ends phase two outside the band has no settling time; it is
+    # reported without a number, so the settling row fails and the others keep theirs
+    step = settling_line(table, lines)
+    missed = measure.signed_residual(time, far, values[step], lines[step])
+    if abs(missed) > SETTLE_BAND:
+        settle = Unmeasured(f"the far end ends phase two {missed * 1e3:+.3g} mV from {values[step]:g} V, "
+                            f"outside the {SETTLE_BAND * 1e3:g} mV band")
+    else:
+        settle = 1e6 * measure.settle_time(time, far, values[step], lines[step][2], lines[step][3], SETTLE_BAND)
+    settle_phase1 = measure.worst(phase1_settle_time(table, lines, index) for index in steps)
+
     # T1 opens as PH1 falls; the approach is extrapolated from the last microsecond
     phase1 = measure.worst(measure.remaining_error(time, out, lines[index][1] - 20e-9, 0.5e-6) for index in steps)
+
     last = lines[-1]
     period = lines[-1][0] - lines[-2][0]
     if last[0] + period > time[-1] + 1e-9:
         raise measure.MeasureError("the run ends before the last line does")
+    # the residual rows hold the lines whose level the hold sampled in phase one; the
+    # line that steps in phase two is judged by its settling
+    held = [line for index, line in enumerate(lines) if index != step]
     return {
-        "residual_mv": residual_mv(table, lines),
-        "settle_us": settle * 1e6,
+        "residual_mv": residual_mv(table, held),
+        "settle_us": settle,
+        "settle_residual_mv": 1e3 * abs(missed),
         "settle_phase1_us": settle_phase1 * 1e6,
         "done_us": (done_at - release) * 1e6,
         "iq_ua": measure.average_current(time, supply, last[0], last[0] + period) * 1e6,
@@ -91,17 +130,59 @@ def column_figures(table):
     }
 
 
+def report(figures):
+    for name, value in figures.items():
+        if isinstance(value, Unmeasured):
+            print(f"{name} = none ({value})")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
 def untrimmed_figures(table):
     return {"residual_mv": residual_mv(table, untrimmed_lines(table))}
 
 
+def switch_openings(table):
+    """For each gray-level line, the half-supply crossings of the T1 and T2 gates as PH1 falls.
+
+    Times are in seconds from PH1's own half-supply crossing. A switch opens at the later
+    crossing of its two gates.
+    """
+    time = measure.signal(table, "time")
+    half = float(measure.signal(table, "ph1").max()) / 2
+    gates = (("p1f", False), ("p1fb", True), ("p1s", False), ("p1sb", True))
+    result = []
+    for line in column_lines(table)[2]:
+        crossings = {name: measure.first_crossing(time, measure.signal(table, name), half, line[0], line[2], rising)
+                     - line[1] for name, rising in gates}
+        crossings["t1"] = max(crossings["p1f"], crossings["p1fb"])
+        crossings["t2"] = max(crossings["p1s"], crossings["p1sb"])
+        result.append((line, crossings))
+    return result
+
+
+def print_switches(table):
+    names = ("p1fb", "p1f", "p1sb", "p1s", "t1", "t2")
+    openings = switch_openings(table)
+    values = phase1_levels(table, [line for line, _ in openings])
+    print("ns from PH1 falling through half supply to each gate's crossing; a switch opens at its later gate")
+    print("line (us)  level (V)" + "".join(f"{name.upper() if name[0] == 't' else name:>8}" for name in names) + "   first")
+    for (line, crossings), level in zip(openings, values):
+        first = "T1" if crossings["t1"] < crossings["t2"] else "T2"
+        times = "".join(f"{crossings[name] * 1e9:8.2f}" for name in names)
+        print(f"{line[0] * 1e6:9.1f}  {level:9.2f}{times}   {first}")
+
+
 def main():
-    if len(sys.argv) != 3 or sys.argv[1] not in ("column", "untrimmed"):
-        sys.exit("usage: post_column.py column|untrimmed TABLE")
+    modes = ("column", "untrimmed", "switches")
+    if len(sys.argv) != 3 or sys.argv[1] not in modes:
+        sys.exit("usage: post_column.py column|untrimmed|switches TABLE")
     try:
         table = measure.read_table(measure.run_file(sys.argv[2]))
-        figures = column_figures(table) if sys.argv[1] == "column" else untrimmed_figures(table)
-        measure.report(figures)
+        if sys.argv[1] == "switches":
+            print_switches(table)
+        else:
+            report(column_figures(table) if sys.argv[1] == "column" else untrimmed_figures(table))
     except measure.MeasureError as error:
         sys.exit(f"post_column: {error}")
 

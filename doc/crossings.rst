@@ -454,3 +454,55 @@ and its table was printed by ``scripts/rest_record.py``. All 500 runs completed.
      - 0.432
      - 7.8
      - 2.224
+
+Slow phase edges
+----------------
+
+The edge time of PH1 and PH2 is the parameter phase_edge of the benches' shared stimulus, 10 ns by default. Each edge is centred on its half-supply crossing, so the 100 ns gap between the phases stays the same for any edge time. The column bench ran with 10 ns and 50 ns edges at typical and slow_cold, with nominal devices, on the extracted core with every other block as a schematic. The run was made outside CI with::
+
+    make slow-edges JOBS=2
+
+which runs ``signoff sim -j 2 signoff/isabo.toml column --corner typical,slow_cold --samples 0 --at phase_edge=10n,50n`` and then prints, with ``python3 benches/post_column.py switches``, the time at which each gate of T1 (P1F, P1FB) and T2 (P1S, P1SB) crosses half supply after PH1 falls through half supply. A switch opens at the later of its two gates. The four runs took 4.5 minutes on two cores.
+
+.. list-table:: Column bench with 10 ns and 50 ns phase edges
+   :header-rows: 1
+
+   * - corner
+     - edge (ns)
+     - residual_mv
+     - settle_residual_mv
+     - settle_phase1_us
+     - T1 opens (ns)
+     - T2 opens (ns)
+   * - typical
+     - 10
+     - 0.505
+     - 33.04
+     - 3.179
+     - 2.87
+     - 9.25 to 9.29
+   * - typical
+     - 50
+     - 0.323
+     - 33.04
+     - 3.180
+     - 6.55 to 6.56
+     - 17.66 to 17.72
+   * - slow_cold
+     - 10
+     - 0.466
+     - 29.90
+     - 3.545
+     - 3.17 to 3.18
+     - 9.85 to 9.90
+   * - slow_cold
+     - 50
+     - 0.313
+     - 29.91
+     - 3.546
+     - 7.15 to 7.17
+     - 18.75 to 18.83
+
+T1 opens before T2 at the end of every phase one in all four runs. With 50 ns edges both switches open later, and the gap between them grows from 6.4 to 6.7 ns to 11.1 to 11.7 ns. The residual of the six lines whose level changes at PH1 rising (residual_mv) falls from about 0.5 mV to about 0.3 mV, and the phase-one settling does not change, so no row on the residual is missed with the slower edges.
+
+The settling row is missed with both edge times, because of the line whose level rises from 1.3 V to 2.4 V as PH2 rises (settle_residual_mv, its far end against VIN at the end of that phase two). Its far end comes within 4 mV of its own final value 2.6 us (typical) and 2.8 us (slow_cold) after PH2 rises, but that value lies 30 to 33 mV above VIN, so the bench prints settle_us without a number. The edge time plays no part in it: in phase two plate B of the hold capacitor follows OUT up by 1.1 V, and the capacitance on INN that does not follow takes part of the charge (see the design notes on the level step in phase two). A copy of the column bench that also recorded INN and plate B at slow_cold showed the held voltage falling by 30.3 mV on the extracted core and by 20.4 mV on the schematic, while the amplifier's own offset stayed at -0.41 mV. These runs were made before residual_mv left that line out; the figures above are read from their tables with the present post.

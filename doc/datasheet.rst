@@ -272,17 +272,43 @@ Outside CI, the crossings of the supply, temperature and process ranges and a 10
 Column model
 ------------
 
-The model (model/isabo_model.py) predicts the residual at the end of phase two from figures that the model bench measures on the blocks in the same ngspice session as the transistor run, so both share one mismatch draw. CH stores the phase-one error e1 (Vout - Vin with T1 closed). Through the hold, the voltage across CH then moves by dc (the charge and feedthrough of T1, and droop) and by e_s, the error left when T1 opens after the level has changed. In phase two, CH sits in series with INN, the loop gain is A2 = A1 CH / (CH + C_INN), and the residual is
+The model (model/isabo_model.py) predicts the residual at the end of phase two from block figures alone. After T1 opens, INN keeps its charge except for what the switches and their phase lines put on it, and in phase two plate B of CH sits on OUT. With C_H the hold capacitance between INN and plate B, C_O the wiring from INN to OUT, C_G the rest of INN's capacitance (the input devices' gates and the wiring to quiet nets), C_T their sum and A the open-loop gain, charge conservation on INN gives
 
-    r = e1 / (1 + A2) - A2 / (1 + A2) (dc + e_s - d_os)
+    e2 = [(C_O + C_T / A) e1 + C_T d_os - C_H e_s - q] / (C_H + C_O + C_T / A)
 
-where d_os is the offset that only phase two sees and C_INN is the wiring capacitance of INN in the extracted core (the input device's gate is left out, which moves A2 by a few percent). The trim adds the measured shift of the DAC at the applied code, bit by bit and with its half element. Each search is simulated decision by decision, with the comparator's measured offset in each swap state and its noise.
+where e1 is the buffer's phase-one offset at the level, d_os the offset that phase two alone sees, e_s the settling error stored on CH when T1 opens, and q the charge put on INN from T1 opening to the end of phase two: T1's own charge with its phase lines, the coupling of the phase-two lines, T2's charge if T2 opened first, and the leakage onto INN over 10 us. The model keeps each of these as a term of its own. The trim adds the measured shift of the DAC at the applied code, bit by bit and with its half element, and each search is simulated decision by decision with the comparator's measured offset in each swap state and its noise.
 
-The bench measures e1, d_os and the trim DAC's shifts at the operating point, the loop gain A1 at 1 kHz (the DC gain is higher, and is hidden under the offset's common-mode slope), dc in one hold step at each level, the settling error in phase one after each level change of the run, the comparator's preamplifier offset and gain, CH from the devices, and two noise estimates from .noise: the comparator's input noise and the buffer's noise at the far end. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure below is an estimate.
+The model bench (benches/model_bench.py) measures the block figures and runs the untrimmed transient in one ngspice session, so they share one mismatch draw:
 
-The driver's spread is drawn from the mean and covariance of ten characterised draws (seeds 1 to 10 of the kit's mismatch models at typical), for 256 columns with a fixed seed. kT/C, the buffer noise and the comparator noise are drawn for every line and every decision.
+.. list-table:: Block figures
+   :header-rows: 1
 
-.. list-table:: Error budget at typical, from the model bench of the CI run (nominal run, which characterises ten draws)
+   * - figure
+     - how it is measured
+   * - C_H, C_O, C_G
+     - CH from the kit's cap_cmim at its drawn size, the wiring of INN from the extracted netlist, the input devices' gate capacitance (cgg) at the operating point
+   * - e1 at 1.3, 1.85 and 2.4 V
+     - DC sweep of the level in phase one
+   * - A
+     - .ac through T1 at 1 kHz (the DC gain is higher and hidden under the offset's common-mode slope)
+   * - d_os
+     - operating points with both phases high against phase one
+   * - charge of T1, T2 and T3, leakage onto INN, the order in which T1 and T2 open
+     - the switches with their own phase inverters and wiring, copied from the core's netlist, each between a source at the level and a known capacitance (what INN or plate B presents within the edge), in a run of their own (benches/switches.sp)
+   * - gate overlap of each switch onto its held node
+     - operating point of the same copy in each phase
+   * - approach time constant of phase one
+     - .ac of the error across CH at 1 kHz
+   * - hold's share of INN, (C_H + C_O) / C_T
+     - phase-two against phase-one loop gain at 100 kHz, compared with the capacitances only
+   * - trim DAC, comparator offsets
+     - operating points at code 0, each bit, the half element and code 31; preamplifier operating point and .tf in both swap states
+   * - noise
+     - .noise of the comparator's preamplifier and of the buffer at the far end, estimates
+
+No figure of the prediction is read across CH or at OUT in a transient of the column. The driver's spread over 256 columns is drawn from the mean and covariance of 30 mismatch draws of the block figures (seeds 1 to 30 of the kit's mismatch models at typical), and the interval printed beside it is the 2.5 to 97.5% range of the same spread over 100 resamples of those draws. kT/C, the buffer noise and the comparator noise are drawn for every line and every decision.
+
+.. list-table:: Error budget at typical, nominal devices, model bench at typical with nominal devices (the CI run's nominal model run), extracted core
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -290,52 +316,44 @@ The driver's spread is drawn from the mean and covariance of ten characterised d
      - before trim
      - after trim
      - source
-   * - stored offset returned through the phase-two loop gain (offset 2.0 mV sigma over the seeds, A1 of 54 dB at 1 kHz)
-     - below 1 uV
-     - below 1 uV
-     - extracted core
-   * - charge and feedthrough of T1 at 1.85 V (-0.65 fC across CH)
-     - +0.32 mV
+   * - T1's charge with its phase lines at 1.85 V (-0.47 fC into 180 fF, CH 2.04 pF)
+     - +0.23 mV
      - removed, up to the quantisation
-     - extracted core
-   * - its change with the level (1.33 fC between 1.3 and 2.4 V)
-     - +0.56 mV at 1.3 V, -0.09 mV at 2.4 V
-     - +0.25 mV at 1.3 V, -0.41 mV at 2.4 V
-     - extracted core
-   * - offset change between the phases
-     - 0.3 uV at most
-     - 0.3 uV at most
-     - extracted core
-   * - error left when T1 opens
-     - below 0.1 uV
-     - below 0.1 uV
-     - extracted core
-   * - kT/C of CH (2.04 pF), estimate
+     - model, from the switch run
+   * - its change with the level (1.20 fC between 1.3 and 2.4 V)
+     - +0.46 mV at 1.3 V, -0.12 mV at 2.4 V
+     - +0.22 mV at 1.3 V, -0.36 mV at 2.4 V
+     - model, from the switch run
+   * - leakage onto INN over 10 us (2.3 pA, most of it the simulator's 1e12 Ohm shunt on every node)
+     - 9 uV
+     - 9 uV
+     - model, from the switch run
+   * - phase-two lines, T2 (opens 6.4 ns after T1), stored offset, offset change
+     - below 4 uV each
+     - below 4 uV each
+     - model
+   * - kT/C of CH, estimate
      - 45 uV rms
      - 45 uV rms
-     - model, CH of the extracted core
+     - model
    * - buffer noise at the far end, estimate from .noise
      - 80 uV rms
      - 80 uV rms
      - extracted core
    * - trim quantisation (half step 0.78 mV, step 1.59 mV, range -25.0 to +25.0 mV)
      - none
-     - 0.34 mV sigma
+     - 0.35 mV sigma
      - model
-   * - comparator offset (1.3 mV sigma over the seeds)
-     - none
-     - cancelled by the swapped search
-     - schematic
    * - comparator input noise, estimate from .noise
      - none
      - 125 uV rms in each decision
      - schematic
    * - column-to-column sigma over 256 columns
      - 0.10 mV
-     - 0.36 mV
+     - 0.36 mV (0.31 to 0.37 mV over resampled draws)
      - model
 
-Untrimmed, the hold leaves nearly the same residual in every column (0.30 to 0.36 mV at 1.85 V over ten seeds), so the trim's half-step quantisation is the largest column-to-column term after trim. The trim range and step are the specification's, so the quantisation stays. The model agrees with the untrimmed transistor run to 12 uV or better at every seed.
+The model reads T1's charge about 20% low at 1.3 V, where the NMOS half dominates (0.46 mV predicted against 0.57 mV in the transistor run of the same netlist), because a lumped known capacitance does not give the switch quite the impedance that the hold network and the input devices give it (see the design notes). The hold's share of INN from .ac is 0.985 against 0.952 from the capacitances, because the input devices' source follows their gate; the share enters the prediction only through C_T / A and the offset change, both of which stay below a microvolt.
 
 Main curves
 -----------
@@ -356,7 +374,7 @@ Each figure is drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from
 
 .. figure:: figures/model_histogram.png
 
-   The model's 256-column driver at typical: residual before and after trim at each level (bench model, nominal run, ten characterised draws on the extracted core).
+   The model's 256-column driver at typical: residual before and after trim at each level (bench model, nominal run, 30 draws of the block figures on the extracted core).
 
 .. figure:: ../layout/isabo_core.png
 

@@ -137,3 +137,34 @@ Model agreement taken for a figure without its prefix
 -----------------------------------------------------
 
 The first clean-clone CI run with the model bench failed the model_agreement row, because signoff read residual_error_mv = 0.0118 against a limit of 1 mV as a figure that had lost its unit's prefix. The figure is in millivolts as printed, since the model follows the transistors to about 10 uV, so the bench lists it under as_printed. The next clean-clone run passed every row.
+
+Model restated the hold run
+---------------------------
+
+The first column model took the change across CH from a hold transient of the same column, seed and corner that it was compared with, so halving CH in the model left its prediction where it was, and its agreement with the transistors could not fail. The model now builds the hold term from block figures alone: the charge that each switch releases in a run of the switches with their own phase inverters and wiring, copied from the core's netlist, CH from the kit's cap_cmim at its drawn size, the wiring of INN and plate B from the extracted netlist, the input devices' gate capacitance at the operating point, the offset from a DC sweep and the loop gain from .ac. No figure of the prediction is read across CH or at OUT in a transient of the column.
+
+Switch charge depends on what INN presents
+------------------------------------------
+
+The charge that T1 leaves on INN as it opens depends on the impedance of each side during the edge. With T1 between OUT and an ideal 2 pF capacitor, the switch run gave -0.23 fC at 1.85 V, and with 0.12 pF -0.52 fC, against -0.67 fC that the whole core leaves (typical, nominal devices, extracted core). Within the edge, R2 holds VINS no better than its own wiring, so INN sees its gate and wiring with CH in series with plate B's wiring, about 180 fF. The switch run now puts that capacitance on INN's side. The model then follows the transistors to about 0.1 mV, and it still reads the T1 charge about 15% low at 1.3 V, where the NMOS half dominates. With OUT forced by a source in the whole core, the charge was -1.13 fC at 1.3 V against -0.95 fC in the switch run, so the rest comes from the real hold network and input devices rather than from the buffer's response.
+
+Phase-two operating point in a mismatch draw
+--------------------------------------------
+
+The phase-two loop gain needs a DC path for INN, which a 100 MOhm resistor to OUT gives. In the first draw at reltol=1e-6 that operating point failed gmin and source stepping, and ngspice fell back on a transient operating point. The hold's share of INN is now read as the ratio of the phase-two and phase-one loop gains at 100 kHz, where the resistor is a hundredth of CH's impedance, at reltol=1e-4, in the nominal run only. Mismatch barely moves it, and the model uses it only as a check of its capacitances.
+
+Level step in phase two
+-----------------------
+
+With the level rising from 1.3 V to 2.4 V as PH2 rises, the case of the settling row, the far end ends phase two 30 to 33 mV above VIN (column bench, typical and slow_cold, extracted core), while every line whose level changes at PH1 rising leaves under 0.6 mV. In phase two plate B follows OUT, and INN follows plate B only in the ratio of CH to all the capacitance on INN. The share that does not follow the level (the input devices' gate to their drain and to the substrate, and the wiring to quiet nets) takes part of the held charge, so the output tracks a step made after the hold by about 97% of its size. Three attempts were made, on a copy of the core outside the project:
+
+1. As built: 30.3 mV at slow_cold on the extracted core, 20.4 mV on the schematic, with 20 x 2 um input devices (about 90 fF of gate) and 22 fF of INN wiring to nets that do not follow the level, 19.6 fF of it to VSS.
+2. Input devices of 4 x 0.5 by 0.5 um, the same W/L: the step leaves 1.7 mV on the schematic at typical, but INN then has so little capacitance of its own that every phase edge kicks OUT by 30 to 40 mV, and the stability bench reads 54 to 120% (schematic, three corners), where the limit is 10%.
+3. The same devices, with T2 closing before T1 at the start of phase one (long pull-downs in T1's inverters, a short one in T2's): 1.66 mV for the step, and 54 to 116% on the stability bench.
+
+The wiring alone leaves about 1.1 V x 22 fF / 2.09 pF, about 11.6 mV, so the step can meet 4 mV only with INN routed against OUT or CHB instead of VSS, together with smaller input devices and a way to damp the phase-edge kicks. That needs the core's redraw. The core is unchanged, the line is judged by the settling row alone (settle_residual_mv is printed beside it), and the settling row stands in the pending list.
+
+A settling failure voided every figure
+--------------------------------------
+
+The first column post with the step in phase two raised an error when the far end never came within the band, so the run gave no figure and every column row failed. It now prints settle_us without a number and its reason, and only the settling row fails.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case, its severity, what was done and the test or run that covers it. Findings R1 to R10 come from the first review of the plan. S1 to S4 come from a second reading of the plan and the specification, in which no simulation was run. T1 to T5 come from the review of the first whole column, which read the as-built netlists and ran the column at further corners and seeds.
+The architecture was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case, its severity, what was done and the test or run that covers it. Findings R1 to R10 come from the first review of the plan. S1 to S4 come from a second reading of the plan and the specification, in which no simulation was run. T1 to T5 come from the review of the first whole column, which read the as-built netlists and ran the column at further corners and seeds. U1 to U11 come from the review of the first release, which read the whole project and ran the extracted column at further gray levels, corners and seeds.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,58 @@ The architecture was reviewed before design work by reviewers who had no part in
      - serious, no row
      - Two benches find the trim with the transistor comparator at one temperature and drive 1.3, 2.4, 1.3 and 1.85 V at the other, in one ngspice session, so the mismatch draw is kept. Their search follows the calibration logic step by step.
      - Rows crossing_cold_to_hot and crossing_hot_to_cold, at most 4 mV with 5 seeds at slow_cold and fast_hot, extracted core, in CI.
+   * - U1
+     - The settling row could not fail: every level changed at PH1 rising and settled in phase one, so settle_us read 0, and the phase-one settling was judged by nothing.
+     - serious
+     - One line of the column bench now rises from 1.3 to 2.4 V as PH2 rises, and settle_us times it from the start of phase two. The offset hold follows a step made in phase two only in the ratio of CH to all of INN's capacitance, so that line ends phase two about 30 mV above VIN, and the settling row is not met. Three attempts and the analysis are in the design notes (level step in phase two); the fix needs INN rerouted in the core's redraw. The phase-one settling, from the level change to within 4 mV of the far end's own phase-one value, has its own row.
+     - Row settling (column bench, listed in the pending list with its figures); row settle_phase1 (every corner, extracted core); settle_residual_mv printed beside it; measurement tests of the step at PH2 rising.
+   * - U2
+     - 256 columns on one gamma tap move 0.56 nC at each level change and raise the share of the positive path through CH, which costs phase-one margin at sf and 85 C.
+     - serious
+     - Not built in this work. The shared-reference slice, its rows and the phase-one margin against the tap's impedance come with the column among its neighbours.
+     - None yet.
+   * - U3
+     - The drawn core is a 141 um column pitch and about 40% empty; a 256-column driver would be 36 mm wide.
+     - serious, budget
+     - Not built in this work. Every block is to be drawn to one column pitch, with the MIM capacitors over the transistor rows.
+     - None yet.
+   * - U4
+     - The model restated the hold transient that it was compared with, so halving CH did not move it, model_agreement could not fail, and the spread came from ten draws.
+     - serious
+     - The hold term is built from block figures: each switch's charge and overlap from a run of the switches alone into a known capacitance, CH from the kit's cap_cmim at its drawn size, INN's gate and wiring capacitance, the offset from a DC sweep and the loop gains from .ac. The spread comes from 30 draws of those figures, with its sampling interval printed beside it.
+     - Row model_agreement (10 seeds at typical, extracted core); row model_untrimmed with the planted fault wide_t1_model; model tests in which halving CH doubles the injection term and doubling T1's charge doubles it; figures column_sigma_low_mv and column_sigma_high_mv.
+   * - U5
+     - With VDD up and VDDD at 0, the level-up shifters' outputs float, so the trim and the comparator may turn on.
+     - moderate
+     - A detector of the logic supply (isabo_vddd_detect), biased from VBN, holds all nine shifter outputs low through a series load switch and a pull-down while VDDD is below the level at which a shifter can switch.
+     - Rows supply_current_logic_off and calibration_after_logic_supply (bench supply_order, every corner); row level_shifter_errors, which now also checks the rest state with VDDD at 0.
+   * - U6
+     - The Miller capacitor's bottom plate faces the substrate on TRIMB.
+     - moderate
+     - Not built in this work; it belongs to the core's redraw.
+     - None yet.
+   * - U7
+     - The phase inverters share rows, ties and the n-well with the output pair, and the input pair and hold switches have no ring.
+     - moderate
+     - Not built in this work; it belongs to the core's redraw.
+     - None yet.
+   * - U8
+     - M8 and M10 are single unequal fingers, and the output ratios mix channel lengths.
+     - moderate
+     - Not built in this work; it belongs to the core's redraw.
+     - None yet.
+   * - U9
+     - Every hold bench used 10 ns phase edges.
+     - moderate
+     - The phases' edge time is a parameter of the benches' stimulus. With 50 ns edges T1 still opens first, about 11 ns before T2, and the residual of the lines held in phase one is unchanged or lower.
+     - make slow-edges, typical and slow_cold, nominal devices, extracted core (crossings record, slow phase edges).
+   * - U10
+     - Trimming widens the spread: the trim's quantisation is most of the trimmed column-to-column sigma.
+     - moderate
+     - None within the specification's 5-bit range. The model reports the quantisation as its own term and the datasheet states it.
+     - Figures quantisation_sigma_mv and column_sigma_mv of the model bench; the datasheet's error budget.
+   * - U11
+     - The column bench gave no figure for a draw whose phase-one offset exceeded 4 mV, because its phase-one settling demanded the far end within 4 mV of VIN.
+     - serious
+     - The phase-one settling is timed to within 4 mV of the far end's own value at the end of phase one, so every draw gives every figure.
+     - Measurement test with a 5 mV phase-one offset (tests/test_measure.py); row settle_phase1.

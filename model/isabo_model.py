@@ -12,6 +12,9 @@ TOP_CODE = (1 << BITS) - 1
 MID_CODE = TOP_CODE / 2
 LEVELS = (1.3, 1.85, 2.4)
 CALIBRATION_LEVEL = 1.85
+PHASE_TIME = 9.9e-6
+# from T1 opening to the end of phase two
+HOLD_TIME = 10.0e-6
 
 
 class ModelError(Exception):
@@ -19,19 +22,68 @@ class ModelError(Exception):
 
 
 # offset hold
+#
+# After T1 opens, INN keeps its charge except for what the switches and their
+# phase lines put on it. In phase two plate B of CH sits on OUT, so with
+#   C_H   the hold capacitance between INN and plate B
+#   C_O   the wiring between INN and OUT
+#   C_G   everything else on INN (the input device's gate and the wiring to quiet nets)
+#   C_T   = C_H + C_O + C_G, and A the buffer's open-loop gain,
+# charge conservation on INN and the buffer's own offset e1 give the residual
+#   e2 = [(C_O + C_T / A) e1 + C_T d_os - C_H e_s - q] / (C_H + C_O + C_T / A)
+# with d_os the offset that phase two alone sees, e_s the settling error stored on CH
+# and q the charge put on INN between T1 opening and the end of phase two.
 
-def hold_divider(hold_capacitance, inverting_capacitance):
-    """Share of an output change that reaches INN through CH in phase two."""
-    if hold_capacitance <= 0 or inverting_capacitance < 0:
-        raise ModelError(f"capacitances {hold_capacitance!r} F and {inverting_capacitance!r} F")
-    return hold_capacitance / (hold_capacitance + inverting_capacitance)
+def hold_denominator(hold, output, gate, gain):
+    """C_H + C_O + C_T / A, the capacitance that the held charge sees."""
+    if hold <= 0 or output < 0 or gate < 0:
+        raise ModelError(f"capacitances {hold!r}, {output!r} and {gate!r} F")
+    if gain <= 0:
+        raise ModelError(f"open-loop gain {gain!r} is not positive")
+    return hold + output + (hold + output + gate) / gain
 
 
-def injection_error(charge, capacitance):
-    """Voltage that a charge leaves on the hold capacitance."""
-    if capacitance <= 0:
-        raise ModelError(f"capacitance {capacitance!r} F is not positive")
-    return charge / capacitance
+def stored_offset_term(offset, hold, output, gate, gain):
+    """Part of the phase-one offset that the hold does not cancel."""
+    return (output + (hold + output + gate) / gain) * offset / hold_denominator(hold, output, gate, gain)
+
+
+def offset_change_term(change, hold, output, gate, gain):
+    """Offset seen in phase two only, divided by the hold's share of INN."""
+    return (hold + output + gate) * change / hold_denominator(hold, output, gate, gain)
+
+
+def settling_term(error, hold, output, gate, gain):
+    """Error stored on CH when T1 opens before the line has settled."""
+    return -hold * error / hold_denominator(hold, output, gate, gain)
+
+
+def injection_term(charge, hold, output, gate, gain):
+    """Output error from a charge put on INN after T1 opens."""
+    return -charge / hold_denominator(hold, output, gate, gain)
+
+
+def settling_error(step, time_constant, time):
+    """Error left on CH from a level step, time after the step, single-pole approach."""
+    if time_constant <= 0:
+        raise ModelError(f"time constant {time_constant!r} s is not positive")
+    return step * math.exp(-time / time_constant)
+
+
+def early_plate_charge(charge, lead, hold, plate):
+    """Charge that T2 leaves on INN's side when it opens before T1.
+
+    With T1 still closed, T2's charge moves plate B by charge / (C_H + C_B), and T1
+    then stores that move across CH. Opening after T1, T2 puts nothing on INN.
+    """
+    if lead >= 0:
+        return 0.0
+    return -charge * hold / (hold + plate)
+
+
+def droop_charge(leakage, time):
+    """Charge that leaks onto INN while it floats."""
+    return leakage * time
 
 
 def kt_c_noise(capacitance, temperature_c):
@@ -39,19 +91,6 @@ def kt_c_noise(capacitance, temperature_c):
     if capacitance <= 0:
         raise ModelError(f"capacitance {capacitance!r} F is not positive")
     return math.sqrt(BOLTZMANN * (temperature_c + KELVIN) / capacitance)
-
-
-def hold_residual(phase_one_error, gain_two, hold_error, offset_change):
-    """Vout - Vin at the end of phase two, before trim.
-
-    CH stores phase_one_error (Vout - Vin with T1 closed) and then moves by
-    hold_error (charge and feedthrough of T1, the error left when T1 opens, droop).
-    In phase two CH sits in series with INN, so the stored error returns divided by
-    the phase-two loop gain, and the hold's own error passes at the closed-loop gain.
-    offset_change is the offset that only phase two sees.
-    """
-    share = gain_two / (1 + gain_two)
-    return phase_one_error / (1 + gain_two) - share * hold_error + share * offset_change
 
 
 # trim DAC and comparator
@@ -115,19 +154,28 @@ def trimmed(residual, step, half_steps):
     return residual + trim_shift(half_steps, step)
 
 
-# column parameters from the characterisation
+# column parameters from the block figures
 
 @dataclass
 class Column:
-    """One column's measured parameters, at one corner and for one mismatch draw."""
+    """One column's block figures, at one corner and for one mismatch draw."""
 
-    phase_one_error: dict      # Vout - Vin with T1 closed, at each level (V)
-    gain_one: dict             # loop gain in phase one, at each level
+    phase_one_error: dict      # Vout - Vin in phase one, DC sweep, at each level (V)
+    open_loop_gain: dict       # loop gain through T1 at 1 kHz, at each level
+    hold_share: dict           # phase-two loop gain against phase one's from .ac, compared only
     offset_change: dict        # offset seen in phase two only, at each level (V)
-    hold_error: dict           # change of the voltage across CH through the hold, at each level (V)
-    settle_error: dict         # error on CH where T1 opens after the run's level change (V)
-    hold_capacitance: float    # CH (F)
-    inverting_capacitance: float   # INN to everything but CH (F)
+    switch_charge: dict        # T1 opening with its phase lines, onto INN (C)
+    line_charge: dict          # phase-two lines coupling onto INN (C)
+    leakage: dict              # current onto INN with T1 open (A)
+    plate_charge: dict         # T2 opening, onto plate B (C)
+    release_charge: dict       # T3 opening at the end of phase two, onto plate B (C)
+    t2_lead: dict              # T2 opens this long after T1 (s)
+    overlaps: dict             # switch -> {level: gate overlap onto its held node (F)}
+    hold_capacitance: float    # C_H, INN to plate B (F)
+    output_capacitance: float  # C_O, INN to OUT wiring (F)
+    gate_capacitance: float    # C_G, input device gate and INN wiring to quiet nets (F)
+    plate_capacitance: float   # plate B and VINS to quiet nets (F)
+    time_constant: float       # phase-one approach of the error across CH (s)
     trim_zero: float           # output shift at code 0 against the trim switched off (V)
     trim_weights: tuple        # shift of bits 0 to 4 (V)
     trim_half: float           # shift of the half-step element (V)
@@ -136,16 +184,34 @@ class Column:
     buffer_noise: float        # far-end noise, rms, estimate from .noise (V)
     temperature: float         # C
 
-    def gain_two(self, level):
-        return self.gain_one[level] * hold_divider(self.hold_capacitance, self.inverting_capacitance)
+    def capacitances(self):
+        return self.hold_capacitance, self.output_capacitance, self.gate_capacitance
 
-    def injected_charge(self, level):
-        """Charge that the hold step moves across CH, settling error left out (C)."""
-        return self.hold_error[level] * self.hold_capacitance
+    def hold_charge(self, level):
+        """Charge put on INN from T1 opening to the end of phase two (C), by source."""
+        return {"t1": self.switch_charge[level],
+                "lines": self.line_charge[level],
+                "t2": early_plate_charge(self.plate_charge[level], self.t2_lead[level],
+                                         self.hold_capacitance, self.plate_capacitance),
+                "droop": droop_charge(self.leakage[level], HOLD_TIME)}
 
-    def untrimmed(self, level):
-        error = injection_error(self.injected_charge(level), self.hold_capacitance) + self.settle_error[level]
-        return hold_residual(self.phase_one_error[level], self.gain_two(level), error, self.offset_change[level])
+    def terms(self, level, step=0.0):
+        """Each term of the untrimmed residual at a level (V), after a level step of `step`."""
+        capacitances = (*self.capacitances(), self.open_loop_gain[level])
+        terms = {"stored_offset": stored_offset_term(self.phase_one_error[level], *capacitances),
+                 "offset_change": offset_change_term(self.offset_change[level], *capacitances),
+                 "settling": settling_term(settling_error(step, self.time_constant, PHASE_TIME), *capacitances)}
+        for source, charge in self.hold_charge(level).items():
+            terms[source] = injection_term(charge, *capacitances)
+        return terms
+
+    def untrimmed(self, level, step=0.0):
+        return sum(self.terms(level, step).values())
+
+    def model_share(self):
+        """Share of INN that follows OUT in phase two, (C_H + C_O) / C_T."""
+        hold, output, gate = self.capacitances()
+        return (hold + output) / (hold + output + gate)
 
     def trim(self, half_steps):
         """Output shift of the trim DAC at a code given in half steps."""
@@ -225,3 +291,22 @@ def driver(columns, count=256, seed=1):
         result["trimmed"][index] = untrimmed + trim.trim(half_steps) + lines
         result["unquantised"][index] = untrimmed + ideal + lines
     return result
+
+
+def spread_interval(columns, count=256, seed=1, resamples=100):
+    """95% interval of the driver's trimmed sigma (V), from resampling the characterised draws.
+
+    The interval is the spread's own sampling uncertainty: each resample draws as many
+    columns as were characterised, with replacement, and builds a driver from them.
+    """
+    if resamples < 10:
+        raise ModelError(f"{resamples} resamples cannot give a 95% interval")
+    rng = np.random.default_rng(seed)
+    sigmas = []
+    for _ in range(resamples):
+        picked = [columns[index] for index in rng.integers(0, len(columns), len(columns))]
+        result = driver(picked, count, int(rng.integers(1 << 31)))
+        sigmas.append(result["trimmed"].std(axis=0, ddof=1).max())
+    low, high = np.percentile(sigmas, [2.5, 97.5])
+    return float(low), float(high)
+

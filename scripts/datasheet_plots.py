@@ -36,6 +36,9 @@ COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red
            "sf_cold": "tab:purple", "fs_cold": "tab:orange"}
 LEVELS = (1.3, 1.85, 2.4)
 TRIMMED_LIMIT_MV = 4.0
+SETTLE_BAND_MV = 4.0
+SETTLE_LIMIT_US = 8.0
+ZOOM_REACH_MV = 15.0
 UNTRIMMED_LIMIT_MV = 20.0
 MODEL_COLUMNS = 256
 MODEL_HEADER = ["column", "level_v", "untrimmed_mv", "trimmed_mv"]
@@ -202,13 +205,11 @@ def plot_transient(runs, output):
     level = measure.signal(first["table"], "level")
     whole.plot(time * 1e6, level, color="black", linestyle="--", linewidth=0.8, label="VIN level")
 
-    # zoom on the first rising full-scale step, the line the settling figure uses
-    levels = post_column.levels(first["table"], first["lines"])
-    rising = [index for index in post_column.full_steps(first["table"], first["lines"])
-              if levels[index] > levels[index - 1]]
-    if not rising:
-        raise PlotError("no rising full-scale step in the column run")
-    step = rising[0]
+    # zoom on the line of the settling row, whose level rises as phase two starts
+    step = post_column.settling_line(first["table"], first["lines"])
+    start_level = post_column.phase1_levels(first["table"], first["lines"])[step]
+    end_level = post_column.levels(first["table"], first["lines"])[step]
+    reach = ZOOM_REACH_MV
 
     for run in runs:
         table = run["table"]
@@ -220,8 +221,11 @@ def plot_transient(runs, output):
 
         line = run["lines"][step]
         target = post_column.levels(table, run["lines"])[step]
-        inside = (time >= line[0]) & (time <= line[3])
-        zoom.plot((time[inside] - line[0]) * 1e6, (far[inside] - target) * 1e3, color=colour, linewidth=0.9)
+        inside = (time >= line[2]) & (time <= line[3])
+        error = (far[inside] - target) * 1e3
+        zoom.plot((time[inside] - line[2]) * 1e6, error, color=colour, linewidth=0.9)
+        # a far end that settles away from VIN widens the view to show where it ends
+        reach = max(reach, 1.25 * abs(1e3 * measure.signed_residual(time, far, target, line)))
 
     whole.text(first["done"] * 1e6, 2.45, " DONE", fontsize=7, va="bottom")
     whole.set_xlabel("time (us)")
@@ -231,14 +235,14 @@ def plot_transient(runs, output):
     whole.set_title("reset, calibration at 1.85 V, gray levels", fontsize=8)
 
     line = first["lines"][step]
-    zoom.axhspan(-TRIMMED_LIMIT_MV, TRIMMED_LIMIT_MV, color="0.9", zorder=0)
-    zoom.axvline((line[2] - line[0]) * 1e6, color="0.4", linewidth=0.8)
-    zoom.text((line[2] - line[0]) * 1e6, 29, " PH2", fontsize=7, va="top")
-    zoom.set_ylim(-15, 30)
-    zoom.set_xlim(0, (line[3] - line[0]) * 1e6)
-    zoom.set_xlabel(f"time from {line[0] * 1e6:.0f} us (us)")
+    zoom.axhspan(-SETTLE_BAND_MV, SETTLE_BAND_MV, color="0.9", zorder=0)
+    zoom.axvline(SETTLE_LIMIT_US, color="0.4", linewidth=0.8)
+    zoom.text(SETTLE_LIMIT_US, 0.95 * reach, f" {SETTLE_LIMIT_US:g} us", fontsize=7, va="top")
+    zoom.set_ylim(-reach, reach)
+    zoom.set_xlim(0, (line[3] - line[2]) * 1e6)
+    zoom.set_xlabel("time from PH2 rising (us)")
     zoom.set_ylabel("far end - VIN level (mV)")
-    zoom.set_title(f"{levels[step - 1]:g} to {levels[step]:g} V line, 4 mV band", fontsize=8)
+    zoom.set_title(f"{start_level:g} to {end_level:g} V at PH2, {SETTLE_BAND_MV:g} mV band", fontsize=8)
 
     corners = ", ".join(run["corner"] for run in runs)
     caption(figure, f"isabo, bench column, {corners}, nominal devices, "

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -287,15 +288,26 @@ def test_edge_with_a_tiny_time_step_is_one_step():
     assert steps[0][1] == pytest.approx(-0.02, abs=1e-9)
 
 
-def column_run(residual_at_24=1e-3):
+# the column bench's levels after calibration: (change, new level), each a 50 ns edge
+SEQUENCE = [(240e-6, 1.3), (260e-6, 2.4), (280e-6, 1.3), (300e-6, 1.85), (320e-6, 1.3), (330e-6, 2.4),
+            (340e-6, 1.85)]
+EDGE = 50e-9
+
+
+def level_of(time, sequence=SEQUENCE):
+    points, values, value = [0.0], [1.85], 1.85
+    for change, new in sequence:
+        points += [change, change + EDGE]
+        values += [value, new]
+        value = new
+    return np.interp(time, points + [time[-1]], values + [value])
+
+
+def column_run(residual_at_24=1e-3, sequence=SEQUENCE):
     """A synthetic column run: release at 10.2 us, DONE at 229.9 us, seven lines."""
     time = np.linspace(0, 380.1e-6, 380101)
     ph1, ph2 = clocks(time)
-    values = [1.85, 1.3, 2.4, 1.3, 1.85, 2.4, 1.85, 1.85]
-    starts = [0, 240e-6, 260e-6, 280e-6, 300e-6, 320e-6, 340e-6, 360e-6]
-    level = np.zeros_like(time)
-    for start, value in zip(starts, values):
-        level = np.where(time >= start, value, level)
+    level = level_of(time, sequence)
     far = level + np.where(level == 2.4, residual_at_24, 0.5e-3)
     rst = np.where(time > 10.2e-6, 1.2, 0.0)
     done = np.where(time > 229.9e-6, 1.2, 0.0)
@@ -304,13 +316,26 @@ def column_run(residual_at_24=1e-3):
             "level": level, "done": done, "rst": rst, "isupply": supply}
 
 
+def approach(table, start, stop, final, tau):
+    """From start to stop, the far end moves exponentially from where it was to final."""
+    time, far = table["time"], table["far"]
+    inside = (time >= start) & (time < stop)
+    initial = far[np.nonzero(inside)[0][0] - 1]
+    far[inside] = final + (initial - final) * np.exp(-(time[inside] - start) / tau)
+
+
+def lines_of(table):
+    return post_column.column_lines(table)[2]
+
+
 def test_column_figures_of_synthetic_run():
     figures = post_column.column_figures(column_run())
     assert figures["residual_mv"] == pytest.approx(1.0, abs=1e-6)
     assert figures["done_us"] == pytest.approx(219.7, abs=0.01)
     assert figures["iq_ua"] == pytest.approx(12.0, rel=1e-3)
-    assert figures["settle_us"] == 0.0
-    assert figures["settle_phase1_us"] == 0.0
+    # the far end follows the level's 50 ns edge, which ends 45 ns into phase two
+    assert 0.04 < figures["settle_us"] < 0.05
+    assert figures["settle_phase1_us"] < 0.05
     assert figures["phase1_error_mv"] == 0.0
 
 
@@ -319,8 +344,199 @@ def test_column_residual_picks_worst_level():
     assert post_column.column_figures(column_run(-0.2e-3))["residual_mv"] == pytest.approx(0.5, abs=1e-6)
 
 
+def test_column_lines_of_the_sequence():
+    table = column_run()
+    lines = lines_of(table)
+    assert [round(line[0] * 1e6) for line in lines] == [240, 260, 280, 300, 320, 340, 360]
+    assert post_column.full_steps(table, lines) == [1, 2]
+    assert post_column.settling_line(table, lines) == 4
+    assert post_column.phase1_levels(table, lines)[4] == pytest.approx(1.3)
+    assert post_column.levels(table, lines)[4] == pytest.approx(2.4)
+
+
+def full_step_run(tau_up, tau_down, offset=-5e-3):
+    """Both full steps approach their level plus offset in phase one and settle in phase two."""
+    table = column_run(0.5e-3)
+    for change, level, tau in ((260e-6, 2.4, tau_up), (280e-6, 1.3, tau_down)):
+        approach(table, change, change + 9.905e-6, level + offset, tau)
+        approach(table, change + 10.005e-6, change + 20e-6, level + 0.5e-3, 0.1e-6)
+    return table
+
+
+def phase1_expected(tau, start, final):
+    # timed from the middle of the level's edge
+    return (tau * np.log(abs(start - final) / 4e-3) - EDGE / 2) * 1e6
+
+
+def test_phase_one_offset_beyond_the_band_still_gives_every_figure():
+    # 5 mV low in phase one, within 0.5 mV at the end of phase two
+    figures = post_column.column_figures(full_step_run(0.4e-6, 0.4e-6))
+    expected_down = phase1_expected(0.4e-6, 2.4005, 1.295)
+    assert figures["settle_phase1_us"] == pytest.approx(expected_down, rel=1e-3)
+    assert figures["residual_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["done_us"] == pytest.approx(219.7, abs=0.01)
+    assert figures["iq_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["settle_us"] < 0.05
+    assert figures["phase1_error_mv"] == 0.0
+
+
+@pytest.mark.parametrize("tau_up, tau_down, worse", [(0.3e-6, 0.6e-6, "down"), (0.6e-6, 0.3e-6, "up")])
+def test_phase_one_settling_takes_the_worse_step(tau_up, tau_down, worse):
+    figures = post_column.column_figures(full_step_run(tau_up, tau_down, offset=2e-3))
+    expected = {"up": phase1_expected(tau_up, 1.3005, 2.402), "down": phase1_expected(tau_down, 2.4005, 1.302)}
+    assert figures["settle_phase1_us"] == pytest.approx(expected[worse], rel=1e-3)
+    assert expected[worse] > 1.9 * min(expected.values())
+
+
+def test_settling_of_the_step_at_phase_two():
+    table = column_run()
+    line = lines_of(table)[4]
+    approach(table, 330e-6, line[3] + 0.1e-6, 2.4005, 1e-6)
+    # |far - 2.4| reaches 4 mV where 1.1 V exp(-t / tau) is down to 4.5 mV, timed from PH2 rising
+    expected = np.log(1.1 / 4.5e-3) - (line[2] - 330e-6) * 1e6
+    assert post_column.column_figures(table)["settle_us"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_settling_reads_the_line_that_steps_at_phase_two():
+    table = column_run()
+    line = lines_of(table)[4]
+    approach(table, 330e-6, line[3] + 0.1e-6, 2.4005, 1e-6)
+    # a slow approach on the full step at PH1 rising must not be read as the settling
+    slow = lines_of(table)[1]
+    approach(table, slow[0], slow[1], 2.401, 2e-6)
+    expected = np.log(1.1 / 4.5e-3) - (line[2] - 330e-6) * 1e6
+    assert post_column.column_figures(table)["settle_us"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_far_end_outside_the_band_has_no_settling_time(capsys):
+    table = column_run()
+    line = lines_of(table)[4]
+    approach(table, line[2], line[3] + 0.1e-6, 2.43, 0.5e-6)
+    figures = post_column.column_figures(table)
+    assert isinstance(figures["settle_us"], post_column.Unmeasured)
+    assert figures["settle_residual_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["residual_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["done_us"] == pytest.approx(219.7, abs=0.01)
+    post_column.report(figures)
+    printed = capsys.readouterr().out
+    assert "settle_us = none (the far end ends phase two +30 mV from 2.4 V" in printed
+    assert "settle_residual_mv = 30" in printed
+
+
+def test_column_without_a_step_at_phase_two():
+    sequence = [(240e-6, 1.3), (260e-6, 2.4), (280e-6, 1.3), (300e-6, 1.85), (320e-6, 2.4), (340e-6, 1.85)]
+    with pytest.raises(measure.MeasureError, match="no rising full-scale step at the start of a phase two"):
+        post_column.column_figures(column_run(sequence=sequence))
+
+
 def test_column_without_done():
     table = column_run()
     table["done"] = np.zeros_like(table["time"])
     with pytest.raises(measure.MeasureError, match="no rising edge"):
         post_column.column_figures(table)
+
+
+def test_column_without_level():
+    table = column_run()
+    del table["level"]
+    with pytest.raises(measure.MeasureError, match="no signal level"):
+        post_column.column_figures(table)
+
+
+def run_post(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post_column.py"), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_post_column_missing_table(tmp_path):
+    result = run_post("column", tmp_path / "column.txt")
+    assert result.returncode != 0
+    assert "no waveform file" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_post_column_garbled_table():
+    result = run_post("column", CASES / "column_garbled.txt")
+    assert result.returncode != 0
+    assert "unreadable number" in result.stderr
+    assert "=" not in result.stdout
+
+
+# level change, crossings and settling to the far end's own value
+
+@pytest.mark.parametrize("before, after", [(1.3, 2.4), (2.4, 1.3)])
+def test_change_time_is_the_half_way_point(before, after):
+    time = np.linspace(0, 2e-6, 2001)
+    value = np.interp(time, [0, 1e-6, 1.05e-6, 2e-6], [before, before, after, after])
+    assert measure.change_time(time, value, 0.5e-6, 1.5e-6) == pytest.approx(1.025e-6, abs=1e-12)
+
+
+def test_change_time_without_a_change():
+    time = np.linspace(0, 2e-6, 201)
+    with pytest.raises(measure.MeasureError, match="no change"):
+        measure.change_time(time, np.full_like(time, 1.85), 0.5e-6, 1.5e-6)
+
+
+def test_first_crossing_direction_and_window():
+    time = np.linspace(0, 10, 10001)
+    value = np.interp(time, [0, 2, 3, 6, 7, 10], [0, 0, 1, 1, 0, 0])
+    assert measure.first_crossing(time, value, 0.25, 0, 10, True) == pytest.approx(2.25)
+    assert measure.first_crossing(time, value, 0.25, 0, 10, False) == pytest.approx(6.75)
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        measure.first_crossing(time, value, 0.25, 4, 10, True)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_to_final_value_away_from_the_level(sign):
+    time = np.linspace(0, 10e-6, 100001)
+    tau = 0.5e-6
+    far = 2.395 - sign * 1.1 * np.exp(-time / tau)
+    expected = tau * np.log(1.1 / 4e-3)
+    assert measure.settle_to_final(time, far, 0, 9.9e-6, 4e-3) == pytest.approx(expected, rel=1e-3)
+    # against the level itself, 5 mV away, the same far end never settles
+    with pytest.raises(measure.MeasureError, match="not within"):
+        measure.settle_time(time, far, 2.4, 0, 9.9e-6, 4e-3)
+
+
+# opening of T1 and T2
+
+def gate(time, crossing_at, rising, edge=4e-9):
+    """A gate that crosses half supply crossing_at after each PH1 fall, at 9.905 us into a line."""
+    phase = np.mod(time, LINE)
+    at = 9.905e-6 + crossing_at
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    return np.interp(phase, [0, at - edge / 2, at + edge / 2, LINE], [low, low, high, high])
+
+
+def switch_run(t1_gates, t2_gates):
+    table = column_run()
+    time = table["time"]
+    for name, delay in zip(("p1f", "p1fb", "p1s", "p1sb"), (*t1_gates, *t2_gates)):
+        table[name] = gate(time, delay, name.endswith("b"))
+    return table
+
+
+def test_switch_openings_known_times():
+    openings = post_column.switch_openings(switch_run((3e-9, 2e-9), (10e-9, 8e-9)))
+    assert len(openings) == 7
+    for _, crossings in openings:
+        assert crossings["p1f"] == pytest.approx(3e-9, abs=0.6e-9)
+        assert crossings["p1fb"] == pytest.approx(2e-9, abs=0.6e-9)
+        assert crossings["t1"] == pytest.approx(3e-9, abs=0.6e-9)
+        assert crossings["t2"] == pytest.approx(10e-9, abs=0.6e-9)
+
+
+def test_switch_openings_other_order(capsys):
+    table = switch_run((9e-9, 12e-9), (4e-9, 3e-9))
+    for _, crossings in post_column.switch_openings(table):
+        assert crossings["t1"] == pytest.approx(12e-9, abs=0.6e-9)
+        assert crossings["t2"] == pytest.approx(4e-9, abs=0.6e-9)
+    post_column.print_switches(table)
+    rows = capsys.readouterr().out.splitlines()[2:]
+    assert len(rows) == 7
+    assert all(row.split()[-1] == "T2" for row in rows)
+
+
+def test_switch_openings_without_gates():
+    with pytest.raises(measure.MeasureError, match="no signal p1f"):
+        post_column.switch_openings(column_run())

@@ -17,13 +17,18 @@ STEP = 1.6e-3
 
 
 def column(**changes):
+    flat = {level: 0.0 for level in model.LEVELS}
     values = dict(
         phase_one_error={level: 3e-3 for level in model.LEVELS},
-        gain_one={level: 1000.0 for level in model.LEVELS},
-        offset_change={level: 0.0 for level in model.LEVELS},
-        hold_error={level: 0.5e-3 for level in model.LEVELS},
-        settle_error={level: 0.0 for level in model.LEVELS},
-        hold_capacitance=2e-12, inverting_capacitance=0.0,
+        open_loop_gain={level: 1000.0 for level in model.LEVELS},
+        hold_share={level: 1.0 for level in model.LEVELS},
+        offset_change=dict(flat),
+        switch_charge={level: -1e-15 for level in model.LEVELS},
+        line_charge=dict(flat), leakage=dict(flat), plate_charge={level: -0.5e-15 for level in model.LEVELS},
+        release_charge=dict(flat), t2_lead={level: 5e-9 for level in model.LEVELS},
+        overlaps={name: dict(flat) for name in ("t1", "t2", "t3")},
+        hold_capacitance=2e-12, output_capacitance=0.0, gate_capacitance=0.0, plate_capacitance=50e-15,
+        time_constant=0.3e-6,
         trim_zero=-15.5 * STEP, trim_weights=tuple(STEP * 2 ** bit for bit in range(5)), trim_half=STEP / 2,
         comparator_offset=(0.0, 0.0), comparator_noise=0.0, buffer_noise=0.0, temperature=26.85)
     values.update(changes)
@@ -37,30 +42,63 @@ def test_kt_c_of_two_picofarads_at_300_kelvin():
 
 
 def test_one_femtocoulomb_on_two_picofarads():
-    assert model.injection_error(1e-15, 2e-12) == pytest.approx(0.5e-3, rel=1e-9)
-    assert model.injection_error(-1e-15, 2e-12) == pytest.approx(-0.5e-3, rel=1e-9)
+    # with an open-loop gain of 1000 the hold sees 2 pF and a thousandth of it
+    assert model.injection_term(1e-15, 2e-12, 0.0, 0.0, 1000.0) == pytest.approx(-0.4995e-3, rel=1e-5)
+    assert model.injection_term(-1e-15, 2e-12, 0.0, 0.0, 1000.0) == pytest.approx(0.4995e-3, rel=1e-5)
 
 
-def test_hold_divider():
-    assert model.hold_divider(2e-12, 0.5e-12) == pytest.approx(0.8)
+def test_hold_terms_and_signs():
+    # the stored offset returns divided by A, plus the share that C_O carries
+    assert model.stored_offset_term(3e-3, 2e-12, 0.0, 0.0, 999.0) == pytest.approx(3e-6, rel=1e-3)
+    assert model.stored_offset_term(3e-3, 1.9e-12, 0.1e-12, 0.0, 1e9) == pytest.approx(0.15e-3, rel=1e-6)
+    # an offset seen in phase two only is divided by the hold's share of INN
+    assert model.offset_change_term(0.2e-3, 1.5e-12, 0.0, 0.5e-12, 1e9) == pytest.approx(0.2667e-3, rel=1e-3)
+    assert model.settling_term(0.1e-3, 2e-12, 0.0, 0.0, 1e9) == pytest.approx(-0.1e-3)
+    with pytest.raises(model.ModelError):
+        model.hold_denominator(0.0, 0.0, 0.0, 1000.0)
+    with pytest.raises(model.ModelError):
+        model.hold_denominator(2e-12, 0.0, 0.0, -5.0)
 
 
-def test_hold_residual_terms_and_signs():
-    # the stored offset returns divided by 1 + A, the hold's own error at A / (1 + A)
-    assert model.hold_residual(3e-3, 999.0, 0.0, 0.0) == pytest.approx(3e-6)
-    assert model.hold_residual(0.0, 999.0, 0.5e-3, 0.0) == pytest.approx(-0.4995e-3)
-    assert model.hold_residual(0.0, 999.0, 0.0, 0.2e-3) == pytest.approx(0.1998e-3)
+def test_settling_error_decays_with_the_time_constant():
+    assert model.settling_error(1.1, 1e-6, 2e-6) == pytest.approx(1.1 * 0.135335, rel=1e-5)
+    assert model.settling_error(-0.55, 1e-6, 0.0) == pytest.approx(-0.55)
+    with pytest.raises(model.ModelError):
+        model.settling_error(1.0, 0.0, 1e-6)
 
 
-def test_column_untrimmed_adds_settling_to_the_hold_error():
+def test_plate_charge_counts_only_when_t2_opens_first():
+    assert model.early_plate_charge(-1e-15, 5e-9, 2e-12, 50e-15) == 0.0
+    assert model.early_plate_charge(-1e-15, -5e-9, 2e-12, 50e-15) == pytest.approx(2e-12 / 2.05e-12 * 1e-15)
+
+
+def test_halving_ch_doubles_the_injection_term():
+    full = column(output_capacitance=24e-15, gate_capacitance=30e-15)
+    half = column(output_capacitance=24e-15, gate_capacitance=30e-15, hold_capacitance=1e-12)
+    for level in model.LEVELS:
+        ratio = half.terms(level)["t1"] / full.terms(level)["t1"]
+        assert ratio == pytest.approx(2.0, rel=0.05)
+        assert ratio != pytest.approx(1.0, rel=0.2)
+
+
+def test_doubling_the_switch_charge_doubles_the_injection_term():
     plain = column()
-    settled = column(settle_error={level: 0.1e-3 for level in model.LEVELS})
-    assert plain.untrimmed(1.85) == pytest.approx(3e-3 / 1001 - 1000 / 1001 * 0.5e-3)
-    assert settled.untrimmed(1.85) - plain.untrimmed(1.85) == pytest.approx(-0.1e-3 * 1000 / 1001)
+    doubled = column(switch_charge={level: -2e-15 for level in model.LEVELS})
+    assert doubled.terms(1.85)["t1"] == pytest.approx(2 * plain.terms(1.85)["t1"], rel=1e-9)
+    assert plain.terms(1.85)["t1"] == pytest.approx(0.4995e-3, rel=1e-5)
+    early = column(t2_lead={level: -5e-9 for level in model.LEVELS})
+    assert early.terms(1.85)["t2"] < 0 and plain.terms(1.85)["t2"] == 0.0
 
 
-def test_phase_two_gain_has_the_hold_divider():
-    assert column(inverting_capacitance=0.5e-12).gain_two(1.85) == pytest.approx(800.0)
+def test_untrimmed_is_the_sum_of_its_terms():
+    sample = column(leakage={level: 1e-12 for level in model.LEVELS})
+    terms = sample.terms(2.4, step=1.1)
+    assert sample.untrimmed(2.4, step=1.1) == pytest.approx(sum(terms.values()))
+    assert terms["droop"] == pytest.approx(-1e-12 * model.HOLD_TIME / (2e-12 + 2e-12 / 1000))
+
+
+def test_model_share_of_inn():
+    assert column(output_capacitance=0.5e-12, gate_capacitance=0.5e-12).model_share() == pytest.approx(2.5 / 3)
 
 
 # trim DAC and searches
@@ -118,7 +156,7 @@ def test_column_search_follows_the_plain_search_with_an_ideal_dac():
 
 def test_driver_without_spread_is_quantisation_alone():
     # a huge CH takes kT/C out, so only the quantisation is left
-    columns = [column(hold_capacitance=2e-6, hold_error={level: (0.5 + 0.01 * index) * 1e-3 for level in model.LEVELS})
+    columns = [column(hold_capacitance=2e-6, switch_charge={level: -(1 + 0.02 * index) * 1e-9 for level in model.LEVELS})
                for index in range(5)]
     result = model.driver(columns, count=256, seed=3)
     assert result["trimmed"].shape == (256, 3)
@@ -133,26 +171,103 @@ def test_driver_needs_three_columns():
         model.driver([column(), column()])
 
 
+def test_spread_interval_brackets_the_spread():
+    rng = np.random.default_rng(5)
+    columns = [column(comparator_offset=tuple(rng.normal(0, 1e-3, 2)),
+                      switch_charge={level: -1e-15 + rng.normal(0, 0.2e-15) for level in model.LEVELS})
+               for _ in range(30)]
+    sigma = model.driver(columns, 256, 1)["trimmed"].std(axis=0, ddof=1).max()
+    low, high = model.spread_interval(columns, 256, 1, 40)
+    assert low < sigma < high
+    with pytest.raises(model.ModelError):
+        model.spread_interval(columns, 256, 1, 5)
+
+
 # characterisation files
 
+def characterised(name="model_characterisation.txt"):
+    return model_bench.characterise((CASES / name).read_text(), 27.0)
+
+
 def test_characterisation_from_a_bench_log():
-    characterised = model_bench.characterise((CASES / "model_characterisation.txt").read_text(), 27.0)
-    assert characterised.hold_error[1.85] == pytest.approx(-0.36007e-3)
-    assert characterised.step == pytest.approx(1.533e-3, rel=1e-3)
-    assert characterised.hold_capacitance == pytest.approx(2.0365e-12, rel=1e-3)
-    assert characterised.comparator_offset[0] == pytest.approx(0.6296e-3, rel=1e-3)
-    assert characterised.untrimmed(1.85) == pytest.approx(0.3654e-3, rel=1e-3)
+    nominal = characterised()
+    assert nominal.switch_charge[1.85] == pytest.approx(-0.471434e-15, rel=1e-5)
+    assert nominal.switch_charge[1.3] == pytest.approx(-0.926374e-15, rel=1e-5)
+    assert nominal.t2_lead[1.85] == pytest.approx(6.3958e-9)
+    assert nominal.step == pytest.approx(1.587e-3, rel=1e-3)
+    assert nominal.hold_capacitance == pytest.approx(2.036e-12, rel=1e-3)
+    assert nominal.output_capacitance == pytest.approx(24.33e-15, rel=1e-3)
+    assert nominal.untrimmed(1.85) == pytest.approx(0.2401e-3, rel=2e-3)
+    assert nominal.untrimmed(1.3) > nominal.untrimmed(1.85) > 0 > nominal.untrimmed(2.4)
 
 
-@pytest.mark.parametrize("name", ["model_characterisation_garbled.txt", "model_characterisation_short.txt"])
-def test_a_garbled_or_short_characterisation_fails(name):
-    with pytest.raises(measure.MeasureError):
-        model_bench.characterise((CASES / name).read_text(), 27.0)
+def test_a_draw_takes_the_nominal_figures():
+    nominal = characterised()
+    draw = model_bench.characterise((CASES / "model_draw.txt").read_text(), 27.0, nominal)
+    assert draw.comparator_noise == nominal.comparator_noise
+    assert draw.time_constant == nominal.time_constant
+    assert draw.comparator_offset[0] == pytest.approx(0.6296e-3, rel=1e-3)
+    assert draw.phase_one_error[1.85] != pytest.approx(nominal.phase_one_error[1.85], abs=1e-4)
+    with pytest.raises(measure.MeasureError, match="share"):
+        model_bench.characterise((CASES / "model_draw.txt").read_text(), 27.0)
+
+
+@pytest.mark.parametrize("name, words", [("model_characterisation_garbled.txt", "unreadable"),
+                                         ("model_characterisation_short.txt", "switch"),
+                                         ("model_characterisation_no_switches.txt", "'char switch'")])
+def test_a_garbled_short_or_missing_switch_run_fails(name, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        characterised(name)
 
 
 def test_a_missing_characterisation_fails():
     with pytest.raises(measure.MeasureError, match="no characterisation"):
         model_bench.read_log(CASES / "no_such_log.txt")
+
+
+def test_edge_capacitances():
+    inn, plate = model_bench.edge_capacitances(2e-12, 20e-15, 80e-15, 50e-15)
+    assert inn == pytest.approx(100e-15 + 2e-12 * 50e-15 / 2.05e-12)
+    assert plate == pytest.approx(50e-15 + 2e-12 * 100e-15 / 2.1e-12)
+    with pytest.raises(measure.MeasureError):
+        model_bench.edge_capacitances(0.0, 20e-15, 80e-15, 50e-15)
+
+
+CORE = """.subckt isabo_core VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN
+xm3 TRIMA INN SA VSS sg13_hv_nmos w=20u l=2u
+xch INN CHB cap_cmim w=36.5u l=36.5u
+xt1n OUT P1F INN VSS sg13_hv_nmos w=0.6u l=0.5u
+xt1p OUT P1FB INN VDD sg13_hv_pmos w=0.6u l=0.5u
+xt2n VINS P1S CHB VSS sg13_hv_nmos w=0.6u l=0.5u
+xt2p VINS P1SB CHB VDD sg13_hv_pmos w=0.6u l=0.5u
+xt3n OUT P2F CHB VSS sg13_hv_nmos w=0.6u l=0.5u
+xt3p OUT P2FB CHB VDD sg13_hv_pmos w=0.6u l=0.5u
+xi1n P1FB PH1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+cw1 INN P1F 0.1f
+cw2 P1F GA 2f
+cw3 INN OUT 24f
+.ends isabo_core
+"""
+
+
+def test_switch_netlist_copies_the_switches_and_their_lines():
+    text = model_bench.switch_netlist(CORE)
+    assert "xt1n out p1f inn vss sg13_hv_nmos w=0.6u l=0.5u" in text
+    assert "xi1n p1fb ph1 vss vss" in text
+    assert "xm3" not in text and "xch" not in text
+    assert " p1f vss 2e-15" in text and " inn p1f 1e-16" in text
+    assert "inn out" not in text
+    with pytest.raises(measure.MeasureError, match="t1"):
+        model_bench.switch_netlist(CORE.replace("xt1p OUT P1FB INN VDD sg13_hv_pmos w=0.6u l=0.5u\n", ""))
+
+
+def test_capacitance_lines_read_the_wiring():
+    text = model_bench.capacitance_lines(CORE)
+    assert "@c.xcore.xch.c1[capacitance]" in text
+    assert "@n.xcore.xm3.nsg13_hv_nmos[cgg]" in text
+    assert "let output = 2.4e-14" in text
+    with pytest.raises(measure.MeasureError, match="hold capacitor"):
+        model_bench.capacitance_lines(CORE.replace("xch INN CHB", "xch INN VSS"))
 
 
 def test_mismatch_header():

@@ -2,12 +2,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet_plots  # noqa: E402
+import measure  # noqa: E402
+import post_column  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "datasheet_plots.py"
@@ -108,3 +111,70 @@ def test_columns_reader_rejects_unknown_level(tmp_path):
 def test_columns_reader_rejects_missing_file(tmp_path):
     with pytest.raises(datasheet_plots.PlotError, match="no model table"):
         datasheet_plots.read_columns(tmp_path / "columns.csv")
+
+
+# column runs
+
+COLUMN_LEVELS = [(240e-6, 1.3), (260e-6, 2.4), (280e-6, 1.3), (300e-6, 1.85), (320e-6, 1.3), (330e-6, 2.4),
+                 (340e-6, 1.85)]
+COLUMN_CORNERS = {"typical": "tt, 3.3 V, 27 C", "slow_cold": "ss, 3 V, -20 C", "fast_hot": "ff, 3.6 V, 85 C"}
+
+
+def column_table(path, levels=COLUMN_LEVELS, settled_mv=0.5):
+    """A column run on a 10 ns grid: trapezoid phases, the bench's levels, and a far end that
+    follows the level at once except after PH2 rises at 330 us, where it settles with 1 us."""
+    time = np.arange(0, 38011) * 10e-9
+    phase = np.mod(time, 20e-6)
+    ph1 = np.interp(phase, [0, 10e-9, 9.9e-6, 9.91e-6, 20e-6], [0, 3.3, 3.3, 0, 0])
+    ph1[time < 10e-6] = 3.3
+    ph2 = np.interp(phase, [0, 10e-6, 10.01e-6, 19.9e-6, 19.91e-6, 20e-6], [0, 0, 3.3, 3.3, 0, 0])
+    points, values, value = [0.0], [1.85], 1.85
+    for change, new in levels:
+        points += [change, change + 50e-9]
+        values += [value, new]
+        value = new
+    level = np.interp(time, points + [time[-1]], values + [value])
+    far = level + settled_mv * 1e-3
+    after = time >= 330e-6
+    far[after & (time < 340e-6)] = 2.4 + settled_mv * 1e-3 - 1.1 * np.exp(-(time[after & (time < 340e-6)] - 330e-6) / 1e-6)
+    columns = {"time": time, "ph1": ph1, "ph2": ph2, "out": far, "far": far, "level": level,
+               "done": np.where(time > 229.9e-6, 1.2, 0.0), "rst": np.where(time > 10.2e-6, 1.2, 0.0),
+               "isupply": np.full_like(time, 12e-6)}
+    path.write_text(" ".join(columns) + "\n" + "\n".join(
+        " ".join(f"{value:.9g}" for value in row) for row in np.column_stack(list(columns.values()))) + "\n")
+    return path
+
+
+def column_folder(signoff, levels=COLUMN_LEVELS):
+    first = None
+    for corner, conditions in COLUMN_CORNERS.items():
+        run = signoff / "isabo" / "spec" / "column" / corner
+        run.mkdir(parents=True)
+        if first is None:
+            first = column_table(run / "column.txt", levels)
+        else:
+            (run / "column.txt").write_text(first.read_text())
+        (run / "run.sp").write_text(f"* run at {conditions}\n.option seed=1 method=gear\n")
+        (run / "cells.spice").write_text("* isabo_core, extracted by Magic\n")
+        table = measure.read_table(run / "column.txt")
+        residual = post_column.residual_mv(table, post_column.column_lines(table)[2])
+        (run / "post.log").write_text(f"residual_mv = {residual:.6g}\n")
+    return signoff
+
+
+def test_transient_zooms_on_the_step_at_phase_two(tmp_path):
+    signoff = column_folder(tmp_path / "signoff")
+    runs = datasheet_plots.load_transient(signoff)
+    assert post_column.settling_line(runs[0]["table"], runs[0]["lines"]) == 4
+    result = run_script(signoff, tmp_path / "out", "--plot", "transient")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out" / "transient.png").stat().st_size > 10000
+
+
+def test_transient_without_a_step_at_phase_two_fails(tmp_path):
+    levels = [(240e-6, 1.3), (260e-6, 2.4), (280e-6, 1.3), (300e-6, 1.85), (320e-6, 2.4), (340e-6, 1.85)]
+    signoff = column_folder(tmp_path / "signoff", levels)
+    result = run_script(signoff, tmp_path / "out", "--plot", "transient")
+    assert result.returncode != 0
+    assert "no rising full-scale step at the start of a phase two" in result.stderr
+    assert not (tmp_path / "out" / "transient.png").exists()

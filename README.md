@@ -24,6 +24,8 @@ After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at e
 
 Every bias is mirrored from IBIAS through the core's diode M1, so no block needs a start-up circuit.
 
+While the logic supply is absent, a detector biased from VBN holds the nine level-up outputs low, so the trim and the comparator stay off whatever order the supplies come up in. The DAC level must change at the rising edge of PH1: the hold follows a level step made in phase two only in the ratio of CH to all of INN's capacitance, and a 1.1 V step there leaves about 30 mV (see the design notes).
+
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 1120 s on 8 cores) at commit b8878ad, in which all three configurations ended SIGNOFF PASS. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling figure reads 0 because the far end is already within 4 mV of VIN when phase two starts: the 1.3 to 2.4 V line settles in phase one, 3.4 us after the level changes at slow_cold.
@@ -89,6 +91,7 @@ make test       # installs the Python packages, builds, and runs the tests
 | `make layout` | the drawn core, build/layout/isabo_core.mag and .gds |
 | `make layout-plot` | layout/isabo_core.png from the drawn core |
 | `make crossings JOBS=8` | every bench once at the crossings of the ranges, outside CI (crossings record) |
+| `make slow-edges JOBS=2` | the column bench with 10 ns and 50 ns phase edges at typical and slow_cold, and the times at which T1 and T2 open, outside CI (crossings record) |
 | `make rest-record JOBS=8` | 100 seeds of the rest-current bench at five corners, outside CI (crossings record) |
 
 ## Ports
@@ -110,12 +113,12 @@ make test       # installs the Python packages, builds, and runs the tests
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, and the top isabo_column |
+| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, isabo_vddd_detect (holds the level-up outputs low while the logic supply is absent), and the top isabo_column |
 | rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim |
 | layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
-| benches/ | column, untrimmed, overshoot, stability and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
+| benches/ | column, untrimmed, overshoot, stability, supply-order and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
-| benches/model.sp, benches/model_bench.py | model bench: characterisation and the untrimmed levels in one ngspice session, then the model's prediction and the 256-column spread |
+| benches/model.sp, benches/switches.sp, benches/model_bench.py | model bench: the block figures and the untrimmed levels in one ngspice session, the hold switches alone in a run of their own, then the model's prediction and the 256-column spread from 30 draws |
 | benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
 | model/isabo_model.py | the column model |
 | flow/ | the logic through the stock OpenROAD flow: configuration, constraints and the script that reads route violations and slack |
