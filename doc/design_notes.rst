@@ -168,3 +168,13 @@ A settling failure voided every figure
 --------------------------------------
 
 The first column post with the step in phase two raised an error when the far end never came within the band, so the run gave no figure and every column row failed. It now prints settle_us without a number and its reason, and only the settling row fails.
+
+Level-up outputs floated without the logic supply
+-------------------------------------------------
+
+With VDD up and VDDD at 0, both pull-downs of every level-up shifter are off, and in a copy of the column at slow_cold all nine outputs sat at 2.57 V, with the trim on and the comparator drawing, 16.4 uA from VDD. A detector of the logic supply (isabo_vddd_detect) now pulls a sense node up with twice a 1/100 mirror of VBN against a long device gated by VDDD, and its output HOLD cuts the shifters' loads and pulls their outputs low while VDDD is below the level at which a shifter can switch. The same column then draws 10.9 uA. The first sense device (w=0.5 um, l=100 um) coupled a 1 us VDDD edge through its gate and kicked the sense node to -0.5 V, which delayed HOLD by about 2 us; at w=0.3 um, l=50 um the kick is -0.08 V. A detector threshold read from a 7 mV/us ramp lagged the ramp on the nanoampere sense node, so thresholds are read from a 2 ms ramp.
+
+Detector hysteresis stopped the operating point
+-----------------------------------------------
+
+The first detector switched about 1.5 nA more onto its sense node while HOLD was high, for about 30 mV of hysteresis. In the first clean-clone CI run with it, the column's operating point failed gmin and source stepping and then the transient operating point at slow_cold, in one seed at fast_hot and in six of the 30 untrimmed runs, with ngspice naming PH2. The same deck converged with the hysteresis device opened and failed with it in place. The positive feedback on nanoampere nodes is a latch that Newton's method could not settle, so the hysteresis was removed. Without it the detector releases HOLD where it asserts it again, which in a run of 20 seeds at slow_cold outside the benches lay at least 44 mV above the highest VDDD at which a shifter flipped its latch.

@@ -5,17 +5,15 @@ xref ref VBN VSS VSS sg13_hv_nmos w=0.4u l=80u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 xmirror ref ref VDD VDD sg13_hv_pmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * twice the reference against a long sense device on VDDD
-* the sense device is sized so that HOLD falls only 70 to 160 mV of VDDD
-* above the point where a level-up shifter can flip its latch, and still
-* below 1.0 V at every corner; without VBN there is no pull-up, but then the
-* trim DAC and the comparator draw nothing either
+* the sense device is sized so that HOLD falls above the point where a
+* level-up shifter can flip its latch, and still below 1.0 V at every corner;
+* without VBN there is no pull-up, but then the trim DAC and the comparator
+* draw nothing either
+* no hysteresis: its positive feedback on these nanoampere nodes stopped the
+* column's operating point from converging
 xpulla sense ref VDD VDD sg13_hv_pmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpullb sense ref VDD VDD sg13_hv_pmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsense sense VDDD VSS VSS sg13_hv_nmos w=0.3u l=50u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-
-* hysteresis, about 30 mV
-xextra extra ref VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xswitch sense senseb extra VDD sg13_hv_pmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * output to the nine shifters
 xinvan senseb sense VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
