@@ -177,4 +177,4 @@ With VDD up and VDDD at 0, both pull-downs of every level-up shifter are off, an
 Detector hysteresis stopped the operating point
 -----------------------------------------------
 
-The first detector switched about 1.5 nA more onto its sense node while HOLD was high, for about 30 mV of hysteresis. In the first clean-clone CI run with it, the column's operating point failed gmin and source stepping and then the transient operating point at slow_cold, in one seed at fast_hot and in six of the 30 untrimmed runs, with ngspice naming PH2. The same deck converged with the hysteresis device opened and failed with it in place. The positive feedback on nanoampere nodes is a latch that Newton's method could not settle, so the hysteresis was removed. Without it the detector releases HOLD where it asserts it again, which in a run of 20 seeds at slow_cold outside the benches lay at least 44 mV above the highest VDDD at which a shifter flipped its latch.
+The first detector switched about 1.5 nA more onto its sense node while HOLD was high, for about 30 mV of hysteresis. In the first clean-clone CI run with it, the column's operating point failed gmin and source stepping and then the transient operating point at slow_cold, in one seed at fast_hot and in six of the 30 untrimmed runs, with ngspice naming PH2. The same deck converged with the hysteresis device opened and failed with it in place. The positive feedback on nanoampere nodes is a latch that Newton's method could not settle, so the hysteresis was removed. Without it, the untrimmed bench's operating point still failed in one of ten seeds at typical (seed 4), and a deck with the detector replaced by a tie converged. The detector and the shifters' HOLD input were therefore taken out of the column, and a defined supply order stays open in the pending list.

@@ -130,8 +130,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - U5
      - With VDD up and VDDD at 0, the level-up shifters' outputs float, so the trim and the comparator may turn on.
      - moderate
-     - A detector of the logic supply (isabo_vddd_detect), biased from VBN, holds all nine shifter outputs low through a series load switch and a pull-down while VDDD is below the level at which a shifter can switch.
-     - Rows supply_current_logic_off and calibration_after_logic_supply (bench supply_order, every corner); row level_shifter_errors, which now also checks the rest state with VDDD at 0.
+     - Open. A detector of the logic supply, biased from VBN, held the nine shifter outputs low and met the supply-order rows at three corners, but it stopped the whole column's operating point from converging in some seeds, with and without its hysteresis, so it was taken out (design notes). The item stands in the pending list.
+     - None yet.
    * - U6
      - The Miller capacitor's bottom plate faces the substrate on TRIMB.
      - moderate

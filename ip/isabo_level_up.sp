@@ -1,4 +1,4 @@
-.subckt isabo_level_up VDDD VDD VSS IN OUT HOLD
+.subckt isabo_level_up VDDD VDD VSS IN OUT
 
 * complement on the logic supply
 * thick oxide still switches at 1.08 V and leaks far less than the thin
@@ -13,14 +13,8 @@ xdownb OUT inb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * cross-coupled loads
 * the output is taken straight from the latch, since its loads are a few
 * gates; the load pmos still pulls 20 fF up in a few ns
-xupa x OUT head VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xupb OUT x head VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-
-* rest state while the logic supply is absent
-* HOLD cuts the loads and pulls OUT low, so neither pull-down has to win and
-* a logic input left high draws no current
-xhead head HOLD VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xrest OUT HOLD VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xupa x OUT VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xupb OUT x VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * wiring
 xwirei inb VSS cparasitic c=1f

@@ -24,7 +24,7 @@ After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at e
 
 Every bias is mirrored from IBIAS through the core's diode M1, so no block needs a start-up circuit.
 
-While the logic supply is absent, a detector biased from VBN holds the nine level-up outputs low, so the trim and the comparator stay off whatever order the supplies come up in. The DAC level must change at the rising edge of PH1: the hold follows a level step made in phase two only in the ratio of CH to all of INN's capacitance, and a 1.1 V step there leaves about 30 mV (see the design notes).
+The DAC level must change at the rising edge of PH1: the hold follows a level step made in phase two only in the ratio of CH to all of INN's capacitance, and a 1.1 V step there leaves about 30 mV (see the design notes).
 
 ## Results
 
@@ -113,10 +113,10 @@ make test       # installs the Python packages, builds, and runs the tests
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, isabo_vddd_detect (holds the level-up outputs low while the logic supply is absent), and the top isabo_column |
+| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, and the top isabo_column |
 | rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim |
 | layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
-| benches/ | column, untrimmed, overshoot, stability, supply-order and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
+| benches/ | column, untrimmed, overshoot, stability and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
 | benches/model.sp, benches/switches.sp, benches/model_bench.py | model bench: the block figures and the untrimmed levels in one ngspice session, the hold switches alone in a run of their own, then the model's prediction and the 256-column spread from 30 draws |
 | benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
