@@ -22,7 +22,7 @@ ISABO is one column of the source driver of an always-on memory-in-pixel LCD. A 
 Operation
 ---------
 
-A line lasts 20 us. In phase one (PH1 high, 9.9 us), T1 closes the buffer in unity feedback and T2 holds plate B of the hold capacitor CH at VIN, so CH stores the buffer's offset. After a 100 ns gap, phase two (PH2 high, 9.9 us) joins plate B to OUT through T3, and CH in series with the inverting input cancels the stored offset. The DAC level changes at the rising edge of PH1, and the line settles within phase one.
+A line lasts 20 us. In phase one (PH1 high, 9.9 us), T1 closes the buffer in unity feedback and T2 holds plate B of the hold capacitor CH at VIN, so CH stores the buffer's offset. After a 100 ns gap, phase two (PH2 high, 9.9 us) joins plate B to OUT through T3, and CH in series with the inverting input cancels the stored offset. The DAC level changes at the rising edge of PH1, and the line settles within phase one. A level step made after the hold, in phase two, is followed only in the ratio of CH to all of INN's capacitance, about 97%, so a 1.1 V step there leaves about 30 mV at the far end (see the design notes).
 
 After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at each falling edge of PH2 whether OUT is above VIN, and the logic takes the decision at the next falling edge of PH1. Two five-bit searches run, the second with the comparator inputs swapped and its decision inverted, and the sum of the two codes plus one is applied in half steps. The trim DAC unbalances the first stage's loads only while PH2 is high, so the hold never sees the trim. DONE rises at most 11 lines after reset release, the comparator then powers down, and the trim stays on. With CAL_EN low the column runs untrimmed. Raising CAL_EN again starts a new calibration, which ends at most 12 lines later.
 
@@ -105,7 +105,7 @@ The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss,
 Characteristics
 ---------------
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit b8878ad, a whole `signoff run` of each configuration). In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 5d9361c, a whole `signoff run` of each configuration), in which the column's configuration ended open on the settling row alone. In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -126,10 +126,10 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit b
      - 0.80 mV
      - 19.2 mV
      - bench untrimmed (fast_hot, seed 1), extracted core
-   * - settling of a 1.3 to 2.4 V step to 4 mV at the far end, from the start of phase two
+   * - settling of a 1.3 to 2.4 V step made as PH2 rises, to 4 mV at the far end, from the start of phase two
      - at most 8 us
-     - 0 us
-     - 8 us
+     - no value: the far end ends phase two 29.9 to 36.9 mV above VIN (nominal, three corners)
+     - not met, pending
      - bench column, every corner, extracted core
    * - overshoot of 100 mV steps at 1.85 V
      - at most 5%
@@ -148,9 +148,9 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit b
      - bench column (every corner), extracted core
    * - model's before-trim residual against the transistors, typical, 10 seeds
      - at most 1 mV
-     - 0.012 mV
-     - 0.99 mV
-     - bench model (seed 2), model against the extracted core
+     - 0.127 mV
+     - 0.87 mV
+     - bench model (seed 9), model from block figures against the extracted core
    * - residual after hold and trim (stretch)
      - at most 2 mV
      - 1.01 mV
@@ -160,7 +160,7 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit b
      - at most 0.7 mV
      - 0.36 mV
      - 0.34 mV
-     - bench model, nominal run at typical, model from ten draws on the extracted core
+     - bench model, nominal run at typical, model from 30 draws of the block figures on the extracted core
    * - whole column, typical, nominal devices
      - at most 4 mV
      - 0.50 mV
@@ -231,6 +231,16 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit b
      - 60.9 deg
      - 15.9 deg
      - bench core_loop (fast_hot), extracted core
+   * - phase-one settling of the full steps at PH1 rising, to 4 mV of the far end's own phase-one value
+     - at most 8 us
+     - 3.55 us
+     - 4.45 us
+     - bench column (slow_cold), extracted core
+   * - untrimmed residual predicted by the model, nominal, typical
+     - at most 3 mV
+     - 0.457 mV
+     - 2.54 mV
+     - bench model, model from block figures of the extracted core
    * - core alone through the levels, no trim
      - at most 3 mV
      - 0.76 mV
@@ -362,7 +372,7 @@ Each figure is drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from
 
 .. figure:: figures/transient.png
 
-   Whole column from reset through calibration and the gray levels at typical, slow_cold and fast_hot, nominal devices (bench column, extracted core), and the 1.3 to 2.4 V line against the 4 mV band.
+   Whole column from reset through calibration and the gray levels at typical, slow_cold and fast_hot, nominal devices (bench column, extracted core), and the line whose level rises from 1.3 to 2.4 V as PH2 rises, against the 4 mV band: it settles in about 2.5 us to a value 30 to 37 mV above VIN (see the design notes).
 
 .. figure:: figures/residual_levels.png
 

@@ -136,6 +136,12 @@ def netlist_text(netlists):
 
 # column and untrimmed tables
 
+def held_lines(table, lines):
+    """The lines that residual_mv judges: all but the one whose level steps in phase two."""
+    step = post_column.settling_line(table, lines)
+    return [line for index, line in enumerate(lines) if index != step]
+
+
 def signed_residuals(table, lines):
     """[(level, Vfar - level in mV)] for each line."""
     time = measure.signal(table, "time")
@@ -191,7 +197,7 @@ def load_transient(signoff):
         run = folder(bench / corner, "column run")
         table = read_bench_table(run, "column.txt")
         _, done_at, lines = post_column.column_lines(table)
-        check_against_post(run, signed_residuals(table, lines))
+        check_against_post(run, signed_residuals(table, held_lines(table, lines)))
         runs.append({"corner": corner, "facts": deck_facts(run), "netlist": core_netlist(run),
                      "table": table, "done": done_at, "lines": lines})
     return runs
@@ -255,7 +261,10 @@ def plot_transient(runs, output):
 def load_residuals(signoff):
     spec = signoff / "isabo" / "spec"
     benches = {}
-    for bench, name, find_lines in (("column", "column.txt", lambda table: post_column.column_lines(table)[2]),
+    def column_lines(table):
+        return held_lines(table, post_column.column_lines(table)[2])
+
+    for bench, name, find_lines in (("column", "column.txt", column_lines),
                                     ("untrimmed", "untrimmed.txt", post_column.untrimmed_lines)):
         bench_folder = folder(spec / bench, f"{bench} bench")
         points = []
