@@ -146,7 +146,7 @@ The first column model took the change across CH from a hold transient of the sa
 Switch charge depends on what INN presents
 ------------------------------------------
 
-The charge that T1 leaves on INN as it opens depends on the impedance of each side during the edge. With T1 between OUT and an ideal 2 pF capacitor, the switch run gave -0.23 fC at 1.85 V, and with 0.12 pF -0.52 fC, against -0.67 fC that the whole core leaves (typical, nominal devices, extracted core). Within the edge, R2 holds VINS no better than its own wiring, so INN sees its gate and wiring with CH in series with plate B's wiring, about 180 fF. The switch run now puts that capacitance on INN's side. The model then follows the transistors to about 0.1 mV, and it still reads the T1 charge about 15% low at 1.3 V, where the NMOS half dominates. With OUT forced by a source in the whole core, the charge was -1.13 fC at 1.3 V against -0.95 fC in the switch run, so the rest comes from the real hold network and input devices rather than from the buffer's response.
+The charge that T1 leaves on INN as it opens depends on the impedance of each side during the edge. With T1 between OUT and an ideal 2 pF capacitor, the switch run gave -0.23 fC at 1.85 V, and with 0.12 pF -0.52 fC, against -0.67 fC that the whole core leaves (typical, nominal devices, extracted core). Within the edge, R2 holds VINS no better than its own wiring, so INN sees its gate and wiring with CH in series with plate B's wiring, about 180 fF. The switch run now puts that capacitance on INN's side. The model then follows the transistors to about 0.1 mV, and it still reads the T1 charge about 20% low at 1.3 V (0.46 mV predicted against 0.57 mV simulated), where the NMOS half dominates. With OUT forced by a source in the whole core, the charge was -1.13 fC at 1.3 V against -0.95 fC in the switch run, so the rest comes from the real hold network and input devices rather than from the buffer's response.
 
 Phase-two operating point in a mismatch draw
 --------------------------------------------
@@ -172,7 +172,7 @@ The first column post with the step in phase two raised an error when the far en
 Level-up outputs floated without the logic supply
 -------------------------------------------------
 
-With VDD up and VDDD at 0, both pull-downs of every level-up shifter are off, and in a copy of the column at slow_cold all nine outputs sat at 2.57 V, with the trim on and the comparator drawing, 16.4 uA from VDD. A detector of the logic supply (isabo_vddd_detect) now pulls a sense node up with twice a 1/100 mirror of VBN against a long device gated by VDDD, and its output HOLD cuts the shifters' loads and pulls their outputs low while VDDD is below the level at which a shifter can switch. The same column then draws 10.9 uA. The first sense device (w=0.5 um, l=100 um) coupled a 1 us VDDD edge through its gate and kicked the sense node to -0.5 V, which delayed HOLD by about 2 us; at w=0.3 um, l=50 um the kick is -0.08 V. A detector threshold read from a 7 mV/us ramp lagged the ramp on the nanoampere sense node, so thresholds are read from a 2 ms ramp.
+With VDD up and VDDD at 0, both pull-downs of every level-up shifter are off, and in a copy of the column at slow_cold all nine outputs sat at 2.57 V, with the trim on and the comparator drawing, 16.4 uA from VDD. A detector of the logic supply (isabo_vddd_detect) was built for it. It pulled a sense node up with twice a 1/100 mirror of VBN against a long device gated by VDDD, and its output HOLD cut the shifters' loads and pulled their outputs low while VDDD was below the level at which a shifter can switch. The same column then drew 10.9 uA. The detector is not in the column now (next note). The first sense device (w=0.5 um, l=100 um) coupled a 1 us VDDD edge through its gate and kicked the sense node to -0.5 V, which delayed HOLD by about 2 us; at w=0.3 um, l=50 um the kick is -0.08 V. A detector threshold read from a 7 mV/us ramp lagged the ramp on the nanoampere sense node, so thresholds are read from a 2 ms ramp.
 
 Detector hysteresis stopped the operating point
 -----------------------------------------------
