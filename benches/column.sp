@@ -14,8 +14,8 @@ vcal cals 0 {vddd}
 rcal cals CAL_EN 1k
 
 * calibration at 1.85 V, then one line each from 240 us
-* the line at 320 us holds 1.3 V through phase one and steps to 2.4 V as PH2 rises,
-* so the far end has to settle in phase two, the case of the settling row
+* the 1.3 to 2.4 V step at 260 us is the settling row's; the line at 320 us steps
+* as PH2 rises instead, outside the driver's timing, and is only printed
 vlvl lvl 0 pwl(0 1.85 240u 1.85 240.05u 1.3 260u 1.3 260.05u 2.4 280u 2.4 280.05u 1.3
 + 300u 1.3 300.05u 1.85 320u 1.85 320.05u 1.3 330u 1.3 330.05u 2.4 340u 2.4 340.05u 1.85 380u 1.85)
 

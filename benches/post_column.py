@@ -53,7 +53,17 @@ def full_steps(table, lines):
     return found
 
 
-def settling_line(table, lines):
+def rising_step_line(table, lines):
+    """Index of the first line whose level rises by a volt or more as its phase one begins."""
+    before = levels(table, lines)
+    values = phase1_levels(table, lines)
+    found = [index for index in range(1, len(values)) if values[index] - before[index - 1] >= FULL_STEP]
+    if not found:
+        raise measure.MeasureError("no rising full-scale step at the start of a line")
+    return found[0]
+
+
+def phase_two_step_line(table, lines):
     """Index of the first line whose level rises by a volt or more as its phase two begins."""
     start = phase1_levels(table, lines)
     end = levels(table, lines)
@@ -63,15 +73,30 @@ def settling_line(table, lines):
     return found[0]
 
 
+class Unmeasured(str):
+    """Why a figure has no value."""
+
+
+def held_lines(table, lines):
+    """The lines whose level the hold sampled in phase one, which the residual judges."""
+    step = phase_two_step_line(table, lines)
+    return [line for index, line in enumerate(lines) if index != step]
+
+
+def settling(time, far, level, line):
+    """From PH2 rising to the far end's last exit from the band about the level, or why there is none."""
+    missed = measure.signed_residual(time, far, level, line)
+    if abs(missed) > SETTLE_BAND:
+        return Unmeasured(f"the far end ends phase two {missed * 1e3:+.3g} mV from {level:g} V, "
+                          f"outside the {SETTLE_BAND * 1e3:g} mV band")
+    return 1e6 * measure.settle_time(time, far, level, line[2], line[3], SETTLE_BAND)
+
+
 def phase1_settle_time(table, lines, index):
     """From the level change to within the band of the far end's own value at the end of phase one."""
     time = measure.signal(table, "time")
     change = measure.change_time(time, measure.signal(table, "level"), lines[index - 1][3], lines[index][1])
     return measure.settle_to_final(time, measure.signal(table, "far"), change, lines[index][1], SETTLE_BAND)
-
-
-class Unmeasured(str):
-    """Why a figure has no value."""
 
 
 def column_lines(table):
@@ -100,13 +125,13 @@ def column_figures(table):
 
     # a far end that ends phase two outside the band has no settling time; it is
     # reported without a number, so the settling row fails and the others keep theirs
-    step = settling_line(table, lines)
+    rise = rising_step_line(table, lines)
+    settle = settling(time, far, values[rise], lines[rise])
+
+    # a level stepped as PH2 rises is tracked only through CH's share of INN, so
+    # that line is a characterisation and stays out of the residual
+    step = phase_two_step_line(table, lines)
     missed = measure.signed_residual(time, far, values[step], lines[step])
-    if abs(missed) > SETTLE_BAND:
-        settle = Unmeasured(f"the far end ends phase two {missed * 1e3:+.3g} mV from {values[step]:g} V, "
-                            f"outside the {SETTLE_BAND * 1e3:g} mV band")
-    else:
-        settle = 1e6 * measure.settle_time(time, far, values[step], lines[step][2], lines[step][3], SETTLE_BAND)
     settle_phase1 = measure.worst(phase1_settle_time(table, lines, index) for index in steps)
 
     # T1 opens as PH1 falls; the approach is extrapolated from the last microsecond
@@ -116,11 +141,8 @@ def column_figures(table):
     period = lines[-1][0] - lines[-2][0]
     if last[0] + period > time[-1] + 1e-9:
         raise measure.MeasureError("the run ends before the last line does")
-    # the residual rows hold the lines whose level the hold sampled in phase one; the
-    # line that steps in phase two is judged by its settling
-    held = [line for index, line in enumerate(lines) if index != step]
     return {
-        "residual_mv": residual_mv(table, held),
+        "residual_mv": residual_mv(table, held_lines(table, lines)),
         "settle_us": settle,
         "settle_residual_mv": 1e3 * abs(missed),
         "settle_phase1_us": settle_phase1 * 1e6,

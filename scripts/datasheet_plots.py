@@ -136,12 +136,6 @@ def netlist_text(netlists):
 
 # column and untrimmed tables
 
-def held_lines(table, lines):
-    """The lines that residual_mv judges: all but the one whose level steps in phase two."""
-    step = post_column.settling_line(table, lines)
-    return [line for index, line in enumerate(lines) if index != step]
-
-
 def signed_residuals(table, lines):
     """[(level, Vfar - level in mV)] for each line."""
     time = measure.signal(table, "time")
@@ -197,7 +191,7 @@ def load_transient(signoff):
         run = folder(bench / corner, "column run")
         table = read_bench_table(run, "column.txt")
         _, done_at, lines = post_column.column_lines(table)
-        check_against_post(run, signed_residuals(table, held_lines(table, lines)))
+        check_against_post(run, signed_residuals(table, post_column.held_lines(table, lines)))
         runs.append({"corner": corner, "facts": deck_facts(run), "netlist": core_netlist(run),
                      "table": table, "done": done_at, "lines": lines})
     return runs
@@ -211,9 +205,9 @@ def plot_transient(runs, output):
     level = measure.signal(first["table"], "level")
     whole.plot(time * 1e6, level, color="black", linestyle="--", linewidth=0.8, label="VIN level")
 
-    # zoom on the line of the settling row, whose level rises as phase two starts
-    step = post_column.settling_line(first["table"], first["lines"])
-    start_level = post_column.phase1_levels(first["table"], first["lines"])[step]
+    # zoom on phase two of the settling row's line, whose level rose as phase one started
+    step = post_column.rising_step_line(first["table"], first["lines"])
+    start_level = post_column.levels(first["table"], first["lines"])[step - 1]
     end_level = post_column.levels(first["table"], first["lines"])[step]
     reach = ZOOM_REACH_MV
 
@@ -248,7 +242,7 @@ def plot_transient(runs, output):
     zoom.set_xlim(0, (line[3] - line[2]) * 1e6)
     zoom.set_xlabel("time from PH2 rising (us)")
     zoom.set_ylabel("far end - VIN level (mV)")
-    zoom.set_title(f"{start_level:g} to {end_level:g} V at PH2, {SETTLE_BAND_MV:g} mV band", fontsize=8)
+    zoom.set_title(f"{start_level:g} to {end_level:g} V at PH1, {SETTLE_BAND_MV:g} mV band", fontsize=8)
 
     corners = ", ".join(run["corner"] for run in runs)
     caption(figure, f"isabo, bench column, {corners}, nominal devices, "
@@ -262,7 +256,7 @@ def load_residuals(signoff):
     spec = signoff / "isabo" / "spec"
     benches = {}
     def column_lines(table):
-        return held_lines(table, post_column.column_lines(table)[2])
+        return post_column.held_lines(table, post_column.column_lines(table)[2])
 
     for bench, name, find_lines in (("column", "column.txt", column_lines),
                                     ("untrimmed", "untrimmed.txt", post_column.untrimmed_lines)):

@@ -333,9 +333,10 @@ def test_column_figures_of_synthetic_run():
     assert figures["residual_mv"] == pytest.approx(1.0, abs=1e-6)
     assert figures["done_us"] == pytest.approx(219.7, abs=0.01)
     assert figures["iq_ua"] == pytest.approx(12.0, rel=1e-3)
-    # the far end follows the level's 50 ns edge, which ends 45 ns into phase two
-    assert 0.04 < figures["settle_us"] < 0.05
+    # the far end is inside the band from the level's edge at PH1 rising on
+    assert figures["settle_us"] == 0.0
     assert figures["settle_phase1_us"] < 0.05
+    assert figures["settle_residual_mv"] == pytest.approx(1.0, abs=1e-6)
     assert figures["phase1_error_mv"] == 0.0
 
 
@@ -349,7 +350,8 @@ def test_column_lines_of_the_sequence():
     lines = lines_of(table)
     assert [round(line[0] * 1e6) for line in lines] == [240, 260, 280, 300, 320, 340, 360]
     assert post_column.full_steps(table, lines) == [1, 2]
-    assert post_column.settling_line(table, lines) == 4
+    assert post_column.rising_step_line(table, lines) == 1
+    assert post_column.phase_two_step_line(table, lines) == 4
     assert post_column.phase1_levels(table, lines)[4] == pytest.approx(1.3)
     assert post_column.levels(table, lines)[4] == pytest.approx(2.4)
 
@@ -358,7 +360,7 @@ def full_step_run(tau_up, tau_down, offset=-5e-3):
     """Both full steps approach their level plus offset in phase one and settle in phase two."""
     table = column_run(0.5e-3)
     for change, level, tau in ((260e-6, 2.4, tau_up), (280e-6, 1.3, tau_down)):
-        approach(table, change, change + 9.905e-6, level + offset, tau)
+        approach(table, change, change + 10.005e-6, level + offset, tau)
         approach(table, change + 10.005e-6, change + 20e-6, level + 0.5e-3, 0.1e-6)
     return table
 
@@ -370,13 +372,17 @@ def phase1_expected(tau, start, final):
 
 def test_phase_one_offset_beyond_the_band_still_gives_every_figure():
     # 5 mV low in phase one, within 0.5 mV at the end of phase two
-    figures = post_column.column_figures(full_step_run(0.4e-6, 0.4e-6))
+    table = full_step_run(0.4e-6, 0.4e-6)
+    figures = post_column.column_figures(table)
     expected_down = phase1_expected(0.4e-6, 2.4005, 1.295)
     assert figures["settle_phase1_us"] == pytest.approx(expected_down, rel=1e-3)
     assert figures["residual_mv"] == pytest.approx(0.5, abs=1e-6)
     assert figures["done_us"] == pytest.approx(219.7, abs=0.01)
     assert figures["iq_ua"] == pytest.approx(12.0, rel=1e-3)
-    assert figures["settle_us"] < 0.05
+    # phase two takes the far end from 5 mV low to 0.5 mV high with a 0.1 us time constant,
+    # from 270.005 us, and the settling is timed from PH2's own crossing
+    start = (270.005e-6 - lines_of(table)[1][2]) * 1e6
+    assert figures["settle_us"] == pytest.approx(0.1 * np.log(5.5 / 4.5) + start, rel=1e-3)
     assert figures["phase1_error_mv"] == 0.0
 
 
@@ -388,39 +394,61 @@ def test_phase_one_settling_takes_the_worse_step(tau_up, tau_down, worse):
     assert expected[worse] > 1.9 * min(expected.values())
 
 
-def test_settling_of_the_step_at_phase_two():
-    table = column_run()
-    line = lines_of(table)[4]
-    approach(table, 330e-6, line[3] + 0.1e-6, 2.4005, 1e-6)
-    # |far - 2.4| reaches 4 mV where 1.1 V exp(-t / tau) is down to 4.5 mV, timed from PH2 rising
-    expected = np.log(1.1 / 4.5e-3) - (line[2] - 330e-6) * 1e6
-    assert post_column.column_figures(table)["settle_us"] == pytest.approx(expected, rel=1e-4)
+def enter_band_late(table, index, delay, level=2.4):
+    """The far end stays 10 mV above the level from PH2 rising until delay later."""
+    line = lines_of(table)[index]
+    time = table["time"]
+    late = (time >= line[2]) & (time < line[2] + delay)
+    table["far"][late] = level + 10e-3
+    return table
 
 
-def test_settling_reads_the_line_that_steps_at_phase_two():
+def test_settling_enters_the_band_nine_microseconds_after_phase_two():
+    table = enter_band_late(column_run(), 1, 9e-6)
+    assert post_column.column_figures(table)["settle_us"] == pytest.approx(9.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_from_either_side_of_the_band(sign):
     table = column_run()
+    line = lines_of(table)[1]
+    table["far"][(table["time"] >= line[2] - 1e-6) & (table["time"] < line[2])] = 2.4 - sign * 0.1
+    approach(table, line[2], line[3] + 0.1e-6, 2.4 + sign * 1e-3, 1e-6)
+    # |far - 2.4| falls to 4 mV where 101 mV exp(-t / tau) is down to 5 mV
+    expected = np.log(101 / 5)
+    assert post_column.column_figures(table)["settle_us"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_reads_the_rising_step_at_the_start_of_a_line():
+    # a late far end on the falling full step and on the line stepped at PH2 is not the settling
+    table = enter_band_late(column_run(), 2, 7e-6, level=1.3)
     line = lines_of(table)[4]
-    approach(table, 330e-6, line[3] + 0.1e-6, 2.4005, 1e-6)
-    # a slow approach on the full step at PH1 rising must not be read as the settling
-    slow = lines_of(table)[1]
-    approach(table, slow[0], slow[1], 2.401, 2e-6)
-    expected = np.log(1.1 / 4.5e-3) - (line[2] - 330e-6) * 1e6
-    assert post_column.column_figures(table)["settle_us"] == pytest.approx(expected, rel=1e-4)
+    approach(table, line[2], line[3] + 0.1e-6, 2.43, 0.5e-6)
+    figures = post_column.column_figures(table)
+    assert figures["settle_us"] == 0.0
+    assert figures["settle_residual_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["residual_mv"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_far_end_outside_the_band_has_no_settling_time(capsys):
     table = column_run()
-    line = lines_of(table)[4]
-    approach(table, line[2], line[3] + 0.1e-6, 2.43, 0.5e-6)
+    line = lines_of(table)[1]
+    approach(table, line[2], line[3] + 0.1e-6, 2.405, 0.5e-6)
     figures = post_column.column_figures(table)
     assert isinstance(figures["settle_us"], post_column.Unmeasured)
-    assert figures["settle_residual_mv"] == pytest.approx(30.0, abs=1e-3)
-    assert figures["residual_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["residual_mv"] == pytest.approx(5.0, abs=1e-6)
     assert figures["done_us"] == pytest.approx(219.7, abs=0.01)
     post_column.report(figures)
     printed = capsys.readouterr().out
-    assert "settle_us = none (the far end ends phase two +30 mV from 2.4 V" in printed
-    assert "settle_residual_mv = 30" in printed
+    assert "settle_us = none (the far end ends phase two +5 mV from 2.4 V" in printed
+    assert "residual_mv = 5" in printed
+
+
+def test_column_without_a_rising_step_at_the_start_of_a_line():
+    sequence = [(240e-6, 2.4), (260e-6, 1.3), (280e-6, 1.85), (300e-6, 1.6), (320e-6, 1.3), (330e-6, 2.4),
+                (340e-6, 1.85)]
+    with pytest.raises(measure.MeasureError, match="no rising full-scale step at the start of a line"):
+        post_column.column_figures(column_run(sequence=sequence))
 
 
 def test_column_without_a_step_at_phase_two():

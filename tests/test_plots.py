@@ -162,10 +162,10 @@ def column_folder(signoff, levels=COLUMN_LEVELS):
     return signoff
 
 
-def test_transient_zooms_on_the_step_at_phase_two(tmp_path):
+def test_transient_zooms_on_the_rising_step_at_the_start_of_a_line(tmp_path):
     signoff = column_folder(tmp_path / "signoff")
     runs = datasheet_plots.load_transient(signoff)
-    assert post_column.settling_line(runs[0]["table"], runs[0]["lines"]) == 4
+    assert post_column.rising_step_line(runs[0]["table"], runs[0]["lines"]) == 1
     result = run_script(signoff, tmp_path / "out", "--plot", "transient")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "out" / "transient.png").stat().st_size > 10000
