@@ -3,7 +3,7 @@ RTL := rtl/isabo_cal.sv rtl/isabo_cal_cosim.sv
 CONFIG := signoff/isabo.toml
 CORNER ?= typical
 
-.PHONY: all clean test column model signoff blocks layout rest-record crossings datasheet-plots slow-edges
+.PHONY: all clean test column model model-hold signoff blocks layout rest-record crossings datasheet-plots slow-edges
 
 all: $(BUILD)/isabo_cal.so
 
@@ -40,7 +40,18 @@ column: all
 
 # the column model against the transistors at one corner, with its seeds
 model: all
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) model model_prediction --corner $(CORNER)
+
+# the model beside the transistors with CH at 2 pF and at 1 pF in a patched copy of
+# the core's schematic, typical, nominal devices; outside CI
+HOLD := $(BUILD)/model_hold
+model-hold: all
+	rm -rf $(HOLD)
+	mkdir -p $(HOLD)
+	cp -r ip $(HOLD)/ip
+	patch -d $(HOLD) -p1 < tests/cases/hold_1pf.patch
+	signoff sim tests/cases/model_hold.toml model --corner typical --schematic --out $(HOLD)/2pf
+	signoff sim -D cells=$(HOLD)/ip tests/cases/model_hold.toml model --corner typical --schematic --out $(HOLD)/1pf
 
 # datasheet figures from a whole signoff run
 datasheet-plots:

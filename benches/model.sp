@@ -1,7 +1,8 @@
 ISABO column blocks: block figures for the column model, then the untrimmed gray levels
-* run by benches/model_bench.py, which adds the models, the cells and the parameter
-* full (1: the nominal figures, the .noise estimates and the untrimmed transient)
-* after the title, and fills in the lines that depend on the core's netlist
+* run by benches/model_bench.py, which adds the models, the cells and the parameters
+* full (1: the nominal figures and the .noise estimates) and transient (1: the
+* untrimmed gray levels) after the title, and fills in the lines that depend on the
+* core's netlist
 
 vdd VDD 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -67,6 +68,7 @@ rhold OUT xcore.inn 1e15
 
 .csparam supply={vdd}
 .csparam full={full}
+.csparam transient={transient}
 
 .control
 set wr_singlescale
@@ -214,7 +216,7 @@ alter vcompen dc = 0
 alter @vph2[pulse] = [ 0 0 1 1n 1n 1 2 ]
 
 * untrimmed gray levels: a warm-up line at 1.85 V, then 1.3, 2.4 and 1.85 V
-if full = 0
+if transient = 0
   quit
 end
 alter @vph1[pulse] = [ $&supply 0 9.9u 10n 10n 10.09u 20u ]

@@ -1,12 +1,14 @@
 """Column model against the transistors.
 
-usage: model_bench.py [--draws N]
+usage: model_bench.py [--prediction | --comparison] [--draws N]
 
-One ngspice session measures the block figures and then runs the untrimmed gray
-levels, so both share one mismatch draw. The model predicts the untrimmed residual
-from the block figures alone: no figure of the prediction is read across CH or at
-OUT in a transient of the column. A run with nominal devices also measures the block
-figures of N mismatch draws and predicts the spread over a 256-column driver.
+The model predicts the untrimmed residual from block figures alone: no figure of the
+prediction is read across CH or at OUT in a transient of the column. In a mismatch
+draw one ngspice session measures the block figures and then runs the untrimmed gray
+levels, so both share the draw. A run with nominal devices measures the block figures
+of N draws of its own and predicts the spread over a 256-column driver. With
+--prediction a run prints the column's prediction alone, and with --comparison it
+compares the prediction with the transient in a nominal run too.
 """
 
 import argparse
@@ -46,7 +48,7 @@ RUN_LEVELS = ((1.3, -0.55), (2.4, 1.1), (1.85, -0.55))
 
 # nets of the hold and of the switches' own world in isabo_core
 PHASE_NETS = {"p1f", "p1fb", "p1s", "p1sb", "p2f", "p2fb"}
-SWITCH_PORTS = ("vdd", "vss", "ph1", "ph2", "out", "inn", "chb", "vins")
+SWITCH_PORTS = ("vdd", "vss", "ph1", "ph2", "out", "inn", "chb", "vin")
 HELD_NODE = {frozenset({"out", "inn"}): ("t1", "inn"), frozenset({"vins", "chb"}): ("t2", "chb"),
              frozenset({"out", "chb"}): ("t3", "chb")}
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -142,10 +144,37 @@ def capacitance_lines(netlist):
         'echo "char capacitance $&hold $&output $&gate $&plate"'])
 
 
+def resistor_path(core):
+    """R2: the core's rppd pieces from VINS to VIN (one in the schematic, a chain when extracted)."""
+    pieces = [words for words in core if words[0][0].lower() == "x" and len(words) > 4 and words[4].lower() == "rppd"]
+    reached, path = {"vins"}, []
+    for _ in range(len(pieces)):
+        grown = [words for words in pieces if words not in path and
+                 {words[1].lower(), words[2].lower()} & (reached - {"vin"})]
+        if not grown:
+            break
+        path += grown
+        reached |= {net.lower() for words in grown for net in words[1:3]}
+    if "vin" not in reached:
+        raise measure.MeasureError("no rppd path from VINS to VIN (R2) in isabo_core")
+    return path, reached - {"vins", "vin"}
+
+
+def plate_wiring(netlist):
+    """Plate B's wiring to steady nets, which the switch run reads its charges against (F)."""
+    return wire_sum(wiring(subcircuit(netlist, "isabo_core")), "chb", {"inn"} | PHASE_NETS)
+
+
 def switch_netlist(netlist):
-    """T1 to T3, their phase inverters and the phase lines' wiring, copied from the core."""
+    """The hold network copied from the core: T1 to T3, their phase inverters, CH, R2 and wiring.
+
+    INN's gate and its wiring to quiet nets are left out; the switch run puts their sum
+    on INN as one capacitor.
+    """
     core = subcircuit(netlist, "isabo_core")
-    world = set(SWITCH_PORTS) | PHASE_NETS
+    resistors, inner = resistor_path(core)
+    plate_side = {"chb", "vins"} | inner
+    world = set(SWITCH_PORTS) | PHASE_NETS | plate_side
     lines = [f".subckt isabo_switches {' '.join(SWITCH_PORTS)}"]
     switches = {name: 0 for name in SWITCHES}
     for name, drain, gate, source, bulk, kind, parameters in transistors(core):
@@ -160,8 +189,16 @@ def switch_netlist(netlist):
     missing = [name for name, count in switches.items() if count != 2]
     if missing:
         raise measure.MeasureError(f"switches {missing} are not one NMOS and one PMOS each in isabo_core")
+    hold = [words for words in core if words[0][0].lower() == "x" and len(words) > 3
+            and words[3].lower() == "cap_cmim" and {words[1].lower(), words[2].lower()} == {"inn", "chb"}]
+    if not hold:
+        raise measure.MeasureError("no hold capacitor between INN and CHB in isabo_core")
+    for words in hold + resistors:
+        lines.append(" ".join(word.lower() for word in words))
     for index, (first, second, value) in enumerate(wiring(core)):
-        if not {first, second} & PHASE_NETS:
+        pair = {first, second}
+        kept = pair & (PHASE_NETS | {"chb", "out"}) if "inn" in pair else pair & (PHASE_NETS | plate_side)
+        if not kept:
             continue
         first, second = (net if net in world else "vss" for net in (first, second))
         if first != second:
@@ -232,18 +269,17 @@ def run_deck(template, folder, name, header, netlist, parameters, fills):
     return text
 
 
-def edge_capacitances(hold, output, gate, plate):
-    """What INN and plate B present while the switches open (F).
+def switch_parameters(hold, output, gate, plate):
+    """Parameters of the switch run from the capacitances of the model session (F).
 
-    Within the edge R2 holds VINS no better than its own wiring, so INN sees its gate
-    and wiring with CH in series with plate B's wiring, and plate B, after T1 has
-    opened, its wiring with CH in series with INN's.
+    With CH, R2 and the source in the run, INN and plate B each carry only their own
+    capacitance, and no edge capacitance stands in for the other side. The charges
+    are read as changes of the charge held on each side of CH: INN's side against CH,
+    C_O and C_G (island), plate B's against CH and its own wiring (plate_island).
     """
     if hold <= 0 or min(output, gate, plate) < 0:
         raise measure.MeasureError(f"capacitances {hold}, {output}, {gate} and {plate} F")
-    inn = gate + output + hold * plate / (hold + plate)
-    plate_b = plate + hold * (gate + output) / (hold + gate + output)
-    return inn, plate_b
+    return {"inn_gate": gate, "hold": hold, "island": hold + output + gate, "plate_island": hold + plate}
 
 
 def capacitances(log):
@@ -253,14 +289,15 @@ def capacitances(log):
     return tuple(number(word, "capacitance") for word in lines[0])
 
 
-def simulate(folder, header, netlist, full, name):
+def simulate(folder, header, netlist, name, full=True, transient=False):
     """Logs of the blocks' session and of the switches' run, one after the other."""
     text = Path(netlist).read_text()
-    log = run_deck(DECK, folder, name, header, netlist, f".param full={int(full)}",
+    log = run_deck(DECK, folder, name, header, netlist, f".param full={int(full)} transient={int(transient)}",
                    {"CAPACITANCES": capacitance_lines(text)})
-    inn, plate = edge_capacitances(*capacitances(log))
+    hold, output, gate, _ = capacitances(log)
+    parameters = switch_parameters(hold, output, gate, plate_wiring(text))
     switches = run_deck(SWITCH_DECK, folder, f"{name}_switches", header, netlist,
-                        f".param inn_edge={inn:.6g} plate_edge={plate:.6g}",
+                        ".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()),
                         {"SWITCHES": switch_netlist(text), "OVERLAPS": overlap_lines(text)})
     return log + switches
 
@@ -407,6 +444,13 @@ def predicted_residuals(column):
     return {level: column.untrimmed(level, step) for level, step in RUN_LEVELS}
 
 
+def residual_error(predicted, simulated):
+    """Worst difference between the model's and the transistors' untrimmed residual (V)."""
+    every_level(predicted, "predicted residual")
+    every_level(simulated, "simulated residual")
+    return max(abs(predicted[level] - simulated[level]) for level in LEVELS)
+
+
 # the driver
 
 def driver_figures(columns, folder):
@@ -472,8 +516,24 @@ def column_figures(column):
     return figures
 
 
+def plan(prediction, comparison, nominal):
+    """(transient, draws): whether a run simulates the untrimmed levels and the driver's draws."""
+    if prediction and comparison:
+        raise measure.MeasureError("a run is either the prediction alone or the comparison")
+    if prediction:
+        return False, False
+    if comparison:
+        return True, False
+    # no row reads the transient of a nominal run, so only a mismatch draw runs it
+    return not nominal, nominal
+
+
 def main():
     parser = argparse.ArgumentParser(description="column model against the transistors")
+    parser.add_argument("--prediction", action="store_true",
+                        help="the column's prediction from its block figures alone, with no transient and no draws")
+    parser.add_argument("--comparison", action="store_true",
+                        help="the prediction against the untrimmed transient in every run, with no draws")
     parser.add_argument("--draws", type=int, default=LEAST_DRAWS, help="mismatch draws for the driver in a nominal run")
     arguments = parser.parse_args()
     try:
@@ -483,20 +543,20 @@ def main():
         header_path, netlist = measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST")
         temperature = number(measure.environment("SIGNOFF_TEMP"), "temperature")
         header = Path(header_path).read_text()
+        transient, draws = plan(arguments.prediction, arguments.comparison, "_mismatch" not in header)
+        column = characterise(simulate(folder, header_path, netlist, "model", transient=transient), temperature)
+        figures = column_figures(column)
+        if transient:
+            simulated = simulated_residuals(measure.read_table(folder / "untrimmed.txt"))
+            figures |= {f"simulated_{tag}_mv": 1e3 * simulated[level] for tag, level in zip(("low", "mid", "high"), LEVELS)}
+            figures["residual_error_mv"] = 1e3 * residual_error(predicted_residuals(column), simulated)
 
-        column = characterise(simulate(folder, header_path, netlist, True, "model"), temperature)
-        simulated = simulated_residuals(measure.read_table(folder / "untrimmed.txt"))
-        predicted = predicted_residuals(column)
-        figures = {f"simulated_{tag}_mv": 1e3 * simulated[level] for tag, level in zip(("low", "mid", "high"), LEVELS)}
-        figures |= column_figures(column)
-        figures["residual_error_mv"] = 1e3 * max(abs(predicted[level] - simulated[level]) for level in LEVELS)
-
-        if "_mismatch" not in header:
+        if draws:
             columns = []
             for seed in range(1, arguments.draws + 1):
                 draw = folder / f"header_seed_{seed}.spice"
                 draw.write_text(mismatch_header(header, seed))
-                log = simulate(folder, draw, netlist, False, f"draw_{seed}")
+                log = simulate(folder, draw, netlist, f"draw_{seed}", full=False)
                 columns.append(characterise(log, temperature, column))
             figures |= driver_figures(columns, folder)
         measure.report(figures)

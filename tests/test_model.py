@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -191,14 +192,24 @@ def characterised(name="model_characterisation.txt"):
 
 def test_characterisation_from_a_bench_log():
     nominal = characterised()
-    assert nominal.switch_charge[1.85] == pytest.approx(-0.471434e-15, rel=1e-5)
-    assert nominal.switch_charge[1.3] == pytest.approx(-0.926374e-15, rel=1e-5)
-    assert nominal.t2_lead[1.85] == pytest.approx(6.3958e-9)
+    assert nominal.switch_charge[1.85] == pytest.approx(-0.609453e-15, rel=1e-5)
+    assert nominal.switch_charge[1.3] == pytest.approx(-1.12023e-15, rel=1e-5)
+    assert nominal.t2_lead[1.85] == pytest.approx(6.3949e-9)
     assert nominal.step == pytest.approx(1.587e-3, rel=1e-3)
     assert nominal.hold_capacitance == pytest.approx(2.036e-12, rel=1e-3)
     assert nominal.output_capacitance == pytest.approx(24.33e-15, rel=1e-3)
-    assert nominal.untrimmed(1.85) == pytest.approx(0.2401e-3, rel=2e-3)
+    assert nominal.untrimmed(1.85) == pytest.approx(0.3269e-3, rel=2e-3)
     assert nominal.untrimmed(1.3) > nominal.untrimmed(1.85) > 0 > nominal.untrimmed(2.4)
+
+
+def test_the_prediction_bench_prints_the_prediction_and_its_terms():
+    figures = model_bench.column_figures(characterised())
+    assert figures["untrimmed_predicted_mv"] == pytest.approx(0.5698, rel=1e-3)
+    assert figures["predicted_high_mv"] == pytest.approx(-0.1046, rel=2e-3)
+    assert figures["term_t1_mv"] == pytest.approx(0.2952, rel=2e-3)
+    terms = sum(value for name, value in figures.items() if name.startswith("term_"))
+    assert terms == pytest.approx(figures["predicted_mid_mv"], rel=1e-9)
+    assert "residual_error_mv" not in figures and "column_sigma_mv" not in figures
 
 
 def test_a_draw_takes_the_nominal_figures():
@@ -220,24 +231,93 @@ def test_a_garbled_short_or_missing_switch_run_fails(name, words):
         characterised(name)
 
 
+# the model_error row against a seed's block figures and its transistors' residuals
+
+def model_error_limit():
+    rows = tomllib.loads((ROOT / "signoff" / "isabo.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["name"] == "model_error"]
+    assert row["figure"] == "model.residual_error_mv" and row["unit"] == "mV"
+    return 1e-3 * row["max"]
+
+
+def seed_case(name="model_seed_9.txt"):
+    text = (CASES / name).read_text()
+    transistors = {}
+    for line in text.splitlines():
+        if line.startswith("transistors "):
+            _, level, volts = line.split()
+            transistors[float(level)] = float(volts)
+    return model_bench.characterise(text, 27.0), transistors
+
+
+def test_the_model_follows_the_transistors_within_its_row():
+    sample, transistors = seed_case()
+    error = model_bench.residual_error(model_bench.predicted_residuals(sample), transistors)
+    assert error == pytest.approx(0.0177e-3, abs=2e-6)
+    assert error < model_error_limit()
+
+
+def test_a_model_that_predicts_zero_fails_its_row():
+    _, transistors = seed_case()
+    zero = {level: 0.0 for level in model.LEVELS}
+    assert model_bench.residual_error(zero, transistors) > model_error_limit()
+
+
+def test_a_model_without_its_largest_term_fails_its_row():
+    sample, transistors = seed_case()
+    missing = {}
+    for level, step in model_bench.RUN_LEVELS:
+        terms = sample.terms(level, step)
+        largest = max(terms, key=lambda name: abs(terms[name]))
+        assert largest == "t1"
+        missing[level] = sum(terms.values()) - terms[largest]
+    assert model_bench.residual_error(missing, transistors) > model_error_limit()
+
+
+def test_residual_error_is_the_worst_level_in_either_order():
+    model_side = {1.3: 0.5e-3, 1.85: 0.2e-3, 2.4: -0.1e-3}
+    transistors = {1.3: 0.4e-3, 1.85: 0.25e-3, 2.4: 0.1e-3}
+    assert model_bench.residual_error(model_side, transistors) == pytest.approx(0.2e-3)
+    assert model_bench.residual_error(transistors, model_side) == pytest.approx(0.2e-3)
+    with pytest.raises(measure.MeasureError, match="levels"):
+        model_bench.residual_error({1.3: 0.5e-3, 1.85: 0.2e-3}, transistors)
+
+
+def test_each_bench_runs_only_what_its_rows_read():
+    # (transient, draws) for the prediction, the comparison and the agreement bench
+    assert model_bench.plan(True, False, True) == (False, False)
+    assert model_bench.plan(True, False, False) == (False, False)
+    assert model_bench.plan(False, True, True) == (True, False)
+    assert model_bench.plan(False, False, True) == (False, True)
+    assert model_bench.plan(False, False, False) == (True, False)
+    with pytest.raises(measure.MeasureError):
+        model_bench.plan(True, True, True)
+
+
 def test_a_missing_characterisation_fails():
     with pytest.raises(measure.MeasureError, match="no characterisation"):
         model_bench.read_log(CASES / "no_such_log.txt")
 
 
-def test_edge_capacitances():
-    inn, plate = model_bench.edge_capacitances(2e-12, 20e-15, 80e-15, 50e-15)
-    assert inn == pytest.approx(100e-15 + 2e-12 * 50e-15 / 2.05e-12)
-    assert plate == pytest.approx(50e-15 + 2e-12 * 100e-15 / 2.1e-12)
+def test_switch_parameters():
+    values = model_bench.switch_parameters(2e-12, 20e-15, 80e-15, 50e-15)
+    assert values["inn_gate"] == pytest.approx(80e-15)
+    assert values["hold"] == pytest.approx(2e-12)
+    assert values["island"] == pytest.approx(2.1e-12)
+    assert values["plate_island"] == pytest.approx(2.05e-12)
     with pytest.raises(measure.MeasureError):
-        model_bench.edge_capacitances(0.0, 20e-15, 80e-15, 50e-15)
+        model_bench.switch_parameters(0.0, 20e-15, 80e-15, 50e-15)
+    with pytest.raises(measure.MeasureError):
+        model_bench.switch_parameters(2e-12, 20e-15, -80e-15, 50e-15)
 
 
 CORE = """.subckt isabo_core VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN
+xrbias IBIAS VBN VSS rppd w=0.5u l=19u
 xm3 TRIMA INN SA VSS sg13_hv_nmos w=20u l=2u
 xch INN CHB cap_cmim w=36.5u l=36.5u
 xt1n OUT P1F INN VSS sg13_hv_nmos w=0.6u l=0.5u
 xt1p OUT P1FB INN VDD sg13_hv_pmos w=0.6u l=0.5u
+xr2 VIN VINS VSS rppd w=0.5u l=190u
 xt2n VINS P1S CHB VSS sg13_hv_nmos w=0.6u l=0.5u
 xt2p VINS P1SB CHB VDD sg13_hv_pmos w=0.6u l=0.5u
 xt3n OUT P2F CHB VSS sg13_hv_nmos w=0.6u l=0.5u
@@ -246,19 +326,56 @@ xi1n P1FB PH1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 cw1 INN P1F 0.1f
 cw2 P1F GA 2f
 cw3 INN OUT 24f
+cw4 INN VSS 19f
+cw5 CHB VSS 20f
+cw6 CHB INN 29f
+cw7 VINS TRIMB 3f
+cw8 CHB P1S 0.5f
 .ends isabo_core
 """
 
+# R2 as the extraction splits it, with a wire on the net between the pieces
+CHAIN = CORE.replace("xr2 VIN VINS VSS rppd w=0.5u l=190u",
+                     "xr2a N1 VIN VSS rppd w=0.5u l=95u\nxr2b VINS N1 VSS rppd w=0.5u l=95u\ncw9 N1 SA 1f")
 
-def test_switch_netlist_copies_the_switches_and_their_lines():
+
+def test_switch_netlist_copies_the_hold_network():
     text = model_bench.switch_netlist(CORE)
+    assert text.startswith(".subckt isabo_switches vdd vss ph1 ph2 out inn chb vin")
     assert "xt1n out p1f inn vss sg13_hv_nmos w=0.6u l=0.5u" in text
     assert "xi1n p1fb ph1 vss vss" in text
-    assert "xm3" not in text and "xch" not in text
+    assert "xch inn chb cap_cmim w=36.5u l=36.5u" in text
+    assert "xr2 vin vins vss rppd w=0.5u l=190u" in text
+    assert "xm3" not in text and "xrbias" not in text
+    # phase lines, C_O, plate B and VINS are copied; INN's quiet wiring is not
     assert " p1f vss 2e-15" in text and " inn p1f 1e-16" in text
-    assert "inn out" not in text
+    assert " inn out 2.4e-14" in text and " chb inn 2.9e-14" in text
+    assert " chb vss 2e-14" in text and " vins vss 3e-15" in text and " chb p1s 5e-16" in text
+    assert "1.9e-14" not in text
     with pytest.raises(measure.MeasureError, match="t1"):
         model_bench.switch_netlist(CORE.replace("xt1p OUT P1FB INN VDD sg13_hv_pmos w=0.6u l=0.5u\n", ""))
+
+
+def test_switch_netlist_follows_r2_through_its_pieces():
+    text = model_bench.switch_netlist(CHAIN)
+    assert "xr2a n1 vin vss rppd w=0.5u l=95u" in text and "xr2b vins n1 vss rppd w=0.5u l=95u" in text
+    assert " n1 vss 1e-15" in text
+    assert "xrbias" not in text
+    assert model_bench.resistor_path(model_bench.subcircuit(CHAIN, "isabo_core"))[1] == {"n1"}
+
+
+@pytest.mark.parametrize("change, words", [
+    (("xr2 VIN VINS VSS rppd w=0.5u l=190u", "xr2 VIN VINS VSS cap_cmim w=5u l=5u"), "R2"),
+    (("xr2 VIN VINS VSS rppd", "xr2 VIN VINX VSS rppd"), "R2"),
+    (("xch INN CHB", "xch INN VSS"), "hold capacitor")])
+def test_a_hold_network_without_r2_or_ch_fails(change, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        model_bench.switch_netlist(CORE.replace(*change))
+
+
+def test_plate_wiring_counts_plate_b_to_steady_nets():
+    # CHB to VSS only: INN is CH's other side and P1S is a phase line
+    assert model_bench.plate_wiring(CORE) == pytest.approx(20e-15)
 
 
 def test_capacitance_lines_read_the_wiring():
