@@ -506,3 +506,47 @@ which runs ``signoff sim -j 2 signoff/isabo.toml column --corner typical,slow_co
 T1 opens before T2 at the end of every phase one in all four runs. With 50 ns edges both switches open later, and the gap between them grows from 6.4 to 6.7 ns to 11.1 to 11.7 ns. The residual of the six lines whose level changes at PH1 rising (residual_mv) falls from about 0.5 mV to about 0.3 mV, and the phase-one settling does not change, so no row on the residual is missed with the slower edges.
 
 The settling row is missed with both edge times, because of the line whose level rises from 1.3 V to 2.4 V as PH2 rises (settle_residual_mv, its far end against VIN at the end of that phase two). Its far end comes within 4 mV of its own final value 2.6 us (typical) and 2.8 us (slow_cold) after PH2 rises, but that value lies 30 to 33 mV above VIN, so the bench prints settle_us without a number. The edge time plays no part in it: in phase two plate B of the hold capacitor follows OUT up by 1.1 V, and the capacitance on INN that does not follow takes part of the charge (see the design notes on the level step in phase two). A copy of the column bench that also recorded INN and plate B at slow_cold showed the held voltage falling by 30.3 mV on the extracted core and by 20.4 mV on the schematic, while the amplifier's own offset stayed at -0.41 mV. These runs were made before residual_mv left that line out; the figures above are read from their tables with the present post.
+
+Hold capacitor halved
+---------------------
+
+The model's prediction and the transistors' untrimmed residual were compared once with CH at its size in the schematic (xch 36.5 by 36.5 um, 2.00 pF) and once with CH halved in both (25.8 by 25.8 um, 1.00 pF), at typical with nominal devices, on the core's schematic, at commit d9d4a77. The run was made outside CI with::
+
+    make model-hold
+
+which copies ip/ into build/model_hold, applies tests/cases/hold_1pf.patch to the copy of the core, and runs the model bench of tests/cases/model_hold.toml (``benches/model_bench.py --comparison``, the block figures, the switch run and the untrimmed transient in one nominal run) with ``--schematic`` on each core. The model reads CH from the netlist it is given, so the halved core halves CH in the model too. The two runs took about 32 s each on one core.
+
+.. list-table:: Untrimmed residual with CH at 2 pF and 1 pF (typical, nominal devices, schematic)
+   :header-rows: 1
+
+   * - level (V)
+     - transistors, 2 pF (mV)
+     - transistors, 1 pF (mV)
+     - change (mV)
+     - model, 2 pF (mV)
+     - model, 1 pF (mV)
+     - change (mV)
+   * - 1.3
+     - 0.501
+     - 1.002
+     - +0.501
+     - 0.509
+     - 1.019
+     - +0.509
+   * - 1.85
+     - 0.269
+     - 0.539
+     - +0.271
+     - 0.250
+     - 0.502
+     - +0.252
+   * - 2.4
+     - -0.115
+     - -0.228
+     - -0.113
+     - -0.150
+     - -0.298
+     - -0.148
+
+Halving CH doubles the residual in the transistors (2.00, 2.01 and 1.98 times) and in the model (2.00, 2.00 and 1.99 times), because T1's charge, the main term, is nearly the same with either capacitor (-0.463 and -0.464 fC at 1.85 V). The model's worst difference from the transistors is 0.035 mV at 2 pF and 0.070 mV at 1 pF, both at 2.4 V.
+

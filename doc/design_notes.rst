@@ -146,7 +146,7 @@ The first column model took the change across CH from a hold transient of the sa
 Switch charge depends on what INN presents
 ------------------------------------------
 
-The charge that T1 leaves on INN as it opens depends on the impedance of each side during the edge. With T1 between OUT and an ideal 2 pF capacitor, the switch run gave -0.23 fC at 1.85 V, and with 0.12 pF -0.52 fC, against -0.67 fC that the whole core leaves (typical, nominal devices, extracted core). Within the edge, R2 holds VINS no better than its own wiring, so INN sees its gate and wiring with CH in series with plate B's wiring, about 180 fF. The switch run now puts that capacitance on INN's side. The model then follows the transistors to about 0.1 mV, and it still reads the T1 charge about 20% low at 1.3 V (0.46 mV predicted against 0.57 mV simulated), where the NMOS half dominates. With OUT forced by a source in the whole core, the charge was -1.13 fC at 1.3 V against -0.95 fC in the switch run, so the rest comes from the real hold network and input devices rather than from the buffer's response.
+The charge that T1 leaves on INN as it opens depends on the impedance of each side during the edge. With T1 between OUT and an ideal 2 pF capacitor, the switch run gave -0.23 fC at 1.85 V, and with 0.12 pF -0.52 fC, against -0.67 fC that the whole core leaves (typical, nominal devices, extracted core). Within the edge, R2 holds VINS no better than its own wiring, so INN sees its gate and wiring with CH in series with plate B's wiring, about 180 fF. The switch run then put that capacitance on INN's side, with VINS tied to the level. The model followed the transistors to about 0.1 mV and read T1's charge about 20% low at 1.3 V (-0.93 fC, 0.46 mV predicted against 0.57 mV simulated), where the NMOS half dominates. With OUT forced by a source in the whole core, the charge was -1.13 fC at 1.3 V, so the rest came from the hold network rather than from the buffer's response. The switch run now carries CH, R2 and the 20 kOhm source themselves (see the note on the hold network in the switch run), and reads -1.12 fC at 1.3 V.
 
 Phase-two operating point in a mismatch draw
 --------------------------------------------
@@ -178,3 +178,46 @@ Detector hysteresis stopped the operating point
 -----------------------------------------------
 
 The first detector switched about 1.5 nA more onto its sense node while HOLD was high, for about 30 mV of hysteresis. In the first clean-clone CI run with it, the column's operating point failed gmin and source stepping and then the transient operating point at slow_cold, in one seed at fast_hot and in six of the 30 untrimmed runs, with ngspice naming PH2. The same deck converged with the hysteresis device opened and failed with it in place. The positive feedback on nanoampere nodes is a latch that Newton's method could not settle, so the hysteresis was removed. Without it, the untrimmed bench's operating point still failed in one of ten seeds at typical (seed 4), and a deck with the detector replaced by a tie converged. The detector and the shifters' HOLD input were therefore taken out of the column, and a defined supply order stays open in the pending list.
+
+Hold network in the switch run
+------------------------------
+
+The switch run tied VINS to the level and stood in for CH with two computed capacitors: on INN its gate and wiring plus CH in series with plate B's wiring, and on plate B its wiring plus CH in series with INN's capacitance. During the edges plate B therefore reached an ideal source through T2, where in the core it sits behind R2 and the 20 kOhm source. The run now copies CH, R2 (one rppd in the schematic, five pieces with their wiring in the extracted core) and the wiring of plate B and VINS from the core's netlist, and feeds VIN from the level through the benches' 20 kOhm source. INN keeps one capacitor for the input devices' gate and its wiring to quiet nets, and its wiring to OUT. No edge capacitance is needed on either side, because each side now sees the other through CH. The charges are read as changes of the charge held on each side of CH: on INN's side, (C_H + C_O + C_G) times the change of INN less C_H times the change of plate B.
+
+On the extracted core at typical with nominal devices, the model bench before the change and the prediction bench after it gave:
+
+.. list-table:: Switch run with VINS on the level and with CH, R2 and the source
+   :header-rows: 1
+
+   * - level (V)
+     - T1 charge before (fC)
+     - T1 charge after (fC)
+     - predicted before (mV)
+     - predicted after (mV)
+     - transistors (mV)
+   * - 1.3
+     - -0.926
+     - -1.120
+     - 0.457
+     - 0.570
+     - 0.567
+   * - 1.85
+     - -0.471
+     - -0.609
+     - 0.240
+     - 0.327
+     - 0.327
+   * - 2.4
+     - 0.274
+     - 0.290
+     - -0.119
+     - -0.105
+     - -0.092
+
+The transistors' figures are from the untrimmed transient of the nominal model run before the change; a nominal run no longer simulates it. Over the ten seeds of the model bench at typical on the extracted core, the worst difference between the model and the transistors was 0.127 mV (seed 9) in the CI run at 5d9361c and is 0.041 mV (seed 2) after the change, which leaves the model_error row (at most 0.25 mV) a margin of 0.21 mV.
+
+Switch run read its nodes to a microvolt
+----------------------------------------
+
+With CH in the switch run, INN moves by about 0.3 mV for 0.6 fC and droops by about a microvolt in 0.8 us. meas rounds a reading near 1.85 V to about a microvolt, so the first run with CH read the droop as -2.7, -5.4 and -8.1 pA at the three levels, whole multiples of the rounding step. The deck now measures INN and plate B in microvolts from the level; the droop then reads -3.9, -5.5 and -7.2 pA, the same with reltol from 1e-5 to 1e-7 and with rshunt raised from 1e12 to 1e16 Ohm. Its source was not traced. The earlier switch run had the same rounding on 180 fF (-1.1 to -2.3 pA).
+
