@@ -214,7 +214,7 @@ On the extracted core at typical with nominal devices, the model bench before th
      - -0.105
      - -0.092
 
-The transistors' figures are from the untrimmed transient of the nominal model run before the change; a nominal run no longer simulates it. Over the ten seeds of the model bench at typical on the extracted core, the worst difference between the model and the transistors was 0.127 mV (seed 9) in the CI run at 5d9361c and is 0.041 mV (seed 2) after the change, which leaves the model_error row (at most 0.25 mV) a margin of 0.21 mV.
+The transistors' figures are from the untrimmed transient of the nominal model run before the change; a nominal run no longer simulates it. Over the ten seeds of the model bench at typical on the extracted core, the worst difference between the model and the transistors was 0.127 mV (seed 9) in the CI run at 5d9361c and is 0.041 mV (seed 2) after the change, which leaves the model_error row (at most 0.25 mV) a margin of 0.21 mV. In a copy of the new switch deck with R2 and the source replaced by 1 mOhm resistors, so that plate B reached the level through T2 alone while CH stayed in place, T1's charge read -0.94 fC at 1.3 V and -0.44 fC at 1.85 V, close to the earlier run. Most of the shortfall therefore came from plate B's stiffness during the edge, not from standing in for CH.
 
 Switch run read its nodes to a microvolt
 ----------------------------------------

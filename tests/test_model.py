@@ -274,6 +274,13 @@ def test_a_model_without_its_largest_term_fails_its_row():
     assert model_bench.residual_error(missing, transistors) > model_error_limit()
 
 
+def test_a_seed_without_the_transistors_at_a_level_fails():
+    sample, transistors = seed_case()
+    del transistors[2.4]
+    with pytest.raises(measure.MeasureError, match="simulated residual"):
+        model_bench.residual_error(model_bench.predicted_residuals(sample), transistors)
+
+
 def test_residual_error_is_the_worst_level_in_either_order():
     model_side = {1.3: 0.5e-3, 1.85: 0.2e-3, 2.4: -0.1e-3}
     transistors = {1.3: 0.4e-3, 1.85: 0.25e-3, 2.4: 0.1e-3}
