@@ -3,14 +3,19 @@
 * control inverters
 XMSWAPN SWAPN SWAP VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMSWAPP SWAPN SWAP VDD VDD sg13_hv_pmos w=1.2u l=0.4u as=0.36p ad=0.36p ps=3u pd=3u
-XMENN ENN EN VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XMENP ENN EN VDD VDD sg13_hv_pmos w=1.2u l=0.4u as=0.36p ad=0.36p ps=3u pd=3u
+* long devices give ENN 3.6 to 4.4 ns edges (10-90%) at typical and at sf, 3.6 V, -20 C,
+* for the reason given at the strobe
+XMENN ENN EN VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMENP ENN EN VDD VDD sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * strobe, high while PH2 is low and EN is high
-XMSTP1 STMID ENN VDD VDD sg13_hv_pmos w=2.4u l=0.4u as=0.72p ad=0.72p ps=5.4u pd=5.4u
-XMSTP2 STROBE PH2 STMID VDD sg13_hv_pmos w=2.4u l=0.4u as=0.72p ad=0.72p ps=5.4u pd=5.4u
-XMSTN1 STROBE ENN VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XMSTN2 STROBE PH2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* long devices give STROBE 3.4 to 4.5 ns edges (10-90%) at typical and at sf, 3.6 V, -20 C.
+* With 1.7 ns edges ngspice rejected a time step in which STROBE fell 2.7 V, and the retry
+* from the rejected point left the PSP devices at NaN at sf and -20 C.
+XMSTP1 STMID ENN VDD VDD sg13_hv_pmos w=1.4u l=2u as=0.42p ad=0.42p ps=3.4u pd=3.4u
+XMSTP2 STROBE PH2 STMID VDD sg13_hv_pmos w=1.4u l=2u as=0.42p ad=0.42p ps=3.4u pd=3.4u
+XMSTN1 STROBE ENN VSS VSS sg13_hv_nmos w=0.5u l=5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMSTN2 STROBE PH2 VSS VSS sg13_hv_nmos w=0.5u l=5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * input swap
 * transmission gates, because an NMOS alone stops passing near 2 V
@@ -56,6 +61,9 @@ XMPSP SETN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.
 XMPSN RSTN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPXP XP STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPXN XN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* 20 fF on each side slows precharge and regeneration of SETN and RSTN to match the strobe
+XCSET SETN VSS cparasitic c=20f
+XCRST RSTN VSS cparasitic c=20f
 
 * latch buffers
 * equal inverter loads on SETN and RSTN, because the holding latch inputs change their
@@ -92,8 +100,6 @@ XCW6 PREN VSS cparasitic c=3f
 XCW7 LTAIL VSS cparasitic c=1f
 XCW8 XP VSS cparasitic c=1f
 XCW9 XN VSS cparasitic c=1f
-XCW10 SETN VSS cparasitic c=2f
-XCW11 RSTN VSS cparasitic c=2f
 XCW12 Q VSS cparasitic c=1f
 XCW13 QB VSS cparasitic c=1f
 XCW18 SET VSS cparasitic c=1f
