@@ -70,11 +70,11 @@ Results
 
 Every row of the crossings configuration was met wherever its bench gave a value: the whole column's residual (at most 4 mV), settling (at most 8 us) and calibration time (at most 240 us), both phase margins (at least 45 degrees), the core's untrimmed residual (at most 3 mV), the trim DAC's common-mode current (at most 5 nA), and the level shifters' and the logic's error counts (0). The least phase-one margin, 49.0 degrees, is at sf_hot.
 
-The comparator's block bench failed to run at two crossings. At sf_cold it stopped on 'timestep too small' at a PH2 rising edge, 4 ns into the latch's precharge, in every trial that lay 4 mV above the switching point, and at fs_cold once in its decision sequence. ngspice stopped there with every tolerance and integration method tried (see the design notes), and the sign-off voids a run that shows an ngspice error, so the row comparator_errors has no value at these two crossings. The whole column, whose comparator makes every decision of the calibration, calibrated and met its rows at both. The case is listed in signoff/pending.
+In that run the comparator then in the product stopped on 'timestep too small' at sf_cold and fs_cold, so the row comparator_errors had no value there and its table is not repeated here. The comparator's strobe and enable edges have since been slowed, and its bench now runs at every crossing (see the comparator at the crossings, below). The whole column calibrated and met its rows at both crossings in that run.
 
 The level-up shifter at sf, -20 C, VDD 3.6 V and VDDD 1.08 V, where the pull-down barely exceeds the cross-coupled load, switched correctly with 1.43 ns rising and 1.52 ns falling delay (bench level_shifters, set d of corner sf_cold). Its static current was under 0.1 nA.
 
-The tables below were printed by ``python3 scripts/crossings_table.py`` from that run. A run that ngspice stopped reads 'stalled', and its other figures 'voided'.
+The tables below were printed by ``python3 scripts/crossings_table.py`` from that run.
 
 .. list-table:: column
    :header-rows: 1
@@ -186,55 +186,6 @@ The tables below were printed by ``python3 scripts/crossings_table.py`` from tha
      - 0.496
    * - fast_slow_passives
      - 0.623
-
-.. list-table:: comparator
-   :header-rows: 1
-
-   * - corner
-     - errors
-     - offset_mv
-     - on_ua
-     - noise_uv
-   * - sf_cold
-     - stalled at 10.004 us
-     - voided
-     - voided
-     - voided
-   * - sf_hot
-     - 0
-     - 0
-     - 4.947
-     - 88.18
-   * - fs_cold
-     - stalled at 309.952 us
-     - voided
-     - voided
-     - voided
-   * - fs_hot
-     - 0
-     - 0
-     - 5.06
-     - 81.55
-   * - fast_hot_low
-     - 0
-     - 0
-     - 5.006
-     - 88.96
-   * - slow_cold_high
-     - 0
-     - 0
-     - 5.052
-     - 59.45
-   * - slow_fast_passives
-     - 0
-     - 0
-     - 4.947
-     - 72.53
-   * - fast_slow_passives
-     - 0
-     - 0
-     - 5.097
-     - 76.42
 
 .. list-table:: trim_dac
    :header-rows: 1
@@ -506,3 +457,319 @@ which runs ``signoff sim -j 2 signoff/isabo.toml column --corner typical,slow_co
 T1 opens before T2 at the end of every phase one in all four runs. With 50 ns edges both switches open later, and the gap between them grows from 6.4 to 6.7 ns to 11.1 to 11.7 ns. The residual of the six lines whose level changes at PH1 rising (residual_mv) falls from about 0.5 mV to about 0.3 mV, and the phase-one settling does not change, so no row on the residual is missed with the slower edges.
 
 The settling row is missed with both edge times, because of the line whose level rises from 1.3 V to 2.4 V as PH2 rises (settle_residual_mv, its far end against VIN at the end of that phase two). Its far end comes within 4 mV of its own final value 2.6 us (typical) and 2.8 us (slow_cold) after PH2 rises, but that value lies 30 to 33 mV above VIN, so the bench prints settle_us without a number. The edge time plays no part in it: in phase two plate B of the hold capacitor follows OUT up by 1.1 V, and the capacitance on INN that does not follow takes part of the charge (see the design notes on the level step in phase two). A copy of the column bench that also recorded INN and plate B at slow_cold showed the held voltage falling by 30.3 mV on the extracted core and by 20.4 mV on the schematic, while the amplifier's own offset stayed at -0.41 mV. These runs were made before residual_mv left that line out; the figures above are read from their tables with the present post.
+
+Comparator at the crossings
+---------------------------
+
+The comparator's strobe and enable inverters have long devices, so STROBE and ENN switch in 3 to 5 ns, and SETN and RSTN each carry 20 fF (see the design notes on the comparator bench stalls at sf and -20 C). The edges below were measured from 10 to 90% in a deck of the comparator alone, which is not kept in the project. It drives PH2 and EN with the block bench's 10 ns edges through 1 kOhm, with nominal devices and typical resistors and capacitors.
+
+.. list-table:: Strobe and enable edges, 10 to 90%
+   :header-rows: 1
+
+   * - process
+     - VDD (V)
+     - temperature (C)
+     - STROBE falling (ns)
+     - STROBE rising (ns)
+     - ENN falling (ns)
+     - ENN rising (ns)
+   * - tt
+     - 3.3
+     - 27
+     - 3.88
+     - 4.53
+     - 4.36
+     - 3.98
+   * - sf
+     - 3.6
+     - -20
+     - 3.44
+     - 4.07
+     - 3.87
+     - 3.59
+   * - ss
+     - 3.0
+     - -20
+     - 3.64
+     - 4.37
+     - 4.06
+     - 3.80
+   * - ff
+     - 3.6
+     - 85
+     - 4.20
+     - 4.84
+     - 4.75
+     - 4.25
+
+The comparator's block bench ran once at each crossing and at the three corners of the locked configuration, on the schematic with nominal devices, at commit 4717269. The runs were made outside CI with::
+
+    signoff sim benches/crossings.toml comparator --corner sf_cold,sf_hot,fs_cold,fs_hot,fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives --out build/comp_cross -j 2
+    signoff sim signoff/isabo.toml comparator --corner typical,slow_cold,fast_hot --samples 0 --out build/comp_main -j 2
+
+All eleven runs completed without a rerun at the tighter tolerance, and every one of the 16 steps was decided correctly and within 5 us. With nominal devices the switching points of both swap states agree to within the search's 16 uV step, so offset_mv reads 0. decision_ns is the longest time from PH2 falling through half supply to OUT reaching 10 or 90% of the supply. At typical it is 4.1 ns, against 1.6 ns with the earlier fast strobe. noise_uv is the input noise estimated from .noise above 1 kHz.
+
+.. list-table:: Comparator, nominal devices, schematic
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD (V)
+     - temperature (C)
+     - VDDD (V)
+     - errors
+     - offset_mv
+     - decision_ns
+     - on_ua
+     - off_na
+     - vbn_kick_mv
+     - noise_uv
+   * - sf_cold
+     - sf
+     - 3.6
+     - -20
+     - 1.08
+     - 0
+     - 0
+     - 3.4
+     - 5.088
+     - 0.6188
+     - 0.8074
+     - 61.54
+   * - sf_hot
+     - sf
+     - 3.0
+     - 85
+     - 1.32
+     - 0
+     - 0
+     - 5.01
+     - 4.958
+     - 0.6397
+     - 0.7453
+     - 88.18
+   * - fs_cold
+     - fs
+     - 3.0
+     - -20
+     - 1.32
+     - 0
+     - 0
+     - 4.22
+     - 5.01
+     - 0.5176
+     - 0.7289
+     - 64.35
+   * - fs_hot
+     - fs
+     - 3.6
+     - 85
+     - 1.08
+     - 0
+     - 0
+     - 4.4
+     - 5.067
+     - 0.7401
+     - 0.8484
+     - 81.55
+   * - fast_hot_low
+     - ff
+     - 3.0
+     - 85
+     - 1.08
+     - 0
+     - 0
+     - 4.7
+     - 5.012
+     - 0.8209
+     - 0.8559
+     - 88.96
+   * - slow_cold_high
+     - ss
+     - 3.6
+     - -20
+     - 1.32
+     - 0
+     - 0
+     - 3.8
+     - 5.051
+     - 0.6111
+     - 0.7328
+     - 59.45
+   * - slow_fast_passives
+     - ss
+     - 3.0
+     - -20
+     - 1.08
+     - 0
+     - 0
+     - 4.4
+     - 4.95
+     - 0.5345
+     - 0.8019
+     - 72.53
+   * - fast_slow_passives
+     - ff
+     - 3.6
+     - 85
+     - 1.32
+     - 0
+     - 0
+     - 4.1
+     - 5.109
+     - 1.016
+     - 0.7866
+     - 76.42
+   * - typical
+     - tt
+     - 3.3
+     - 27
+     - 1.2
+     - 0
+     - 0
+     - 4.12
+     - 5.032
+     - 0.5853
+     - 0.7721
+     - 71.73
+   * - slow_cold
+     - ss
+     - 3.0
+     - -20
+     - 1.08
+     - 0
+     - 0
+     - 4.6
+     - 4.951
+     - 0.5275
+     - 0.6637
+     - 65.61
+   * - fast_hot
+     - ff
+     - 3.6
+     - 85
+     - 1.32
+     - 0
+     - 0
+     - 4
+     - 5.107
+     - 1.011
+     - 0.9469
+     - 85.05
+
+The same benches ran with mismatch seeds, 1 to 30 at typical and 1 to 20 at sf_cold and fs_cold (the commands above with ``--corner typical --samples 30`` and ``--corner sf_cold,fs_cold --samples 20``). All 70 mismatch runs completed without a rerun and with no error. The offset's sigma of 1.58 to 1.65 mV puts its 3 sigma at about 5 mV, within the comparator's budget of 6 mV at 3 sigma (ISABO architecture, Budgets).
+
+.. list-table:: Comparator with mismatch seeds, schematic
+   :header-rows: 1
+
+   * - corner
+     - seeds
+     - errors
+     - offset mean (mV)
+     - offset sigma (mV)
+     - offset range (mV)
+     - decision_ns, greatest
+     - off_na, greatest
+     - vbn_kick_mv, greatest
+     - noise_uv, greatest
+   * - typical
+     - 30
+     - 0
+     - 0.12
+     - 1.65
+     - -3.95 to 4.00
+     - 4.2
+     - 0.600
+     - 0.794
+     - 75.4
+   * - sf_cold
+     - 20
+     - 0
+     - 0.58
+     - 1.65
+     - -3.02 to 3.93
+     - 3.42
+     - 0.634
+     - 0.819
+     - 64.9
+   * - fs_cold
+     - 20
+     - 0
+     - 0.56
+     - 1.58
+     - -2.98 to 3.85
+     - 4.3
+     - 0.541
+     - 0.740
+     - 67.5
+
+The whole column ran with this comparator, at the same commit, once at each crossing and at the three corners of the locked configuration, with nominal devices, on the extracted core with every other block as a schematic, with::
+
+    signoff sim signoff/isabo.toml column --corner typical,slow_cold,fast_hot --samples 0 -j 2
+    signoff sim benches/crossings.toml column -j 2 --corner sf_cold,sf_hot,fs_cold,fs_hot,fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives
+
+The crossings were run in three parts (sf_cold, fs_cold and the other six). Every run calibrated, and its residual, calibration time and phase-one settling met their rows (at most 4 mV, 240 us and 8 us). The quiescent current at typical is 13.7 uA (at most 20 uA). The residuals at the crossings agree with those of the crossings run above to within 0.2 uV, so the calibration took the same decisions. The settling figure settle_us has no value in these runs, for the reason given under slow phase edges. The temperature-crossing bench crossing_up at slow_cold with nominal devices (``signoff sim signoff/isabo.toml crossing_up --corner slow_cold --samples 0``) gave a residual of 0.626 mV (at most 4 mV) with no retried trial.
+
+.. list-table:: Column with this comparator, nominal devices, extracted core
+   :header-rows: 1
+
+   * - corner
+     - residual_mv
+     - done_us
+     - iq_ua
+     - settle_phase1_us
+   * - sf_cold
+     - 0.3405
+     - 219.7
+     - 14.81
+     - 3.099
+   * - sf_hot
+     - 0.6308
+     - 219.7
+     - 12.3
+     - 3.46
+   * - fs_cold
+     - 0.447
+     - 219.7
+     - 13.7
+     - 3.013
+   * - fs_hot
+     - 0.4211
+     - 219.7
+     - 13.82
+     - 3.28
+   * - fast_hot_low
+     - 0.614
+     - 219.7
+     - 13.58
+     - 2.914
+   * - slow_cold_high
+     - 0.3542
+     - 219.7
+     - 13.49
+     - 3.517
+   * - slow_fast_passives
+     - 0.449
+     - 219.7
+     - 12.49
+     - 2.926
+   * - fast_slow_passives
+     - 0.4537
+     - 219.7
+     - 14.91
+     - 3.537
+   * - typical
+     - 0.5047
+     - 219.7
+     - 13.72
+     - 3.179
+   * - slow_cold
+     - 0.4656
+     - 219.7
+     - 12.48
+     - 3.545
+   * - fast_hot
+     - 0.3998
+     - 219.7
+     - 14.89
+     - 2.895

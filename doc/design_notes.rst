@@ -91,7 +91,7 @@ The cold trim search at fast_hot (ff at -20 C) stopped once in 40 runs on 'times
 Comparator bench stalls at sf and -20 C
 ---------------------------------------
 
-In the crossings run, the comparator's block bench stopped on 'timestep too small' at a PH2 rising edge, 4 ns into the latch's precharge, at sf, -20 C, 3.6 V (every time, for a trial 4 mV above the switching point) and once at fs, -20 C. The bench's rerun at reltol=1e-5 stalls at the same instant, and so do gear of order 2, the trapezoidal method, a 10 ns step limit and a filtered bias as in the core. Other tolerances (abstol, vntol or chgtol) got past that trial but not reliably. The latch had already decided correctly, and the whole column calibrates and meets its rows at both corners. It is not mended and stays listed in signoff/pending.
+In the crossings run, the comparator's block bench stopped on 'timestep too small' at a PH2 rising edge, 4 ns into the latch's precharge, at sf, -20 C, 3.6 V (every time, for a trial 4 mV above the switching point) and once at fs, -20 C. ngspice had rejected a 1.7 ns time step in which STROBE fell 2.7 V and retried from the rejected point, where the PSP devices went to NaN. With ``set ngdebug`` ngspice reports VBN as NaN, but that is only the first node without a source. Tighter tolerances, gear of order 2, the trapezoidal method, a 10 ns step limit and a filtered bias did not help. The strobe and enable inverters now have long devices, which give STROBE and ENN edges of 3.4 to 4.5 ns (10 to 90%) at typical and at sf, -20 C, and SETN and RSTN carry 20 fF each. The earlier circuit had also stalled at the EN edge in two of five mismatch draws at typical. The bench now runs with no stall and no error at the three corners and the eight crossings, and in 70 mismatch draws at typical, sf_cold and fs_cold (crossings record). The slow edges alone also got through sf and fs at -20 C, while the 20 fF loads alone still stalled at both.
 
 Phase lines coupled into the output-stage gates
 -----------------------------------------------
