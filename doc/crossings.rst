@@ -501,7 +501,6 @@ which copies ip/ into build/model_hold, applies tests/cases/hold_1pf.patch to th
 
 Halving CH doubles the residual in the transistors (2.00, 2.01 and 1.98 times) and in the model (2.00, 2.00 and 1.99 times), because T1's charge, the main term, is nearly the same with either capacitor (-0.463 and -0.464 fC at 1.85 V). The model's worst difference from the transistors is 0.035 mV at 2 pF and 0.070 mV at 1 pF, both at 2.4 V.
 
-
 Comparator at the crossings
 ---------------------------
 
@@ -546,7 +545,7 @@ The comparator's strobe and enable inverters have long devices, so STROBE and EN
      - 4.75
      - 4.25
 
-The comparator's block bench ran once at each crossing and at the three corners of the locked configuration, on the schematic with nominal devices, at commit 4717269. The runs were made outside CI with::
+The comparator's block bench ran once at each crossing and at the three corners of the locked configuration, on the schematic with nominal devices. The first runs, at commit 4717269, had the 20 fF loads as kit wire loads (cparasitic). The loads are now cap_cmim capacitors of 3.6 by 3.6 um, and the table below is from the same commands run on that circuit, in which every figure but off_na agreed with the first runs to within one in the last digit printed and off_na rose by at most 3%. The runs were made outside CI with::
 
     signoff sim benches/crossings.toml comparator --corner sf_cold,sf_hot,fs_cold,fs_hot,fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives --out build/comp_cross -j 2
     signoff sim signoff/isabo.toml comparator --corner typical,slow_cold,fast_hot --samples 0 --out build/comp_main -j 2
@@ -577,7 +576,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 3.4
      - 5.088
-     - 0.6188
+     - 0.6269
      - 0.8074
      - 61.54
    * - sf_hot
@@ -589,7 +588,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 5.01
      - 4.958
-     - 0.6397
+     - 0.6511
      - 0.7453
      - 88.18
    * - fs_cold
@@ -601,7 +600,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.22
      - 5.01
-     - 0.5176
+     - 0.5283
      - 0.7289
      - 64.35
    * - fs_hot
@@ -613,7 +612,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.4
      - 5.067
-     - 0.7401
+     - 0.7616
      - 0.8484
      - 81.55
    * - fast_hot_low
@@ -625,7 +624,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.7
      - 5.012
-     - 0.8209
+     - 0.8249
      - 0.8559
      - 88.96
    * - slow_cold_high
@@ -637,7 +636,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 3.8
      - 5.051
-     - 0.6111
+     - 0.6217
      - 0.7328
      - 59.45
    * - slow_fast_passives
@@ -649,7 +648,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.4
      - 4.95
-     - 0.5345
+     - 0.5397
      - 0.8019
      - 72.53
    * - fast_slow_passives
@@ -661,7 +660,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.1
      - 5.109
-     - 1.016
+     - 1.023
      - 0.7866
      - 76.42
    * - typical
@@ -673,7 +672,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.12
      - 5.032
-     - 0.5853
+     - 0.5947
      - 0.7721
      - 71.73
    * - slow_cold
@@ -685,7 +684,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.6
      - 4.951
-     - 0.5275
+     - 0.5325
      - 0.6637
      - 65.61
    * - fast_hot
@@ -697,11 +696,11 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4
      - 5.107
-     - 1.011
+     - 1.017
      - 0.9469
      - 85.05
 
-The same benches ran with mismatch seeds, 1 to 30 at typical and 1 to 20 at sf_cold and fs_cold (the commands above with ``--corner typical --samples 30`` and ``--corner sf_cold,fs_cold --samples 20``). All 70 mismatch runs completed without a rerun and with no error. The offset's sigma of 1.58 to 1.65 mV puts its 3 sigma at about 5 mV, within the comparator's budget of 6 mV at 3 sigma (ISABO architecture, Budgets).
+The same benches ran with mismatch seeds, with the cparasitic loads at commit 4717269, 1 to 30 at typical and 1 to 20 at sf_cold and fs_cold (the commands above with ``--corner typical --samples 30`` and ``--corner sf_cold,fs_cold --samples 20``). All 70 mismatch runs completed without a rerun and with no error. The offset's sigma of 1.58 to 1.65 mV puts its 3 sigma at about 5 mV, within the comparator's budget of 6 mV at 3 sigma (ISABO architecture, Budgets).
 
 .. list-table:: Comparator with mismatch seeds, schematic
    :header-rows: 1
@@ -752,7 +751,7 @@ The whole column ran with this comparator, at the same commit, once at each cros
     signoff sim signoff/isabo.toml column --corner typical,slow_cold,fast_hot --samples 0 -j 2
     signoff sim benches/crossings.toml column -j 2 --corner sf_cold,sf_hot,fs_cold,fs_hot,fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives
 
-The crossings were run in three parts (sf_cold, fs_cold and the other six). Every run calibrated, and its residual, calibration time and phase-one settling met their rows (at most 4 mV, 240 us and 8 us). The quiescent current at typical is 13.7 uA (at most 20 uA). The residuals at the crossings agree with those of the crossings run above to within 0.2 uV, so the calibration took the same decisions. The settling figure settle_us has no value in these runs, for the reason given under slow phase edges. The temperature-crossing bench crossing_up at slow_cold with nominal devices (``signoff sim signoff/isabo.toml crossing_up --corner slow_cold --samples 0``) gave a residual of 0.626 mV (at most 4 mV) with no retried trial.
+The crossings were run in three parts (sf_cold, fs_cold and the other six). Every run calibrated, and its residual, calibration time and phase-one settling met their rows (at most 4 mV, 240 us and 8 us). The quiescent current at typical is 13.7 uA (at most 20 uA). The residuals at the crossings agree with those of the crossings run above to within 0.2 uV, so the calibration took the same decisions. These runs were made before settle_us was timed on the step at PH1 rising, so it has no value in them. The temperature-crossing bench crossing_up at slow_cold with nominal devices (``signoff sim signoff/isabo.toml crossing_up --corner slow_cold --samples 0``) gave a residual of 0.626 mV (at most 4 mV) with no retried trial.
 
 .. list-table:: Column with this comparator, nominal devices, extracted core
    :header-rows: 1

@@ -106,7 +106,7 @@ With the 5% skew, the falling 100 mV step at slow_cold overshot by 6.5% on the e
 Stall at a bias diode in one seed
 ---------------------------------
 
-In the 100-seed record of the rest-current bench, one run (typical, seed 23) stopped on 'timestep too small' at a PH2 falling edge, with ngspice naming the core's IBIAS node. The bench fed that node from an ideal current source, so it carried only the capacitance of M1 and the bias resistor once the schematic lost its estimated wire loads. Every bench that feeds IBIAS now adds 100 fF for the bias line from the driver, and the same seed runs through. The comparator's block bench stalls in a similar way at its own bias node (see the note on the comparator bench), where a decoupling capacitor already sits, and it is not mended.
+In the 100-seed record of the rest-current bench, one run (typical, seed 23) stopped on 'timestep too small' at a PH2 falling edge, with ngspice naming the core's IBIAS node. The bench fed that node from an ideal current source, so it carried only the capacitance of M1 and the bias resistor once the schematic lost its estimated wire loads. Every bench that feeds IBIAS now adds 100 fF for the bias line from the driver, and the same seed runs through. The comparator's block bench stalled at its own bias node too, where a decoupling capacitor already sits, but that stall came from its fast strobe edge (see the note on the comparator bench).
 
 Step benches split one edge in two
 ----------------------------------
