@@ -4,6 +4,7 @@ ISABO column: reset, calibration at 1.85 V, then seven gray levels
 .include $ROOT/ip/isabo_comparator.sp
 .include $ROOT/ip/isabo_level_up.sp
 .include $ROOT/ip/isabo_level_down.sp
+.include $ROOT/ip/isabo_supply_monitor.sp
 .include $ROOT/ip/isabo_column.sp
 .include $ROOT/benches/stimulus.inc
 

@@ -4,6 +4,7 @@ ISABO column untrimmed: 20 mV steps up and down in both phases at 1.3, 1.85 and 
 .include $ROOT/ip/isabo_comparator.sp
 .include $ROOT/ip/isabo_level_up.sp
 .include $ROOT/ip/isabo_level_down.sp
+.include $ROOT/ip/isabo_supply_monitor.sp
 .include $ROOT/ip/isabo_column.sp
 .include $ROOT/benches/stimulus.inc
 

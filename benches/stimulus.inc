@@ -21,7 +21,12 @@ rph2 ph2s PH2 1k
 * DAC level through its 20 kOhm source
 xrsrc lvl VIN 0 rppd w=0.5u l=38u
 
-xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE isabo_column
+* the driver's supply monitor, one for all columns, on its own source so that
+* the column's supply current leaves it out
+vmonitor msup 0 {vdd}
+xmonitor msup VDDD 0 HOLD isabo_supply_monitor
+
+xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD isabo_column
 cdone DONE 0 10f
 
 .include $ROOT/benches/line.inc

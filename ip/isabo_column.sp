@@ -1,4 +1,4 @@
-.subckt isabo_column VDD VDDD VSS VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE
+.subckt isabo_column VDD VDDD VSS VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD
 
 * analog blocks
 xcore VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
@@ -42,16 +42,17 @@ xbufb2 b2_l b2_q VDDD VSS sg13g2_buf_1
 xbufb1 b1_l b1_q VDDD VSS sg13g2_buf_1
 xbufb0 b0_l b0_q VDDD VSS sg13g2_buf_1
 
-* up to the analog supply
-xupcompen VDDD VDD VSS comp_en_l COMP_EN isabo_level_up
-xupswap VDDD VDD VSS swap_l SWAP isabo_level_up
-xuptrimon VDDD VDD VSS trim_on_l TRIM_ON isabo_level_up
-xuph VDDD VDD VSS h_l H isabo_level_up
-xupb4 VDDD VDD VSS b4_l B4 isabo_level_up
-xupb3 VDDD VDD VSS b3_l B3 isabo_level_up
-xupb2 VDDD VDD VSS b2_l B2 isabo_level_up
-xupb1 VDDD VDD VSS b1_l B1 isabo_level_up
-xupb0 VDDD VDD VSS b0_l B0 isabo_level_up
+* up to the analog supply, held low by the driver's supply monitor while the
+* logic supply is absent
+xupcompen VDDD VDD VSS comp_en_l COMP_EN HOLD isabo_level_up
+xupswap VDDD VDD VSS swap_l SWAP HOLD isabo_level_up
+xuptrimon VDDD VDD VSS trim_on_l TRIM_ON HOLD isabo_level_up
+xuph VDDD VDD VSS h_l H HOLD isabo_level_up
+xupb4 VDDD VDD VSS b4_l B4 HOLD isabo_level_up
+xupb3 VDDD VDD VSS b3_l B3 HOLD isabo_level_up
+xupb2 VDDD VDD VSS b2_l B2 HOLD isabo_level_up
+xupb1 VDDD VDD VSS b1_l B1 HOLD isabo_level_up
+xupb0 VDDD VDD VSS b0_l B0 HOLD isabo_level_up
 
 * wiring to the analog blocks
 xwirecompen COMP_EN VSS cparasitic c=5f
@@ -64,4 +65,5 @@ xwireb2 B2 VSS cparasitic c=5f
 xwireb1 B1 VSS cparasitic c=5f
 xwireb0 B0 VSS cparasitic c=5f
 xwirecompout COMPOUT VSS cparasitic c=3f
+xwirehold HOLD VSS cparasitic c=10f
 .ends isabo_column

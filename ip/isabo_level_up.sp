@@ -1,4 +1,4 @@
-.subckt isabo_level_up VDDD VDD VSS IN OUT
+.subckt isabo_level_up VDDD VDD VSS IN OUT HOLD
 
 * complement on the logic supply
 * thick oxide still switches at 1.08 V and leaks far less than the thin
@@ -15,6 +15,11 @@ xdownb OUT inb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * gates; the load pmos still pulls 20 fF up in a few ns
 xupa x OUT VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xupb OUT x VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* rest state without the logic supply
+* HOLD pulls OUT low against xupb, then xupa lifts x and turns xupb off, so
+* the latch rests with no current while both logic-side pull-downs are off
+xhold OUT HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wiring
 xwirei inb VSS cparasitic c=1f

@@ -11,7 +11,9 @@ vdriver vdriver vss {logic}
 vlogicin source vss pulse(0 {logic} 1u 10n 10n 2u 10u)
 rlogicin source bufin 1k
 xdriver upin bufin vdriver vss sg13g2_buf_1
-xup vlogic vup vss upin upout isabo_level_up
+* the supply monitor's output rests low with the logic supply present
+vhold hold vss 0
+xup vlogic vup vss upin upout hold isabo_level_up
 xupload upout vss cparasitic c=20f
 
 vanalogin analog vss pulse(0 {supply} 1u 10n 10n 2u 10u)

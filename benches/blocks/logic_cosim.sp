@@ -1,6 +1,7 @@
 calibration logic through d_cosim with a behavioural comparator
 .include $ROOT/ip/isabo_level_up.sp
 .include $ROOT/ip/isabo_level_down.sp
+.include $ROOT/ip/isabo_supply_monitor.sp
 
 * ideal trim and comparator offset, in trim steps
 .param ideal=18.4 offset=1.3
@@ -69,15 +70,20 @@ xbufb2 b2_l b2_q VDDD 0 sg13g2_buf_1
 xbufb1 b1_l b1_q VDDD 0 sg13g2_buf_1
 xbufb0 b0_l b0_q VDDD 0 sg13g2_buf_1
 
-xupcompen VDDD VDD 0 comp_en_l COMP_EN isabo_level_up
-xupswap VDDD VDD 0 swap_l SWAP isabo_level_up
-xuptrimon VDDD VDD 0 trim_on_l TRIM_ON isabo_level_up
-xuph VDDD VDD 0 h_l H isabo_level_up
-xupb4 VDDD VDD 0 b4_l B4 isabo_level_up
-xupb3 VDDD VDD 0 b3_l B3 isabo_level_up
-xupb2 VDDD VDD 0 b2_l B2 isabo_level_up
-xupb1 VDDD VDD 0 b1_l B1 isabo_level_up
-xupb0 VDDD VDD 0 b0_l B0 isabo_level_up
+* the logic supply is present throughout, so HOLD rests low
+vmonitor msup 0 {vdd}
+xmonitor msup VDDD 0 HOLD isabo_supply_monitor
+xwirehold HOLD 0 cparasitic c=10f
+
+xupcompen VDDD VDD 0 comp_en_l COMP_EN HOLD isabo_level_up
+xupswap VDDD VDD 0 swap_l SWAP HOLD isabo_level_up
+xuptrimon VDDD VDD 0 trim_on_l TRIM_ON HOLD isabo_level_up
+xuph VDDD VDD 0 h_l H HOLD isabo_level_up
+xupb4 VDDD VDD 0 b4_l B4 HOLD isabo_level_up
+xupb3 VDDD VDD 0 b3_l B3 HOLD isabo_level_up
+xupb2 VDDD VDD 0 b2_l B2 HOLD isabo_level_up
+xupb1 VDDD VDD 0 b1_l B1 HOLD isabo_level_up
+xupb0 VDDD VDD 0 b0_l B0 HOLD isabo_level_up
 
 xwirecompen COMP_EN 0 cparasitic c=5f
 xwireswap SWAP 0 cparasitic c=5f
