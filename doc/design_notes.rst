@@ -184,7 +184,7 @@ Supply monitor
 
 The level-up shifters now rest low while VDD is up and VDDD is absent. One supply monitor (isabo_supply_monitor) serves the whole driver, and its output HOLD reaches a new port of every column, where it gates an NMOS pull-down (w=0.5 um, l=0.45 um) on the output of each of the nine level-up shifters. The pull-down pulls the output low against the shifter's load, the other load then lifts the inner node to VDD and turns that load off, so the latch rests with no current while both logic-side pull-downs are off. No bias keeper was added to the shifters, and a shifter draws no static current from HOLD in normal operation.
 
-In the monitor, an rhigh resistor (w=0.5 um, l=550 um, about 1.6 MOhm) from VDD loads a sense device gated by VDDD (sg13_hv_nmos, w=0.5 um, l=2 um), and two inverters on VDD drive HOLD. The sense node carries microamperes and no device feeds back onto it, and the monitor takes nothing from the column's bias, so it works from the moment VDD is up. With VDDD present the sense node sits below 0.25 V at 1.08 V and HOLD is at VSS. The threshold follows the threshold voltage of the sense device, the same device type as the shifters' pull-downs, and lies between 0.83 and 0.89 V at every corner run.
+In the monitor, an rhigh resistor (w=0.5 um, l=550 um, about 1.6 MOhm) from VDD loads a sense device gated by VDDD (sg13_hv_nmos, w=0.5 um, l=2 um), and two inverters on VDD drive HOLD. The sense node carries 1.2 to 3 uA once VDDD is up, no device feeds back onto it, and the monitor takes nothing from the column's bias, so it works from the moment VDD is up. With VDDD present the sense node sits below 0.25 V at 1.08 V and HOLD is at VSS. The threshold follows the threshold voltage of the sense device, the same device type as the shifters' pull-downs, and lies between 0.83 and 0.89 V at every corner run.
 
 The figures below are from the block bench supply_monitor (schematic, nominal devices, VDDD ramped from 0 to 1.32 V and back over 2 ms each, VDD at the corner's value). The threshold is VDDD where HOLD crosses VDD/2, and the current is the monitor's VDD current with VDDD at 1.32 V and at 0.
 
@@ -218,7 +218,7 @@ The figures below are from the block bench supply_monitor (schematic, nominal de
 
 A DC sweep of the monitor alone gave 0.83 V at fs and 85 C (3.0 V) and 0.87 V at sf and -20 C (3.6 V). A shifter latched high before VDDD fell rests below 5% of VDD in the same bench, drawing at most 0.1 nA. A first monitor with a 2.3 MOhm resistor (l=800 um) carried only 0.82 uA at slow_cold, so the resistor was shortened.
 
-In the supply-order bench (supply_order), VDD and IBIAS are up and VDDD is held at 0 for 100 us, then VDDD rises in 3 us with CAL_EN and reset is released at 110.2 us. Every level-up output stayed below 0.4 mV while VDDD was absent, the column drew 11.6 uA (typical), 10.9 uA (slow_cold) and 12.1 uA (fast_hot) from VDD against the 16.4 uA of the floating outputs, and DONE rose 219.7 us after reset release at the three corners (extracted core, nominal devices). The monitor draws about 0.1 nA while VDDD is absent and 1.2 to 3.0 uA once it is present, 4.6 to 11.6 nA for each of 256 columns. The column's operating point converged at the three corners in the column bench and in every seed of the untrimmed bench that was run (see the report of the change).
+In the supply-order bench (supply_order), VDD and IBIAS are up and VDDD is held at 0 for 100 us, then VDDD rises in 3 us with CAL_EN and reset is released at 110.2 us. Every level-up output stayed below 0.4 mV while VDDD was absent, the column drew 11.6 uA (typical), 10.9 uA (slow_cold) and 12.1 uA (fast_hot) from VDD against the 16.4 uA of the floating outputs, and DONE rose 219.7 us after reset release at the three corners (extracted core, nominal devices). The monitor draws about 0.1 nA while VDDD is absent and 1.2 to 3.0 uA once it is present, 4.6 to 11.6 nA for each of 256 columns. The column's operating point converged in the column bench at the three corners (nominal devices) and in each of the 10 seeds of the untrimmed bench at the three corners, whose residual stayed at 0.40 to 0.82 mV (extracted core). The benches load HOLD with one column, and the monitor's output inverter is not yet sized for the HOLD line of a whole driver.
 
 A vector named after a node hid it
 ----------------------------------
