@@ -218,7 +218,7 @@ The figures below are from the block bench supply_monitor (schematic, nominal de
 
 A DC sweep of the monitor alone gave 0.83 V at fs and 85 C (3.0 V) and 0.87 V at sf and -20 C (3.6 V). A shifter latched high before VDDD fell rests below 5% of VDD in the same bench, drawing at most 0.1 nA. A first monitor with a 2.3 MOhm resistor (l=800 um) carried only 0.82 uA at slow_cold, so the resistor was shortened.
 
-In the supply-order bench (supply_order), VDD and IBIAS are up and VDDD is held at 0 for 100 us, then VDDD rises in 3 us with CAL_EN and reset is released at 110.2 us. Every level-up output stayed below 0.4 mV while VDDD was absent, the column drew 11.6 uA (typical), 10.9 uA (slow_cold) and 12.1 uA (fast_hot) from VDD against the 16.4 uA of the floating outputs, and DONE rose 219.7 us after reset release at the three corners (extracted core, nominal devices). The monitor draws about 0.1 nA while VDDD is absent and 1.2 to 3.0 uA once it is present, 4.6 to 11.6 nA for each of 256 columns. The column's operating point converged in the column bench at the three corners (nominal devices) and in each of the 10 seeds of the untrimmed bench at the three corners, whose residual stayed at 0.40 to 0.82 mV (extracted core). The benches load HOLD with one column, and the monitor's output inverter is not yet sized for the HOLD line of a whole driver.
+In the supply-order bench (supply_order), VDD and IBIAS are up and VDDD is held at 0 for 100 us, then VDDD rises in 3 us with CAL_EN and reset is released at 110.2 us. Every level-up output stayed below 0.4 mV while VDDD was absent, the column drew 11.6 uA (typical), 10.9 uA (slow_cold) and 12.1 uA (fast_hot) from VDD against the 16.4 uA of the floating outputs, and DONE rose 219.7 us after reset release at the three corners (extracted core, nominal devices). The monitor draws about 0.1 nA while VDDD is absent and 1.2 to 3.0 uA once it is present, 4.6 to 11.6 nA for each of 256 columns. The column's operating point converged in the column bench at the three corners with nominal devices and in its 5 seeds at slow_cold and fast_hot, and in each of the 10 seeds of the untrimmed bench at the three corners, whose residual stayed at 0.40 to 0.82 mV (extracted core). The benches load HOLD with one column, and the monitor's output inverter is not yet sized for the HOLD line of a whole driver.
 
 A vector named after a node hid it
 ----------------------------------
