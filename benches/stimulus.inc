@@ -25,6 +25,8 @@ xrsrc lvl VIN 0 rppd w=0.5u l=38u
 * the column's supply current leaves it out
 vmonitor msup 0 {vdd}
 xmonitor msup VDDD 0 HOLD isabo_supply_monitor
+* the other 255 columns' HOLD inputs and the line across the driver
+xwhold HOLD 0 cparasitic c=5p
 
 xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD isabo_column
 cdone DONE 0 10f

@@ -50,6 +50,13 @@ meas tran done_time when v(DONE)=$&half rise=1 td=$&release_time > /dev/null
 let done_us = (done_time - release_time) * 1e6
 let errors = errors + ((done_us gt 240) or (done_us lt 0) or (release_time lt 100u))
 
+* HOLD released once the logic supply is up, and the trim applied at the end
+let hold_present = 99
+let trim_applied = 0
+meas tran hold_present max v(HOLD) from=110u to=360u > /dev/null
+meas tran trim_applied find v(xdut.trim_on) at=360u > /dev/null
+let errors = errors + (hold_present gt limit) + (trim_applied lt 0.9 * supply)
+
 * VDD current without the logic supply over four whole lines, bias source excluded
 let icolumn = -vdd#branch
 let imonitor = -vmonitor#branch
@@ -60,9 +67,7 @@ meas tran column avg icolumn from=20u to=100u > /dev/null
 meas tran monitor avg imonitor from=20u to=100u > /dev/null
 meas tran monitor_on avg imonitor from=300u to=360u > /dev/null
 let hold_absent = 0
-let hold_present = 99
 meas tran hold_absent min v(HOLD) from=0 to=100u > /dev/null
-meas tran hold_present max v(HOLD) from=110u to=360u > /dev/null
 let column_ua = column * 1e6
 let monitor_ua = monitor * 1e6
 let monitor_share_na = monitor * 1e9 / 256
