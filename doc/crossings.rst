@@ -545,7 +545,7 @@ The comparator's strobe and enable inverters have long devices, so STROBE and EN
      - 4.75
      - 4.25
 
-The comparator's block bench ran once at each crossing and at the three corners of the locked configuration, on the schematic with nominal devices. The first runs, at commit 4717269, had the 20 fF loads as kit wire loads (cparasitic). The loads are now cap_cmim capacitors of 3.6 by 3.6 um, and the table below is from the same commands run on that circuit, in which every figure but off_na agreed with the first runs to within one in the last digit printed and off_na rose by at most 3%. The runs were made outside CI with::
+The comparator's block bench ran once at each crossing and at the three corners of the locked configuration, on the schematic with nominal devices, at commit 4717269. The runs were made outside CI with::
 
     signoff sim benches/crossings.toml comparator --corner sf_cold,sf_hot,fs_cold,fs_hot,fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives --out build/comp_cross -j 2
     signoff sim signoff/isabo.toml comparator --corner typical,slow_cold,fast_hot --samples 0 --out build/comp_main -j 2
@@ -576,7 +576,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 3.4
      - 5.088
-     - 0.6269
+     - 0.6188
      - 0.8074
      - 61.54
    * - sf_hot
@@ -588,7 +588,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 5.01
      - 4.958
-     - 0.6511
+     - 0.6397
      - 0.7453
      - 88.18
    * - fs_cold
@@ -600,7 +600,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.22
      - 5.01
-     - 0.5283
+     - 0.5176
      - 0.7289
      - 64.35
    * - fs_hot
@@ -612,7 +612,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.4
      - 5.067
-     - 0.7616
+     - 0.7401
      - 0.8484
      - 81.55
    * - fast_hot_low
@@ -624,7 +624,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.7
      - 5.012
-     - 0.8249
+     - 0.8209
      - 0.8559
      - 88.96
    * - slow_cold_high
@@ -636,7 +636,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 3.8
      - 5.051
-     - 0.6217
+     - 0.6111
      - 0.7328
      - 59.45
    * - slow_fast_passives
@@ -648,7 +648,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.4
      - 4.95
-     - 0.5397
+     - 0.5345
      - 0.8019
      - 72.53
    * - fast_slow_passives
@@ -660,7 +660,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.1
      - 5.109
-     - 1.023
+     - 1.016
      - 0.7866
      - 76.42
    * - typical
@@ -672,7 +672,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.12
      - 5.032
-     - 0.5947
+     - 0.5853
      - 0.7721
      - 71.73
    * - slow_cold
@@ -684,7 +684,7 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4.6
      - 4.951
-     - 0.5325
+     - 0.5275
      - 0.6637
      - 65.61
    * - fast_hot
@@ -696,11 +696,11 @@ All eleven runs completed without a rerun at the tighter tolerance, and every on
      - 0
      - 4
      - 5.107
-     - 1.017
+     - 1.011
      - 0.9469
      - 85.05
 
-The same benches ran with mismatch seeds, with the cparasitic loads at commit 4717269, 1 to 30 at typical and 1 to 20 at sf_cold and fs_cold (the commands above with ``--corner typical --samples 30`` and ``--corner sf_cold,fs_cold --samples 20``). All 70 mismatch runs completed without a rerun and with no error. The offset's sigma of 1.58 to 1.65 mV puts its 3 sigma at about 5 mV, within the comparator's budget of 6 mV at 3 sigma (ISABO architecture, Budgets).
+The same benches ran with mismatch seeds, 1 to 30 at typical and 1 to 20 at sf_cold and fs_cold (the commands above with ``--corner typical --samples 30`` and ``--corner sf_cold,fs_cold --samples 20``). All 70 mismatch runs completed without a rerun and with no error. The offset's sigma of 1.58 to 1.65 mV puts its 3 sigma at about 5 mV, within the comparator's budget of 6 mV at 3 sigma (ISABO architecture, Budgets).
 
 .. list-table:: Comparator with mismatch seeds, schematic
    :header-rows: 1

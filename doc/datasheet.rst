@@ -15,16 +15,20 @@ ISABO is one column of the source driver of an always-on memory-in-pixel LCD. A 
             |                       |              OUT, VIN
       isabo_trim_dac (phase two)    +---------> isabo_comparator (swap, preamplifier, latch)
             ^ B[4:0] H TRIM_ON                     | COMPOUT   ^ SWAP COMP_EN
-      isabo_level_up x9                         isabo_level_down x2 (COMP, and CLK from PH1)
-            ^                                      |
+      isabo_level_up x9 <-- HOLD                isabo_level_down x2 (COMP, and CLK from PH1)
+            ^                ^                     |
+            |         isabo_supply_monitor (one for the driver) <-- VDD, VDDD
+            |                                      |
       sg13g2_buf_1 x10 <-- isabo_cal (calibration logic) <-- RST_N CAL_EN ; --> DONE
 
 Operation
 ---------
 
-A line lasts 20 us. In phase one (PH1 high, 9.9 us), T1 closes the buffer in unity feedback and T2 holds plate B of the hold capacitor CH at VIN, so CH stores the buffer's offset. After a 100 ns gap, phase two (PH2 high, 9.9 us) joins plate B to OUT through T3, and CH in series with the inverting input cancels the stored offset. The DAC level changes at the rising edge of PH1, and the line settles within phase one. A level step made after the hold, in phase two, is followed only in the ratio of CH to all of INN's capacitance, about 97%, so a 1.1 V step there leaves about 30 mV at the far end (see the design notes).
+A line lasts 20 us. In phase one (PH1 high, 9.9 us), T1 closes the buffer in unity feedback and T2 holds plate B of the hold capacitor CH at VIN, so CH stores the buffer's offset. After a 100 ns gap, phase two (PH2 high, 9.9 us) joins plate B to OUT through T3, and CH in series with the inverting input cancels the stored offset. The DAC level changes at the rising edge of PH1, and the line settles within phase one, so the far end is normally within 4 mV of VIN when phase two starts. A level step made after the hold, in phase two, is followed only in the ratio of CH to all of INN's capacitance, about 97%, so a 1.1 V step there leaves about 30 mV at the far end. The offset hold assumes that the input is the same in both phases, and that is an operating condition of the column (see the design notes).
 
 After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at each falling edge of PH2 whether OUT is above VIN, and the logic takes the decision at the next falling edge of PH1. Two five-bit searches run, the second with the comparator inputs swapped and its decision inverted, and the sum of the two codes plus one is applied in half steps. The trim DAC unbalances the first stage's loads only while PH2 is high, so the hold never sees the trim. DONE rises at most 11 lines after reset release, the comparator then powers down, and the trim stays on. With CAL_EN low the column runs untrimmed. Raising CAL_EN again starts a new calibration, which ends at most 12 lines later.
+
+The driver has one supply monitor (isabo_supply_monitor) for all its columns, so VDD may come up before the logic supply. While VDDD is below about 0.85 V, its output HOLD is high and pulls every level-up output low, so the trim, the swap and the comparator stay off and the shifters draw no current. The monitor's sense node carries 1.2 to 3 uA from a kit rhigh resistor once VDDD is up and has no feedback, which is 4.6 to 11.6 nA a column in a 256-column driver. Reset must be held until VDDD is up, and the calibration then runs as after any reset.
 
 Ports
 -----
@@ -76,6 +80,10 @@ Ports
      - output
      - 0 to VDDD
      - calibration done
+   * - HOLD
+     - input
+     - 0 to VDD
+     - from the driver's supply monitor, high while VDDD is absent, holds the nine level-up outputs low
 
 Operating conditions
 --------------------
@@ -99,6 +107,10 @@ Operating conditions
      - 1 uA into IBIAS
    * - phases
      - 50 kHz, each high for 9.9 us, 100 ns gaps, 10 ns edges
+   * - level changes
+     - at PH1 rising; a 1.1 V step made as PH2 rises leaves about 30 mV (settle_residual_mv)
+   * - supply order
+     - VDD, IBIAS and VDDD in any order, RST_N low until VDDD is up
 
 The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss, 3.0 V and 1.08 V, -20 C, resistors and capacitors at their worst case) and fast_hot (ff, 3.6 V and 1.32 V, 85 C, at their best case). Mismatch runs use fixed seeds.
 

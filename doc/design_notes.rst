@@ -271,3 +271,8 @@ A vector named after a node hid it
 
 The first run of the supply-order bench found no DONE edge, though DONE rose 219.7 us after reset release. A vector named done, set before its measurement, took the place of the node DONE in ngspice's plot, so the measurement read a constant. The bench now names its vectors done_time and release_time.
 >>>>>>> supply
+
+MIM loads on the comparator latch stopped the model bench
+---------------------------------------------------------
+
+The comparator's 20 fF loads on SETN and RSTN were first drawn as the kit's cap_cmim (3.6 by 3.6 um). The comparator's own bench gave the same decisions and edges at every corner, but in a whole signoff run of the column's configuration the model bench lost 4 of its 10 seeds at typical (seeds 1, 5, 8 and 10): one of its operating points failed gmin and source stepping and fell back on a transient operating point, which the bench refuses. The same deck of seed 1 converged with the two capacitors replaced by 20 fF of wiring and with the earlier comparator, and failed with the MIM capacitors. Each cap_cmim adds an inner node behind its 55 mOhm series resistor, and at the bench's tolerances (reltol 1e-6, vntol 1e-9) that node, joined to a latch node that sits near the supply, was more than the operating point could settle in those draws. The loads are now wiring capacitance (cparasitic), to be drawn as metal beside the latch nodes.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case, its severity, what was done and the test or run that covers it. Findings R1 to R10 come from the first review of the plan. S1 to S4 come from a second reading of the plan and the specification, in which no simulation was run. T1 to T5 come from the review of the first whole column, which read the as-built netlists and ran the column at further corners and seeds. U1 to U11 come from the review of the first release, which read the whole project and ran the extracted column at further gray levels, corners and seeds.
+The architecture was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case, its severity, what was done and the test or run that covers it. Findings R1 to R10 come from the first review of the plan. S1 to S4 come from a second reading of the plan and the specification, in which no simulation was run. T1 to T5 come from the review of the first whole column, which read the as-built netlists and ran the column at further corners and seeds. U1 to U11 come from the review of the first release, which read the whole project and ran the extracted column at further gray levels, corners and seeds. V1 to V6 come from the review of the rebuilt model and the settling step, which read the project, ran the extracted column at other gray levels, corners and seeds, and ran small decks of the input device and of one level-up shifter without its logic supply.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - U1
      - The settling row could not fail: every level changed at PH1 rising and settled in phase one, so settle_us read 0, and the phase-one settling was judged by nothing.
      - serious
-     - One line of the column bench now rises from 1.3 to 2.4 V as PH2 rises, and settle_us times it from the start of phase two. The offset hold follows a step made in phase two only in the ratio of CH to all of INN's capacitance, so that line ends phase two about 30 mV above VIN, and the settling row is not met. Three attempts and the analysis are in the design notes (level step in phase two); the fix needs INN rerouted in the core's redraw. The phase-one settling, from the level change to within 4 mV of the far end's own phase-one value, has its own row.
-     - Row settling (column bench, listed in the pending list with its figures); row settle_phase1 (every corner, extracted core); settle_residual_mv printed beside it; measurement tests of the step at PH2 rising.
+     - Superseded by V1. The phase-one settling, from the level change to within 4 mV of the far end's own phase-one value, has its own row.
+     - As V1; row settle_phase1 (every corner, extracted core).
    * - U2
      - 256 columns on one gamma tap move 0.56 nC at each level change and raise the share of the positive path through CH, which costs phase-one margin at sf and 85 C.
      - serious
@@ -130,8 +130,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - U5
      - With VDD up and VDDD at 0, the level-up shifters' outputs float, so the trim and the comparator may turn on.
      - moderate
-     - Open. A detector of the logic supply, biased from VBN, held the nine shifter outputs low and met the supply-order rows at three corners, but it stopped the whole column's operating point from converging in some seeds, with and without its hysteresis, so it was taken out (design notes). The item stands in the pending list.
-     - None yet.
+     - Superseded by V2.
+     - As V2.
    * - U6
      - The Miller capacitor's bottom plate faces the substrate on TRIMB.
      - moderate
@@ -162,3 +162,33 @@ The architecture was reviewed before design work by reviewers who had no part in
      - serious
      - The phase-one settling is timed to within 4 mV of the far end's own value at the end of phase one, so every draw gives every figure.
      - Measurement test with a 5 mV phase-one offset (tests/test_measure.py); row settle_phase1.
+   * - V1
+     - U1 asked for a case that the product does not operate in. A 1.3 to 2.4 V step made as PH2 rises is followed only in the ratio of CH to all of INN's capacitance, so the far end ended that phase two 30 to 37 mV above VIN. The input device alone leaves about 26 fF on INN that does not follow the level, about 14 mV for 1.1 V against 2.0 pF of CH.
+     - serious
+     - The level changes at PH1 rising, as a source driver loads it. settle_us is timed on the 1.3 to 2.4 V step at the start of a line, from PH2 rising to the far end's last exit from 4 mV of the level, and reads 0 when the far end is already inside and stays. It still fails for a phase-one offset over 4 mV that phase two removes, a trim or phase-line kick at PH2, a slow phase-two loop or a line still slewing. The step made in phase two stays in the column bench as a printed characterisation (settle_residual_mv) and in the datasheet's operating conditions. The design note on the level step in phase two gives the analysis and the three earlier attempts.
+     - Row settling (column bench, every corner, extracted core); measurement tests in which a far end inside the band at PH2 reads 0, one entering it 9 us after PH2 reads 9 us, and a 5 mV phase-one offset corrected in phase two reads its own settling time.
+   * - V2
+     - With VDD up and VDDD at 0, each level-up latch sits at its symmetric point or floats high, so the trim and the comparator turn on (16.4 uA a column at slow_cold). The per-column detector built for it had a nanoampere sense node and stopped the column's operating point in some seeds.
+     - serious
+     - One supply monitor for the driver (isabo_supply_monitor): a kit rhigh resistor from VDD against a long device gated by VDDD, with 1.2 to 3 uA in its sense node and no feedback. Its output HOLD is high below about 0.85 V of VDDD and gates a pull-down on each level-up output, after which the latch rests with no current. It draws 4.6 to 11.6 nA a column in a 256-column driver.
+     - Rows supply_order_errors and supply_order_current (bench supply_order, every corner, extracted core); row supply_monitor_errors (monitor alone, every corner); row level_shifter_errors with its 1 nA bar unchanged; the untrimmed bench's operating point in all its seeds.
+   * - V3
+     - model_agreement could not catch a model that misses its main term, because the transistors' untrimmed residual is under 1 mV. Halving CH was tried only on the formula.
+     - moderate
+     - Project row model_error on the same figure at 0.25 mV. CH was halved once in a copy of the core and in the model: both residuals doubled at the three levels (crossings record, hold capacitor halved).
+     - Row model_error (bench model, 10 seeds at typical, extracted core); model tests in which a model that predicts 0 or drops T1's charge fails that bound; make model-hold.
+   * - V4
+     - The switch run tied VINS to the ideal level, while in the core plate B sits behind R2 and the source, so it read T1's charge about 20% low at 1.3 V.
+     - moderate
+     - The switch run copies CH, R2 and the wiring of plate B from the core's netlist and feeds VIN through the 20 kOhm source. T1's charge at 1.3 V moved from -0.93 to -1.12 fC, and the predicted untrimmed residual from 0.46 to 0.57 mV against 0.57 mV from the transistors (typical, nominal devices, extracted core).
+     - Bench model_prediction and rows model_agreement and model_error; design note on the hold network in the switch run.
+   * - V5
+     - CI took 1840 s, past the 30-minute aim, and the fault on the model's row reran the 30-draw spread.
+     - moderate
+     - The model's prediction has a bench of its own (model_prediction, about 20 s at typical), which carries model_untrimmed and the fault wide_t1_model. The 30-draw spread stays in the nominal run of the model bench, which no fault reruns. Every corner, seed and row is kept.
+     - The clean-clone CI time in the README.
+   * - V6
+     - The comparator's fix for the crossing stall was not in the product.
+     - moderate
+     - The strobe and enable inverters have long devices, so STROBE and ENN switch in 3.4 to 4.5 ns, and SETN and RSTN carry 20 fF of wiring each. The block bench runs with no stall and no error at the eight crossings and the three corners, and in 70 mismatch draws.
+     - Row comparator_errors (every corner); crossings record, comparator at the crossings.

@@ -61,9 +61,10 @@ XMPSP SETN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.
 XMPSN RSTN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPXP XP STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPXN XN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* 20 fF on each side slows precharge and regeneration of SETN and RSTN to match the strobe
-XCSET SETN VSS cap_cmim w=3.6u l=3.6u
-XCRST RSTN VSS cap_cmim w=3.6u l=3.6u
+* 20 fF on each side slows precharge and regeneration of SETN and RSTN to match the strobe;
+* it is wiring, since MIM capacitors here stopped the operating point in some draws
+XCSET SETN VSS cparasitic c=20f
+XCRST RSTN VSS cparasitic c=20f
 
 * latch buffers
 * equal inverter loads on SETN and RSTN, because the holding latch inputs change their

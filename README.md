@@ -13,8 +13,10 @@ ISABO is one column of the source driver of an always-on memory-in-pixel LCD. A 
          |                       |              OUT, VIN
    isabo_trim_dac (phase two)    +---------> isabo_comparator (swap, preamplifier, latch)
          ^ B[4:0] H TRIM_ON                     | COMPOUT   ^ SWAP COMP_EN
-   isabo_level_up x9                         isabo_level_down x2 (COMP, and CLK from PH1)
-         ^                                      |
+   isabo_level_up x9 <-- HOLD                isabo_level_down x2 (COMP, and CLK from PH1)
+         ^                ^                     |
+         |         isabo_supply_monitor (one for the driver) <-- VDD, VDDD
+         |                                      |
    sg13g2_buf_1 x10 <-- isabo_cal (SystemVerilog in d_cosim) <-- RST_N CAL_EN ; --> DONE
 ```
 
@@ -22,9 +24,9 @@ In phase one, T1 closes the buffer in unity feedback and T2 holds plate B of CH 
 
 After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at each falling edge of PH2 whether OUT is above VIN, and the logic takes the decision at the next falling edge of PH1. Two five-bit searches run, the second with the comparator inputs swapped, and the sum of the two codes plus one is applied in half steps, so the comparator's offset cancels and the trim error is at most half a step. DONE then rises, the comparator powers down and the trim stays on.
 
-Every bias is mirrored from IBIAS through the core's diode M1, so no block needs a start-up circuit.
+Every bias is mirrored from IBIAS through the core's diode M1, so no block needs a start-up circuit. One supply monitor serves the whole driver: while the logic supply is absent, its output HOLD holds the nine level-up outputs of every column low, so VDD may come up first.
 
-The DAC level must change at the rising edge of PH1: the hold follows a level step made in phase two only in the ratio of CH to all of INN's capacitance, and a 1.1 V step there leaves about 30 mV (see the design notes).
+The DAC level must change at the rising edge of PH1. The hold follows a level step made in phase two only in the ratio of CH to all of INN's capacitance, and a 1.1 V step there leaves about 30 mV (see the design notes).
 
 ## Results
 
@@ -87,7 +89,8 @@ make test       # installs the Python packages, builds, and runs the tests
 
 | command | what it runs |
 |---|---|
-| `make model` | the model bench at typical, nominal and with its ten seeds |
+| `make model` | the model bench at typical, nominal (the 30-draw spread) and with its ten seeds, and the model's prediction bench |
+| `make model-hold` | the model and the transistors with CH at 2 pF and halved, on the core's schematic, outside CI (crossings record) |
 | `make datasheet-plots` | the datasheet's figures (doc/figures) from the whole signoff run in build/signoff |
 | `make blocks CORNER=slow_cold` | every block bench at one corner with nominal devices (`signoff sim`), and the rest-current bench with its seeds |
 | `make layout` | the drawn core, build/layout/isabo_core.mag and .gds |
@@ -110,17 +113,18 @@ make test       # installs the Python packages, builds, and runs the tests
 | RST_N | input | 0 to VDDD | reset, active low, asynchronous |
 | CAL_EN | input | 0 to VDDD | calibration enable, sampled at PH1 falling edges |
 | DONE | output | 0 to VDDD | calibration done |
+| HOLD | input | 0 to VDD | from the driver's supply monitor, high while VDDD is absent; holds the nine level-up outputs low |
 
 ## Files
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, and the top isabo_column |
+| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, the driver's isabo_supply_monitor, and the top isabo_column |
 | rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim |
 | layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
-| benches/ | column, untrimmed, overshoot, stability and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
+| benches/ | column, untrimmed, overshoot, stability, supply-order and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
-| benches/model.sp, benches/switches.sp, benches/model_bench.py | model bench: the block figures and the untrimmed levels in one ngspice session, the hold switches alone in a run of their own, then the model's prediction and the 256-column spread from 30 draws |
+| benches/model.sp, benches/switches.sp, benches/model_bench.py | model benches: the block figures and, in a mismatch draw, the untrimmed levels in one ngspice session; the hold switches with CH, R2 and the source in a run of their own; the model's prediction; and in the nominal run the 256-column spread from 30 draws |
 | benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
 | model/isabo_model.py | the column model |
 | flow/ | the logic through the stock OpenROAD flow: configuration, constraints and the script that reads route violations and slack |
