@@ -816,3 +816,106 @@ The crossings were run in three parts (sf_cold, fs_cold and the other six). Ever
      - 219.7
      - 14.89
      - 2.895
+
+Supply order at the crossings
+-----------------------------
+
+The supply monitor's block bench (a 2 ms ramp of the logic supply with one level-up shifter on HOLD) and the supply-order bench (the whole column with the logic supply held at 0 for 100 us, then reset and calibration) ran once at each crossing, with nominal devices, the monitor and shifters as schematics and the core extracted, at commit cc394ec. The runs were made outside CI with::
+
+    signoff sim benches/crossings.toml supply_monitor supply_order --corner sf_cold,sf_hot,fs_cold,fs_hot,fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives -j 5
+
+Both benches gave no error at any crossing. HOLD falls at 0.79 to 0.91 V of VDDD, clear of the 1.08 V at which every shifter must switch, and its rising and falling thresholds differ by under 0.3 mV, because the monitor has no feedback. The column draws 10.7 to 12.3 uA from VDD while the logic supply is absent (at most 20 uA), and DONE rises 219.7 us after reset release once it returns (at most 240 us).
+
+.. list-table:: Supply monitor and supply order, nominal devices
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD (V)
+     - temperature (C)
+     - VDDD (V)
+     - threshold (V)
+     - monitor current (uA)
+     - supply_order_errors
+     - supply_order_current_ua
+     - done_us
+   * - sf_cold
+     - sf
+     - 3.6
+     - -20
+     - 1.08
+     - 0.873
+     - 1.79
+     - 0
+     - 11.99
+     - 219.7
+   * - sf_hot
+     - sf
+     - 3
+     - 85
+     - 1.32
+     - 0.874
+     - 1.86
+     - 0
+     - 10.74
+     - 219.7
+   * - fs_cold
+     - fs
+     - 3
+     - -20
+     - 1.32
+     - 0.804
+     - 1.49
+     - 0
+     - 12.25
+     - 219.7
+   * - fs_hot
+     - fs
+     - 3.6
+     - 85
+     - 1.08
+     - 0.864
+     - 2.24
+     - 0
+     - 11.48
+     - 219.7
+   * - fast_hot_low
+     - ff
+     - 3
+     - 85
+     - 1.08
+     - 0.854
+     - 2.47
+     - 0
+     - 11.69
+     - 219.7
+   * - slow_cold_high
+     - ss
+     - 3.6
+     - -20
+     - 1.32
+     - 0.872
+     - 1.43
+     - 0
+     - 11.25
+     - 219.7
+   * - slow_fast_passives
+     - ss
+     - 3
+     - -20
+     - 1.08
+     - 0.913
+     - 1.97
+     - 0
+     - 10.93
+     - 219.7
+   * - fast_slow_passives
+     - ff
+     - 3.6
+     - 85
+     - 1.32
+     - 0.794
+     - 1.81
+     - 0
+     - 12.09
+     - 219.7
