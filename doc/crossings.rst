@@ -456,7 +456,7 @@ which runs ``signoff sim -j 2 signoff/isabo.toml column --corner typical,slow_co
 
 T1 opens before T2 at the end of every phase one in all four runs. With 50 ns edges both switches open later, and the gap between them grows from 6.4 to 6.7 ns to 11.1 to 11.7 ns. The residual of the six lines whose level changes at PH1 rising (residual_mv) falls from about 0.5 mV to about 0.3 mV, and the phase-one settling does not change, so no row on the residual is missed with the slower edges.
 
-The settling row is missed with both edge times, because of the line whose level rises from 1.3 V to 2.4 V as PH2 rises (settle_residual_mv, its far end against VIN at the end of that phase two). Its far end comes within 4 mV of its own final value 2.6 us (typical) and 2.8 us (slow_cold) after PH2 rises, but that value lies 30 to 33 mV above VIN, so the bench prints settle_us without a number. The edge time plays no part in it: in phase two plate B of the hold capacitor follows OUT up by 1.1 V, and the capacitance on INN that does not follow takes part of the charge (see the design notes on the level step in phase two). A copy of the column bench that also recorded INN and plate B at slow_cold showed the held voltage falling by 30.3 mV on the extracted core and by 20.4 mV on the schematic, while the amplifier's own offset stayed at -0.41 mV. These runs were made before residual_mv left that line out; the figures above are read from their tables with the present post.
+These runs were made while the settling row timed the line whose level rises as PH2 rises; it now times the step at PH1 rising (design notes, level step in phase two). The settling row was then missed with both edge times, because of the line whose level rises from 1.3 V to 2.4 V as PH2 rises (settle_residual_mv, its far end against VIN at the end of that phase two). Its far end comes within 4 mV of its own final value 2.6 us (typical) and 2.8 us (slow_cold) after PH2 rises, but that value lies 30 to 33 mV above VIN, so the bench prints settle_us without a number. The edge time plays no part in it: in phase two plate B of the hold capacitor follows OUT up by 1.1 V, and the capacitance on INN that does not follow takes part of the charge (see the design notes on the level step in phase two). A copy of the column bench that also recorded INN and plate B at slow_cold showed the held voltage falling by 30.3 mV on the extracted core and by 20.4 mV on the schematic, while the amplifier's own offset stayed at -0.41 mV. These runs were made before residual_mv left that line out; the figures above are read from their tables with the present post.
 
 Hold capacitor halved
 ---------------------

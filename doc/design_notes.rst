@@ -177,8 +177,53 @@ With VDD up and VDDD at 0, both pull-downs of every level-up shifter are off, an
 Detector hysteresis stopped the operating point
 -----------------------------------------------
 
-<<<<<<< HEAD
-The first detector switched about 1.5 nA more onto its sense node while HOLD was high, for about 30 mV of hysteresis. In the first clean-clone CI run with it, the column's operating point failed gmin and source stepping and then the transient operating point at slow_cold, in one seed at fast_hot and in six of the 30 untrimmed runs, with ngspice naming PH2. The same deck converged with the hysteresis device opened and failed with it in place. The positive feedback on nanoampere nodes is a latch that Newton's method could not settle, so the hysteresis was removed. Without it, the untrimmed bench's operating point still failed in one of ten seeds at typical (seed 4), and a deck with the detector replaced by a tie converged. The detector and the shifters' HOLD input were therefore taken out of the column, and a defined supply order stays open in the pending list.
+The first detector switched about 1.5 nA more onto its sense node while HOLD was high, for about 30 mV of hysteresis. In the first clean-clone CI run with it, the column's operating point failed gmin and source stepping and then the transient operating point at slow_cold, in one seed at fast_hot and in six of the 30 untrimmed runs, with ngspice naming PH2. The same deck converged with the hysteresis device opened and failed with it in place. The positive feedback on nanoampere nodes is a latch that Newton's method could not settle, so the hysteresis was removed. Without it, the untrimmed bench's operating point still failed in one of ten seeds at typical (seed 4), and a deck with the detector replaced by a tie converged. The detector and the shifters' HOLD input were therefore taken out of the column. The supply monitor of a later note replaces it, with a microampere sense node outside the column and no feedback.
+
+Supply monitor
+--------------
+
+The level-up shifters now rest low while VDD is up and VDDD is absent. One supply monitor (isabo_supply_monitor) serves the whole driver, and its output HOLD reaches a new port of every column, where it gates an NMOS pull-down (w=0.5 um, l=0.45 um) on the output of each of the nine level-up shifters. The pull-down pulls the output low against the shifter's load, the other load then lifts the inner node to VDD and turns that load off, so the latch rests with no current while both logic-side pull-downs are off. No bias keeper was added to the shifters, and a shifter draws no static current from HOLD in normal operation.
+
+In the monitor, an rhigh resistor (w=0.5 um, l=550 um, about 1.6 MOhm) from VDD loads a sense device gated by VDDD (sg13_hv_nmos, w=0.5 um, l=2 um), and two inverters on VDD drive HOLD. The sense node carries 1.2 to 3 uA once VDDD is up, no device feeds back onto it, and the monitor takes nothing from the column's bias, so it works from the moment VDD is up. With VDDD present the sense node sits below 0.25 V at 1.08 V and HOLD is at VSS. The threshold follows the threshold voltage of the sense device, the same device type as the shifters' pull-downs, and lies between 0.85 and 0.89 V at the three corners and between 0.79 and 0.91 V at the eight crossings (crossings record, supply order at the crossings).
+
+The figures below are from the block bench supply_monitor (schematic, nominal devices, VDDD ramped from 0 to 1.32 V and back over 2 ms each, VDD at the corner's value). The threshold is VDDD where HOLD crosses VDD/2, and the current is the monitor's VDD current with VDDD at 1.32 V and at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - threshold, VDDD rising
+     - threshold, VDDD falling
+     - HOLD at VDDD = 1.08 V
+     - current, VDDD at 1.32 V
+     - current, VDDD at 0
+   * - typical
+     - 0.853 V
+     - 0.853 V
+     - below 1 nV
+     - 1.81 uA
+     - 0.05 nA
+   * - slow_cold
+     - 0.851 V
+     - 0.851 V
+     - below 1 nV
+     - 1.19 uA
+     - 0.05 nA
+   * - fast_hot
+     - 0.893 V
+     - 0.892 V
+     - 80 nV
+     - 2.96 uA
+     - 0.09 nA
+
+A DC sweep of the monitor alone gave 0.83 V at fs and 85 C (3.0 V) and 0.87 V at sf and -20 C (3.6 V). A shifter latched high before VDDD fell rests below 5% of VDD in the same bench, drawing at most 0.1 nA. A first monitor with a 2.3 MOhm resistor (l=800 um) carried only 0.82 uA at slow_cold, so the resistor was shortened.
+
+In the supply-order bench (supply_order), VDD and IBIAS are up and VDDD is held at 0 for 100 us, then VDDD rises in 3 us with CAL_EN and reset is released at 110.2 us. Every level-up output stayed below 0.4 mV while VDDD was absent, the column drew 11.6 uA (typical), 10.9 uA (slow_cold) and 12.1 uA (fast_hot) from VDD against the 16.4 uA of the floating outputs, and DONE rose 219.7 us after reset release at the three corners (extracted core, nominal devices). The monitor draws about 0.1 nA while VDDD is absent and 1.2 to 3.0 uA once it is present, 4.6 to 11.6 nA for each of 256 columns. The column's operating point converged in the column bench at the three corners with nominal devices and in its 5 seeds at slow_cold and fast_hot, and in each of the 10 seeds of the untrimmed bench at the three corners, whose residual stayed at 0.40 to 0.82 mV (extracted core). The benches load HOLD with one column and with 5 pF for the other 255 columns and the line across the driver. With that load the supply-order figures above are the same to the digits given (supply-order bench in the clean-clone CI run at commit 3e3f7a6).
+
+A vector named after a node hid it
+----------------------------------
+
+The first run of the supply-order bench found no DONE edge, though DONE rose 219.7 us after reset release. A vector named done, set before its measurement, took the place of the node DONE in ngspice's plot, so the measurement read a constant. The bench now names its vectors done_time and release_time.
 
 Hold network in the switch run
 ------------------------------
@@ -221,56 +266,6 @@ Switch run read its nodes to a microvolt
 ----------------------------------------
 
 With CH in the switch run, INN moves by about 0.3 mV for 0.6 fC and droops by about a microvolt in 0.8 us. meas rounds a reading near 1.85 V to about a microvolt, so the first run with CH read the droop as -2.7, -5.4 and -8.1 pA at the three levels, whole multiples of the rounding step. The deck now measures INN and plate B in microvolts from the level; the droop then reads -3.9, -5.5 and -7.2 pA, the same with reltol from 1e-5 to 1e-7 and with rshunt raised from 1e12 to 1e16 Ohm. Its source was not traced. The earlier switch run had the same rounding on 180 fF (-1.1 to -2.3 pA).
-
-=======
-The first detector switched about 1.5 nA more onto its sense node while HOLD was high, for about 30 mV of hysteresis. In the first clean-clone CI run with it, the column's operating point failed gmin and source stepping and then the transient operating point at slow_cold, in one seed at fast_hot and in six of the 30 untrimmed runs, with ngspice naming PH2. The same deck converged with the hysteresis device opened and failed with it in place. The positive feedback on nanoampere nodes is a latch that Newton's method could not settle, so the hysteresis was removed. Without it, the untrimmed bench's operating point still failed in one of ten seeds at typical (seed 4), and a deck with the detector replaced by a tie converged. The detector and the shifters' HOLD input were therefore taken out of the column. The supply monitor of a later note replaces it, with a microampere sense node outside the column and no feedback.
-
-Supply monitor
---------------
-
-The level-up shifters now rest low while VDD is up and VDDD is absent. One supply monitor (isabo_supply_monitor) serves the whole driver, and its output HOLD reaches a new port of every column, where it gates an NMOS pull-down (w=0.5 um, l=0.45 um) on the output of each of the nine level-up shifters. The pull-down pulls the output low against the shifter's load, the other load then lifts the inner node to VDD and turns that load off, so the latch rests with no current while both logic-side pull-downs are off. No bias keeper was added to the shifters, and a shifter draws no static current from HOLD in normal operation.
-
-In the monitor, an rhigh resistor (w=0.5 um, l=550 um, about 1.6 MOhm) from VDD loads a sense device gated by VDDD (sg13_hv_nmos, w=0.5 um, l=2 um), and two inverters on VDD drive HOLD. The sense node carries 1.2 to 3 uA once VDDD is up, no device feeds back onto it, and the monitor takes nothing from the column's bias, so it works from the moment VDD is up. With VDDD present the sense node sits below 0.25 V at 1.08 V and HOLD is at VSS. The threshold follows the threshold voltage of the sense device, the same device type as the shifters' pull-downs, and lies between 0.83 and 0.89 V at every corner run.
-
-The figures below are from the block bench supply_monitor (schematic, nominal devices, VDDD ramped from 0 to 1.32 V and back over 2 ms each, VDD at the corner's value). The threshold is VDDD where HOLD crosses VDD/2, and the current is the monitor's VDD current with VDDD at 1.32 V and at 0.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - threshold, VDDD rising
-     - threshold, VDDD falling
-     - HOLD at VDDD = 1.08 V
-     - current, VDDD at 1.32 V
-     - current, VDDD at 0
-   * - typical
-     - 0.853 V
-     - 0.853 V
-     - below 1 nV
-     - 1.81 uA
-     - 0.05 nA
-   * - slow_cold
-     - 0.851 V
-     - 0.851 V
-     - below 1 nV
-     - 1.19 uA
-     - 0.05 nA
-   * - fast_hot
-     - 0.893 V
-     - 0.892 V
-     - 80 nV
-     - 2.96 uA
-     - 0.09 nA
-
-A DC sweep of the monitor alone gave 0.83 V at fs and 85 C (3.0 V) and 0.87 V at sf and -20 C (3.6 V). A shifter latched high before VDDD fell rests below 5% of VDD in the same bench, drawing at most 0.1 nA. A first monitor with a 2.3 MOhm resistor (l=800 um) carried only 0.82 uA at slow_cold, so the resistor was shortened.
-
-In the supply-order bench (supply_order), VDD and IBIAS are up and VDDD is held at 0 for 100 us, then VDDD rises in 3 us with CAL_EN and reset is released at 110.2 us. Every level-up output stayed below 0.4 mV while VDDD was absent, the column drew 11.6 uA (typical), 10.9 uA (slow_cold) and 12.1 uA (fast_hot) from VDD against the 16.4 uA of the floating outputs, and DONE rose 219.7 us after reset release at the three corners (extracted core, nominal devices). The monitor draws about 0.1 nA while VDDD is absent and 1.2 to 3.0 uA once it is present, 4.6 to 11.6 nA for each of 256 columns. The column's operating point converged in the column bench at the three corners with nominal devices and in its 5 seeds at slow_cold and fast_hot, and in each of the 10 seeds of the untrimmed bench at the three corners, whose residual stayed at 0.40 to 0.82 mV (extracted core). The benches load HOLD with one column, and the monitor's output inverter is not yet sized for the HOLD line of a whole driver.
-
-A vector named after a node hid it
-----------------------------------
-
-The first run of the supply-order bench found no DONE edge, though DONE rose 219.7 us after reset release. A vector named done, set before its measurement, took the place of the node DONE in ngspice's plot, so the measurement read a constant. The bench now names its vectors done_time and release_time.
->>>>>>> supply
 
 MIM loads on the comparator latch stopped the model bench
 ---------------------------------------------------------

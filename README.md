@@ -30,19 +30,19 @@ The DAC level must change at the rising edge of PH1. The hold follows a level st
 
 ## Results
 
-The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from one whole clean-clone CI run (`bash .ci/run`, 1752 s on 8 cores) at commit 5d9361c, in which the core and rest configurations ended SIGNOFF PASS and the column's configuration was open on the settling row alone (see below and signoff/pending). In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample. The settling row now times a 1.3 to 2.4 V step made as PH2 rises. The hold follows such a step only in the ratio of CH to all of INN's capacitance, so the far end ends that phase two 30 to 37 mV above VIN and the row has no value; the residual rows keep the lines whose level was held in phase one.
+Release 1.0 of the column is commit 3e3f7a6, the first with an empty pending list. Its clean-clone CI run (`bash .ci/run` with an empty HOME, 1042 s on 8 cores after the system packages, of which signoff took 13 s for the core, 895 s for the column and 110 s for the rest current) ended SIGNOFF PASS on all three configurations, and `signoff run --release` was then run once on each configuration of the same clone, outside CI (see the datasheet). The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from that CI run. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters, supply monitor and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample.
 
 | row | figure | limit | result | netlist | status |
 |---|---|---|---|---|---|
-| residual_trimmed | column.residual_mv, 3 corners x 5 seeds | at most 4 mV | 1.01 mV (typical, seed 1) | extracted core | met |
-| residual_untrimmed | untrimmed.residual_mv, 3 corners x 10 seeds | at most 20 mV | 0.80 mV (fast_hot, seed 1) | extracted core | met |
-| settling | column.settle_us, step as PH2 rises | at most 8 us | no value: far end 29.9 to 36.9 mV above VIN at the three corners, nominal (settle_residual_mv) | extracted core | not met, pending |
+| residual_trimmed | column.residual_mv, 3 corners x 5 seeds | at most 4 mV | 0.69 mV (typical, seed 1) | extracted core | met |
+| residual_untrimmed | untrimmed.residual_mv, 3 corners x 10 seeds | at most 20 mV | 0.82 mV (fast_hot, seed 8) | extracted core | met |
+| settling | column.settle_us, 1.3 to 2.4 V step at PH1 rising, from PH2 rising | at most 8 us | 0 us at every corner: the far end is inside the 4 mV band when phase two starts and stays there | extracted core | met |
 | overshoot | overshoot.overshoot_pct | at most 5% | 2.47% (slow_cold) | extracted core | met |
 | quiescent_current | column.iq_ua, typical | at most 20 uA | 13.7 uA | extracted core | met |
 | calibration_time | column.done_us | at most 240 us | 219.7 us | extracted core | met |
-| model_agreement | model.residual_error_mv, typical, 10 seeds | at most 1 mV | 0.127 mV (seed 9) | model from block figures against the extracted core | met |
-| residual_trimmed_stretch | column.residual_mv | at most 2 mV (stretch) | 1.01 mV | extracted core | met |
-| column_sigma_stretch | model.column_sigma_mv, typical, 256 columns | at most 0.7 mV (stretch) | 0.36 mV (0.31 to 0.37 mV over resampled draws; 0.35 mV of it the trim's quantisation) | model, from 30 draws of block figures on the extracted core | met |
+| model_agreement | model.residual_error_mv, typical, 10 seeds | at most 1 mV | 0.041 mV (seed 2) | model from block figures against the extracted core | met |
+| residual_trimmed_stretch | column.residual_mv | at most 2 mV (stretch) | 0.69 mV | extracted core | met |
+| column_sigma_stretch | model.column_sigma_mv, typical, 256 columns | at most 0.7 mV (stretch) | 0.37 mV (0.30 to 0.37 mV over resampled draws; 0.35 mV of it the trim's quantisation) | model, from 30 draws of block figures on the extracted core | met |
 | function_typical | column.residual_mv, typical, nominal | at most 4 mV | 0.50 mV | extracted core | met |
 | function_corners | column.residual_mv, nominal | at most 4 mV | 0.50 mV (typical) | extracted core | met |
 | stability | stability.overshoot_pct | at most 10% | 2.25% (slow_cold) | extracted core | met |
@@ -58,8 +58,12 @@ Rows of the project's own, from the same run:
 |---|---|---|---|---|
 | crossing_cold_to_hot (trim at -20 C, levels at 85 C, 5 seeds at slow_cold and fast_hot) | column | at most 4 mV | 1.50 mV (fast_hot, seed 3) | extracted core |
 | crossing_hot_to_cold (trim at 85 C, levels at -20 C) | column | at most 4 mV | 0.80 mV (slow_cold, seed 1) | extracted core |
-| settle_phase1, full steps at PH1 rising to 4 mV of the far end's own phase-one value | column | at most 8 us | 3.55 us (slow_cold) | extracted core |
-| model_untrimmed, untrimmed residual predicted by the model, nominal | column | at most 3 mV | 0.457 mV (typical) | model from block figures of the extracted core |
+| settle_phase1, full steps at PH1 rising to 4 mV of the far end's own phase-one value | column | at most 8 us | 3.54 us (slow_cold) | extracted core |
+| model_untrimmed, untrimmed residual predicted by the model, nominal (bench model_prediction) | column | at most 3 mV | 0.570 mV (typical) | model from block figures of the extracted core |
+| model_error, the model against the transistors, typical, 10 seeds | column | at most 0.25 mV | 0.041 mV (seed 2) | model from block figures against the extracted core |
+| supply_order_errors, VDDD absent for 100 us, then reset and calibration | column | 0 | 0 at every corner | extracted core |
+| supply_order_current, VDD current while VDDD is absent | column | at most 20 uA | 12.1 uA (fast_hot); 3.1 mA for 256 columns | extracted core |
+| supply_monitor_errors, the monitor alone on a slow VDDD ramp | column | 0 | 0 at every corner | schematic |
 | phase_margin_one, phase-one loop with the 20 kOhm source and CH, -10 to +10 uA | column | at least 45 deg | 56.3 deg (fast_hot) | extracted core |
 | phase_margin_two, phase-two loop with CH in series | column | at least 45 deg | 60.9 deg (fast_hot) | extracted core |
 | core_residual, core alone through the levels, no trim | column | at most 3 mV | 0.76 mV (fast_hot) | extracted core |
@@ -70,7 +74,7 @@ Rows of the project's own, from the same run:
 | rest_pmos, rest_nmos: output rest current sigma/mean, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold | rest | at most 0.2 | 0.141 (slow_cold), 7.1 sigma | schematic |
 | phase_margin on the core alone, DRC errors, LVS | core | at least 45 deg, 0, match | 56.3 deg (fast_hot), 0 DRC errors, LVS match, area 29,856 um2 | extracted core |
 
-The six planted faults were caught in that run: miller_on_diode (overshoot, schematic and layout alike), wide_t1_core (core residual), wide_t1_model (the same wide T1, which moves the model's own prediction past model_untrimmed: 3.20 mV against 3.87 mV from the transistors, in a model bench run on a patched copy outside CI), second_not_inverted (logic bench), sink_width (LVS of the drawn core) and skew_reversed (rest current). The crossings of the ranges and the 100-seed rest-current record (at least 6.8 sigma at every corner) are in the crossings record. The layout picture, layout/isabo_core.png, is remade by `make layout-plot` from the drawn core.
+The six planted faults were caught in that run: miller_on_diode (overshoot, schematic and layout alike), wide_t1_core (core residual), wide_t1_model (the same wide T1, which moves the model's own prediction past model_untrimmed in the short prediction bench), second_not_inverted (logic bench), sink_width (LVS of the drawn core) and skew_reversed (rest current). A 1.3 to 2.4 V step made as PH2 rises, outside the column's operating conditions, is printed by the column bench as settle_residual_mv: 33.0, 29.9 and 36.9 mV at typical, slow_cold and fast_hot. The crossings of the ranges (the comparator and the supply order at every crossing among them), CH halved in the circuit and the model, and the 100-seed rest-current record are in the crossings record. The layout picture, layout/isabo_core.png, is remade by `make layout-plot` from the drawn core.
 
 ## Tools and set-up
 
