@@ -430,7 +430,7 @@ The logic (rtl/isabo_cal.sv) runs on CLK, the level-shifted PH1, and acts on its
 Release
 -------
 
-Release 1.0 is commit 3e3f7a6. Its clean-clone CI run took 1042 s on 8 cores after the system packages were installed (13 s for the core's configuration, 895 s for the column's and 110 s for the rest current's), every configuration ended SIGNOFF PASS, and the pending list was empty. `signoff run --release` was then run once on each configuration in the same clone, outside CI.
+Release 1.0 is commit 3e3f7a6. Its clean-clone CI run took 1042 s on 8 cores after the system packages were installed (13 s for the core's configuration, 895 s for the column's and 110 s for the rest current's), every configuration ended SIGNOFF PASS, and the pending list was empty. `signoff run --release`, which applies the release bars and fails on any open item, was then run once on each configuration in the same clone, outside CI, and ended SIGNOFF PASS on all three (11 s for the core, 860 s for the column, 116 s for the rest current). Its figures agreed with those of the CI run.
 
 Known limits
 ------------

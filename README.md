@@ -30,7 +30,7 @@ The DAC level must change at the rising edge of PH1. The hold follows a level st
 
 ## Results
 
-Release 1.0 of the column is commit 3e3f7a6, the first with an empty pending list. Its clean-clone CI run (`bash .ci/run` with an empty HOME, 1042 s on 8 cores after the system packages, of which signoff took 13 s for the core, 895 s for the column and 110 s for the rest current) ended SIGNOFF PASS on all three configurations, and `signoff run --release` was then run once on each configuration of the same clone, outside CI (see the datasheet). The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from that CI run. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters, supply monitor and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample.
+Release 1.0 of the column is commit 3e3f7a6, the first with an empty pending list. Its clean-clone CI run (`bash .ci/run` with an empty HOME, 1042 s on 8 cores after the system packages, of which signoff took 13 s for the core, 895 s for the column and 110 s for the rest current) ended SIGNOFF PASS on all three configurations, and `signoff run --release` was then run once on each configuration of the same clone, outside CI, and ended SIGNOFF PASS on all three. The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from that CI run. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters, supply monitor and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample.
 
 | row | figure | limit | result | netlist | status |
 |---|---|---|---|---|---|
