@@ -49,9 +49,9 @@ model-hold: all
 	rm -rf $(HOLD)
 	mkdir -p $(HOLD)
 	cp -r ip $(HOLD)/ip
-	patch -d $(HOLD) -p1 < tests/cases/hold_1pf.patch
-	signoff sim tests/cases/model_hold.toml model --corner typical --schematic --out $(HOLD)/2pf
-	signoff sim -D cells=$(HOLD)/ip tests/cases/model_hold.toml model --corner typical --schematic --out $(HOLD)/1pf
+	patch -d $(HOLD) -p1 < benches/hold_1pf.patch
+	signoff sim benches/model_hold.toml model --corner typical --schematic --out $(HOLD)/2pf
+	signoff sim -D cells=$(HOLD)/ip benches/model_hold.toml model --corner typical --schematic --out $(HOLD)/1pf
 
 # datasheet figures from a whole signoff run
 datasheet-plots:

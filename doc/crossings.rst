@@ -461,11 +461,11 @@ These runs were made while the settling row timed the line whose level rises as 
 Hold capacitor halved
 ---------------------
 
-The model's prediction and the transistors' untrimmed residual were compared once with CH at its size in the schematic (xch 36.5 by 36.5 um, 2.00 pF) and once with CH halved in both (25.8 by 25.8 um, 1.00 pF), at typical with nominal devices, on the core's schematic, at commit d9d4a77. The run was made outside CI with::
+The model's prediction and the transistors' untrimmed residual were compared once with CH at its size in the schematic (xch 36.5 by 36.5 um, 2.00 pF) and once with CH halved in both (25.8 by 25.8 um, 1.00 pF), at typical with nominal devices, on the core's schematic, at commit d9d4a77, and repeated with the same figures after the comparator and the supply monitor had changed. The run was made outside CI with::
 
     make model-hold
 
-which copies ip/ into build/model_hold, applies tests/cases/hold_1pf.patch to the copy of the core, and runs the model bench of tests/cases/model_hold.toml (``benches/model_bench.py --comparison``, the block figures, the switch run and the untrimmed transient in one nominal run) with ``--schematic`` on each core. The model reads CH from the netlist it is given, so the halved core halves CH in the model too. The two runs took about 32 s each on one core.
+which copies ip/ into build/model_hold, applies benches/hold_1pf.patch to the copy of the core, and runs the model bench of benches/model_hold.toml (``benches/model_bench.py --comparison``, the block figures, the switch run and the untrimmed transient in one nominal run) with ``--schematic`` on each core. The model reads CH from the netlist it is given, so the halved core halves CH in the model too. The two runs took about 32 s each on one core.
 
 .. list-table:: Untrimmed residual with CH at 2 pF and 1 pF (typical, nominal devices, schematic)
    :header-rows: 1
