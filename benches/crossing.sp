@@ -21,7 +21,7 @@ vlvl lvl 0 pwl(0 1.85 20u 1.85 20.05u 1.3 40u 1.3 40.05u 2.4 60u 2.4 60.05u 1.3
 + 80u 1.3 80.05u 1.85 100u 1.85)
 
 * analog blocks wired as in isabo_column
-xcore VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+xcore VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN 0 isabo_core
 xdac VDD 0 VBN PH2 TRIM_ON H B0 B1 B2 B3 B4 TRIMA TRIMB isabo_trim_dac
 xcomp VDD 0 VIN OUT SWAP COMP_EN PH2 VBN COMPOUT isabo_comparator
 xclkdown VDDD 0 PH1 CLK isabo_level_down

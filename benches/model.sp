@@ -20,7 +20,7 @@ vlvl lvl 0 pwl(0 1.85 1 1.85) ac 1
 * analog blocks wired as in isabo_column
 * vprobe is a zero-volt ammeter in the comparator's OUT lead, the input that .tf and
 * .noise of the comparator refer to
-xcore VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+xcore VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN 0 isabo_core
 xdac VDD 0 VBN PH2 TRIM_ON H B0 B1 B2 B3 B4 TRIMA TRIMB isabo_trim_dac
 vprobe OUT CMPB dc 0 ac 1
 xcomp VDD 0 VIN CMPB SWAP COMP_EN PH2 VBN COMPOUT isabo_comparator

@@ -1,12 +1,4 @@
-* supplies, bias, phases and the data line shared by the column benches
-vdd VDD 0 {vdd}
-vddd VDDD 0 {vddd}
-* the bias comes from its own supply, so the supply current leaves it out
-vbias bsup 0 {vdd}
-ibias bsup IBIAS 1u
-* the bias line from the driver; an ideal source alone left the diode node so
-* bare that ngspice stalled at a phase edge in one seed of a hundred
-xwbias IBIAS 0 cparasitic c=100f
+.include $ROOT/benches/supplies.inc
 
 * PH1 high 9.9 us, 100 ns gap, PH2 high 9.9 us, 100 ns gap
 * PH1 starts high, so the hold capacitor has a DC path at the operating point
@@ -20,13 +12,6 @@ rph2 ph2s PH2 1k
 
 * DAC level through its 20 kOhm source
 xrsrc lvl VIN 0 rppd w=0.5u l=38u
-
-* the driver's supply monitor, one for all columns, on its own source so that
-* the column's supply current leaves it out
-vmonitor msup 0 {vdd}
-xmonitor msup VDDD 0 HOLD isabo_supply_monitor
-* the other 255 columns' HOLD inputs and the line across the driver
-xwhold HOLD 0 cparasitic c=5p
 
 xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD isabo_column
 cdone DONE 0 10f

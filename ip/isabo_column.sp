@@ -1,7 +1,7 @@
-.subckt isabo_column VDD VDDD VSS VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD
+.subckt isabo_column VDD VDDD VSS VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD STBY
 
 * analog blocks
-xcore VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+xcore VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN STBYH isabo_core
 xdac VDD VSS VBN PH2 TRIM_ON H B0 B1 B2 B3 B4 TRIMA TRIMB isabo_trim_dac
 * a higher trim code raises the output, so COMP is high while OUT is below VIN
 xcomp VDD VSS VIN OUT SWAP COMP_EN PH2 VBN COMPOUT isabo_comparator
@@ -41,6 +41,7 @@ xbufb3 b3_l b3_q VDDD VSS sg13g2_buf_1
 xbufb2 b2_l b2_q VDDD VSS sg13g2_buf_1
 xbufb1 b1_l b1_q VDDD VSS sg13g2_buf_1
 xbufb0 b0_l b0_q VDDD VSS sg13g2_buf_1
+xbufstby stby_l STBY VDDD VSS sg13g2_buf_1
 
 * up to the analog supply, held low by the driver's supply monitor while the
 * logic supply is absent
@@ -53,6 +54,7 @@ xupb3 VDDD VDD VSS b3_l B3 HOLD isabo_level_up
 xupb2 VDDD VDD VSS b2_l B2 HOLD isabo_level_up
 xupb1 VDDD VDD VSS b1_l B1 HOLD isabo_level_up
 xupb0 VDDD VDD VSS b0_l B0 HOLD isabo_level_up
+xupstby VDDD VDD VSS stby_l STBYH HOLD isabo_level_up
 
 * wiring to the analog blocks
 xwirecompen COMP_EN VSS cparasitic c=5f
@@ -66,4 +68,5 @@ xwireb1 B1 VSS cparasitic c=5f
 xwireb0 B0 VSS cparasitic c=5f
 xwirecompout COMPOUT VSS cparasitic c=3f
 xwirehold HOLD VSS cparasitic c=10f
+xwirestbyh STBYH VSS cparasitic c=5f
 .ends isabo_column

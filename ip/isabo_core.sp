@@ -1,4 +1,4 @@
-.subckt isabo_core VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN
+.subckt isabo_core VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN STBYH
 
 * bias
 * 1 uA at w/l = 0.5 sets VBN; the mirrors below reuse this w and l
@@ -31,9 +31,9 @@ xm6 TRIMB TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12
 * each excess mirror idles near 0.3 uA and never starves (see design notes).
 * a smaller skew leaves the wired gate nodes too slow after a large step
 * m7 and m9 have four times the area of m5 at its w/l, for matching
-xm7 GA TRIMB VDD VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
+xm7 GA TRIMB VDDS VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
 xm8 GA VBN VSS VSS sg13_hv_nmos w=3.7u l=4u as=1.3p ad=1.3p ps=8.3u pd=8.3u
-xm9 GB TRIMB VDD VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
+xm9 GB TRIMB VDDS VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
 xm10 GB VBN VSS VSS sg13_hv_nmos w=4.3u l=4u as=1.4p ad=1.4p ps=9.1u pd=9.1u
 
 * excess-current mirrors
@@ -63,9 +63,11 @@ xch INN CHB cap_cmim w=36.5u l=36.5u
 xt1n OUT P1F INN VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xt1p OUT P1FB INN VDD sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 * t2: plate B to the input, phase one
-* the series resistor keeps the output's pull on VIN through CH small
-* above 0.4 MHz, where it would act as positive feedback
-xr2 VIN VINS VSS rppd w=0.5u l=190u
+* the series resistor keeps the output's pull on VIN through CH small near the
+* unity-gain frequency, where it acts as positive feedback. on a gamma tap shared
+* by 256 columns the source is 256 times the tap's impedance, so r2 is 250 kOhm,
+* which keeps 45 degrees with 100 kOhm more source and still settles CH in phase one
+xr2 VIN VINS VSS rppd w=0.5u l=494u
 xt2n VINS P1S CHB VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xt2p VINS P1SB CHB VDD sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 * t3: plate B to the output, phase two
@@ -86,5 +88,17 @@ xi5n P2FB PH2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.
 xi5p P2FB PH2 VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xi6n P2F P2FB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xi6p P2F P2FB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* standby
+* with the bias gone, the first stage's output drifts to within a threshold of
+* VDD and leaves m7 and m9 conducting, so their sources share a header that
+* opens in standby. the output pair's gates are clamped, so OUT floats and the
+* line keeps its level; pulling TRIMB up instead would kick OUT through cc
+xhead VDDS STBYH VDD VDD sg13_hv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xsbn VBN STBYH VSS VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xsgd GD STBYH VSS VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xsgc GC STBYB VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xsin STBYB STBYH VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xsip STBYB STBYH VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 .ends isabo_core

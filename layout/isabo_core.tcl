@@ -29,12 +29,13 @@ set w_res 0.5
 set l_degen 38.0
 set l_rbias 19.0
 set l_r2_segment 38.0
+set r2_segments 13
 set cc_unit 26.54
 set ch_unit 25.81
 set cbias_unit 26.0
 
 # cap_cmim stops at 30 um, so CC is six units and CH two, each of the schematic's
-# area (65 x 65 and 36.5 x 36.5 um); R2 is five segments of its 190 um
+# area (65 x 65 and 36.5 x 36.5 um); R2 is thirteen segments of its 494 um
 
 # grid
 set pitch 0.8
@@ -254,31 +255,37 @@ set cap_terminals [list \
 set y [channel caps [expr {$cap_y1 + $cap_pitch / 2.0 + 5.0}] {TRIMB OUT INN CHB}]
 foreach {net ystack xstack} $cap_terminals {stub caps $net $xstack $ystack m4}
 
-# resistors: R2 in five segments, RA and RB side by side, RBIAS; then CBIAS
+# resistors: R2 in segments, RA and RB side by side, RBIAS; then CBIAS
 set y [channel res_low $y {VIN TAIL IBIAS}]
 set res_base [expr {$y + 0.5}]
 set res_x {}
-for {set bar 0} {$bar < 8} {incr bar} {lappend res_x [expr {$xstart + 1.0 + 2.0 * $bar}]}
+set res_bars [expr {$r2_segments + 3}]
+for {set bar 0} {$bar < $res_bars} {incr bar} {lappend res_x [expr {$xstart + 1.0 + 2.0 * $bar}]}
 set heads {}
-foreach name {xr2_1 xr2_2 xr2_3 xr2_4 xr2_5 xra xrb} xc [lrange $res_x 0 6] {
-    set length [expr {[string match xr2_* $name] ? $l_r2_segment : $l_degen}]
-    lappend heads [resistor $name $length $xc $res_base]
+for {set segment 1} {$segment <= $r2_segments} {incr segment} {
+    lappend heads [resistor xr2_$segment $l_r2_segment [lindex $res_x [expr {$segment - 1}]] $res_base]
 }
-lappend heads [resistor xrbias $l_rbias [lindex $res_x 7] $res_base]
+set ra_bar $r2_segments
+set rb_bar [expr {$r2_segments + 1}]
+set rbias_bar [expr {$r2_segments + 2}]
+lappend heads [resistor xra $l_degen [lindex $res_x $ra_bar] $res_base]
+lappend heads [resistor xrb $l_degen [lindex $res_x $rb_bar] $res_base]
+lappend heads [resistor xrbias $l_rbias [lindex $res_x $rbias_bar] $res_base]
 set res_top [expr {$res_base + max($l_degen, $l_r2_segment) + 1.0}]
 set y [channel res_high $res_top {VINS SA SB VBN VSS}]
 
-foreach {first second end} {0 1 1  1 2 0  2 3 1  3 4 0} {
-    jumper [lindex $res_x $first] [lindex $res_x $second] [lindex $heads $first $end]
+# R2's segments in a meander, joined at alternate ends
+for {set first 0} {$first < $r2_segments - 1} {incr first} {
+    jumper [lindex $res_x $first] [lindex $res_x [expr {$first + 1}]] [lindex $heads $first [expr {1 - $first % 2}]]
 }
-foreach bar {0 5 6 7} net {VIN TAIL TAIL IBIAS} {
+foreach bar [list 0 $ra_bar $rb_bar $rbias_bar] net {VIN TAIL TAIL IBIAS} {
     stub res_low $net [lindex $res_x $bar] [lindex $heads $bar 0]
 }
-foreach bar {4 5 6 7} net {VINS SA SB VBN} {
+foreach bar [list [expr {$r2_segments - 1}] $ra_bar $rb_bar $rbias_bar] net {VINS SA SB VBN} {
     stub res_high $net [lindex $res_x $bar] [lindex $heads $bar 1]
 }
 
-set cbias_x [expr {[lindex $res_x 7] + 4.0 + $cbias_unit / 2.0}]
+set cbias_x [expr {[lindex $res_x $rbias_bar] + 4.0 + $cbias_unit / 2.0}]
 set cbias_y [expr {$res_base + $cbias_unit / 2.0 + 1.0}]
 mim xcbias $cbias_unit $cbias_x $cbias_y
 stub res_high VSS [expr {$cbias_x - 6}] [bottom_plate $cbias_x $cbias_y $cbias_unit [expr {$cbias_x - 6}]] m4

@@ -13,7 +13,7 @@ rph2 ph2s PH2 1k
 vlvl lvl 0 pwl(0 1.85 40u 1.85 40.05u 1.3 60u 1.3 60.05u 2.4 80u 2.4 80.05u 1.3
 + 100u 1.3 100.05u 1.85 120u 1.85 120.05u 2.4 140u 2.4 140.05u 1.85 180u 1.85)
 xrsrc lvl VIN 0 rppd w=0.5u l=38u
-xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN 0 isabo_core
 .include $ROOT/benches/line.inc
 * the shunt lets the operating point converge past the latches and the parked DAC buses
 .option method=gear reltol=1e-4 rshunt=1e12

@@ -10,7 +10,7 @@ vsrc src 0 dc 1.85 ac 1
 xrsrc src VIN 0 rppd w=0.5u l=38u
 vph1 PH1 0 {vdd*(1-phase2)}
 vph2 PH2 0 {vdd*phase2}
-xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN 0 isabo_core
 iload OUT 0 {iload}
 .include $ROOT/benches/line.inc
 

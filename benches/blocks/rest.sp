@@ -15,7 +15,7 @@ vph2 ph2s 0 pulse(0 {vdd} 10u 10n 10n 9.89u 20u)
 rph2 ph2s PH2 1k
 vlvl lvl 0 1.85
 xrsrc lvl VIN 0 rppd w=0.5u l=38u
-xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+xdut VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN 0 isabo_core
 .include $ROOT/benches/line.inc
 
 * trim on, every bit and H at code (0 or 1), through 1 kOhm
