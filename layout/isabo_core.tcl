@@ -20,6 +20,7 @@ set w_m12 4.0
 set w_m11 6.0
 set l_out 0.5
 set w_switch 0.6
+set w_header 4.0
 set l_switch 0.5
 set w_inv_n 0.5
 set w_inv_p 1.0
@@ -226,7 +227,7 @@ proc join_plates {size x1 y1 x2 y2} {
 
 # floor plan, from the bottom: capacitors, resistors, then the transistor rows
 set spine_nets {PH2 PH1 P1F P1FB P1S P1SB P2F P2FB VSS VDD GA GB GC GD TAIL SA SB TRIMA
-    TRIMB VBN IBIAS OUT INN CHB VINS VIN}
+    TRIMB VBN IBIAS OUT INN CHB VINS VIN STBYH STBYB VDDS}
 set xstart [expr {$spine_left + [llength $spine_nets] * $pitch + 2.0}]
 
 # compensation CC in 3 x 2 units and hold CH in 2 units
@@ -294,8 +295,8 @@ stub res_high VBN [expr {$cbias_x + 6}] [top_plate $cbias_x $cbias_y $cbias_unit
 # transistor rows: name, n or p, supply, source/drain tracks, gate tracks, fingers
 # finger: instance, w, l, gate, source, drain
 set y [expr {$y + 0.5}]
-row switch n VSS {P1FB P1F P1SB P1S P2FB P2F VSS GA GC GD OUT INN CHB VINS} \
-    {GA GD VSS P1F P1S P2F PH1 P1FB P1SB PH2 P2FB} [subst {
+row switch n VSS {P1FB P1F P1SB P1S P2FB P2F VSS GA GC GD OUT INN CHB VINS VBN STBYB} \
+    {GA GD VSS P1F P1S P2F PH1 P1FB P1SB PH2 P2FB STBYH} [subst {
     {xm13 $w_diode $l_diode GA VSS GA}
     {xm15 $w_diode $l_diode GA VSS GC}
     {xm18 $w_diode $l_m18 GD VSS GD}
@@ -310,6 +311,9 @@ row switch n VSS {P1FB P1F P1SB P1S P2FB P2F VSS GA GC GD OUT INN CHB VINS} \
     {xi4n $w_inv_n $l_inv P1SB VSS P1S}
     {xi5n $w_inv_n $l_inv PH2 VSS P2FB}
     {xi6n $w_inv_n $l_inv P2FB VSS P2F}
+    {xsbn $w_switch $l_switch STBYH VSS VBN}
+    {xsgd $w_switch $l_switch STBYH VSS GD}
+    {xsin $w_inv_n $l_inv STBYH VSS STBYB}
 }]
 
 # a supply track shields the output-stage gates from the phase lines over the whole row
@@ -344,7 +348,7 @@ row pair n VSS {VSS SA SB TRIMA TRIMB} {VSS INN VIN} $pair
 # mirror row: M7 and M9 around M5 and M6, all on one centroid
 set mirror {}
 set fingers [dict create \
-    7 [subst {$w_slew $l_slew TRIMB VDD GA}] 9 [subst {$w_slew $l_slew TRIMB VDD GB}] \
+    7 [subst {$w_slew $l_slew TRIMB VDDS GA}] 9 [subst {$w_slew $l_slew TRIMB VDDS GB}] \
     5 [subst {$w_load $l_load TRIMA VDD TRIMA}] 6 [subst {$w_load $l_load TRIMA VDD TRIMB}]]
 lappend mirror [subst {xdm_1 $w_slew $l_slew VDD VDD VDD}]
 set count [dict create 5 0 6 0 7 0 9 0]
@@ -353,11 +357,11 @@ foreach device {7 9 9 7 5 6 6 5 7 9 9 7} {
     lappend mirror [list xm${device}_[dict get $count $device] {*}[dict get $fingers $device]]
 }
 lappend mirror [subst {xdm_2 $w_slew $l_slew VDD VDD VDD}]
-row mirror p VDD {VDD GA GB TRIMA TRIMB} {TRIMB TRIMA VDD} $mirror
+row mirror p VDD {VDD VDDS GA GB TRIMA TRIMB} {TRIMB TRIMA VDD} $mirror
 reach mirror_gate VDD $row_end(mirror)
 
-row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS} \
-    {GC GB VDD P1FB P1SB P2FB PH1 PH2} [subst {
+row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS STBYB VDDS} \
+    {GC GB VDD P1FB P1SB P2FB PH1 PH2 STBYH STBYB} [subst {
     {xm16 $w_m16 $l_m16 GC VDD GC}
     {xm14 $w_m14 $l_m14 GB VDD GB}
     {xm17 $w_m14 $l_m14 GB VDD GD}
@@ -374,6 +378,9 @@ row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS} \
     {xi4p $w_inv_p $l_inv P1SB VDD P1S}
     {xi5p $w_inv_p $l_inv PH2 VDD P2FB}
     {xi6p $w_inv_p $l_inv P2FB VDD P2F}
+    {xsgc $w_switch $l_switch STBYB VDD GC}
+    {xsip $w_inv_p $l_inv STBYH VDD STBYB}
+    {xhead $w_header $l_switch STBYH VDD VDDS}
 }]
 
 reach output_gate VDD $row_end(output)
@@ -415,7 +422,7 @@ foreach item $vias {
 
 # ports, labelled on their spine
 set index 0
-foreach net {VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN} {
+foreach net {VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN STBYH} {
     set xs [expr {$spine_left + [lsearch $spine_nets $net] * $pitch}]
     set name [lindex $channels($net) 0]
     set ytrack $track($name,$net)
