@@ -7,6 +7,8 @@ export DESIGN_NICKNAME = isabo_cal
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(ISABO_ROOT)/rtl/isabo_cal.sv
+# the standby flag as the kit's set-reset cell
+export VERILOG_DEFINES = -DISABO_CELLS
 export SDC_FILE = $(ISABO_FLOW)/constraint.sdc
 
 # keep the state encoding of the source: leaving ARM must change one bit only,

@@ -22,6 +22,14 @@ set_input_delay -clock CLK -clock_fall -max $budget [get_ports RST_N]
 set_input_delay -clock CLK -clock_fall -min 0 [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
+# STBY is an asynchronous set of the standby flag and also picks one state bit
+# at the edge, so it keeps the reset's recovery budget. A fall close to an edge
+# leaves either ARM or IDLE with the first trial, at worst a line late, so its
+# removal and hold are not checked
+set_input_delay -clock CLK -clock_fall -max $budget [get_ports STBY]
+set_input_delay -clock CLK -clock_fall -min 0 [get_ports STBY]
+set_false_path -hold -from [get_ports STBY]
+
 # level shifters drive the inputs and the clock, kit buffers take the outputs
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.005 $outputs

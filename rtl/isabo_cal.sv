@@ -3,6 +3,7 @@ module isabo_cal (
     input  logic       RST_N,
     input  logic       CAL_EN,
     input  logic       COMP,
+    input  logic       STBY,
     output logic [4:0] TRIM,
     output logic       H,
     output logic       TRIM_ON,
@@ -12,7 +13,8 @@ module isabo_cal (
 );
 
     // ARM leaves on a change of one state bit, so a reset release close to
-    // the falling edge of CLK can only delay the start by a line
+    // the falling edge of CLK can only delay the start by a line. Standby ends
+    // in ARM or IDLE, which differ in that bit alone
     typedef enum logic [1:0] {
         ARM      = 2'b00,
         SEARCH   = 2'b01,
@@ -38,6 +40,41 @@ module isabo_cal (
     assign decided = keep ? code : code & ~mask;
     assign sum     = {1'b0, first_code} + {1'b0, decided} + 6'd1;
 
+    // standby seen since the last falling edge of CLK
+    logic       pending;
+    logic       standby;
+
+    assign standby = STBY || pending;
+
+`ifdef ISABO_CELLS
+    // Yosys cannot map a flip-flop with both an asynchronous set and reset, so
+    // the kit's set-reset cell is placed here. Its set is gated by RST_N, so the
+    // two are never asserted together, and the model below is the same flop
+    sg13g2_sdfbbp_1 flag (
+        .CLK     (~CLK),
+        .D       (1'b0),
+        .SCD     (1'b0),
+        .SCE     (1'b0),
+        .SET_B   (~(STBY && RST_N)),
+        .RESET_B (RST_N),
+        .Q       (pending),
+        .Q_N     ()
+    );
+`else
+    logic       set;
+
+    assign set = STBY && RST_N;
+
+    always_ff @(negedge CLK or negedge RST_N or posedge set) begin
+        if (!RST_N)
+            pending <= 1'b0;
+        else if (set)
+            pending <= 1'b1;
+        else
+            pending <= 1'b0;
+    end
+`endif
+
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             state      <= ARM;
@@ -48,6 +85,16 @@ module isabo_cal (
             half       <= 1'b0;
         end else if (!CAL_EN) begin
             state      <= IDLE;
+            code       <= 5'b10000;
+            position   <= 3'd4;
+            second     <= 1'b0;
+            half       <= 1'b0;
+        end else if (standby && state != FINISHED) begin
+            // back to the first trial, and to ARM at once if STBY is already low
+            if (STBY)
+                state  <= IDLE;
+            else
+                state  <= ARM;
             code       <= 5'b10000;
             position   <= 3'd4;
             second     <= 1'b0;

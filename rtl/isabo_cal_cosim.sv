@@ -1,6 +1,6 @@
 // one input and one output vector, because vlnggen reorders separate ports
 module isabo_cal_cosim (
-    input  logic [3:0] din,
+    input  logic [4:0] din,
     output logic [9:0] dout
 );
 
@@ -9,6 +9,7 @@ module isabo_cal_cosim (
         .RST_N   (din[1]),
         .CAL_EN  (din[2]),
         .COMP    (din[3]),
+        .STBY    (din[4]),
         .TRIM    (dout[4:0]),
         .H       (dout[5]),
         .TRIM_ON (dout[6]),
