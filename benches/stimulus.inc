@@ -28,7 +28,11 @@ xmonitor msup VDDD 0 HOLD isabo_supply_monitor
 * the other 255 columns' HOLD inputs and the line across the driver
 xwhold HOLD 0 cparasitic c=5p
 
-xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD isabo_column
+* standby held low
+vstby stbys 0 0
+rstby stbys STBY 1k
+
+xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD STBY isabo_column
 cdone DONE 0 10f
 
 .include $ROOT/benches/line.inc

@@ -1,4 +1,4 @@
-.subckt isabo_column VDD VDDD VSS VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD
+.subckt isabo_column VDD VDDD VSS VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD STBY
 
 * analog blocks
 xcore VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
@@ -14,14 +14,15 @@ xcompdown VDDD VSS COMPOUT COMP isabo_level_down
 xloadcomp COMP VSS cparasitic c=3f
 xloadcal CAL_EN VSS cparasitic c=3f
 xloadreset RST_N VSS cparasitic c=3f
+xloadstby STBY VSS cparasitic c=3f
 xloadclk CLK VSS cparasitic c=3f
 
 * calibration logic
-* din = {COMP, CAL_EN, RST_N, CLK}
+* din = {STBY, COMP, CAL_EN, RST_N, CLK}
 * dout = {DONE, COMP_EN, SWAP, TRIM_ON, H, TRIM[4:0]}
 * d_cosim takes each vector most significant bit first
-aread [COMP CAL_EN RST_N CLK] [comp_d cal_en_d rst_n_d clk_d] logic_in
-alogic [comp_d cal_en_d rst_n_d clk_d]
+aread [STBY COMP CAL_EN RST_N CLK] [stby_d comp_d cal_en_d rst_n_d clk_d] logic_in
+alogic [stby_d comp_d cal_en_d rst_n_d clk_d]
 + [done_d comp_en_d swap_d trim_on_d h_d b4_d b3_d b2_d b1_d b0_d] isabo_cal
 adrive [done_d comp_en_d swap_d trim_on_d h_d b4_d b3_d b2_d b1_d b0_d]
 + [done_q comp_en_q swap_q trim_on_q h_q b4_q b3_q b2_q b1_q b0_q] logic_out
