@@ -271,3 +271,13 @@ MIM loads on the comparator latch stopped the model bench
 ---------------------------------------------------------
 
 The comparator's 20 fF loads on SETN and RSTN were first drawn as the kit's cap_cmim (3.6 by 3.6 um). The comparator's own bench gave the same decisions and edges at every corner, but in a whole signoff run of the column's configuration the model bench lost 4 of its 10 seeds at typical (seeds 1, 5, 8 and 10): one of its operating points failed gmin and source stepping and fell back on a transient operating point, which the bench refuses. The same deck of seed 1 converged with the two capacitors replaced by 20 fF of wiring and with the earlier comparator, and failed with the MIM capacitors. Each cap_cmim adds an inner node behind its 55 mOhm series resistor, and at the bench's tolerances (reltol 1e-6, vntol 1e-9) that node, joined to a latch node that sits near the supply, was more than the operating point could settle in those draws. The loads are now wiring capacitance (cparasitic), to be drawn as metal beside the latch nodes.
+
+Standby flag mapped to latches
+------------------------------
+
+The standby flag must be set by STBY at any time, also with the phases stopped, and cleared by reset, so it needs both an asynchronous set and an asynchronous reset. Yosys has no such flip-flop in its mapping for the kit and built one from two flip-flops, a latch and a multiplexer (trial synthesis of the flag alone). The flow now places the kit's set-reset cell (sg13g2_sdfbbp_1, scan input tied off) where the source defines ISABO_CELLS, and simulation keeps a behavioural flag. The cell's set is gated by RST_N, so set and reset are never asserted together. The first behavioural flag was set only by a rising edge of STBY, while the cell sets as soon as reset is released with STBY high. With STBY falling between that release and the first falling CLK edge, the model would have started the search one line earlier than the cell. The model is now set by the rising edge of the same gated signal, and the logic bench holds that case (standby_through_release).
+
+A vector named after a logic node
+---------------------------------
+
+The first logic_cosim run with STBY gave no figures, because print wrote a table instead of name = value lines. The measurement of DONE's fourth rise was named done_d, which is also the name of the logic's DONE node ahead of its output bridge. The measurement is now named done_standby_time.

@@ -34,7 +34,10 @@ DEPTH = 64
 UNTRIMMED = 64
 BITS = 5
 FIRST_TRIAL = 1 << (BITS - 1)
-RESET, ENABLE = 0, 1
+RESET, ENABLE, STANDBY, CLOCK = 0, 1, 2, 3
+SIGNALS = ("RST_N", "CAL_EN", "STBY", "CLOCK")
+# levels at the start of a case; CLOCK 1 runs the phases, 0 stops them
+DEFAULTS = {STANDBY: 0, CLOCK: 1}
 
 STEP = 1.6e-3
 NOISE = 0.1e-3
@@ -47,7 +50,8 @@ RESET_LINES = 11
 # once CAL_EN has been sampled low the logic idles. After CAL_EN rises, the first
 # sampling edge arms it with the comparator and trim on, the next starts the search
 # and ten more take the decisions, so DONE comes with the twelfth edge, at most
-# 12 lines (240 us) after the rise
+# 12 lines (240 us) after the rise. STBY's fall restarts the calibration in the
+# same way, and so does the phases' return if they come back after it
 RAISE_LINES = 12
 
 Outputs = namedtuple("Outputs", "trim h trim_on swap comp_en done")
@@ -170,6 +174,92 @@ def build_cases(seed=SEED):
 
     for case in cases:
         case.noise = rng.normal(0.0, NOISE, DEPTH)
+    return cases + standby_cases(seed + 1)
+
+
+def edge(number):
+    return number * LINE + EDGE
+
+
+def standby_case(name, rng, spans, extra=(), clock=(), enable=1, release=LINE + 3_300_000):
+    """A calibration released at `release` ps, with STBY high over `spans` and the phases stopped over `clock`."""
+    events = [event for low, high in spans for event in ((low, STANDBY, 1), (high, STANDBY, 0))]
+    events += [event for low, high in clock for event in ((low, CLOCK, 0), (high, CLOCK, 1))]
+    residual, offset = float(rng.uniform(-20e-3, 20e-3)), float(rng.uniform(-5e-3, 5e-3))
+    return calibration_case(f"standby_{name}", residual, offset, release, [*events, *extra], enable=enable)
+
+
+def standby_cases(seed):
+    """STBY in every state of the logic and at every alignment within a line, with and without the phases."""
+    rng = np.random.default_rng(seed)
+    cases = []
+
+    def add(name, *arguments, **options):
+        cases.append(standby_case(name, rng, *arguments, **options))
+
+    # reset: STBY within it, across its release, and just before a short one
+    add("in_reset", [(1 * MICRO, 2 * MICRO)])
+    add("through_release", [(2 * MICRO, LINE + 6_300_000)])
+    add("past_first_edge", [(2 * MICRO, 2 * LINE + 5 * MICRO)])
+    add("before_short_reset", [(4 * LINE + 11 * MICRO, 4 * LINE + 12 * MICRO)],
+        [(4 * LINE + 13 * MICRO, RESET, 0), (4 * LINE + 14 * MICRO, RESET, 1)])
+    add("across_short_reset", [(4 * LINE + 11 * MICRO, 4 * LINE + 16 * MICRO)],
+        [(4 * LINE + 13 * MICRO, RESET, 0), (4 * LINE + 14 * MICRO, RESET, 1)])
+
+    # ARM: a pulse between release and the first edge, and STBY across it
+    add("arm_pulse", [(LINE + 5 * MICRO, LINE + 6 * MICRO)])
+    add("arm_pulse_late", [(LINE + 9 * MICRO, edge(1) - 1)])
+    add("arm_across", [(LINE + 5 * MICRO, 2 * LINE + 4 * MICRO)])
+
+    # each search step: a pulse between two edges and STBY across the edge, at
+    # alignments through the line
+    pulses = ((1, 20 * NANO), (NANO, MICRO), (MICRO // 2, 5 * MICRO), (3 * MICRO, 20 * NANO),
+              (6_900_000, 3 * MICRO), (10 * MICRO, 2 * MICRO), (EDGE + GAP, MICRO), (15 * MICRO, 4 * MICRO),
+              (19 * MICRO, 900 * NANO), (1, LINE - 2))
+    across = ((1, 1), (NANO, 7 * MICRO), (MICRO, 15 * MICRO), (5 * MICRO, NANO), (9 * MICRO, 19 * MICRO),
+              (12 * MICRO, 3 * MICRO), (18 * MICRO, 10), (19_899_000, 2 * MICRO), (19_999_999, 11 * MICRO),
+              (7 * MICRO, LINE - 1))
+    for step, ((begin, length), (before, after)) in enumerate(zip(pulses, across)):
+        number = step + 2
+        add(f"pulse_decision{step + 1}_{begin}ps_{length}ps", [(edge(number - 1) + begin, edge(number - 1) + begin + length)])
+        add(f"across_decision{step + 1}_{before}ps_{after}ps", [(edge(number) - before, edge(number) + after)])
+
+    # rise and fall close to an edge
+    for shift in (-1000 * NANO, -10 * NANO, -NANO, -10, -1, 1, 10, NANO, 10 * NANO, 1000 * NANO):
+        add(f"rise_{shift:+d}ps", [(edge(4) + shift, edge(6) + 5 * MICRO)])
+        add(f"fall_{shift:+d}ps", [(edge(4) - 3 * MICRO, edge(7) + shift)])
+
+    # the last decision, and FINISHED
+    add("rise_before_done", [(edge(11) - 1, edge(12) + 3 * MICRO)])
+    add("rise_after_done", [(edge(11) + 1, edge(12) + 3 * MICRO)])
+    add("finished_pulse", [(12 * LINE + 3 * MICRO, 12 * LINE + 5 * MICRO)])
+    add("finished_long", [(12 * LINE + 5 * MICRO, 16 * LINE + 2 * MICRO)])
+    add("finished_twice", [(13 * LINE + 1, 13 * LINE + 2), (edge(15) - 1, edge(15) + 1)])
+
+    # CAL_EN low: STBY changes nothing, and the later of the two starts the search
+    low, high = (4 * LINE + 3 * MICRO, ENABLE, 0), (6 * LINE + 4 * MICRO, ENABLE, 1)
+    add("idle_released_last", [(5 * LINE + 2 * MICRO, 7 * LINE + 5 * MICRO)], [low, high])
+    add("idle_enabled_last", [(5 * LINE + 2 * MICRO, 5 * LINE + 12 * MICRO)], [low, high])
+    add("idle_pulse", [(5 * LINE + 2 * MICRO, 5 * LINE + 3 * MICRO)], [low, high])
+    add("idle_disabled", [(3 * LINE + 2 * MICRO, 3 * LINE + 4 * MICRO), (5 * LINE, 7 * LINE + 13 * MICRO)], enable=0)
+    add("idle_until_end", [(8 * LINE + 2 * MICRO, 9 * LINE)], [(4 * LINE + 3 * MICRO, ENABLE, 0)])
+
+    # phases stopped during STBY, with CLK high or low, and back before or after STBY falls
+    add("clock_stopped_high", [(5 * LINE + 3 * MICRO, 9 * LINE + 4 * MICRO)],
+        clock=[(5 * LINE + 5 * MICRO, 8 * LINE + 2 * MICRO)])
+    add("clock_stopped_low", [(5 * LINE + 12 * MICRO, 9 * LINE + 3 * MICRO)],
+        clock=[(5 * LINE + 15 * MICRO, 8 * LINE + 12 * MICRO)])
+    add("clock_stopped_pulse", [(6 * LINE + 2 * MICRO, 6 * LINE + 8 * MICRO)],
+        clock=[(5 * LINE + MICRO, 7 * LINE + 2 * MICRO)])
+    add("clock_back_after_fall", [(5 * LINE + MICRO, 6 * LINE + 5 * MICRO)],
+        clock=[(5 * LINE + 3 * MICRO, 8 * LINE + MICRO)])
+    add("clock_stopped_finished", [(13 * LINE + 2 * MICRO, 17 * LINE)],
+        clock=[(13 * LINE + 4 * MICRO, 16 * LINE + 3 * MICRO)])
+    add("clock_stopped_reset", [(LINE + 3 * MICRO, 5 * LINE + 3 * MICRO)],
+        clock=[(LINE + 4 * MICRO, 4 * LINE + 3 * MICRO)], release=LINE + 5 * MICRO)
+
+    for case in cases:
+        case.noise = rng.normal(0.0, NOISE, DEPTH)
     return cases
 
 
@@ -199,13 +289,32 @@ def write_stimulus(path, cases, model):
 # what the stimulus asks of the logic
 
 def level(case, signal, moment):
-    value = None
+    value = DEFAULTS.get(signal)
     for time, which, setting in case.events:
         if which == signal and time <= moment:
             value = setting
     if value is None:
-        raise BenchError(f"case {case.name} does not set {('RST_N', 'CAL_EN')[signal]} at its start")
+        raise BenchError(f"case {case.name} does not set {SIGNALS[signal]} at its start")
     return value
+
+
+def clock_edges(case):
+    """Falling CLK edges of the case: the phases run on the line grid and keep their level while stopped."""
+    stops = [moment for moment, signal, _ in case.events if signal == CLOCK]
+    grid = {number * LINE + offset for number in range(case.lines) for offset in (0, EDGE, EDGE + GAP, LINE - GAP)}
+    if any(moment in grid for moment in stops):
+        raise BenchError(f"case {case.name} stops or starts the phases exactly at a phase edge")
+    # the testbench carries both levels into the next case
+    if level(case, CLOCK, case.lines * LINE) != 1 or level(case, STANDBY, case.lines * LINE) != 0:
+        raise BenchError(f"case {case.name} ends with the phases stopped or STBY high")
+    edges, high = [], False
+    for number in range(case.lines):
+        if level(case, CLOCK, number * LINE):
+            high = True
+        if high and level(case, CLOCK, edge(number)):
+            edges.append(edge(number))
+            high = False
+    return edges
 
 
 @dataclass
@@ -215,34 +324,113 @@ class Expectation:
     start: int
     bound: int
     idle: list
+    edges: list = field(default_factory=list)
+    stops: list = field(default_factory=list)
+    finish: int = None
+    cause: int = RESET
+
+
+def walk(case, edges):
+    """State of the logic after each edge, from the inputs alone, and the start of its last calibration.
+
+    Returns the standby stops (edge, outputs after it), the state at the end, the
+    edge that enters FINISHED last, the start and bound of DONE, and the input
+    that started the calibration."""
+    timeline = sorted([(moment, 0, signal, value) for moment, signal, value in case.events] +
+                      [(edge, 1, None, None) for edge in edges])
+    state, decisions, pending = None, 0, False
+    reset, standby, enable = True, DEFAULTS[STANDBY], None
+    start = bound = finish = stopped = None
+    cause = RESET
+    previous, stops = -1, []
+
+    def restart(edge):
+        # every blocker that ended since the edge before the first stop
+        ends = [(moment, signal) for moment, signal, value in case.events if stopped < moment < edge and (
+            (signal == ENABLE and value == 1) or (signal == STANDBY and value == 0) or (signal == CLOCK and value == 1))]
+        if not ends:
+            raise BenchError(f"case {case.name}: a calibration restarts at {edge} ps with no input to start it")
+        return max(ends)
+
+    for moment, kind, signal, value in timeline:
+        if kind == 0:
+            if signal == RESET:
+                reset = not value
+                if reset:
+                    state, decisions, pending, stopped = "ARM", 0, False, None
+                else:
+                    start, bound, cause = moment, moment + RESET_LINES * LINE, RESET
+                    pending = pending or bool(standby)
+            elif signal == ENABLE:
+                enable = value
+            elif signal == STANDBY:
+                standby = value
+                pending = pending or bool(standby and not reset)
+            continue
+
+        if state is None:
+            raise BenchError(f"case {case.name}: CLK falls at {moment} ps before any reset")
+        if not reset:
+            if not enable:
+                if stopped is None:
+                    stopped = previous
+                state, decisions = "IDLE", 0
+            elif (standby or pending) and state != "FINISHED":
+                if stopped is None:
+                    stopped = previous
+                state, decisions = ("IDLE" if standby else "ARM"), 0
+                stops.append((moment, Outputs(FIRST_TRIAL, 0, 1 - standby, 0, 1 - standby, 0)))
+            elif state == "IDLE":
+                state = "ARM"
+            elif state == "ARM":
+                state = "SEARCH"
+            elif state == "SEARCH":
+                decisions += 1
+                if decisions == 2 * BITS:
+                    state, finish = "FINISHED", moment
+            if state == "ARM" and stopped is not None:
+                start, cause = restart(moment)
+                bound, stopped = start + RAISE_LINES * LINE, None
+            pending = bool(standby) and pending
+        previous = moment
+    return stops, state, finish, start, bound, cause
 
 
 def expectation(case):
-    edges = [EDGE + number * LINE for number in range(case.lines)]
-    if any(signal == ENABLE and moment in edges for moment, signal, _ in case.events):
-        raise BenchError(f"case {case.name} moves CAL_EN exactly at a sampling edge")
+    edges = clock_edges(case)
+    for moment, signal, _ in case.events:
+        if signal in (ENABLE, STANDBY) and moment in edges:
+            raise BenchError(f"case {case.name} moves {SIGNALS[signal]} exactly at a sampling edge")
     releases = [moment for moment, signal, value in case.events
                 if signal == RESET and value == 1 and moment > 0 and level(case, RESET, moment - 1) == 0]
     if not releases:
         raise BenchError(f"case {case.name} never releases reset")
     release = releases[-1]
+    stops, state, finish, start, bound, cause = walk(case, edges)
+    calibrated = state != "IDLE"
+    if calibrated and bound > case.lines * LINE:
+        raise BenchError(f"case {case.name} ends before its DONE bound")
+
     sampled = [(edge, level(case, ENABLE, edge)) for edge in edges if edge > release]
     lows = [edge for edge, value in sampled if not value]
-    if not lows:
-        return Expectation(releases, True, release, release + RESET_LINES * LINE, [])
-
     idle = []
     for low in lows:
         highs = [edge for edge, value in sampled if edge > low and value]
         stop = highs[0] if highs else case.lines * LINE
         if not idle or idle[-1][1] != stop:
             idle.append((low, stop))
-    highs = [edge for edge, value in sampled if edge > lows[-1]]
-    if not highs:
-        return Expectation(releases, False, lows[-1], None, idle)
-    rise = max(moment for moment, signal, value in case.events
-               if signal == ENABLE and value == 1 and lows[-1] < moment < highs[0])
-    return Expectation(releases, True, rise, rise + RAISE_LINES * LINE, idle)
+    if not calibrated:
+        start, bound = (lows[-1] if lows else stops[-1][0]), None
+    return Expectation(releases, calibrated, start, bound, idle, edges, stops, finish if calibrated else None, cause)
+
+
+def standby_delay(case, result):
+    """Time from STBY's fall to DONE where that fall started the calibration, else None."""
+    expected = expectation(case)
+    if not expected.calibrated or expected.cause != STANDBY:
+        return None
+    found = [time for time in rises(settled(result.outputs), "done") if time > expected.start]
+    return found[0] - expected.start if found else None
 
 
 def search_range(case, model):
@@ -398,15 +586,31 @@ def rises(steps, name):
 
 def check_case(case, result, model):
     expected = expectation(case)
-    applied = [(edge, level(case, ENABLE, edge)) for edge, _ in result.edges]
-    if result.edges != applied or len(result.edges) != case.lines:
-        raise BenchError(f"case {case.name}: CAL_EN at the sampling edges of the testbench differs from the stimulus")
+    applied = [(edge, level(case, ENABLE, edge)) for edge in expected.edges]
+    if result.edges != applied:
+        raise BenchError(f"case {case.name}: the CLK falls of the testbench, or CAL_EN at them, differ from the stimulus")
     steps = settled(result.outputs)
     end = value_at(steps, result.end)
     checks = []
 
     def add(name, passed, detail=""):
         checks.append(Check(case.name, name, bool(passed), detail))
+
+    # no unknown output once reset has been asserted at the start
+    unknown = [f"{time / MICRO:.3f}us {value}" for time, value in steps if None in value]
+    add("known_outputs", not unknown, f"unknown outputs at {unknown[:3]}")
+
+    # standby ends a running calibration at the first edge that sees it: IDLE
+    # while STBY is high, else ARM at once, both with the first trial
+    if expected.stops:
+        wrong = []
+        changes = sorted({moment for moment, signal, _ in case.events if signal in (RESET, ENABLE)} |
+                         set(expected.edges) | {result.end})
+        for edge, wanted in expected.stops:
+            until = next(moment for moment in changes if moment > edge)
+            inside = [(edge, value_at(steps, edge))] + [(time, value) for time, value in steps if edge < time < until]
+            wrong += [f"{time / MICRO:.3f}us {value}" for time, value in inside if value != wanted]
+        add("standby_stop", not wrong, f"expected {[wanted for _, wanted in expected.stops][:1]}, got {wrong[:3]}")
 
     # reset state: the first trial, flags following CAL_EN
     for release in expected.releases:
@@ -474,6 +678,10 @@ def check_calibration(case, result, model, expected, steps, end):
     add("done_time", len(found) == 1 and found[0] <= expected.bound and not falls,
         f"DONE rose at {[time / MICRO for time in found]} us (start {expected.start / MICRO:.3f} us, "
         f"bound {expected.bound / MICRO:.3f} us), fell at {[time / MICRO for time in falls]} us")
+
+    # and exactly at the edge that takes the tenth decision of the last calibration
+    add("done_edge", found[:1] == [expected.finish],
+        f"DONE rose at {[time / MICRO for time in found]} us, expected at {expected.finish / MICRO:.3f} us")
 
     # the ten decisions before DONE, one a line, against the model's two searches
     trials = []
@@ -584,9 +792,14 @@ def main(argv=None):
     for check in failed:
         print(f"failed: {check.case} {check.name}: {check.detail}", file=sys.stderr)
     edge = sum(expectation(case).calibrated and search_range(case, model) == "edge" for case in cases)
+    delays = [standby_delay(case, result) for case, result in zip(cases, results)]
+    delays = [delay for delay in delays if delay is not None]
     print(f"cases = {len(cases)}")
     print(f"checks = {len(checks)}")
     print(f"ideal_trim_not_applicable = {edge}")
+    if delays:
+        print(f"standby_restarts = {len(delays)}")
+        print(f"standby_done_us = {max(delays) / MICRO:.6f}")
     print(f"failures = {len(failed)}")
     return 0
 

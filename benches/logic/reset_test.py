@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "isabo_cal.sv"
 TESTBENCH = Path(__file__).resolve().parent / "tb_isabo_cal_reset.sv"
 OUTPUTS = ("TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]", "H", "TRIM_ON", "SWAP", "COMP_EN", "DONE")
-INSTANCES = ("on", "off")
+INSTANCES = ("on", "off", "standby", "released")
 SAMPLES = 5
 SAMPLE = re.compile(r"^sample (\d+) (\w+) ([01xz]+)$")
 

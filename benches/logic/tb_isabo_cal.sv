@@ -13,6 +13,8 @@ module tb_isabo_cal;
     logic       RST_N = 1'b1;
     logic       CAL_EN = 1'b1;
     logic       COMP = 1'b0;
+    logic       STBY = 1'b0;
+    logic       running = 1'b1;
     wire  [4:0] TRIM;
     wire        H;
     wire        TRIM_ON;
@@ -25,6 +27,7 @@ module tb_isabo_cal;
         .RST_N   (RST_N),
         .CAL_EN  (CAL_EN),
         .COMP    (COMP),
+        .STBY    (STBY),
         .TRIM    (TRIM),
         .H       (H),
         .TRIM_ON (TRIM_ON),
@@ -45,35 +48,51 @@ module tb_isabo_cal;
     integer number = 0;
     logic   sampled;
     logic   powered = 1'b0;
+    logic   upset = 1'b0;
     logic [8:0] held;
 
-    // phases, a line begins as PH1 rises
+    // phases, a line begins as PH1 rises; while stopped, both keep their level
     initial begin
         forever begin
-            CLK = 1'b1;
+            if (running)
+                CLK = 1'b1;
             #PHASE;
-            sampled = CAL_EN;
-            CLK = 1'b0;
-            if (trace != 0)
-                $fdisplay(trace, "edge %0d %b", $time - start, sampled);
-            #GAP PH2 = 1'b1;
-            #PHASE PH2 = 1'b0;
+            if (running && CLK) begin
+                sampled = CAL_EN;
+                CLK = 1'b0;
+                if (trace != 0)
+                    $fdisplay(trace, "edge %0d %b", $time - start, sampled);
+            end
+            #GAP;
+            if (running)
+                PH2 = 1'b1;
+            #PHASE;
+            if (running)
+                PH2 = 1'b0;
             #GAP;
         end
     end
 
     // comparator, cleared and off while COMP_EN is low; it decides only when it
     // was on through the whole of PH2, while the trial trim settles the output,
-    // and a decision is lost if COMP_EN drops before the logic samples it
+    // and a decision is lost if COMP_EN drops before the logic samples it.
+    // Standby leaves its output unknown until its next decision, so a logic
+    // that takes a decision across a standby shows it in the trim
     always @(COMP_EN) begin
         if (COMP_EN !== 1'b1) begin
             powered = 1'b0;
-            COMP = 1'b0;
+            COMP = upset ? 1'bx : 1'b0;
         end
     end
 
+    always @(posedge STBY) begin
+        powered = 1'b0;
+        upset = 1'b1;
+        COMP = 1'bx;
+    end
+
     always @(posedge PH2)
-        powered = COMP_EN === 1'b1;
+        powered = COMP_EN === 1'b1 && STBY === 1'b0;
 
     always @(posedge PH2)
         held = {TRIM, H, TRIM_ON, SWAP, COMP_EN};
@@ -93,8 +112,9 @@ module tb_isabo_cal;
             $fdisplay(trace, "decide %0d %0d %b %b %b %b %b", $time - start, number, SWAP, TRIM_ON,
                       {TRIM, H}, COMP, held === {TRIM, H, TRIM_ON, SWAP, COMP_EN});
             number = number + 1;
+            upset = 1'b0;
         end else begin
-            COMP = 1'b0;
+            COMP = upset ? 1'bx : 1'b0;
         end
     end
 
@@ -150,10 +170,13 @@ module tb_isabo_cal;
                 #(moment - elapsed);
                 elapsed = moment;
                 $fdisplay(trace, "set %0d %0d %0d %b", $time - start, signal, level, outputs);
-                if (signal == 0)
-                    RST_N = level[0];
-                else
-                    CAL_EN = level[0];
+                case (signal)
+                    0: RST_N = level[0];
+                    1: CAL_EN = level[0];
+                    2: STBY = level[0];
+                    3: running = level[0];
+                    default: $fatal(1, "event %0d of case %0d names signal %0d", e, index, signal);
+                endcase
             end
 
             #(lines * LINE - elapsed);
