@@ -13,7 +13,11 @@ rph2 ph2s PH2 1k
 * DAC level through its 20 kOhm source
 xrsrc lvl VIN 0 rppd w=0.5u l=38u
 
-xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD isabo_column
+* standby held low
+vstby stbys 0 0
+rstby stbys STBY 1k
+
+xdut VDD VDDD 0 VIN OUT PH1 PH2 IBIAS RST_N CAL_EN DONE HOLD STBY isabo_column
 cdone DONE 0 10f
 
 .include $ROOT/benches/line.inc
