@@ -271,3 +271,81 @@ MIM loads on the comparator latch stopped the model bench
 ---------------------------------------------------------
 
 The comparator's 20 fF loads on SETN and RSTN were first drawn as the kit's cap_cmim (3.6 by 3.6 um). The comparator's own bench gave the same decisions and edges at every corner, but in a whole signoff run of the column's configuration the model bench lost 4 of its 10 seeds at typical (seeds 1, 5, 8 and 10): one of its operating points failed gmin and source stepping and fell back on a transient operating point, which the bench refuses. The same deck of seed 1 converged with the two capacitors replaced by 20 fF of wiring and with the earlier comparator, and failed with the MIM capacitors. Each cap_cmim adds an inner node behind its 55 mOhm series resistor, and at the bench's tolerances (reltol 1e-6, vntol 1e-9) that node, joined to a latch node that sits near the supply, was more than the operating point could settle in those draws. The loads are now wiring capacitance (cparasitic), to be drawn as metal beside the latch nodes.
+
+Shared gamma reference and decoder path
+---------------------------------------
+
+In the driver, 256 columns take VIN from one resistor string (isabo_gamma) through a 6-bit binary tree of transmission gates in each column (isabo_decoder_path). In phase one, T2 joins CH to VIN through R2, so when all 256 columns change level together, as in a uniform gray image, each column's phase-one loop sees its decoder path plus 256 times the tap's Thevenin impedance as its source. With R2 at about 250 kOhm (rppd, w=0.5 um, l=494 um), the phase-one margin stays at least 45 degrees with about 100 kOhm beyond the column's own 20 kOhm, so the middle tap must stay below about 400 Ohm, the reference buffers' own impedance included.
+
+The string has 63 equal rppd segments (w=20 um, l=1 um, 16.5 Ohm at typical), 1.04 kOhm in all, between the 1.3 V end (tap 0) and the 2.4 V end (tap 63). A longer string would save current, but a 1.4 kOhm string already puts tap 32 at 400 Ohm, and the wcs sheet resistance adds 10%. Each gate of the decoder is an sg13_hv pair at l=0.45 um (NMOS 2 um, PMOS 4 um wide). The first sizing, 1.5 um and 3 um, gave 20.0 kOhm at 1.85 V and 24.3 kOhm near 2.0 V at slow_cold for six gates in series, more than the 20 kOhm source that the column's rows assume. The path subcircuit has a choice of three first-level gates (taps 0, 32 and 63) selected by the bench, five gates tied on, and on each internal node and on VIN the off sibling of the tree.
+
+The gamma block bench feeds the string's ends from ideal levels through 100 Ohm of rppd each, which stands for the reference buffers, and puts 2 pF of tap line on each tap that it uses. One column (isabo_core, its decoder path and the line) and the other 255 as one instance of each scaled by m=255 follow the levels 1.3, 1.3, 1.85, 2.4, 1.85 and 1.3 V, one line each, with the selects changing as PH1 rises. A third column takes the same levels from an ideal source through 20 kOhm, as in the column benches, so the shared reference's own share of the residual is read as the difference between the two columns. Tap deviations are taken over 50 ns that end 10 ns before the phase edge, and the residual is the far end's over the last 50 ns of phase two, against the tap's level at the operating point. The figures below are from the gamma bench on the core's schematic with R2 at 494 um, nominal devices.
+
+.. list-table:: Gamma bench, schematic core, nominal devices
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - string current (mA)
+     - 1.059
+     - 0.978
+     - 1.154
+   * - tap 32 Thevenin impedance (Ohm)
+     - 309.5
+     - 335.1
+     - 283.9
+   * - decoder path at 1.3 / 1.85 / 2.4 V (kOhm)
+     - 7.26 / 8.98 / 12.74
+     - 8.26 / 15.07 / 12.74
+     - 7.01 / 7.58 / 9.30
+   * - decoder path, worst level of 1.3 to 2.4 V in 50 mV steps (kOhm)
+     - 13.18
+     - 17.86
+     - 9.30
+   * - largest tap deviation at the end of phase one / two (uV)
+     - 0.013 / 0.011
+     - 0.034 / 0.011
+     - 1.24 / 1.24
+   * - selected tap's dip as the select changes (mV)
+     - 470.6
+     - 469.8
+     - 467.0
+   * - selected tap within 0.1 mV after PH1 rising (us)
+     - 4.29
+     - 4.91
+     - 3.82
+   * - column's residual on the shared reference (mV)
+     - 0.498
+     - 0.341
+     - 0.694
+   * - same column on its own 20 kOhm source (mV)
+     - 0.498
+     - 0.341
+     - 0.694
+   * - difference of the two (uV)
+     - 0.41
+     - 0.09
+     - 0.40
+   * - supply current of the aggregate over one column
+     - 255.00
+     - 255.00
+     - 255.00
+
+The dip is charge sharing between the tap line and the VIN nodes of 256 columns (the input device's gate, R2 and the decoder's junctions), and it recovers through the string within tens of nanoseconds. The slower part is CH charging through R2 and the path, which leaves the tap within 0.1 mV by 5 us at the latest. The unloaded taps sit within 5 uV of the ideal string at every corner. The bench does not model the tap lines' resistance across the driver, which adds to the tap's impedance for the columns far from the string, and it loads only taps 0, 32 and 63.
+
+Scaled columns kept one copy of each kit capacitor
+--------------------------------------------------
+
+The first gamma run drew 269 times one column's supply current in the 255-column aggregate. A subcircuit of one cap_cmim instanced with m=10 gave 2.0 pF, the same as m=1, and so did cparasitic, while rppd, the MOS devices and plain R and C elements followed m. The aggregate therefore had one column's CH, Miller capacitor and bias capacitor for 255 columns, so each of its columns had 1/255 of its compensation. The bench now places the other 254 copies of each of those capacitors, and of the decoder's wiring, on the aggregate's nodes as one capacitor of the same total area, and the ratio is 255.00 at the three corners. The same holds for any bench that scales a column with m.
+
+Reference ends pulled off by their source resistance
+----------------------------------------------------
+
+With 100 Ohm at each reference and ideal levels of 1.3 and 2.4 V, each end of the string sits about 90 mV inside its level. The bench trims the two ideal levels at the operating point so that the ends sit at 1.3 and 2.4 V, as reference buffers that sense the string's ends would hold them. A first update, which moved each level by its end's own error, converged by a factor of about six each pass and left tap 0 0.37 mV high after three. The update now scales the drop across each source resistor by the ratio of 1.1 V to the string's span, which is exact for linear resistors, and two passes leave the ends within 10 uV.
+
+Tap settling read the phase edge
+--------------------------------
+
+On the extracted core (drawn before R2 was lengthened), the settling time of the selected tap read 9.9 us at typical, the whole phase, although the tap was 0.03 uV from its level over 50 ns ending 10 ns before PH1 fell. Within the last 5 ns before PH1's half-supply crossing, the edge itself had already moved the tap by 0.2 mV, and 2.3 mV followed as the switches opened. The tap's windows now close 10 ns before the crossing, ahead of the 10 ns edge, and the same run read 4.59 us.
