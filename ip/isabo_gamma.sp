@@ -6,8 +6,8 @@
 * 100 Ohm at each reference, so 256 columns moving together add at most 86 kOhm to
 * a column's source, within the 100 kOhm for which the phase-one loop keeps 45
 * degrees with r2 at 250 kOhm. the loaded tap then settles with about
-* (250k + 20k + 86k) x 2.1 pF, 0.75 us. a longer string saves current, but tap 32
-* passes 400 Ohm near 1.4 kOhm, and the wcs sheet adds 10% to that.
+* (250k + 20k + 86k) x 2.1 pF, 0.75 us. a longer string saves current, but a
+* 1.4 kOhm string puts tap 32 at 400 Ohm, and the wcs sheet adds 10%.
 * 20 um wide, so a segment is 0.05 square and its heads stay a fifth of it
 xr1 TAP0 T1 VSS rppd w=20u l=1u
 xr2 T1 T2 VSS rppd w=20u l=1u
