@@ -71,6 +71,19 @@ xaggpath VDD 0 TAP0 TAP32 TAP63 S0 S0B S32 S32B S63 S63B VINA isabo_decoder_path
 xaggbias VDD 0 BIAS IBIASA isabo_bias_tap m=248
 xaggline OUTA FARA panel_line columns=248
 
+* m keeps one copy of each kit capacitor inside a scaled subcircuit (cap_cmim and
+* cparasitic), so the other 247 copies of CH, CC, the bias capacitor and the
+* decoder's wiring are placed here, each as one capacitor of the same total area
+xchaggregate xaggregate.inn xaggregate.chb cap_cmim w={36.5u*sqrt(247)} l={36.5u*sqrt(247)}
+xccaggregate OUTA TRIMBA cap_cmim w={65u*sqrt(247)} l={65u*sqrt(247)}
+xcbiasaggregate VBNA 0 cap_cmim w={26u*sqrt(247)} l={26u*sqrt(247)}
+xwpathaggregate1 xaggpath.n1 0 cparasitic c={247*5f}
+xwpathaggregate2 xaggpath.n2 0 cparasitic c={247*5f}
+xwpathaggregate3 xaggpath.n3 0 cparasitic c={247*5f}
+xwpathaggregate4 xaggpath.n4 0 cparasitic c={247*5f}
+xwpathaggregate5 xaggpath.n5 0 cparasitic c={247*5f}
+xwbiasaggregate IBIASA 0 cparasitic c={247*2f}
+
 .include $ROOT/benches/panel_line.inc
 
 .option method=gear reltol=1e-4 rshunt=1e12

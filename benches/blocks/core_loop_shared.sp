@@ -39,6 +39,18 @@ xrest VDD 0 VINREST OUTREST PH1 PH2 IBIASREST TRIMAREST TRIMBREST VBNREST 0 isab
 iloadrest OUTREST 0 {255*iload}
 xlinerest OUTREST FARREST panel_line columns=255
 
+* m keeps one copy of each kit capacitor inside a scaled subcircuit (cap_cmim and
+* cparasitic), so the other 254 copies of CH, CC, the bias capacitor and the
+* decoder's wiring are placed here, each as one capacitor of the same total area
+xchrest xrest.inn xrest.chb cap_cmim w={36.5u*sqrt(254)} l={36.5u*sqrt(254)}
+xccrest OUTREST TRIMBREST cap_cmim w={65u*sqrt(254)} l={65u*sqrt(254)}
+xcbiasrest VBNREST 0 cap_cmim w={26u*sqrt(254)} l={26u*sqrt(254)}
+xwpathrest1 xpathrest.n1 0 cparasitic c={254*5f}
+xwpathrest2 xpathrest.n2 0 cparasitic c={254*5f}
+xwpathrest3 xpathrest.n3 0 cparasitic c={254*5f}
+xwpathrest4 xpathrest.n4 0 cparasitic c={254*5f}
+xwpathrest5 xpathrest.n5 0 cparasitic c={254*5f}
+
 .control
 let worst = 180
 let slowest = 1e12
