@@ -70,12 +70,11 @@ xg6 VDD 0 g6 column_group
 xg7 VDD 0 g7 column_group
 xg8 VDD 0 g8 column_group
 
-* one more source at the far end into two diodes in series, one gate-source
-* voltage above a column's input, for the headroom
-xtaphigh VDD 0 g8 high isabo_bias_tap
-vhigh high stack 0
-xstack1 stack stack mid 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xstack2 mid mid 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* one more source at the far end into a swept voltage, for the headroom; its
+* supply is the probe's, so the columns' current leaves it out
+vprobesup psup 0 {vdd}
+xtapprobe psup 0 g8 probe isabo_bias_tap
+vprobe probe 0 0.8
 
 .option method=gear reltol=1e-4
 .control
@@ -102,20 +101,30 @@ let column_ua = mean * 1e6
 let column_sigma_pct = spread / mean * 100
 let column_min_ua = vecmin(currents) * 1e6
 let column_max_ua = vecmax(currents) * 1e6
-let near_ua = v.xg1.xs1.vsense#branch * 1e6
-let far_ua = v.xg8.xs32.vsense#branch * 1e6
+* near and far: the 32 columns of the first and of the last section, so that
+* mismatch does not hide a drop along the line
+let near_ua = mean(currents[0,31]) * 1e6
+let far_ua = mean(currents[224,255]) * 1e6
+let far_column_ua = v.xg8.xs32.vsense#branch * 1e6
 let master_ua = -vmaster#branch * 1e6
 let columns_ma = -vcolumns#branch * 1e3
-let high_ua = vhigh#branch * 1e6
-let headroom_pct = (far_ua - high_ua) / far_ua * 100
 let supply = v(VDD)
 let column_node_v = v(xg8.xs32.IBIAS)
 let tap_vsd_v = supply - column_node_v
-let high_vsd_v = supply - v(high)
 let bias_vsg_v = supply - v(BIAS)
 
-print column_ua column_sigma_pct column_min_ua column_max_ua near_ua far_ua
-print master_ua columns_ma headroom_pct column_node_v tap_vsd_v high_vsd_v bias_vsg_v
+print column_ua column_sigma_pct column_min_ua column_max_ua near_ua far_ua far_column_ua
+print master_ua columns_ma column_node_v tap_vsd_v bias_vsg_v
+
+* headroom: the highest bias-input voltage at which a column source still gives
+* 99% of its current at the column's own input voltage
+dc vprobe 0 3.6 0.01
+let probe_node = op1.column_node_v
+meas dc probe_at find vprobe#branch at=$&probe_node > /dev/null
+let probe_low = 0.99 * probe_at
+meas dc compliance_v when vprobe#branch=$&probe_low fall=1 > /dev/null
+let headroom_v = compliance_v - op1.column_node_v
+print compliance_v headroom_v
 
 save v(BIAS) vmaster#branch vcolumns#branch v.xg8.xs32.vsense#branch
 tran 0.1u 150u
@@ -127,7 +136,7 @@ let standby_master_na = -master_off * 1e9
 let standby_columns_na = -columns_off * 1e9
 
 * wake: far-end column back within 1% of its current before standby
-let far_before = op1.far_ua * 1e-6
+let far_before = op1.far_column_ua * 1e-6
 let far_low = 0.99 * far_before
 let wake_end = 150e-6
 meas tran t_wake when v.xg8.xs32.vsense#branch=$&far_low rise=1 td=50u > /dev/null
@@ -138,9 +147,9 @@ let far_settled_ua = far_end * 1e6
 let far_standby_na = far_off * 1e9
 
 let errors = (abs(op1.column_ua - 1) gt 0.1) + (abs(op1.near_ua - op1.far_ua) gt 0.01 * op1.column_ua)
-let errors = errors + (op1.column_sigma_pct gt 1) + (op1.headroom_pct gt 1)
+let errors = errors + (op1.column_sigma_pct gt 1) + (dc1.headroom_v lt 0.5)
 let errors = errors + (standby_master_na gt 10) + (standby_columns_na gt 25)
-let errors = errors + (wake_us gt 100) + (abs(far_settled_ua - op1.far_ua) gt 0.01 * op1.far_ua)
+let errors = errors + (wake_us gt 100) + (abs(far_settled_ua - op1.far_column_ua) gt 0.01 * op1.far_column_ua)
 print standby_master_na standby_columns_na far_standby_na wake_us far_settled_ua errors
 .endc
 .end
