@@ -271,3 +271,165 @@ MIM loads on the comparator latch stopped the model bench
 ---------------------------------------------------------
 
 The comparator's 20 fF loads on SETN and RSTN were first drawn as the kit's cap_cmim (3.6 by 3.6 um). The comparator's own bench gave the same decisions and edges at every corner, but in a whole signoff run of the column's configuration the model bench lost 4 of its 10 seeds at typical (seeds 1, 5, 8 and 10): one of its operating points failed gmin and source stepping and fell back on a transient operating point, which the bench refuses. The same deck of seed 1 converged with the two capacitors replaced by 20 fF of wiring and with the earlier comparator, and failed with the MIM capacitors. Each cap_cmim adds an inner node behind its 55 mOhm series resistor, and at the bench's tolerances (reltol 1e-6, vntol 1e-9) that node, joined to a latch node that sits near the supply, was more than the operating point could settle in those draws. The loads are now wiring capacitance (cparasitic), to be drawn as metal beside the latch nodes.
+
+Phase-line buffers
+------------------
+
+Each phase line of the driver (PH1 and PH2) is driven by one isabo_phase_driver, a chain of four sg13_hv inverters on VDD, each about three times the width of the one before, ending in a 24 um NMOS and a 60 um PMOS at minimum length. Its input is the timing generator's edge at VDD level. The line is metal2, 2 um wide and 10.24 mm long across the 256 columns.
+
+A column's phase inputs were measured by the charge drawn from a 1 kOhm source over a full rising swing (block bench phase_driver, extracted core, with the level-down shifter for CLK, the trim DAC with TRIM_ON high and the comparator enabled, nominal devices). The charge includes the Miller share of each gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - typical
+     - slow_cold
+     - fast_hot
+     - made up of (typical)
+   * - PH1
+     - 68.0 fF
+     - 66.0 fF
+     - 70.1 fF
+     - core 63.7 fF, level-down shifter 4.3 fF
+   * - PH2
+     - 62.8 fF
+     - 60.9 fF
+     - 64.7 fF
+     - core 35.7 fF, trim DAC and comparator 27.0 fF
+
+Most of the core's PH1 charge is the long inverter that delays T2 (l=4 um). The 256 columns therefore put 17.4 pF on PH1 and 16.1 pF on PH2, against 2.1 pF of the line itself.
+
+The bench drives both phases as the column benches do (PH1 high 9.9 us, 100 ns gap, PH2 high 9.9 us, 100 ns gap, edges centred on the half-supply crossings, 10 ns edges through 1 kOhm). The load is the core and the level-down shifter scaled by m=32 at the end of each of the eight sections of each line, with the trim DAC's and comparator's PH2 gates lumped at 27 fF a column. The gap is timed from one phase's far end falling through 10% of VDD to the other's rising through 10%, and the supply current is that of both buffers over one line (figures of the extracted core, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - far-end rise, 10 to 90%
+     - 13.7 ns
+     - 13.0 ns
+     - 16.1 ns
+   * - far-end fall, 90 to 10%
+     - 12.6 ns
+     - 11.5 ns
+     - 15.2 ns
+   * - near-end rise
+     - 5.7 ns
+     - 7.5 ns
+     - 4.2 ns
+   * - delay, input to far end at half supply
+     - 6.8 ns
+     - 6.6 ns
+     - 7.6 ns
+   * - gap at 10% of VDD
+     - 87.0 ns
+     - 88.1 ns
+     - 84.6 ns
+   * - gap at half supply
+     - 99.7 ns
+     - 100.1 ns
+     - 99.3 ns
+   * - supply current, both buffers
+     - 6.44 uA
+     - 5.90 uA
+     - 7.00 uA
+   * - of which beyond charging the lines
+     - 0.21 uA
+     - 0.39 uA
+     - 0.02 uA
+
+The far-end edge is set by the line (527 Ohm against about 19 pF) more than by the buffer, which is why fast_hot is the slowest corner: the kit's Rparasitic rises by 3.5e-3 per kelvin. The 50 ns edge that the column tolerates leaves room to halve the buffer if area matters. The bench's error count (gap below 50 ns, an edge over 50 ns, a far end not at its rail at the end of a phase, the check of m and of the lumped load) is 0 at the three corners.
+
+Lines across the driver
+-----------------------
+
+benches/driver_lines.inc models a line as eight pi sections of the kit's Rparasitic and cparasitic, with taps T1 to T8 at the section ends (T8 is the far end). The figures are the high-resistance, high-capacitance variant of the kit's Magic extraction rules: metal2 at 103 mOhm per square, 19.561 aF/um2 to the substrate, 38.041 aF/um of fringe on each side, and 45.307 aF/um over (spacing - 0.032 um) to a neighbour on each side, all counted to ground. The parameters are length (10240 um), width and spacing (1 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - width
+     - resistance
+     - capacitance
+   * - PH1, PH2
+     - 2 um
+     - 527 Ohm
+     - 2.14 pF
+   * - bias line
+     - 1 um
+     - 1055 Ohm
+     - 1.94 pF
+
+Where the 248 other columns are one instance scaled by m, it should sit at the line's middle tap (T4) with the eight real columns at T8. With the same phase load, that placement gave a far-end rise of 14.4 ns and a gap of 86.4 ns against 13.7 ns and 87.0 ns for the load spread over the eight taps (typical, extracted core, a copy of the phase_driver bench outside the project). All 256 columns lumped at the far end gave 25.1 ns and 75.8 ns, which is pessimistic by nearly a factor of two.
+
+Shared bias
+-----------
+
+isabo_bias_master takes the driver's 1 uA reference into an NMOS diode (w=4 um, l=16 um), mirrors it four times (w=16 um, l=16 um) into a PMOS diode of four column sources in parallel, and that diode's gate is the bias line. Each column gets its 1 uA from its own isabo_bias_tap, one sg13_hv_pmos of w=1 um, l=10 um from VDD into the column's IBIAS, placed next to the column. 4 uA in the master pulls the line down from VDD four times faster than 1 uA would after standby. The mirror's mismatch moves every column alike, so its devices are large.
+
+STBYH (VDD level, active high) shunts the reference to VSS and pulls the bias line to VDD, so every column source is off and the master draws leakage only. The reference keeps flowing, through the shunt. The column's IBIAS pin presents about 1.3 pF below 3 MHz (the bias filter behind its rppd) and a diode at 0.70 to 0.86 V.
+
+The block bench bias_master loads the bias line with 256 column sources, each into a copy of the core's M1 with its rbias and cbias. Near and far are the mean currents of the 32 columns of the first and of the last section. Standby runs from 10 us to 50 us, and the wake time runs from STBYH falling at its source to the last far-end column's current returning within 1% of its value before standby. The headroom is the highest IBIAS voltage at which a column source still gives 99% of its current at the column's own input voltage, read from a DC sweep of one more source (figures from the schematic, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - column current, near and far
+     - 1.006 uA
+     - 1.004 uA
+     - 1.007 uA
+   * - master supply current
+     - 4.02 uA
+     - 4.01 uA
+     - 4.02 uA
+   * - column IBIAS voltage
+     - 0.79 V
+     - 0.86 V
+     - 0.70 V
+   * - highest IBIAS voltage within 1%
+     - 2.73 V
+     - 2.47 V
+     - 2.97 V
+   * - standby current, master
+     - 0.97 nA
+     - 0.88 nA
+     - 1.11 nA
+   * - standby current, 256 column sources
+     - 3.5 nA
+     - 3.1 nA
+     - 5.7 nA
+   * - wake time
+     - 8.5 us
+     - 8.2 us
+     - 9.0 us
+
+With 5 seeds at typical, the spread of the 256 columns' currents within a draw was 0.41 to 0.48% (sigma over mean), and the mean of all columns lay between 0.997 and 1.017 uA over the draws. The bench's error count was 0 in every run.
+
+Scaling by m on a wrapper subcircuit
+------------------------------------
+
+The first phase load was a subcircuit of the column's blocks, instanced with m=32. ngspice passed m down as a parameter and stopped with "0 formal but 1 actual params" on each instance of a subcircuit that declares no parameters. m on isabo_core itself works, because its devices are the kit's parameterised subcircuits, but m on isabo_column fails for the same reason. The load subcircuit now takes a count and puts m on each block. The bench checks that 32 columns by m draw 32 times the phase charge of one (31.99 to 32.02 at the three corners).
+
+Whole-column loads made the phase bench too slow
+------------------------------------------------
+
+With the trim DAC and comparator in each of the ten column loads, the phase bench took 3 min 27 s at typical, mostly in the quiet parts of the line, where the unbiased DAC and comparator took many iterations a step. Their PH2 gates are now lumped at 27 fF a column in the line's loads. The bench keeps one whole column on its own sources and fails if the lumped column's charge differs from it by more than 10% on either phase (at most 7% at slow_cold). A run at typical takes about 50 s.
+
+The master's mirror set every column's current
+----------------------------------------------
+
+With a reference diode of w=2 um, l=8 um and a mirror of four such devices, 5 seeds at typical gave a mean column current of 0.995 to 1.032 uA, a shift common to all columns. The mirror was made four times larger in area, and the same seeds gave 0.997 to 1.017 uA. The spread between columns, set by the column sources, was 0.41 to 0.48% in both cases.
+
+Mismatch in the headroom figure
+-------------------------------
+
+The headroom was first read as the difference between a far-end column and one more source into two diodes in series. With seeds that difference was the two sources' mismatch (-0.9 to +0.1%), not headroom. The headroom is now read from a DC sweep of a single source's drain.
