@@ -374,7 +374,7 @@ isabo_bias_master takes the driver's 1 uA reference into an NMOS diode (w=4 um, 
 
 STBYH (VDD level, active high) shunts the reference to VSS and pulls the bias line to VDD, so every column source is off and the master draws leakage only. The reference keeps flowing, through the shunt. The column's IBIAS pin presents about 1.3 pF below 3 MHz (the bias filter behind its rppd) and a diode at 0.70 to 0.86 V.
 
-The block bench bias_master loads the bias line with 256 column sources, each into a copy of the core's M1 with its rbias and cbias. Near and far are the mean currents of the 32 columns of the first and of the last section. Standby runs from 10 us to 50 us, and the wake time runs from STBYH falling at its source to the last far-end column's current returning within 1% of its value before standby. The headroom is the highest IBIAS voltage at which a column source still gives 99% of its current at the column's own input voltage, read from a DC sweep of one more source (figures from the schematic, nominal devices).
+The block bench bias_master loads the bias line with 256 column sources, each into a copy of the core's M1 with its rbias and cbias. Near and far are the mean currents of the 32 columns of the first and of the last section. Standby runs from 10 us to 50 us, and the wake time runs from STBYH falling at its source until the current of the last column at the far end is back within 1% of its value before standby. The headroom is the highest IBIAS voltage at which a column source still gives 99% of its current at the column's own input voltage, read from a DC sweep of one more source (figures from the schematic, nominal devices).
 
 .. list-table::
    :header-rows: 1
@@ -433,3 +433,8 @@ Mismatch in the headroom figure
 -------------------------------
 
 The headroom was first read as the difference between a far-end column and one more source into two diodes in series. With seeds that difference was the two sources' mismatch (-0.9 to +0.1%), not headroom. The headroom is now read from a DC sweep of a single source's drain.
+
+A missing figure left the error count at zero
+---------------------------------------------
+
+The benches first built their error count over several lines, each adding to the one before. In a test with the headroom probe left out of a synthetic netlist, the line that read the headroom failed, errors kept the sum of the lines before it, and the bench printed errors = 0. Each group of checks is now a vector of its own, and errors is their sum in one line, so a missing figure leaves errors unset and the run fails. tests/test_driver_benches.py runs each bench's measurement section on synthetic signals with known answers, including a missing input.

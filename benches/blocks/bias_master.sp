@@ -146,10 +146,12 @@ meas tran far_off find v.xg8.xs32.vsense#branch at=49u > /dev/null
 let far_settled_ua = far_end * 1e6
 let far_standby_na = far_off * 1e9
 
-let errors = (abs(op1.column_ua - 1) gt 0.1) + (abs(op1.near_ua - op1.far_ua) gt 0.01 * op1.column_ua)
-let errors = errors + (op1.column_sigma_pct gt 1) + (dc1.headroom_v lt 0.5)
-let errors = errors + (standby_master_na gt 10) + (standby_columns_na gt 25)
-let errors = errors + (wake_us gt 100) + (abs(far_settled_ua - op1.far_column_ua) gt 0.01 * op1.far_column_ua)
+* each count on its own, so that a missing figure leaves errors unset
+let current_errors = (abs(op1.column_ua - 1) gt 0.1) + (abs(op1.near_ua - op1.far_ua) gt 0.01 * op1.column_ua)
+let spread_errors = (op1.column_sigma_pct gt 1) + (dc1.headroom_v lt 0.5)
+let standby_errors = (standby_master_na gt 10) + (standby_columns_na gt 25)
+let wake_errors = (wake_us gt 50) + (abs(far_settled_ua - op1.far_column_ua) gt 0.01 * op1.far_column_ua)
+let errors = current_errors + spread_errors + standby_errors + wake_errors
 print standby_master_na standby_columns_na far_standby_na wake_us far_settled_ua errors
 .endc
 .end

@@ -160,11 +160,12 @@ meas tran p1_low find v(far1) at=19.8u > /dev/null
 meas tran p2_low find v(far2) at=9.8u > /dev/null
 meas tran p2_high find v(far2) at=19.8u > /dev/null
 
-let errors = (gap_ns lt 50) + (rise_ns gt 50) + (fall_ns gt 50)
-let errors = errors + (p1_high lt 0.99 * supply) + (p2_high lt 0.99 * supply)
-let errors = errors + (p1_low gt 0.01 * supply) + (p2_low gt 0.01 * supply)
-let errors = errors + (abs(m_ratio_ph1 - 32) gt 0.32) + (abs(m_ratio_ph2 - 32) gt 0.32)
-let errors = errors + (abs(lumped_ph1_ff / column_ph1_ff - 1) gt 0.1) + (abs(lumped_ph2_ff / column_ph2_ff - 1) gt 0.1)
+* each count on its own, so that a missing figure leaves errors unset
+let timing_errors = (gap_ns lt 50) + (rise_ns gt 50) + (fall_ns gt 50)
+let level_errors = (p1_high lt 0.99 * supply) + (p2_high lt 0.99 * supply) + (p1_low gt 0.01 * supply) + (p2_low gt 0.01 * supply)
+let m_errors = (abs(m_ratio_ph1 - 32) gt 0.32) + (abs(m_ratio_ph2 - 32) gt 0.32)
+let load_errors = (abs(lumped_ph1_ff / column_ph1_ff - 1) gt 0.1) + (abs(lumped_ph2_ff / column_ph2_ff - 1) gt 0.1)
+let errors = timing_errors + level_errors + m_errors + load_errors
 print column_ph1_ff column_ph2_ff lumped_ph1_ff lumped_ph2_ff m_ratio_ph1 m_ratio_ph2
 print rise_ns fall_ns ph1_rise_ns ph1_fall_ns ph2_rise_ns ph2_fall_ns near_rise_ns near_fall_ns
 print delay_ns delay_rise_ns delay_fall_ns gap_ns gap_one_ns gap_two_ns gap_half_ns
