@@ -85,6 +85,7 @@ xwpathaggregate5 xaggpath.n5 0 cparasitic c={247*5f}
 xwbiasaggregate IBIASA 0 cparasitic c={247*2f}
 
 .include $ROOT/benches/panel_line.inc
+.include $ROOT/benches/driver_lines.inc
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
