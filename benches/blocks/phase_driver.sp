@@ -149,6 +149,7 @@ let gap_half_ns = min(h2r - h1f, h1r - h2f) * 1e9
 * both buffers over one line, and what is left after charging the lines
 meas tran idriver avg vdriver#branch from=0.2u to=20.2u > /dev/null
 let driver_ua = -idriver * 1e6
+* 2.138 pF is the 2 um line of driver_lines.inc
 let line_pf = 2.138 + 0.256 * column_ph1_ff
 let line_ph2_pf = 2.138 + 0.256 * column_ph2_ff
 let charging_ua = (line_pf + line_ph2_pf) * 1e-12 * supply / 20e-6 * 1e6
