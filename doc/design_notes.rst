@@ -298,7 +298,7 @@ A column's phase inputs were measured by the charge drawn from a 1 kOhm source o
      - 64.7 fF
      - core 35.7 fF, trim DAC and comparator 27.0 fF
 
-Most of the core's PH1 charge is the long inverter that delays T2 (l=4 um). The 256 columns therefore put 17.4 pF on PH1 and 16.1 pF on PH2, against 2.1 pF of the line itself.
+On the core's schematic the same inputs read 32.6 fF on PH1 and 30.8 fF on PH2 (typical, --schematic), so about half of the extracted core's phase charge is its own wiring, and the far-end rise on the schematic was 7.3 ns. The 256 columns therefore put 17.4 pF on PH1 and 16.1 pF on PH2, against 2.1 pF of the line itself.
 
 The bench drives both phases as the column benches do (PH1 high 9.9 us, 100 ns gap, PH2 high 9.9 us, 100 ns gap, edges centred on the half-supply crossings, 10 ns edges through 1 kOhm). The load is the core and the level-down shifter scaled by m=32 at the end of each of the eight sections of each line, with the trim DAC's and comparator's PH2 gates lumped at 27 fF a column. The gap is timed from one phase's far end falling through 10% of VDD to the other's rising through 10%, and the supply current is that of both buffers over one line (figures of the extracted core, nominal devices).
 
@@ -412,7 +412,7 @@ The block bench bias_master loads the bias line with 256 column sources, each in
      - 8.2 us
      - 9.0 us
 
-With 5 seeds at typical, the spread of the 256 columns' currents within a draw was 0.41 to 0.48% (sigma over mean), and the mean of all columns lay between 0.997 and 1.017 uA over the draws. The bench's error count was 0 in every run.
+With 5 seeds at typical, the spread of the 256 columns' currents within a draw was 0.41 to 0.48% (sigma over mean), and the mean of all columns lay between 0.997 and 1.017 uA over the draws. At slow_cold the same seeds gave 0.43 to 0.49% and 0.994 to 1.015 uA. The bench's error count was 0 in every run.
 
 Scaling by m on a wrapper subcircuit
 ------------------------------------
