@@ -417,7 +417,7 @@ With 5 seeds at typical, the spread of the 256 columns' currents within a draw w
 Scaling by m on a wrapper subcircuit
 ------------------------------------
 
-The first phase load was a subcircuit of the column's blocks, instanced with m=32. ngspice passed m down as a parameter and stopped with "0 formal but 1 actual params" on each instance of a subcircuit that declares no parameters. m on isabo_core itself works, because its devices are the kit's parameterised subcircuits, but m on isabo_column fails for the same reason. The load subcircuit now takes a count and puts m on each block. The bench checks that 32 columns by m draw 32 times the phase charge of one (31.99 to 32.02 at the three corners).
+The first phase load was a subcircuit of the column's blocks, instanced with m=32. ngspice passed m down as a parameter and stopped with "0 formal but 1 actual params" on each instance of a subcircuit that declares no parameters. m on isabo_core itself works, because its devices are the kit's parameterised subcircuits, but m=2 on isabo_column stopped with the same message in a deck outside the project. The load subcircuit now takes a count and puts m on each block. The bench checks that 32 columns by m draw 32 times the phase charge of one (31.99 to 32.02 at the three corners).
 
 Whole-column loads made the phase bench too slow
 ------------------------------------------------
