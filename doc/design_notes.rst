@@ -298,7 +298,7 @@ A column's phase inputs were measured by the charge drawn from a 1 kOhm source o
      - 64.7 fF
      - core 35.7 fF, trim DAC and comparator 27.0 fF
 
-On the core's schematic the same inputs read 32.6 fF on PH1 and 30.8 fF on PH2 (typical, --schematic), so about half of the extracted core's phase charge is its own wiring, and the far-end rise on the schematic was 7.3 ns. The 256 columns therefore put 17.4 pF on PH1 and 16.1 pF on PH2, against 2.1 pF of the line itself.
+The 256 columns therefore put 17.4 pF on PH1 and 16.1 pF on PH2 at typical, against 2.1 pF of the line itself. On the core's schematic the same inputs read 32.6 fF on PH1 and 30.8 fF on PH2 (typical, --schematic), so about half of the extracted core's phase charge is its own wiring, and the far-end rise on the schematic was 7.3 ns.
 
 The bench drives both phases as the column benches do (PH1 high 9.9 us, 100 ns gap, PH2 high 9.9 us, 100 ns gap, edges centred on the half-supply crossings, 10 ns edges through 1 kOhm). The load is the core and the level-down shifter scaled by m=32 at the end of each of the eight sections of each line, with the trim DAC's and comparator's PH2 gates lumped at 27 fF a column. The gap is timed from one phase's far end falling through 10% of VDD to the other's rising through 10%, and the supply current is that of both buffers over one line (figures of the extracted core, nominal devices).
 
@@ -342,7 +342,7 @@ The bench drives both phases as the column benches do (PH1 high 9.9 us, 100 ns g
      - 0.39 uA
      - 0.02 uA
 
-The far-end edge is set by the line (527 Ohm against about 19 pF) more than by the buffer, which is why fast_hot is the slowest corner: the kit's Rparasitic rises by 3.5e-3 per kelvin. The 50 ns edge that the column tolerates leaves room to halve the buffer if area matters. The bench's error count (gap below 50 ns, an edge over 50 ns, a far end not at its rail at the end of a phase, the check of m and of the lumped load) is 0 at the three corners.
+The far-end edge is set by the line (527 Ohm against about 19 pF) more than by the buffer, which is why fast_hot is the slowest corner: the kit's Rparasitic rises by 3.5e-3 per kelvin. The edges are well inside 50 ns, which leaves room for a smaller buffer if area matters. The bench's error count (gap below 50 ns, an edge over 50 ns, a far end not at its rail at the end of a phase, the check of m and of the lumped load) is 0 at the three corners.
 
 Lines across the driver
 -----------------------
@@ -372,7 +372,7 @@ Shared bias
 
 isabo_bias_master takes the driver's 1 uA reference into an NMOS diode (w=4 um, l=16 um), mirrors it four times (w=16 um, l=16 um) into a PMOS diode of four column sources in parallel, and that diode's gate is the bias line. Each column gets its 1 uA from its own isabo_bias_tap, one sg13_hv_pmos of w=1 um, l=10 um from VDD into the column's IBIAS, placed next to the column. 4 uA in the master pulls the line down from VDD four times faster than 1 uA would after standby. The mirror's mismatch moves every column alike, so its devices are large.
 
-STBYH (VDD level, active high) shunts the reference to VSS and pulls the bias line to VDD, so every column source is off and the master draws leakage only. The reference keeps flowing, through the shunt. The column's IBIAS pin presents about 1.3 pF below 3 MHz (the bias filter behind its rppd) and a diode at 0.70 to 0.86 V.
+STBYH (VDD level, active high) shunts the reference to VSS and pulls the bias line to VDD, so every column source is off and the master draws leakage only. The reference keeps flowing, through the shunt. The column's IBIAS pin presents about 1.3 pF below 3 MHz, mostly the bias filter behind its rppd (typical, extracted core, an AC run of the core alone outside the project), and a diode at 0.70 to 0.86 V.
 
 The block bench bias_master loads the bias line with 256 column sources, each into a copy of the core's M1 with its rbias and cbias. Near and far are the mean currents of the 32 columns of the first and of the last section. Standby runs from 10 us to 50 us, and the wake time runs from STBYH falling at its source until the current of the last column at the far end is back within 1% of its value before standby. The headroom is the highest IBIAS voltage at which a column source still gives 99% of its current at the column's own input voltage, read from a DC sweep of one more source (figures from the schematic, nominal devices).
 
