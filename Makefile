@@ -5,7 +5,7 @@ CORNER ?= typical
 
 .PHONY: all clean test column model model-hold signoff blocks layout rest-record crossings datasheet-plots slow-edges
 
-all: $(BUILD)/isabo_cal.so
+all: $(BUILD)/isabo_cal.so $(BUILD)/isabo_cal_slice.so
 
 # vlnggen names its library after the first source ending in .v and refuses to
 # run beside an old inputs.h, so it runs in a folder of its own on a link.
@@ -18,6 +18,16 @@ $(BUILD)/isabo_cal.so: $(RTL)
 	cd $(BUILD)/isabo_cal && ngspice vlnggen -- --build-jobs 1 -Wall --x-initial-edge \
 		--top-module isabo_cal_cosim isabo_cal.v $(abspath rtl/isabo_cal_cosim.sv)
 	mv $(BUILD)/isabo_cal/isabo_cal.so $@
+
+# the same logic eight times in one model, for the slice of eight columns
+$(BUILD)/isabo_cal_slice.so: $(RTL) rtl/isabo_cal_slice_cosim.sv
+	rm -rf $(BUILD)/isabo_cal_slice
+	mkdir -p $(BUILD)/isabo_cal_slice
+	ln -s $(abspath rtl/isabo_cal.sv) $(BUILD)/isabo_cal_slice/isabo_cal_slice.v
+	cd $(BUILD)/isabo_cal_slice && ngspice vlnggen -- --build-jobs 1 -Wall -Wno-DECLFILENAME --x-initial-edge \
+		--top-module isabo_cal_slice_cosim isabo_cal_slice.v $(abspath rtl/isabo_cal_cosim.sv) \
+		$(abspath rtl/isabo_cal_slice_cosim.sv)
+	mv $(BUILD)/isabo_cal_slice/isabo_cal_slice.so $@
 
 # the drawn core, in a folder of its own because Magic writes beside its cell
 layout: $(BUILD)/layout/isabo_core.mag

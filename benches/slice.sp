@@ -1,6 +1,6 @@
 ISABO slice: eight columns and an aggregate of 248 on one gamma tap, shared bias and phase lines
 
-* the eight columns, each with its own copy of the logic model
+* the eight columns and their logic
 SLICE_COLUMNS
 
 * supplies; the references, the bias reference and the supply monitor on their own
@@ -36,7 +36,8 @@ rsel63 s63s S63 1k
 rsel63b s63bs S63B 1k
 
 * phase lines: the timing generator through 1 kOhm into the driver's buffers, then
-* across the driver; every column sits at the far end, which gives the slowest edges
+* across the driver; the eight columns sit at the far end and the aggregate in the
+* middle, which gives the far end's edges within a nanosecond of a spread load
 vdriver dsup 0 {vdd}
 .param phase_edge=10n
 vph1 ph1s 0 pulse({vdd} 0 {9.905u - phase_edge/2} {phase_edge} {phase_edge} {10.1u - phase_edge} 20u)
@@ -64,12 +65,16 @@ vstby stbys 0 0
 rstby stbys STBY 1k
 
 * the other 248 columns: core, decoder path, bias source and data line, trim off,
-* on a supply of their own so the scaling can be checked
+* on a supply of their own so the scaling can be checked, with the level-down
+* shifter on PH1 and the trim DAC's and comparator's PH2 gates as their phase load
 vaggregate asup 0 {vdd}
-xaggregate asup 0 VINA OUTA PH1 PH2 IBIASA TRIMAA TRIMBA VBNA 0 isabo_core m=248
+xaggregate asup 0 VINA OUTA p1d p2d IBIASA TRIMAA TRIMBA VBNA 0 isabo_core m=248
 xaggpath VDD 0 TAP0 TAP32 TAP63 S0 S0B S32 S32B S63 S63B VINA isabo_decoder_path m=248
-xaggbias VDD 0 BIAS IBIASA isabo_bias_tap m=248
+xaggbias VDD 0 bgd IBIASA isabo_bias_tap m=248
 xaggline OUTA FARA panel_line columns=248
+xaggclock VDDD 0 p1d CLKA isabo_level_down m=248
+xaggclockload CLKA 0 cparasitic c={248*3f}
+xaggphase p2d 0 cparasitic c={248*27f}
 
 * m keeps one copy of each kit capacitor inside a scaled subcircuit (cap_cmim and
 * cparasitic), so the other 247 copies of CH, CC, the bias capacitor and the

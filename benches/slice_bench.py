@@ -2,14 +2,13 @@
 
 usage: slice_bench.py [--calibrate]
 
-Each column has its own copy of the logic model, because ngspice's Verilator shim
-keeps the outputs' last values in one static table, which instances of one library
-would share.
+The eight columns share one logic model of eight isabo_cal instances, because
+ngspice's Verilator shim keeps one library's state in static storage and a second
+instance of it in one run crashes.
 """
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +20,11 @@ import measure
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "slice.sp"
 COLUMN = ROOT / "ip" / "isabo_column.sp"
-LOGIC = ROOT / "build" / "isabo_cal.so"
+LOGIC = ROOT / "build" / "isabo_cal_slice.so"
+LOGIC_HEADERS = ROOT / "build" / "isabo_cal_slice" / "isabo_cal_slice_obj_dir"
+PORT = re.compile(r"^VL_DATA\((\d+),(\w+),(\d+),(\d+)\)", re.MULTILINE)
+LOGIC_INSTANCE = re.compile(r"^alogic \[([^]]*)\]\s*\[([^]]*)\]\s*isabo_cal\s*$", re.MULTILINE)
+LOGIC_MODEL = re.compile(r"^\.model isabo_cal d_cosim .*$", re.MULTILINE)
 COLUMNS = 8
 AGGREGATE = 248
 LINE = 20e-6
@@ -67,35 +70,61 @@ def select_waveforms(taps, vdd_word="{vdd}"):
     return waves
 
 
-def column_copies(folder):
-    """Eight renamed copies of the column, each on a copy of the logic model, and their instances."""
+def logic_ports():
+    """(name, bits) of the slice logic's input and output ports, in the shim's order."""
+    found = {}
+    for kind in ("inputs", "outputs"):
+        path = LOGIC_HEADERS / f"{kind}.h"
+        if not path.is_file():
+            raise measure.MeasureError(f"no {path}; run make all")
+        ports = [(name, int(msb) - int(lsb) + 1) for _, name, msb, lsb in PORT.findall(path.read_text())]
+        if len(ports) != COLUMNS:
+            raise measure.MeasureError(f"{path} names {len(ports)} ports, expected {COLUMNS}")
+        found[kind] = ports
+    return found["inputs"], found["outputs"]
+
+
+def column_copies():
+    """Eight copies of the column with the logic taken out, and one logic model for all of them."""
     if not LOGIC.is_file():
         raise measure.MeasureError(f"no logic model {LOGIC}; run make all")
     text = COLUMN.read_text()
-    if ".subckt isabo_column " not in text or "$ROOT/build/isabo_cal.so" not in text:
-        raise measure.MeasureError(f"{COLUMN} has no isabo_column with the logic model's path")
-    lines = []
+    joined = re.sub(r"\n\+", " ", text)
+    instance = LOGIC_INSTANCE.search(joined)
+    header = re.search(r"^\.subckt isabo_column (.*)$", joined, re.MULTILINE)
+    if not instance or not header or not LOGIC_MODEL.search(joined):
+        raise measure.MeasureError(f"{COLUMN} has no isabo_column with one logic instance and its model")
+    inputs, outputs = instance.group(1).split(), instance.group(2).split()
+    body = LOGIC_MODEL.sub("", LOGIC_INSTANCE.sub("", joined))
+    body = body.replace(header.group(0), f".subckt isabo_column_slice {header.group(1)} {' '.join(inputs + outputs)}")
+    body = body.replace(".ends isabo_column", ".ends isabo_column_slice")
+    in_ports, out_ports = logic_ports()
+    lines = [body]
+    vector_in, vector_out = [], []
+    for (in_name, in_bits), (out_name, out_bits) in zip(in_ports, out_ports):
+        index = int(in_name.removeprefix("din")) + 1
+        if in_bits != len(inputs) or out_bits != len(outputs) or out_name != f"dout{index - 1}":
+            raise measure.MeasureError(f"logic ports {in_name} and {out_name} do not fit the column's vectors")
+        vector_in += [f"{net}{index}" for net in inputs]
+        vector_out += [f"{net}{index}" for net in outputs]
     for index in range(1, COLUMNS + 1):
-        library = folder / f"isabo_cal_{index}.so"
-        shutil.copyfile(LOGIC, library)
-        copy = (text.replace(".subckt isabo_column ", f".subckt isabo_column_{index} ")
-                .replace(".ends isabo_column", f".ends isabo_column_{index}")
-                .replace("$ROOT/build/isabo_cal.so", str(library)))
-        lines += [copy,
-                  f"vdd{index} VDD{index} 0 {{vdd}}",
+        nets = " ".join(f"{net}{index}" for net in inputs + outputs)
+        lines += [f"vdd{index} VDD{index} 0 {{vdd}}",
                   f"xcol{index} VDD{index} VDDD 0 VIN{index} OUT{index} PH1 PH2 IBIAS{index} RST_N CAL_EN"
-                  f" DONE{index} HOLD STBY isabo_column_{index}",
+                  f" DONE{index} HOLD STBY {nets} isabo_column_slice",
                   f"xpath{index} VDD 0 TAP0 TAP32 TAP63 S0 S0B S32 S32B S63 S63B VIN{index} isabo_decoder_path",
                   f"xbiastap{index} VDD 0 BIAS IBIAS{index} isabo_bias_tap",
                   f"xdata{index} OUT{index} FAR{index} panel_line",
                   f"cdone{index} DONE{index} 0 10f", ""]
+    lines += [f"alogic [{' '.join(vector_in)}]", f"+ [{' '.join(vector_out)}] isabo_cal_slice",
+              f'.model isabo_cal_slice d_cosim simulation="{LOGIC}"']
     return "\n".join(lines)
 
 
 def write_deck(folder, calibrate):
     taps, _ = schedule(calibrate)
     fills = select_waveforms(taps)
-    fills["SLICE_COLUMNS"] = column_copies(folder)
+    fills["SLICE_COLUMNS"] = column_copies()
     fars = [f"far{index}" for index in range(1, COLUMNS + 1)]
     dones = [f"done{index}" for index in range(1, COLUMNS + 1)]
     fills["WAVES"] = "\n".join([f"let far{index} = v(FAR{index})" for index in range(1, COLUMNS + 1)]
