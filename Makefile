@@ -3,7 +3,7 @@ RTL := rtl/isabo_cal.sv rtl/isabo_cal_cosim.sv
 CONFIG := signoff/isabo.toml
 CORNER ?= typical
 
-.PHONY: all clean test column model model-hold signoff blocks layout rest-record crossings datasheet-plots slow-edges
+.PHONY: all clean test column model model-hold signoff blocks layout rest-record crossings datasheet-plots slow-edges slice-calibrated
 
 all: $(BUILD)/isabo_cal.so $(BUILD)/isabo_cal_slice.so
 
@@ -85,6 +85,11 @@ blocks: all
 # ranges, outside CI
 crossings: all
 	signoff run $(if $(JOBS),-j $(JOBS)) benches/crossings.toml
+
+# the slice with every real column calibrating, two draws at three corners, outside CI
+slice-calibrated: all layout
+	signoff sim $(if $(JOBS),-j $(JOBS)) benches/slice_calibrated.toml slice_calibrated \
+		--corner typical,slow_cold,fast_hot --samples 2 --out $(BUILD)/slice_calibrated
 
 # 100 seeds of the rest-current bench at five corners, outside CI
 RECORD_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_cold

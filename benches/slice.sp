@@ -11,8 +11,8 @@ xmonitor msup VDDD 0 HOLD isabo_supply_monitor
 xwhold HOLD 0 cparasitic c=5p
 
 * gamma reference: the reference buffers' output through 100 Ohm at each end
-vreflow reflow 0 1.3
-vrefhigh refhigh 0 2.4
+vreflow reflow 0 dc 1.3
+vrefhigh refhigh 0 dc 2.4
 xrlow reflow TAP0 0 rppd w=5u l=1.65u
 xrhigh refhigh TAP63 0 rppd w=5u l=1.65u
 xgamma 0 TAP0 TAP32 TAP63 isabo_gamma
@@ -94,6 +94,19 @@ xwbiasaggregate IBIASA 0 cparasitic c={247*2f}
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
+* reference levels trimmed so the string's ends sit at 1.3 and 2.4 V, as buffers
+* that sense the ends hold them; the drop in the 100 Ohm scales with the span
+let pass = 0
+while pass < 2
+  op
+  let scale = 1.1/(v(TAP63) - v(TAP0))
+  let next_low = 1.3 - (v(TAP0) - v(reflow))*scale
+  let next_high = 2.4 - (v(TAP63) - v(refhigh))*scale
+  alter vreflow dc = $&next_low
+  alter vrefhigh dc = $&next_high
+  let pass = pass + 1
+end
+
 save SAVED
 tran 50n STOP
 

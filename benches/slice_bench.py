@@ -32,7 +32,7 @@ TAPS = (0, 32, 63)
 WARM_UP = 1
 CALIBRATION_LINES = 12
 # levels after the warm-up or calibration: every step between 1.3, 1.85 and 2.4 V
-SCHEDULE = (0, 63, 32, 0, 32, 63, 0, 32)
+SCHEDULE = (0, 63, 32, 63, 0, 32)
 SELECT_EDGE = 10e-9
 SELECT_DELAY = 50e-9
 MIDDLE_TAP = 32
@@ -121,17 +121,40 @@ def column_copies():
     return "\n".join(lines)
 
 
+def untrimmed_columns():
+    """Eight columns as CAL_EN low leaves them: the trim DAC off at the first trial code and
+    the comparator off, so the logic and the level shifters, which then hold their outputs
+    at the rails, are left out and their outputs tied there."""
+    lines = []
+    for index in range(1, COLUMNS + 1):
+        supply, trim_a, trim_b, bias = f"VDD{index}", f"TRIMA{index}", f"TRIMB{index}", f"VBN{index}"
+        lines += [f"vdd{index} {supply} 0 {{vdd}}",
+                  f"xcore{index} {supply} 0 VIN{index} OUT{index} PH1 PH2 IBIAS{index} {trim_a} {trim_b} {bias} 0"
+                  " isabo_core",
+                  f"xdac{index} {supply} 0 {bias} PH2 0 0 0 0 0 0 {supply} {trim_a} {trim_b} isabo_trim_dac",
+                  f"xcomp{index} {supply} 0 VIN{index} OUT{index} 0 0 PH2 {bias} COMPOUT{index} isabo_comparator",
+                  f"xclock{index} VDDD 0 PH1 CLK{index} isabo_level_down",
+                  f"xcompdown{index} VDDD 0 COMPOUT{index} COMP{index} isabo_level_down",
+                  f"xloadclock{index} CLK{index} 0 cparasitic c=3f",
+                  f"xloadcomp{index} COMP{index} 0 cparasitic c=3f",
+                  f"xpath{index} VDD 0 TAP0 TAP32 TAP63 S0 S0B S32 S32B S63 S63B VIN{index} isabo_decoder_path",
+                  f"xbiastap{index} VDD 0 BIAS IBIAS{index} isabo_bias_tap",
+                  f"xdata{index} OUT{index} FAR{index} panel_line", ""]
+    return "\n".join(lines)
+
+
 def write_deck(folder, calibrate):
     taps, _ = schedule(calibrate)
     fills = select_waveforms(taps)
-    fills["SLICE_COLUMNS"] = column_copies()
+    fills["SLICE_COLUMNS"] = column_copies() if calibrate else untrimmed_columns()
     fars = [f"far{index}" for index in range(1, COLUMNS + 1)]
-    dones = [f"done{index}" for index in range(1, COLUMNS + 1)]
+    dones = [f"done{index}" for index in range(1, COLUMNS + 1)] if calibrate else []
     fills["WAVES"] = "\n".join([f"let far{index} = v(FAR{index})" for index in range(1, COLUMNS + 1)]
-                               + [f"let done{index} = v(DONE{index})" for index in range(1, COLUMNS + 1)])
+                               + [f"let {done} = v({done.upper()})" for done in dones])
     fills["FARS"] = " ".join(fars + dones)
     fills["SAVED"] = " ".join(["v(PH1) v(PH2) v(TAP0) v(TAP32) v(TAP63) v(FARA) i(vdd1) i(vaggregate)"]
-                              + [f"v(FAR{index}) v(DONE{index})" for index in range(1, COLUMNS + 1)])
+                              + [f"v(FAR{index})" for index in range(1, COLUMNS + 1)]
+                              + [f"v({done.upper()})" for done in dones])
     fills["STOP"] = f"{len(taps) * LINE + 0.1e-6:.9g}"
     # longer words first, so SELECT_0 does not eat the start of SELECT_0B, and the
     # columns last, so no word is looked for inside them

@@ -64,7 +64,7 @@ rs63brest s63bs S63BREST {1k/255}
 
 * the column
 xpath VDD 0 TAP0 TAP32 TAP63 S0 S0B S32 S32B S63 S63B VIN isabo_decoder_path
-xdut VDDONE 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN isabo_core
+xdut VDDONE 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN 0 isabo_core
 xline OUT FAR data_line
 
 * the same column on its own ideal level through 20 kOhm, as in the column benches
@@ -76,13 +76,13 @@ xwbiasalone IBIASALONE 0 cparasitic c=100f
 xrsource level VINALONE 0 rppd w=0.5u l=38u
 rph1alone ph1s PH1ALONE 1k
 rph2alone ph2s PH2ALONE 1k
-xalone VDD 0 VINALONE OUTALONE PH1ALONE PH2ALONE IBIASALONE TRIMAALONE TRIMBALONE VBNALONE isabo_core
+xalone VDD 0 VINALONE OUTALONE PH1ALONE PH2ALONE IBIASALONE TRIMAALONE TRIMBALONE VBNALONE 0 isabo_core
 xlinealone OUTALONE FARALONE data_line
 
 * the other 255 columns as one aggregate, for their load on the taps
 xpathrest VDD 0 TAP0 TAP32 TAP63 S0REST S0BREST S32REST S32BREST S63REST S63BREST VINREST
 + isabo_decoder_path m=255
-xrest VDDREST 0 VINREST OUTREST PH1REST PH2REST IBIASREST TRIMAREST TRIMBREST VBNREST
+xrest VDDREST 0 VINREST OUTREST PH1REST PH2REST IBIASREST TRIMAREST TRIMBREST VBNREST 0
 + isabo_core m=255
 xlinerest OUTREST FARREST data_line m=255
 

@@ -12,7 +12,7 @@ phase drivers, lines across the driver and the phase inputs of 256 columns
 * ngspice passes m down as a parameter and refuses it on a subcircuit without
 * parameters, so m goes on each block of the column, not on a wrapper
 .subckt column_phases VDD VDDD VSS LEVEL PH1 PH2 count=1 dac_comparator=27f
-xcore VDD VSS LEVEL out PH1 PH2 VSS trima trimb vbn isabo_core m={count}
+xcore VDD VSS LEVEL out PH1 PH2 VSS trima trimb vbn VSS isabo_core m={count}
 xclk VDDD VSS PH1 clk isabo_level_down m={count}
 xloadclk clk VSS cparasitic c={count*3f}
 xloadout out VSS cparasitic c={count*1p}
@@ -22,7 +22,7 @@ xloadph2 PH2 VSS cparasitic c={count*dac_comparator}
 * the whole column's phase gates, with the trim DAC on and the comparator enabled
 * so that their PH2 gates switch; no bias, because the phase gates are logic
 .subckt column_gates VDD VDDD VSS LEVEL PH1 PH2
-xcore VDD VSS LEVEL out PH1 PH2 VSS trima trimb vbn isabo_core
+xcore VDD VSS LEVEL out PH1 PH2 VSS trima trimb vbn VSS isabo_core
 xdac VDD VSS vbn PH2 VDD VSS VSS VSS VSS VSS VSS trima trimb isabo_trim_dac
 xcomp VDD VSS LEVEL out VSS VDD PH2 vbn compout isabo_comparator
 xclk VDDD VSS PH1 clk isabo_level_down
