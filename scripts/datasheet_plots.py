@@ -29,8 +29,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import post_column  # noqa: E402
 import rest_record  # noqa: E402
+import slice_bench  # noqa: E402
 
-PLOTS = ("transient", "residual_levels", "rest_current", "model_histogram")
+PLOTS = ("transient", "residual_levels", "rest_current", "model_histogram", "slice")
 CORNERS = ("typical", "slow_cold", "fast_hot", "sf_cold", "fs_cold")
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red",
            "sf_cold": "tab:purple", "fs_cold": "tab:orange"}
@@ -51,6 +52,8 @@ SEED = re.compile(r"^\.option\b.*\bseed=(\d+)", re.IGNORECASE)
 CORE_CELL = re.compile(r"^\* isabo_core(, extracted by \w+)?\s*$")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
+TEMPERATURE = re.compile(r"^\.temp\s+([-+0-9.eE]+)", re.MULTILINE)
+SUPPLY = re.compile(r"^\.param vdd=([-+0-9.eE]+)", re.MULTILINE)
 
 
 class PlotError(Exception):
@@ -436,6 +439,63 @@ def plot_model(model, output):
     return save(figure, output / "model_histogram.png")
 
 
+# 5: the slice, its tap and the eight far ends through a level change
+
+def load_slice(signoff):
+    run = folder(signoff / "isabo" / "spec" / "slice" / "typical_sample_1", "slice run")
+    header = text_of(run / "header.spice")
+    seed = re.search(r"\bseed=(\d+)", header)
+    temperature, supply = TEMPERATURE.search(header), SUPPLY.search(header)
+    if not seed or not temperature or not supply:
+        raise PlotError(f"{run / 'header.spice'}: no seed, temperature or supply")
+    table = read_bench_table(run, "slice.txt")
+    taps, first = slice_bench.schedule(False)
+    lines = slice_bench.measured_lines(table, taps, first)
+    return {"run": run, "table": table, "lines": lines, "netlist": core_netlist(run),
+            "levels": slice_bench.unloaded(text_of(run / "slice.log")), "seed": int(seed.group(1)),
+            "supply": float(supply.group(1)), "temperature": float(temperature.group(1))}
+
+
+def plot_slice(data, output):
+    table, lines, levels = data["table"], data["lines"], data["levels"]
+    time = measure.signal(table, "time")
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI,
+                                         gridspec_kw={"width_ratios": [1.6, 1]})
+    for tap in slice_bench.TAPS:
+        whole.plot(time * 1e6, measure.signal(table, f"tap{tap}"), color="black", linewidth=0.6,
+                   linestyle="--", label="taps 0, 32, 63" if tap == 0 else None)
+    for column in range(1, slice_bench.COLUMNS + 1):
+        whole.plot(time * 1e6, measure.signal(table, f"far{column}"), linewidth=0.6,
+                   label="eight far ends" if column == 1 else None)
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("V")
+    whole.set_ylim(1.2, 2.55)
+    whole.legend(fontsize=6.5, loc="lower right", frameon=False)
+    whole.set_title("taps and far ends, untrimmed", fontsize=8)
+
+    # zoom on the full rising step
+    index = next(number for number, (_, tap) in enumerate(lines)
+                 if tap == 63 and number and lines[number - 1][1] == 0)
+    line, tap = lines[index]
+    inside = (time >= line[0] - 1e-6) & (time <= line[3])
+    shift = (time[inside] - line[0]) * 1e6
+    tap_error = (measure.signal(table, f"tap{tap}")[inside] - levels[tap]) * 1e3
+    zoom.plot(shift, tap_error, color="black", linestyle="--", linewidth=0.8, label=f"tap {tap}")
+    for column in range(1, slice_bench.COLUMNS + 1):
+        zoom.plot(shift, (measure.signal(table, f"far{column}")[inside] - levels[tap]) * 1e3, linewidth=0.7)
+    zoom.axhspan(-TRIMMED_LIMIT_MV, TRIMMED_LIMIT_MV, color="0.9", zorder=0)
+    zoom.axvline((line[2] - line[0]) * 1e6, color="0.4", linewidth=0.8)
+    zoom.set_ylim(-3 * TRIMMED_LIMIT_MV, 3 * TRIMMED_LIMIT_MV)
+    zoom.set_xlabel("time from PH1 rising (us)")
+    zoom.set_ylabel("V - unloaded tap (mV)")
+    zoom.set_title(f"1.3 to 2.4 V step, {TRIMMED_LIMIT_MV:g} mV band", fontsize=8)
+    zoom.legend(fontsize=6.5, loc="lower right", frameon=False)
+    caption(figure, f"isabo, bench slice, typical ({data['supply']:g} V, {data['temperature']:g} C), seed "
+                    f"{data['seed']}, eight columns and 248 as one aggregate on one gamma tap, "
+                    f"{netlist_text([data['netlist']])}")
+    return save(figure, output / "slice.png")
+
+
 # output
 
 def caption(figure, text):
@@ -450,7 +510,8 @@ def save(figure, path):
 
 
 LOADERS = {"transient": (load_transient, plot_transient), "residual_levels": (load_residuals, plot_residuals),
-           "rest_current": (load_rest, plot_rest), "model_histogram": (load_model, plot_model)}
+           "rest_current": (load_rest, plot_rest), "model_histogram": (load_model, plot_model),
+           "slice": (load_slice, plot_slice)}
 
 
 def summary(name, data):
@@ -460,6 +521,8 @@ def summary(name, data):
         return ", ".join(f"{len(points)} {bench} runs" for bench, points in data.items())
     if name == "rest_current":
         return f"{sum(map(len, data.values()))} rest runs at {len(data)} corners"
+    if name == "slice":
+        return f"slice run {data['run'].name}, {slice_bench.COLUMNS} columns, {len(data['lines'])} lines"
     return f"{MODEL_COLUMNS} columns x {len(LEVELS)} levels"
 
 
