@@ -526,3 +526,71 @@ A missing figure left the error count at zero
 ---------------------------------------------
 
 The benches first built their error count over several lines, each adding to the one before. In a test with the headroom probe left out of a synthetic netlist, the line that read the headroom failed, errors kept the sum of the lines before it, and the bench printed errors = 0. Each group of checks is now a vector of its own, and errors is their sum in one line, so a missing figure leaves errors unset and the run fails. tests/test_driver_benches.py runs each bench's measurement section on synthetic signals with known answers, including a missing input.
+
+Phase-one margin on a shared gamma tap
+--------------------------------------
+
+On a tap shared by 256 columns in a uniform image every column's output pulls the tap through its CH and R2 at once, so each column's phase-one loop sees its decoder path and 256 times the tap's impedance as its source. That path lags the loop by a pole at 1/(2 pi (R2 + Rsource) CH) and a zero at 1/(2 pi R2 CH), and with R2 at 100 kOhm the two straddled the unity-gain frequency once the source passed about 100 kOhm. The core_loop deck on the extracted core, with more kit rppd in series with its 20 kOhm source and R2's segments lengthened in a copied netlist, gave:
+
+.. list-table:: Phase-one margin against extra source resistance, extracted core, nominal devices (degrees)
+   :header-rows: 1
+
+   * - R2, corner
+     - 0
+     - 50 kOhm
+     - 100 kOhm
+     - 150 kOhm
+     - 200 kOhm
+   * - 100 kOhm, typical
+     - 57.9
+     - 51.6
+     - 47.1
+     - 43.8
+     - 41.3
+   * - 100 kOhm, fast_hot
+     - 56.3
+     - 50.0
+     - 45.6
+     - 42.3
+     - 39.8
+   * - 100 kOhm, sf_hot
+     - 49.0
+     -
+     - 39.7
+     - 36.8
+     - 34.6
+   * - 250 kOhm, typical
+     - 61.0
+     - 58.6
+     - 56.6
+     - 54.9
+     - 53.5
+   * - 250 kOhm, fast_hot
+     - 59.1
+     - 56.5
+     - 54.4
+     - 52.6
+     - 51.2
+   * - 250 kOhm, sf_hot
+     - 52.4
+     -
+     - 48.5
+     - 47.1
+     - 45.9
+
+R2 is now 250 kOhm (rppd, l=494 um, thirteen segments of 38 um in the drawn core), and the gamma string keeps tap 32 near 310 Ohm, so the other 255 columns add about 80 kOhm. A longer R2 slows CH's charging in phase one, to about 0.57 us with the 20 kOhm source and 0.75 us on the shared tap, which is still settled to microvolts when T1 opens (phase1_error_mv 0.00014 mV at slow_cold, column bench, nominal devices). On the redrawn core the shared-tap loop (bench core_loop_shared, the column and 255 others on tap 32 through their decoder paths) keeps 56.9, 56.6 and 54.9 degrees at typical, slow_cold and fast_hot with nominal devices.
+
+Standby left the slew stage conducting
+--------------------------------------
+
+The first standby pulled VBN to ground and nothing else. With the bias gone, the excess-current sinks M8 and M10 stopped before M7 and M9, and the output pair pulled the line up by 350 mV within the phase two in which STBY rose, then 73 mV more in 56 us, with 23 nA from VDD. Clamping the output pair's gates (GC to VDD, GD to VSS) held the line, but the first stage's output TRIMB settled 0.82 V below VDD, and M7 and M9 then carried 3.9 uA into M13, M14 and the clamped gates. Raising TRIMB would have kicked the floating line through the Miller capacitor, so M7 and M9 now share a 4 um header that opens in standby. These figures are from a copy of the untrimmed deck with the standby devices added by hand (extracted core, typical, nominal devices). With the header, the clamps and the VBN pull-down in the core, the standby bench reads 2.0 nA at typical and 6.7 nA at fast_hot (extracted core and schematic core respectively, nominal devices), and the line moves by less than 1.1 mV over 140 us of standby.
+
+A second logic model crashed ngspice
+------------------------------------
+
+The first slice gave each of its eight columns its own copy of the logic model, because ngspice's Verilator shim keeps the last output values in one static table per library. With two columns ngspice stopped with a segmentation fault as the transient began, also with each column on a renamed copy of the library, while one column ran. The shim creates its Verilator context inside its setup call and releases it on return, and two such models in one process did not survive that. The slice now runs one model, isabo_cal_slice_cosim, which holds eight instances of the logic. The shim takes ports of at most 32 bits and orders them as it likes, so the model has one 5-bit input and one 10-bit output port a column, and the bench reads their order from the shim's generated headers.
+
+Whole columns made the slice too slow for CI
+--------------------------------------------
+
+With eight whole columns (logic, level shifters and buffers) and the aggregate, the slice took 228 s of CPU for 20 us (1691 time points), which is about 35 minutes for a run and four runs in CI. With CAL_EN low the logic and the level shifters only hold their outputs at the rails, so the slice in CI has the analog blocks of each column (core, trim DAC at the first trial code with TRIM_ON low, comparator off, both level-down shifters) with those outputs tied to the rails, and runs six lines after a warm-up line: about 9 minutes a run at typical. The calibrated slice, outside CI, keeps the whole columns.
