@@ -30,6 +30,8 @@ After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at e
 
 The driver has one supply monitor (isabo_supply_monitor) for all its columns, so VDD may come up before the logic supply. While VDDD is below about 0.85 V, its output HOLD is high and pulls every level-up output low, so the trim, the swap and the comparator stay off and the shifters draw no current. The monitor's sense node carries 1.2 to 3 uA from a kit rhigh resistor once VDDD is up and has no feedback, which is 4.6 to 11.6 nA a column in a 256-column driver. Reset must be held until VDDD is up, and the calibration then runs as after any reset.
 
+STBY (logic supply's domain) puts the column in standby between image updates. A level-up shifter takes it to the core, where a header opens the slew stage (M7 and M9), the output pair's gates are clamped off and VBN is pulled to ground, so the core, the trim DAC and the comparator draw no current from VDD and OUT floats with the line's charge. The phases may stop, low, while STBY is high. The logic keeps its trim code and DONE, so the first line after STBY falls is driven trimmed, with no new calibration. A calibration that STBY interrupts ends, and it runs again from its first trial once STBY falls, with DONE at most 12 lines after the fall. The logic notices STBY through a flag that STBY sets at once, so a pulse is seen even while CLK is stopped.
+
 Ports
 -----
 
@@ -83,7 +85,11 @@ Ports
    * - HOLD
      - input
      - 0 to VDD
-     - from the driver's supply monitor, high while VDDD is absent, holds the nine level-up outputs low
+     - from the driver's supply monitor, high while VDDD is absent, holds the ten level-up outputs low
+   * - STBY
+     - input
+     - 0 to VDDD
+     - standby, active high; its rise must keep clear of the falling edges of PH1, as CAL_EN's do
 
 Operating conditions
 --------------------
@@ -111,6 +117,8 @@ Operating conditions
      - at PH1 rising; a 1.1 V step made as PH2 rises leaves about 30 mV (settle_residual_mv)
    * - supply order
      - VDD, IBIAS and VDDD in any order, RST_N low until VDDD is up
+   * - standby
+     - STBY high between updates, the phases stopped low in a gap; STBY falls before the first line's PH1 rising edge (105 ns before it in the standby bench)
 
 The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss, 3.0 V and 1.08 V, -20 C, resistors and capacitors at their worst case) and fast_hot (ff, 3.6 V and 1.32 V, 85 C, at their best case). Mismatch runs use fixed seeds.
 

@@ -115,8 +115,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - U2
      - 256 columns on one gamma tap move 0.56 nC at each level change and raise the share of the positive path through CH, which costs phase-one margin at sf and 85 C.
      - serious
-     - Not built in this work. The shared-reference slice, its rows and the phase-one margin against the tap's impedance come with the column among its neighbours.
-     - None yet.
+     - R2 is raised from 100 to 250 kOhm, which moves the lag of the path through CH below the unity-gain frequency: with 100 kOhm more source the phase-one margin at sf, 85 C and 3.0 V is 48.5 degrees against 39.7 before (design notes). The gamma string (1.04 kOhm, about 310 Ohm at its middle tap) keeps 256 times the tap's impedance near 80 kOhm, and the tap's charge settles within phase one.
+     - Row phase_margin_shared (bench core_loop_shared: the column and the other 255 on tap 32 through their decoder paths, every corner, extracted core); row slice_residual (bench slice: eight columns and an aggregate of 248 on one tap with the driver's bias and phase lines, typical and slow_cold, 2 seeds); row gamma_errors (bench gamma, which also prints the tap's deviation at each phase's end); the crossings record (both benches at sf_hot and the other crossings, and the calibrated slice).
    * - U3
      - The drawn core is a 141 um column pitch and about 40% empty; a 256-column driver would be 36 mm wide.
      - serious, budget

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Tables of the crossings run for doc/crossings.rst: crossings_table.py [RUN_FOLDER]
+"""Tables of the crossings run for doc/crossings.rst: crossings_table.py [RUN_FOLDER] [BENCH ...]
 
 RUN_FOLDER is the spec folder of `signoff run benches/crossings.toml`
-(default build/signoff/crossings/spec)."""
+(default build/signoff/crossings/spec); with BENCH names, only those tables."""
 
 import re
 import sys
@@ -18,6 +18,11 @@ FIGURES = {
     "trim_dac": ("unit_na", "common_mode_na", "avg_ua"),
     "level_shifters": ("errors", "up_rise_ns", "up_fall_ns", "static_na"),
     "logic_cosim": ("errors", "done_us", "done_short_us"),
+    "core_loop_shared": ("pm_shared_deg", "ugf_shared_mhz"),
+    "standby": ("standby_na", "vddd_na", "droop_mv", "wake_residual_mv", "errors"),
+    "gamma": ("string_ma", "tap32_ohm", "path_kohm_worst", "shared_error_mv", "errors"),
+    "phase_driver": ("rise_ns", "fall_ns", "gap_ns", "errors"),
+    "bias_master": ("column_ua", "headroom_v", "standby_columns_na", "wake_us", "errors"),
 }
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
@@ -52,7 +57,12 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/crossings/spec")
     if not folder.is_dir():
         raise SystemExit(f"crossings_table: no run folder {folder}")
-    for bench, names in FIGURES.items():
+    benches = sys.argv[2:] or list(FIGURES)
+    unknown = [bench for bench in benches if bench not in FIGURES]
+    if unknown:
+        raise SystemExit(f"crossings_table: no table for {', '.join(unknown)}")
+    for bench in benches:
+        names = FIGURES[bench]
         print(f".. list-table:: {bench}")
         print("   :header-rows: 1")
         print()

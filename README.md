@@ -24,7 +24,11 @@ In phase one, T1 closes the buffer in unity feedback and T2 holds plate B of CH 
 
 After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at each falling edge of PH2 whether OUT is above VIN, and the logic takes the decision at the next falling edge of PH1. Two five-bit searches run, the second with the comparator inputs swapped, and the sum of the two codes plus one is applied in half steps, so the comparator's offset cancels and the trim error is at most half a step. DONE then rises, the comparator powers down and the trim stays on.
 
-Every bias is mirrored from IBIAS through the core's diode M1, so no block needs a start-up circuit. One supply monitor serves the whole driver: while the logic supply is absent, its output HOLD holds the nine level-up outputs of every column low, so VDD may come up first.
+Every bias is mirrored from IBIAS through the core's diode M1, so no block needs a start-up circuit. One supply monitor serves the whole driver: while the logic supply is absent, its output HOLD holds the ten level-up outputs of every column low, so VDD may come up first.
+
+STBY puts the column in standby: a header opens the slew stage, the output pair's gates are clamped off and VBN is pulled to ground, so the core, the trim DAC and the comparator draw no current, OUT floats and the line keeps its level. The logic keeps its trim code and DONE, so the first line after standby needs no new calibration, and a calibration that STBY interrupts runs again once STBY falls. The phases may stop while STBY is high.
+
+In the driver, 256 columns take VIN from one gamma string (isabo_gamma) through a 6-bit decoder each (isabo_decoder_path), their bias from one master mirror (isabo_bias_master) through a source each (isabo_bias_tap), and their phases from two buffers (isabo_phase_driver) on lines across the driver. All 256 columns of a uniform image pull one tap at once, so each column's phase-one loop sees 256 times the tap's impedance, and R2 is long enough to keep the loop's margin with it (see the design notes). The slice bench runs eight columns and the other 248 as one aggregate on one tap.
 
 The DAC level must change at the rising edge of PH1. The hold follows a level step made in phase two only in the ratio of CH to all of INN's capacitance, and a 1.1 V step there leaves about 30 mV (see the design notes).
 
@@ -102,6 +106,7 @@ make test       # installs the Python packages, builds, and runs the tests
 | `make crossings JOBS=8` | every bench once at the crossings of the ranges, outside CI (crossings record) |
 | `make slow-edges JOBS=2` | the column bench with 10 ns and 50 ns phase edges at typical and slow_cold, and the times at which T1 and T2 open, outside CI (crossings record) |
 | `make rest-record JOBS=8` | 100 seeds of the rest-current bench at five corners, outside CI (crossings record) |
+| `make slice-calibrated JOBS=6` | the slice with every real column calibrating, two draws at typical, slow_cold and fast_hot, outside CI (crossings record) |
 
 ## Ports
 
@@ -117,16 +122,17 @@ make test       # installs the Python packages, builds, and runs the tests
 | RST_N | input | 0 to VDDD | reset, active low, asynchronous |
 | CAL_EN | input | 0 to VDDD | calibration enable, sampled at PH1 falling edges |
 | DONE | output | 0 to VDDD | calibration done |
-| HOLD | input | 0 to VDD | from the driver's supply monitor, high while VDDD is absent; holds the nine level-up outputs low |
+| HOLD | input | 0 to VDD | from the driver's supply monitor, high while VDDD is absent; holds the ten level-up outputs low |
+| STBY | input | 0 to VDDD | standby, active high: the core, trim DAC and comparator draw no current, OUT floats, the logic keeps its trim code and DONE; ends a running calibration, which runs again once STBY falls |
 
 ## Files
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, the driver's isabo_supply_monitor, and the top isabo_column |
-| rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim |
+| ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, a column's isabo_decoder_path and isabo_bias_tap, the top isabo_column, and the driver's isabo_supply_monitor, isabo_gamma (the gamma string), isabo_phase_driver and isabo_bias_master |
+| rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim, and rtl/isabo_cal_slice_cosim.sv holds eight of them in one model for the slice |
 | layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
-| benches/ | column, untrimmed, overshoot, stability, supply-order and temperature-crossing benches, the shared stimulus and data line, the measurement scripts, and crossings.toml |
+| benches/ | column, untrimmed, overshoot, stability, supply-order, standby and temperature-crossing benches, the slice (slice.sp and slice_bench.py), the shared stimulus, data line and lines across the driver, the measurement scripts, crossings.toml and slice_calibrated.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
 | benches/model.sp, benches/switches.sp, benches/model_bench.py | model benches: the block figures and, in a mismatch draw, the untrimmed levels in one ngspice session; the hold switches with CH, R2 and the source in a run of their own; the model's prediction; and in the nominal run the 256-column spread from 30 draws |
 | benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
