@@ -919,3 +919,269 @@ Both benches gave no error at any crossing. HOLD falls at 0.79 to 0.91 V of VDDD
      - 0
      - 12.09
      - 219.7
+
+The driver's blocks at the crossings
+------------------------------------
+
+The shared-tap loop bench, the standby bench and the block benches of the gamma string, the phase buffers and the bias master ran once at each crossing with nominal devices, on the extracted core with every other block as a schematic, at commit 0d10ead. The run was made outside CI with::
+
+    signoff sim -j 1 benches/crossings.toml core_loop_shared standby gamma phase_driver bias_master \
+        --corner sf_cold,sf_hot,fs_cold,fs_hot,fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives \
+        --samples 0 --out build/cross_new
+
+Every row of those benches was met at every crossing. The least shared-tap margin is 48.7 degrees at sf_hot, where the phase-one margin with the 20 kOhm source alone was 49.0 degrees before R2 was lengthened. The standby current stays at or below 6.8 nA and the first line after standby within 0.65 mV. The bias master's line needs 7.9 to 9.3 us to return within 1% after its standby, so the driver must end the master's standby about one line before the columns' STBY falls. The tables below were printed by ``python3 scripts/crossings_table.py build/cross_new/spec core_loop_shared standby gamma phase_driver bias_master``.
+
+.. list-table:: core_loop_shared
+   :header-rows: 1
+
+   * - corner
+     - pm_shared_deg
+     - ugf_shared_mhz
+   * - sf_cold
+     - 58.85
+     - 0.3681
+   * - sf_hot
+     - 48.67
+     - 0.3046
+   * - fs_cold
+     - 62.42
+     - 0.3736
+   * - fs_hot
+     - 54.35
+     - 0.3267
+   * - fast_hot_low
+     - 54.31
+     - 0.3754
+   * - slow_cold_high
+     - 57.35
+     - 0.3151
+   * - slow_fast_passives
+     - 51.32
+     - 0.3921
+   * - fast_slow_passives
+     - 59.85
+     - 0.2969
+
+.. list-table:: standby
+   :header-rows: 1
+
+   * - corner
+     - standby_na
+     - vddd_na
+     - droop_mv
+     - wake_residual_mv
+     - errors
+   * - sf_cold
+     - 2.132
+     - 0.4332
+     - -0.538
+     - 0.351
+     - 0
+   * - sf_hot
+     - 4.347
+     - 18.9
+     - 0.257
+     - 0.643
+     - 0
+   * - fs_cold
+     - 1.781
+     - 0.4847
+     - -0.49
+     - 0.459
+     - 0
+   * - fs_hot
+     - 3.928
+     - 7.304
+     - -0.357
+     - 0.435
+     - 0
+   * - fast_hot_low
+     - 6.001
+     - 49.23
+     - 0.6
+     - 0.627
+     - 0
+   * - slow_cold_high
+     - 2.123
+     - 0.2316
+     - -0.536
+     - 0.343
+     - 0
+   * - slow_fast_passives
+     - 1.791
+     - 0.1545
+     - -0.484
+     - 0.461
+     - 0
+   * - fast_slow_passives
+     - 6.81
+     - 59.24
+     - 0.667
+     - 0.454
+     - 0
+
+.. list-table:: gamma
+   :header-rows: 1
+
+   * - corner
+     - string_ma
+     - tap32_ohm
+     - path_kohm_worst
+     - shared_error_mv
+     - errors
+   * - sf_cold
+     - 1.055
+     - 310.5
+     - 8.954
+     - 0.003382
+     - 0
+   * - sf_hot
+     - 1.062
+     - 308.8
+     - 16.03
+     - 0.001689
+     - 0
+   * - fs_cold
+     - 1.055
+     - 310.5
+     - 14.73
+     - 0.002202
+     - 0
+   * - fs_hot
+     - 1.062
+     - 308.8
+     - 11.41
+     - 0.001726
+     - 0
+   * - fast_hot_low
+     - 1.154
+     - 283.8
+     - 13.56
+     - 0.001988
+     - 0
+   * - slow_cold_high
+     - 0.9784
+     - 335.1
+     - 11.63
+     - 0.002948
+     - 0
+   * - slow_fast_passives
+     - 1.144
+     - 286
+     - 17.86
+     - 0.002547
+     - 0
+   * - fast_slow_passives
+     - 0.9832
+     - 333.9
+     - 9.3
+     - 0.001406
+     - 0
+
+.. list-table:: phase_driver
+   :header-rows: 1
+
+   * - corner
+     - rise_ns
+     - fall_ns
+     - gap_ns
+     - errors
+   * - sf_cold
+     - 11.64
+     - 11.06
+     - 88.94
+     - 0
+   * - sf_hot
+     - 15.97
+     - 16.12
+     - 84.15
+     - 0
+   * - fs_cold
+     - 12.31
+     - 11.22
+     - 88.14
+     - 0
+   * - fs_hot
+     - 17.37
+     - 15.59
+     - 84.2
+     - 0
+   * - fast_hot_low
+     - 15.86
+     - 15.56
+     - 84.17
+     - 0
+   * - slow_cold_high
+     - 13.18
+     - 11.73
+     - 87.95
+     - 0
+   * - slow_fast_passives
+     - 12.5
+     - 11.06
+     - 88.64
+     - 0
+   * - fast_slow_passives
+     - 16.67
+     - 16.07
+     - 83.94
+     - 0
+
+.. list-table:: bias_master
+   :header-rows: 1
+
+   * - corner
+     - column_ua
+     - headroom_v
+     - standby_columns_na
+     - wake_us
+     - errors
+   * - sf_cold
+     - 1.007
+     - 2.238
+     - 3.777
+     - 7.899
+     - 0
+   * - sf_hot
+     - 1.004
+     - 1.595
+     - 3.396
+     - 9.242
+     - 0
+   * - fs_cold
+     - 1.004
+     - 1.687
+     - 3.131
+     - 7.956
+     - 0
+   * - fs_hot
+     - 1.007
+     - 2.23
+     - 3.899
+     - 9.248
+     - 0
+   * - fast_hot_low
+     - 1.005
+     - 1.674
+     - 3.853
+     - 9.037
+     - 0
+   * - slow_cold_high
+     - 1.006
+     - 2.203
+     - 3.747
+     - 8.141
+     - 0
+   * - slow_fast_passives
+     - 1.004
+     - 1.608
+     - 3.134
+     - 7.86
+     - 0
+   * - fast_slow_passives
+     - 1.007
+     - 2.268
+     - 5.637
+     - 9.337
+     - 0
+

@@ -319,6 +319,61 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3
 
 Outside CI, the crossings of the supply, temperature and process ranges and a 100-seed rest-current record are kept in the crossings record (doc/crossings.rst). The rest current's mean lies at least 6.8 sigma above zero at the five corners of that record.
 
+In the driver
+-------------
+
+In a 256-column driver the columns share one gamma reference, one bias line and one pair of phase lines, and the driver rests in standby between image updates. The blocks below are the driver's own, drawn as schematics in ip/ beside the column.
+
+.. list-table:: Shared blocks
+   :header-rows: 1
+
+   * - block
+     - one per
+     - contents
+   * - isabo_gamma
+     - driver
+     - 63 equal rppd segments (w=20 um, l=1 um) between the 1.3 V and 2.4 V ends, 64 taps
+   * - isabo_decoder_path
+     - column
+     - the selected path of a 6-bit tree of transmission gates (NMOS 2 um, PMOS 4 um, l=0.45 um), with the off siblings' junctions on every node
+   * - isabo_bias_master
+     - driver
+     - the 1 uA reference into an NMOS diode, a four-times mirror into the bias line's PMOS diode, and STBYH (VDD level) that turns the line off
+   * - isabo_bias_tap
+     - column
+     - one PMOS source (w=1 um, l=10 um) on the bias line, 1 uA into the column's IBIAS
+   * - isabo_phase_driver
+     - phase line
+     - four tapered inverters on VDD driving one phase line across the driver
+
+.. list-table:: Shared-reference operating conditions
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - reference buffers
+     - at most 100 Ohm each, holding the string's ends at 1.3 and 2.4 V at DC
+   * - gamma string
+     - 1.04 kOhm at typical (0.95 to 1.12 kOhm over the corners), 0.98 to 1.15 mA while the driver writes
+   * - tap impedance, references included
+     - at most 400 Ohm (310 Ohm at typical and 335 Ohm at slow_cold at tap 32, the worst tap)
+   * - decoder path
+     - at most 20 kOhm from 1.3 to 2.4 V (13.2 kOhm at typical and 17.9 kOhm at slow_cold, at the worst level in 50 mV steps)
+   * - columns on one tap
+     - up to 256 (a uniform image)
+   * - decoder selects and tap levels
+     - change at PH1 rising, as the DAC level does
+   * - bias line
+     - 1 uA a column from its own source, master 4.0 uA; a column gets 1.004 to 1.007 uA, with a sigma of 0.41 to 0.49% over the driver
+   * - phase lines
+     - far-end edges of 11 to 16 ns and a gap of at least 84.6 ns at 10% of VDD, 5.9 to 7.0 uA for both buffers; a column loads PH1 with 68 fF and PH2 with 63 fF
+
+All 256 columns of a uniform image pull their tap at once, so each column's phase-one loop sees its decoder path and 256 times the tap's impedance as its source. R2 (250 kOhm) keeps the phase-one margin at least 45 degrees with up to about 100 kOhm of such source at every corner and crossing (see the design notes), and the string is sized for that. Its current flows only while the driver writes.
+
+The slice bench (benches/slice.sp and slice_bench.py) runs eight columns, each with its own mismatch draw, and the other 248 as one aggregate (isabo_core, its decoder path, bias source and data line scaled by m=248, with the kit capacitors that m leaves unscaled placed beside it), all on one tap of the string, with the bias master, the two phase buffers and the lines across the driver. In CI the columns are untrimmed: each has its core, its trim DAC at the first trial code with TRIM_ON low and its comparator off, which is what CAL_EN low leaves, and six lines step between taps 0, 32 and 63 (1.3, 1.859 and 2.4 V). The same slice with whole columns calibrating runs outside CI (`make slice-calibrated`, crossings record).
+
+STANDBY_TEXT
+
 Column model
 ------------
 
@@ -445,4 +500,8 @@ Known limits
 
 A level step made as PH2 rises is followed only in the ratio of CH to all of INN's capacitance. The column bench prints it as settle_residual_mv (33.0, 29.9 and 36.9 mV at typical, slow_cold and fast_hot for 1.1 V), and the level must change at PH1 rising.
 
-The benches load the supply monitor's HOLD line with 5 pF for the other 255 columns and the line across the driver, and simulate one column on it. The shared gamma reference, bias and phase lines of a 256-column driver are not simulated in this release.
+The benches load the supply monitor's HOLD line with 5 pF for the other 255 columns and the line across the driver, and simulate one column on it.
+
+The slice loads only taps 0, 32 and 63 and a uniform image, and leaves out the tap lines' own resistance across the driver, which adds to the tap's impedance for the columns far from the string. The bias master's line needs 7.9 to 9.3 us to return within 1% after its own standby (bench bias_master at the corners and crossings), and the standby bench feeds the column from an ideal 1 uA source, so the driver must end the master's standby about one line before the columns' STBY falls.
+
+A rise of STBY inside the setup window of a PH1 falling edge can leave a search step half taken; the flow times STBY as changing within 4 us after a PH1 falling edge, as it does CAL_EN.
