@@ -46,8 +46,8 @@ xm10 GB VBN VSS VSS sg13_hv_nmos w=4.3u l=4u as=1.4p ad=1.4p ps=9.1u pd=9.1u
 xm13 GA GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 xm15 GC GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 xm16 GC GC VDD VDD sg13_hv_pmos w=6u l=1u as=2p ad=2p ps=13u pd=13u
-xm14 GB GB VDD VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xm17 GD GB VDD VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xm14 GB GB VDDS VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xm17 GD GB VDDS VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xm18 GD GD VSS VSS sg13_hv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
 * push-pull output, eight times its diode, about 2 uA at rest
@@ -90,11 +90,12 @@ xi6n P2F P2FB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.
 xi6p P2F P2FB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * standby
-* with the bias gone, the first stage's output drifts to within a threshold of
-* VDD and leaves m7 and m9 conducting, so their sources share a header that
-* opens in standby. the output pair's gates are clamped, so OUT floats and the
-* line keeps its level; pulling TRIMB up instead would kick OUT through cc
-xhead VDDS STBYH VDD VDD sg13_hv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+* with the bias gone, TRIMB floats and leaves m7 and m9 conducting, so they and
+* the excess mirror m14 and m17, through which m9 would be fed backwards from GB,
+* share a header that opens in standby. the output pair's gates are clamped, so
+* OUT floats and the line keeps its level; pulling TRIMB up instead would kick
+* OUT through cc. two fingers keep the header's drop near 3 mV at rest
+xhead VDDS STBYH VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 as=2.8p ad=1.4p ps=17.4u pd=8.7u
 xsbn VBN STBYH VSS VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xsgd GD STBYH VSS VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xsgc GC STBYB VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u

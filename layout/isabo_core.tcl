@@ -363,8 +363,8 @@ reach mirror_gate VDD $row_end(mirror)
 row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS STBYB VDDS} \
     {GC GB VDD P1FB P1SB P2FB PH1 PH2 STBYH STBYB} [subst {
     {xm16 $w_m16 $l_m16 GC VDD GC}
-    {xm14 $w_m14 $l_m14 GB VDD GB}
-    {xm17 $w_m14 $l_m14 GB VDD GD}
+    {xm14 $w_m14 $l_m14 GB VDDS GB}
+    {xm17 $w_m14 $l_m14 GB VDDS GD}
     {xm11_1 $w_m11 $l_out GC VDD OUT}
     {xm11_2 $w_m11 $l_out GC VDD OUT}
     {xm11_3 $w_m11 $l_out GC VDD OUT}
@@ -380,7 +380,8 @@ row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS STBYB
     {xi6p $w_inv_p $l_inv P2FB VDD P2F}
     {xsgc $w_switch $l_switch STBYB VDD GC}
     {xsip $w_inv_p $l_inv STBYH VDD STBYB}
-    {xhead $w_header $l_switch STBYH VDD VDDS}
+    {xhead_1 $w_header $l_switch STBYH VDD VDDS}
+    {xhead_2 $w_header $l_switch STBYH VDD VDDS}
 }]
 
 reach output_gate VDD $row_end(output)
