@@ -28,6 +28,7 @@ import isabo_model as model  # noqa: E402
 
 DECK = ROOT / "benches" / "model.sp"
 SWITCH_DECK = ROOT / "benches" / "switches.sp"
+DRIVER_DECK = ROOT / "benches" / "driver.sp"
 LEVELS = model.LEVELS
 LEVEL_TOLERANCE = 1e-3
 DRIVER_COLUMNS = 256
@@ -42,6 +43,21 @@ EXPECTED = {"capacitance": 1, "phase_one": 3, "gain_one": 3, "both_on": 3, "trim
 NOMINAL = {"share": 3, "approach": 1, "comparator_noise": 1, "buffer_noise": 1}
 TRIM_SETTINGS = ("0", "b0", "b1", "b2", "b3", "b4", "h", "31")
 SWITCHES = ("t1", "t2", "t3")
+
+# the driver's blocks, measured in the nominal run
+DRIVER_RECORDS = {"phase_one": 1, "string": 1, "r2": 1, "bias": 1, "path": 3, "tap": 1, "standby_dc": 1,
+                  "active": 1, "input": 1, "standby": 1}
+# full steps at PH1 rising in the driver deck: start, end of that phase one, size
+BUFFER_STEPS = ((20e-6, 29.85e-6, 1.1), (40e-6, 49.85e-6, -1.1))
+SETTLED_SHARE = 0.01
+FULL_STEP = 1.1
+# a uniform image: each level after the largest step that can lead to it, 1.85 V
+# after a rise from 1.3 V
+DRIVER_STEPS = {1.3: -1.1, 1.85: 0.55, 2.4: 1.1}
+# one full update of 256 lines of 20 us a second, standby for the rest of it
+UPDATE_LINES = 256
+LINE_TIME = 20e-6
+UPDATE_PERIOD = 1.0
 
 # the untrimmed run: each line's level and the step that led to it
 RUN_LEVELS = ((1.3, -0.55), (2.4, 1.1), (1.85, -0.55))
@@ -158,6 +174,13 @@ def resistor_path(core):
     if "vin" not in reached:
         raise measure.MeasureError("no rppd path from VINS to VIN (R2) in isabo_core")
     return path, reached - {"vins", "vin"}
+
+
+def r2_netlist(netlist):
+    """R2 copied from the core's netlist as a subcircuit of its own, isabo_r2 vin vins vss."""
+    pieces, _ = resistor_path(subcircuit(netlist, "isabo_core"))
+    return "\n".join([".subckt isabo_r2 vin vins vss", *(" ".join(word.lower() for word in words) for words in pieces),
+                      ".ends isabo_r2"])
 
 
 def plate_wiring(netlist):
@@ -451,10 +474,111 @@ def residual_error(predicted, simulated):
     return max(abs(predicted[level] - simulated[level]) for level in LEVELS)
 
 
+# the driver's blocks
+
+def simulate_driver(folder, header, netlist):
+    """Log and step waveform of the driver deck."""
+    text = Path(netlist).read_text()
+    log = run_deck(DRIVER_DECK, folder, "driver", header, netlist, "", {"R2_COPY": r2_netlist(text)})
+    return log, measure.read_table(folder / "driver_steps.txt")
+
+
+def driver_blocks(log, table):
+    """Block figures of the driver deck, in ohms, amperes and seconds."""
+    found = {}
+    for kind, words in CHAR.findall(log):
+        found.setdefault(kind, []).append(words.split())
+    for kind, count in DRIVER_RECORDS.items():
+        if len(found.get(kind, [])) != count:
+            raise measure.MeasureError(f"{len(found.get(kind, []))} lines 'char {kind}' in the driver log, "
+                                       f"expected {count}")
+
+    def values(kind, width):
+        words = found[kind][0]
+        if len(words) != width:
+            raise measure.MeasureError(f"driver line {kind} {words} has {len(words)} fields, expected {width}")
+        return [number(word, kind) for word in words]
+
+    master, source = values("bias", 2)
+    column_active, buffers = values("active", 2)
+    column_standby, master_off, source_off, buffers_off = values("standby", 4)
+    blocks = {"column_phase_one": values("phase_one", 1)[0], "string": values("string", 1)[0],
+              "r2": values("r2", 1)[0], "master": master, "source": source, "tap": values("tap", 1)[0],
+              "path": by_level(found["path"], "decoder path", width=2),
+              "column_standby_dc": values("standby_dc", 1)[0], "column_active": column_active,
+              "buffers": buffers, "input": values("input", 1)[0], "column_standby": column_standby,
+              "master_off": master_off, "source_off": source_off, "buffers_off": buffers_off}
+    positive = ("column_phase_one", "string", "r2", "master", "source", "tap", "column_active", "buffers")
+    for name in positive:
+        if blocks[name] <= 0:
+            raise measure.MeasureError(f"driver figure {name} is {blocks[name]:g}, not positive")
+    if min(blocks["path"].values()) <= 0:
+        raise measure.MeasureError(f"decoder path {blocks['path']} Ohm is not positive at every level")
+    time, out = measure.signal(table, "time"), measure.signal(table, "out")
+    blocks["settle"] = max(measure.settle_to_final(time, out, start, end, SETTLED_SHARE * abs(size))
+                           for start, end, size in BUFFER_STEPS)
+    if blocks["settle"] >= model.PHASE_TIME:
+        raise measure.MeasureError(f"the buffer settles {blocks['settle']:g} s after the step, not within phase one")
+    return blocks
+
+
+def tap_terms(column, blocks, steps):
+    """Error that the shared tap adds at each level after the given steps (V)."""
+    time = model.PHASE_TIME - blocks["settle"]
+    terms = {}
+    for level, step in steps.items():
+        path = blocks["path"][level]
+        terms[level] = (model.tap_settling_term(step, column.hold_capacitance, column.plate_capacitance, blocks["r2"],
+                                                path, blocks["tap"], DRIVER_COLUMNS, time)
+                        + model.tap_deviation_term(blocks["input"], path, blocks["tap"], DRIVER_COLUMNS))
+    return terms
+
+
+def tap_figures(column, blocks):
+    full = tap_terms(column, blocks, {level: FULL_STEP for level in LEVELS})
+    deviation = [model.tap_deviation_term(blocks["input"], blocks["path"][level], blocks["tap"], DRIVER_COLUMNS)
+                 for level in LEVELS]
+    constants = [model.tap_time_constant(column.hold_capacitance, column.plate_capacitance, blocks["r2"],
+                                         blocks["path"][level], blocks["tap"], DRIVER_COLUMNS) for level in LEVELS]
+    figures = {"tap_term_mv": 1e3 * max(abs(value) for value in full.values()),
+               "tap_deviation_uv": 1e6 * max(abs(value) for value in deviation),
+               "tap_time_constant_us": 1e6 * max(constants),
+               "buffer_settle_us": 1e6 * blocks["settle"],
+               "tap_ohm": blocks["tap"],
+               "string_ma": 1e3 * blocks["string"],
+               "r2_kohm": 1e-3 * blocks["r2"]}
+    figures |= {f"path_{tag}_kohm": 1e-3 * blocks["path"][level] for tag, level in zip(("low", "mid", "high"), LEVELS)}
+    return figures
+
+
+def driver_currents(blocks):
+    """The driver's supply current over one update a second and always on, and its parts."""
+    active = {"columns": DRIVER_COLUMNS * blocks["column_active"], "bias": DRIVER_COLUMNS * blocks["source"],
+              "string": blocks["string"], "master": blocks["master"], "buffers": blocks["buffers"]}
+    # the driver switches its references off in standby, so the string draws nothing
+    standby = {"columns": DRIVER_COLUMNS * blocks["column_standby"], "bias": DRIVER_COLUMNS * blocks["source_off"],
+               "master": blocks["master_off"], "buffers": blocks["buffers_off"]}
+    busy = UPDATE_LINES * LINE_TIME
+    on, rest = sum(active.values()), sum(standby.values())
+    drifted = rest - standby["columns"] + DRIVER_COLUMNS * blocks["column_standby_dc"]
+    figures = {"driver_update_ua": 1e6 * model.average_current(on, rest, busy, UPDATE_PERIOD),
+               "driver_always_on_ua": 1e6 * on,
+               "driver_standby_na": 1e9 * rest,
+               "driver_update_dc_ua": 1e6 * model.average_current(on, drifted, busy, UPDATE_PERIOD),
+               "column_active_ua": 1e6 * blocks["column_active"],
+               "column_phase_one_ua": 1e6 * blocks["column_phase_one"],
+               "column_standby_na": 1e9 * blocks["column_standby"],
+               "column_standby_dc_ua": 1e6 * blocks["column_standby_dc"],
+               "column_input_pa": 1e12 * blocks["input"]}
+    figures |= {f"active_{name}_ua": 1e6 * value for name, value in active.items()}
+    figures |= {f"standby_{name}_na": 1e9 * value for name, value in standby.items()}
+    return figures
+
+
 # the driver
 
-def driver_figures(columns, folder):
-    result = model.driver(columns, DRIVER_COLUMNS, DRIVER_SEED)
+def driver_figures(columns, folder, common=None):
+    result = model.driver(columns, DRIVER_COLUMNS, DRIVER_SEED, common)
     with open(folder / "columns.csv", "w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(["column", "level_v", "untrimmed_mv", "trimmed_mv"])
@@ -466,6 +590,7 @@ def driver_figures(columns, folder):
     quantisation = 1e3 * (result["trimmed"] - result["unquantised"]).std(axis=0, ddof=1)
     low, high = model.spread_interval(columns, DRIVER_COLUMNS, DRIVER_SEED, SPREAD_RESAMPLES)
     untrimmed = np.array([[column.untrimmed(level) for level in LEVELS] for column in columns])
+    middle = LEVELS.index(model.CALIBRATION_LEVEL)
     return {"column_sigma_mv": float(sigma["trimmed"].max()),
             "column_sigma_low_mv": 1e3 * low,
             "column_sigma_high_mv": 1e3 * high,
@@ -474,7 +599,10 @@ def driver_figures(columns, folder):
             "quantisation_sigma_mv": float(quantisation.max()),
             "column_mean_trimmed_mv": float(1e3 * np.abs(result["trimmed"].mean(axis=0)).max()),
             "draws_untrimmed_sigma_mv": float(1e3 * untrimmed.std(axis=0, ddof=1).max()),
-            "draws": len(columns)}
+            "draws": len(columns),
+            "driver_columns": DRIVER_COLUMNS,
+            "column_sigma_untrimmed_mid_mv": float(sigma["untrimmed"][middle]),
+            "column_sigma_static_mid_mv": float(sigma["static"][middle])}
 
 
 def column_figures(column):
@@ -552,13 +680,16 @@ def main():
             figures["residual_error_mv"] = 1e3 * residual_error(predicted_residuals(column), simulated)
 
         if draws:
+            blocks = driver_blocks(*simulate_driver(folder, header_path, netlist))
+            common = tap_terms(column, blocks, DRIVER_STEPS)
+            figures |= tap_figures(column, blocks) | driver_currents(blocks)
             columns = []
             for seed in range(1, arguments.draws + 1):
                 draw = folder / f"header_seed_{seed}.spice"
                 draw.write_text(mismatch_header(header, seed))
                 log = simulate(folder, draw, netlist, f"draw_{seed}", full=False)
                 columns.append(characterise(log, temperature, column))
-            figures |= driver_figures(columns, folder)
+            figures |= driver_figures(columns, folder, common)
         measure.report(figures)
     except (measure.MeasureError, model.ModelError) as error:
         sys.exit(f"model: {error}")

@@ -86,6 +86,47 @@ def droop_charge(leakage, time):
     return leakage * time
 
 
+# a gamma tap shared by the driver's columns
+#
+# In a uniform image every column changes level at once, so CH charges in phase one
+# through R2, the column's decoder path and the tap's Thevenin impedance times the
+# number of columns. The buffer follows VIN, which still carries the source's drop
+# when T1 opens, so only R2's share of the charging left then is stored on CH.
+
+def tap_time_constant(hold, plate, r2, path, tap, columns):
+    """Time constant of CH's charging through R2, the path and the shared tap (s)."""
+    if hold <= 0 or plate < 0 or r2 <= 0 or path < 0 or tap < 0 or columns < 1:
+        raise ModelError(f"tap network CH {hold!r} F, plate {plate!r} F, R2 {r2!r}, path {path!r}, "
+                         f"tap {tap!r} Ohm, {columns!r} columns")
+    return (r2 + path + columns * tap) * (hold + plate)
+
+
+def tap_settling_term(step, hold, plate, r2, path, tap, columns, time):
+    """Output error from CH's charging left `time` after the buffer has settled a level step."""
+    if time < 0:
+        raise ModelError(f"time {time!r} s before T1 opens is negative")
+    total = r2 + path + columns * tap
+    return -step * math.exp(-time / tap_time_constant(hold, plate, r2, path, tap, columns)) * r2 / total
+
+
+def tap_deviation_term(current, path, tap, columns):
+    """Drop of VIN below the unloaded tap at the end of phase two, each column drawing `current`."""
+    if path < 0 or tap < 0 or columns < 1:
+        raise ModelError(f"path {path!r} Ohm, tap {tap!r} Ohm, {columns!r} columns")
+    return -(path + columns * tap) * current
+
+
+# supply current of a driver that updates once a period and rests in standby
+
+def average_current(active, standby, busy, period=1.0):
+    """Mean supply current (A) of a driver active for `busy` seconds of each period."""
+    if active < 0 or standby < 0:
+        raise ModelError(f"currents {active!r} and {standby!r} A must not be negative")
+    if period <= 0 or not 0 <= busy <= period:
+        raise ModelError(f"busy for {busy!r} s of a {period!r} s period")
+    return (active * busy + standby * (period - busy)) / period
+
+
 def kt_c_noise(capacitance, temperature_c):
     """rms voltage sampled on a capacitance when its switch opens."""
     if capacitance <= 0:
@@ -262,14 +303,21 @@ def draw_columns(columns, count, rng):
     return rng.multivariate_normal(vectors.mean(axis=0), covariance, size=count, method="eigh")
 
 
-def driver(columns, count=256, seed=1):
+def driver(columns, count=256, seed=1, common=None):
     """Untrimmed and trimmed residual of `count` columns at each level, in volts.
 
-    Returns a dict of arrays (count x levels) for: untrimmed, trimmed, and the
-    trimmed residual with an ideal, unquantised trim (its difference from trimmed
-    is the trim's quantisation). kT/C, the buffer's noise and the comparator's noise
-    enter as estimates drawn for every line and every decision.
+    Returns a dict of arrays (count x levels) for: untrimmed, trimmed, the trimmed
+    residual with an ideal, unquantised trim (its difference from trimmed is the
+    trim's quantisation), and static, the untrimmed residual without the noise of
+    the line. kT/C, the buffer's noise and the comparator's noise enter as estimates
+    drawn for every line and every decision. common maps a level to an error that
+    every column shares in operation, such as the shared tap's; the calibration,
+    made on a steady level, does not see it.
     """
+    common = common or {}
+    if set(common) - set(LEVELS):
+        raise ModelError(f"common errors at {sorted(common)} V, which are not all levels of the model")
+    shared = np.array([common.get(level, 0.0) for level in LEVELS])
     rng = np.random.default_rng(seed)
     reference = columns[0]
     draws = draw_columns(columns, count, rng)
@@ -278,7 +326,7 @@ def driver(columns, count=256, seed=1):
     comparator_noise = np.mean([column.comparator_noise for column in columns])
     line_noise = math.hypot(sampled, buffer_noise)
     calibration = LEVELS.index(CALIBRATION_LEVEL)
-    result = {name: np.zeros((count, len(LEVELS))) for name in ("untrimmed", "trimmed", "unquantised")}
+    result = {name: np.zeros((count, len(LEVELS))) for name in ("untrimmed", "trimmed", "unquantised", "static")}
     for index, draw in enumerate(draws):
         untrimmed = draw[:len(LEVELS)]
         trim = Column(**{**reference.__dict__, "trim_zero": draw[3], "trim_weights": tuple(draw[4:9]),
@@ -287,9 +335,10 @@ def driver(columns, count=256, seed=1):
         half_steps = column_calibration(trim, untrimmed[calibration], noise)
         ideal = np.clip(-untrimmed[calibration], trim.trim(0), trim.trim(2 * TOP_CODE + 1))
         lines = rng.normal(0, line_noise, len(LEVELS))
-        result["untrimmed"][index] = untrimmed + lines
-        result["trimmed"][index] = untrimmed + trim.trim(half_steps) + lines
-        result["unquantised"][index] = untrimmed + ideal + lines
+        result["untrimmed"][index] = untrimmed + shared + lines
+        result["trimmed"][index] = untrimmed + shared + trim.trim(half_steps) + lines
+        result["unquantised"][index] = untrimmed + shared + ideal + lines
+        result["static"][index] = untrimmed + shared
     return result
 
 
