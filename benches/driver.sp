@@ -11,10 +11,12 @@ vddd VDDD 0 {vddd}
 vdriver dsup 0 {vdd}
 vmaster msup 0 {vdd}
 
-* one column as the model bench wires it, with its ten level-up shifters; the
-* logic's outputs come from levels through 1 kOhm, as the kit buffers drive them
+* the column's bias source, on the master's line
 vtap tsup 0 {vdd}
 xtap tsup 0 BIAS IBIAS isabo_bias_tap
+
+* one column as the model bench wires it, with its ten level-up shifters; the
+* logic's outputs come from levels through 1 kOhm, as the kit buffers drive them
 vph1 ph1s 0 pwl(0 {vdd} 1 {vdd})
 rph1 ph1s PH1 1k
 vph2 ph2s 0 pwl(0 0 1 0)
@@ -180,8 +182,9 @@ echo "char tap $&tap"
 destroy
 
 * standby held at DC: phases stopped low, STBY high, which turns the master's
-* sources off too. the first stage's output floats in standby, so this is where
-* a long standby drifts with rshunt as the only leakage that holds it
+* sources off too. the first stage's output floats in standby, and at DC rshunt
+* (1 pA/V at every node) outweighs the devices' own leakage and sets its level,
+* so this shows where a long standby can drift, not what the column draws
 alter @vph1[pwl] = [ 0 0 1 0 ]
 alter @vdrive1[pwl] = [ 0 0 1 0 ]
 alter @vstby[pwl] = [ 0 $&logic 1 $&logic ]
@@ -206,6 +209,7 @@ tran 50n 160u
 meas tran column avg i(vcolumn) from=0.2u to=20.2u
 meas tran input avg i(vlvl) from=15u to=19.8u
 meas tran buffers avg i(vdriver) from=0.2u to=20.2u
+* standby currents 60 to 100 us after STBY, as the standby bench reads them
 meas tran column_off avg i(vcolumn) from=120u to=160u
 meas tran buffers_off avg i(vdriver) from=120u to=160u
 meas tran master_off avg i(vmaster) from=120u to=160u

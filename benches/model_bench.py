@@ -6,7 +6,9 @@ The model predicts the untrimmed residual from block figures alone: no figure of
 prediction is read across CH or at OUT in a transient of the column. In a mismatch
 draw one ngspice session measures the block figures and then runs the untrimmed gray
 levels, so both share the draw. A run with nominal devices measures the block figures
-of N draws of its own and predicts the spread over a 256-column driver. With
+of N draws of its own and predicts the spread over a 256-column driver, with the error
+of a gamma tap shared by all its columns, and the driver's supply current from the
+figures of its blocks (gamma string, decoder path, phase buffers, bias). With
 --prediction a run prints the column's prediction alone, and with --comparison it
 compares the prediction with the transient in a nominal run too.
 """
