@@ -21,7 +21,7 @@ vph1 ph1s 0 pwl(0 {vdd} 1 {vdd})
 rph1 ph1s PH1 1k
 vph2 ph2s 0 pwl(0 0 1 0)
 rph2 ph2s PH2 1k
-vlvl lvl 0 pwl(0 1.3 1 1.3)
+vlvl lvl 0 pwl(0 1.85 1 1.85)
 xrsrc lvl VIN 0 rppd w=0.5u l=38u
 
 xcore VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN STBYH isabo_core
@@ -153,7 +153,7 @@ while pass < 2
   let pass = pass + 1
 end
 
-* active: phase one at 1.3 V, with the string, R2 and the bias
+* active: phase one at 1.85 V, with the string, R2 and the bias
 op
 let column = -i(vcolumn)
 let string = -i(vrefhigh)
@@ -193,27 +193,30 @@ let column = -i(vcolumn)
 echo "char standby_dc $&column"
 destroy
 
-* three lines: 1.3 V, then a full step up at 20 us and down at 40 us as PH1 rises,
-* then STBY from late in the last phase two and the phases stopped after it, as
-* the standby bench enters standby. VIN's current late in the first phase two
-* is what a column draws from the tap in that phase
-alter @vlvl[pwl] = [ 0 1.3 20u 1.3 20.05u 2.4 40u 2.4 40.05u 1.3 ]
-alter @vph1[pwl] = [ 0 $&supply 9.9u $&supply 9.91u 0 20u 0 20.01u $&supply 29.9u $&supply 29.91u 0 40u 0 40.01u $&supply 49.9u $&supply 49.91u 0 ]
-alter @vph2[pwl] = [ 0 0 10u 0 10.01u $&supply 19.9u $&supply 19.91u 0 30u 0 30.01u $&supply 39.9u $&supply 39.91u 0 50u 0 50.01u $&supply 59.9u $&supply 59.91u 0 ]
-alter @vdrive1[pwl] = [ 0 $&supply 9.9u $&supply 9.91u 0 20u 0 20.01u $&supply 29.9u $&supply 29.91u 0 40u 0 40.01u $&supply 49.9u $&supply 49.91u 0 ]
-alter @vdrive2[pwl] = [ 0 0 10u 0 10.01u $&supply 19.9u $&supply 19.91u 0 30u 0 30.01u $&supply 39.9u $&supply 39.91u 0 50u 0 50.01u $&supply 59.9u $&supply 59.91u 0 ]
-alter @vstby[pwl] = [ 0 0 59.5u 0 59.51u $&logic ]
+* four lines: 1.85 V, 1.3 V, then a full step up at 40 us and down at 60 us as
+* PH1 rises, then STBY from late in the last phase two and the phases stopped
+* after it, as the standby bench enters standby. VIN's current late in the first
+* phase two is what a column draws from the tap in that phase
+alter @vlvl[pwl] = [ 0 1.85 20u 1.85 20.05u 1.3 40u 1.3 40.05u 2.4 60u 2.4 60.05u 1.3 ]
+alter @vph1[pwl] = [ 0 $&supply 9.9u $&supply 9.91u 0 20u 0 20.01u $&supply 29.9u $&supply 29.91u 0 40u 0 40.01u $&supply 49.9u $&supply 49.91u 0 60u 0 60.01u $&supply 69.9u $&supply 69.91u 0 ]
+alter @vph2[pwl] = [ 0 0 10u 0 10.01u $&supply 19.9u $&supply 19.91u 0 30u 0 30.01u $&supply 39.9u $&supply 39.91u 0 50u 0 50.01u $&supply 59.9u $&supply 59.91u 0 70u 0 70.01u $&supply 79.9u $&supply 79.91u 0 ]
+alter @vdrive1[pwl] = [ 0 $&supply 9.9u $&supply 9.91u 0 20u 0 20.01u $&supply 29.9u $&supply 29.91u 0 40u 0 40.01u $&supply 49.9u $&supply 49.91u 0 60u 0 60.01u $&supply 69.9u $&supply 69.91u 0 ]
+alter @vdrive2[pwl] = [ 0 0 10u 0 10.01u $&supply 19.9u $&supply 19.91u 0 30u 0 30.01u $&supply 39.9u $&supply 39.91u 0 50u 0 50.01u $&supply 59.9u $&supply 59.91u 0 70u 0 70.01u $&supply 79.9u $&supply 79.91u 0 ]
+alter @vstby[pwl] = [ 0 0 79.5u 0 79.51u $&logic ]
 option reltol=1e-4 vntol=1e-6
 save v(OUT) i(vcolumn) i(vdriver) i(vmaster) i(vtap) i(vlvl)
-tran 50n 160u
-meas tran column avg i(vcolumn) from=0.2u to=20.2u
+tran 50n 180u 0 0.5u
+
+* the first line and its four phase edges, from just after its phase-one start
+meas tran column avg i(vcolumn) from=0.1u to=20.1u
 meas tran input avg i(vlvl) from=15u to=19.8u
-meas tran buffers avg i(vdriver) from=0.2u to=20.2u
+meas tran buffers avg i(vdriver) from=0.1u to=20.1u
+
 * standby currents 60 to 100 us after STBY, as the standby bench reads them
-meas tran column_off avg i(vcolumn) from=120u to=160u
-meas tran buffers_off avg i(vdriver) from=120u to=160u
-meas tran master_off avg i(vmaster) from=120u to=160u
-meas tran source_off avg i(vtap) from=120u to=160u
+meas tran column_off avg i(vcolumn) from=140u to=180u
+meas tran buffers_off avg i(vdriver) from=140u to=180u
+meas tran master_off avg i(vmaster) from=140u to=180u
+meas tran source_off avg i(vtap) from=140u to=180u
 let column = -column
 let buffers = -buffers
 let column_off = -column_off

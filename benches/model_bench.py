@@ -50,7 +50,7 @@ SWITCHES = ("t1", "t2", "t3")
 DRIVER_RECORDS = {"phase_one": 1, "string": 1, "r2": 1, "bias": 1, "path": 3, "tap": 1, "standby_dc": 1,
                   "active": 1, "input": 1, "standby": 1}
 # full steps at PH1 rising in the driver deck: start, end of that phase one, size
-BUFFER_STEPS = ((20e-6, 29.85e-6, 1.1), (40e-6, 49.85e-6, -1.1))
+BUFFER_STEPS = ((40e-6, 49.85e-6, 1.1), (60e-6, 69.85e-6, -1.1))
 SETTLED_SHARE = 0.01
 FULL_STEP = 1.1
 # a uniform image: each level after the largest step that can lead to it, 1.85 V

@@ -113,13 +113,13 @@ def test_a_common_error_moves_the_mean_and_not_the_spread():
 # the driver deck's figures
 
 def settling_table(time_constant=0.5e-6):
-    """OUT stepping 1.1 V up at 20 us and down at 40 us, each an exponential of the given time constant."""
-    time = np.linspace(0, 49.9e-6, 49901)
+    """OUT stepping 1.1 V up at 40 us and down at 60 us, each an exponential of the given time constant."""
+    time = np.linspace(0, 69.9e-6, 69901)
     out = np.full_like(time, 1.3)
-    rising = (time >= 20e-6) & (time < 40e-6)
-    out[rising] = 2.4 - 1.1 * np.exp(-(time[rising] - 20e-6) / time_constant)
-    falling = time >= 40e-6
-    out[falling] = 1.3 + 1.1 * np.exp(-(time[falling] - 40e-6) / time_constant)
+    rising = (time >= 40e-6) & (time < 60e-6)
+    out[rising] = 2.4 - 1.1 * np.exp(-(time[rising] - 40e-6) / time_constant)
+    falling = time >= 60e-6
+    out[falling] = 1.3 + 1.1 * np.exp(-(time[falling] - 60e-6) / time_constant)
     return {"time": time, "out": out}
 
 
@@ -151,8 +151,8 @@ def test_a_short_or_garbled_driver_log_fails(name, words):
 def test_a_buffer_that_never_settles_fails():
     # still slewing at 1 V/us when phase one ends
     table = settling_table()
-    late = table["time"] >= 20e-6
-    table["out"][late] = 1.3 + 1e6 * (table["time"][late] - 20e-6)
+    late = table["time"] >= 40e-6
+    table["out"][late] = 1.3 + 1e6 * (table["time"][late] - 40e-6)
     with pytest.raises(measure.MeasureError, match="leaves the band"):
         model_bench.driver_blocks((CASES / "driver_log.txt").read_text(), table)
 
