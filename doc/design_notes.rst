@@ -526,3 +526,106 @@ A missing figure left the error count at zero
 ---------------------------------------------
 
 The benches first built their error count over several lines, each adding to the one before. In a test with the headroom probe left out of a synthetic netlist, the line that read the headroom failed, errors kept the sum of the lines before it, and the bench printed errors = 0. Each group of checks is now a vector of its own, and errors is their sum in one line, so a missing figure leaves errors unset and the run fails. tests/test_driver_benches.py runs each bench's measurement section on synthetic signals with known answers, including a missing input.
+
+Shared tap in the driver's prediction
+-------------------------------------
+
+In a uniform image all 256 columns change level together, so in phase one each column charges CH through R2, its decoder path and 256 times the Thevenin impedance of its tap. The buffer follows VIN, which still carries the source's drop when T1 opens, so R2's share of what is left of the charging is stored on CH and returns in phase two. With the step made at PH1 rising and T1 opening 9.9 us later, the model takes::
+
+    e = -step x exp(-(9.9 us - t_b) / tau) x R2 / (R2 + R_path + 256 R_tap),   tau = (R2 + R_path + 256 R_tap) x (CH + C_plate)
+
+where t_b is the time the buffer takes to bring OUT within 1% of a full 1.1 V step of its final value, in either direction. A column's current into VIN at the end of phase two, drawn by all 256 columns through the tap, moves VIN by -(R_path + 256 R_tap) times that current, which adds directly. Both parts are common to all columns, so they move the driver's mean and leave its spread alone. The calibration is made on a steady level and does not see them.
+
+Every figure comes from the nominal run of the model bench at the same corner. A deck of the driver's blocks (benches/driver.sp) measures the string's current at the operating point and the Thevenin impedance of tap 32 from an .ac probe, with the reference buffers' 100 Ohm and the references trimmed as in the gamma bench, the decoder path's resistance at each level from 1 uA drawn through it, R2 copied from the core's netlist with 1 uA through it, and the buffer's settling from full steps at PH1 rising on a column with the 20 kOhm source. CH and the plate wiring are the model's own. Tap 32 is the string's worst tap and is used at every level. Each level is taken after the largest step into it (1.3 V after a fall from 2.4 V, 2.4 V after a rise from 1.3 V, 1.85 V after a rise from 1.3 V). The printed tap_term_mv is the worst level with a full 1.1 V rise. The deck takes about 40 s, and the nominal run took 6 min 13 s at typical with one other simulation beside it.
+
+.. list-table:: Model bench, nominal run, typical, extracted core with the other blocks as schematics
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - tap 32 Thevenin impedance
+     - 309.5 Ohm
+   * - string current
+     - 1.059 mA
+   * - decoder path at 1.3 / 1.85 / 2.4 V
+     - 7.26 / 9.00 / 12.62 kOhm
+   * - R2
+     - 252.7 kOhm
+   * - buffer within 1% of a full step
+     - 3.05 us
+   * - time constant, worst level
+     - 0.723 us
+   * - a column's current into VIN at the end of phase two
+     - 90.5 pA
+   * - tap deviation, worst level
+     - 8.3 uV
+   * - tap term, worst level, full 1.1 V rise (tap_term_mv)
+     - 0.070 mV
+   * - driver's mean trimmed residual, worst level (column_mean_trimmed_mv)
+     - 0.529 mV, against 0.458 mV without the tap term
+
+The spread is unchanged: column_sigma_mv stays 0.377 mV. The term is small because the buffer settles within 3.05 us and leaves 6.85 us, 9.5 time constants, for CH.
+
+Supply current of the driver
+----------------------------
+
+The driver's VDD current is counted from block figures of the same nominal run. A full update writes 256 lines of 20 us once a second, and the driver rests in standby for the rest of the second. The driver that is always on stays in the writing state all second, string included, because its columns keep driving their lines from the taps.
+
+.. list-table:: Model bench, nominal run, typical, extracted core with the other blocks as schematics
+   :header-rows: 1
+
+   * - part
+     - writing
+     - standby
+   * - 256 columns
+     - 3133 uA (12.24 uA each)
+     - 576 nA (2.25 nA each)
+   * - 256 bias sources
+     - 257 uA (1.006 uA each)
+     - 4.3 nA
+   * - gamma string
+     - 1059 uA
+     - off
+   * - bias master
+     - 4.02 uA
+     - 0.05 nA
+   * - both phase buffers
+     - 6.40 uA
+     - 0.19 nA
+   * - driver
+     - 4460 uA (driver_always_on_ua)
+     - 580 nA (driver_standby_na)
+
+With one update a second the driver draws 23.4 uA on average (driver_update_ua), of which 22.8 uA is the 5.12 ms of writing, against 4.46 mA always on. The column bench's iq_ua, 13.7 uA in the release run, is measured on the whole column in the last line of its own run. The 1.5 uA between the two was not traced, and at 13.7 uA a column the update figure would be 25.3 uA.
+
+The parts are taken as follows.
+
+* Column: the core, trim DAC (code 16, TRIM_ON high), comparator (off) and the ten level-up shifters on the column's own VDD source, averaged over one line at 1.85 V with no level step, four phase edges included. The logic, its standard-cell buffers and the two level-down shifters run from VDDD and are left out, as is every VDDD current. The logic's own current at a 50 kHz clock is below 10 nA.
+* Bias: each column's 1 uA comes from VDD through its own isabo_bias_tap on the master's line. One source is simulated and counted 256 times, because the line carries no DC current.
+* String: the current of the 1.04 kOhm string between the references at the operating point. The reference buffers, the 1 uA reference into the master and the timing generator are not designed here and are left out. If the reference keeps flowing from VDD through standby, it adds 1 uA to both figures.
+* Phase buffers: both isabo_phase_driver with their 10.24 mm lines and a lumped load of 68 fF a column on PH1 and 63 fF on PH2 (the phase bench's charges at typical on the extracted core), averaged over the same line.
+* Standby: 60 to 100 us after STBY, as the standby bench reads it, with the phases stopped low, the master and all sources in standby and the string off, because the driver switches its references off.
+
+A uniform image draws no current to move the data lines. Every full rising step of a line takes 22 pC from VDD (20 pF of line), so an image that alternates 1.3 and 2.4 V on every line adds about 0.55 uA a column while writing, 141 uA for the driver, or 0.7 uA to the update figure.
+
+First-stage output floats in standby
+------------------------------------
+
+An operating point of the column in standby (STBYH high, phases low, bias off) draws 7 to 9 uA, against 2.25 nA measured 60 to 100 us after entering standby in a transient. At DC the first-stage output (TRIMB) sits near 1.0 V. M7 and M9 then conduct, and current flows from VDD through the diode M14, through M9 backwards into the header's node VDDS, through M7 into the diode M13, and through the mirrors M15 and M17 into the clamps on GC and GD (2.4 to 2.6 uA in each path, core schematic alone, typical, nominal devices). None of these paths passes the header, which carries 0.14 pA.
+
+TRIMB is high-impedance in standby, and its level is set by leakage of a few femtoamperes. At DC, rshunt (1 pA/V at every node) outweighs the devices' own leakage. With rshunt at 1e11, 1e12 and 1e13 Ohm the operating point put TRIMB at 1.08, 1.04 and 0.99 V and drew 6.6, 7.4 and 8.4 uA, and at 1e15 Ohm only the transient operating point converged, with TRIMB at 3.07 V and 0.6 nA (core schematic alone, typical, outside the project). The standby bench reads its current within 135 us of entering standby, which at femtoampere currents on several picofarads is far too short for TRIMB to leave its active level (an estimate, not simulated). A standby of most of a second, as in a display updated once a second, gives it time to drift, and the direction is set by leakage that the kit models only roughly. A defined level on TRIMB, or on GA and GB, in standby is needed to make the standby current a property of the design. The model bench prints the DC figure as column_standby_dc_ua and the update figure with it as driver_update_dc_ua. The driver's figures above use the transient figure.
+
+Trim bits and the phase-line taps shared names
+----------------------------------------------
+
+In the first driver deck the taps of the PH2 line were named b1 to b8, and ngspice's node names ignore case, so B1 to B4 of the trim DAC were tied to the PH2 line. The column drew 75 uA, because the level-up shifter for B4 fought the line. The line taps are now named one1 to one8 and two1 to two8.
+
+Phase-two operating point fell back on a transient one
+------------------------------------------------------
+
+An operating point with PH2 held high, which read VIN's current in phase two, failed gmin and source stepping and finished as a transient operating point, which voids the run. The current is now read as the mean of VIN's current over the last 4.8 us of the first line's phase two in the transient.
+
+The model's spread beside the slice
+-----------------------------------
+
+scripts/slice_record.py prints the model's untrimmed sigma at 1.85 V over 256 columns (column_sigma_static_mid_mv, the mismatch of the block figures alone, and column_sigma_untrimmed_mid_mv, with the noise estimates of each line) beside the slice's column_spread_mv over its eight columns, with the number of columns behind each. A sign-off run's spec/values.csv holds only the rows, and no row reads these figures, so the script checks that values.csv is well formed and reads the figures from the lines each bench printed in the same run (spec/model/typical/command.log and spec/slice/typical/command.log). A missing or garbled file, figure or column list stops it with a message and a non-zero exit. Without mismatch the slice's eight columns are alike, so the comparison with the model's mismatch needs a slice run with seeds (spec/slice/typical_sample_N, chosen with --slice-where).
