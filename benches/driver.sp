@@ -22,7 +22,8 @@ rph1 ph1s PH1 1k
 vph2 ph2s 0 pwl(0 0 1 0)
 rph2 ph2s PH2 1k
 vlvl lvl 0 pwl(0 1.85 1 1.85)
-xrsrc lvl VIN 0 rppd w=0.5u l=38u
+xrsrc lvl VINR 0 rppd w=0.5u l=38u
+vsense VINR VIN 0
 
 xcore VDD 0 VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN STBYH isabo_core
 xdac VDD 0 VBN PH2 TRIM_ON H B0 B1 B2 B3 B4 TRIMA TRIMB isabo_trim_dac
@@ -204,12 +205,12 @@ alter @vdrive1[pwl] = [ 0 $&supply 9.9u $&supply 9.91u 0 20u 0 20.01u $&supply 2
 alter @vdrive2[pwl] = [ 0 0 10u 0 10.01u $&supply 19.9u $&supply 19.91u 0 30u 0 30.01u $&supply 39.9u $&supply 39.91u 0 50u 0 50.01u $&supply 59.9u $&supply 59.91u 0 70u 0 70.01u $&supply 79.9u $&supply 79.91u 0 ]
 alter @vstby[pwl] = [ 0 0 79.5u 0 79.51u $&logic ]
 option reltol=1e-4 vntol=1e-6
-save v(OUT) i(vcolumn) i(vdriver) i(vmaster) i(vtap) i(vlvl)
+save v(OUT) i(vcolumn) i(vdriver) i(vmaster) i(vtap) i(vsense)
 tran 50n 180u 0 0.5u
 
 * the first line and its four phase edges, from just after its phase-one start
 meas tran column avg i(vcolumn) from=0.1u to=20.1u
-meas tran input avg i(vlvl) from=15u to=19.8u
+meas tran input avg i(vsense) from=15u to=19.8u
 meas tran buffers avg i(vdriver) from=0.1u to=20.1u
 
 * standby currents 60 to 100 us after STBY, as the standby bench reads them
@@ -223,7 +224,6 @@ let column_off = -column_off
 let buffers_off = -buffers_off
 let master_off = -master_off
 let source_off = -source_off
-let input = -input
 echo "char active $&column $&buffers"
 echo "char input $&input"
 echo "char standby $&column_off $&master_off $&source_off $&buffers_off"

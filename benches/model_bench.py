@@ -517,21 +517,37 @@ def driver_blocks(log, table):
     if min(blocks["path"].values()) <= 0:
         raise measure.MeasureError(f"decoder path {blocks['path']} Ohm is not positive at every level")
     time, out = measure.signal(table, "time"), measure.signal(table, "out")
-    blocks["settle"] = max(measure.settle_to_final(time, out, start, end, SETTLED_SHARE * abs(size))
-                           for start, end, size in BUFFER_STEPS)
-    if blocks["settle"] >= model.PHASE_TIME:
-        raise measure.MeasureError(f"the buffer settles {blocks['settle']:g} s after the step, not within phase one")
+    blocks["responses"], settles = [], []
+    for start, end, size in BUFFER_STEPS:
+        settle = measure.settle_to_final(time, out, start, end, SETTLED_SHARE * abs(size))
+        inside = (time >= start) & (time <= start + settle)
+        if inside.sum() < 2:
+            raise measure.MeasureError(f"no samples of the step at {start:g} s")
+        blocks["responses"].append((time[inside] - start, out[inside]))
+        settles.append(settle)
+    blocks["settle"] = max(settles)
     return blocks
+
+
+def tap_delays(column, blocks):
+    """Time constant of the tap network and the buffer's delay in it at each level (s)."""
+    found = {}
+    for level in LEVELS:
+        constant = model.tap_time_constant(column.hold_capacitance, column.plate_capacitance, blocks["r2"],
+                                           blocks["path"][level], blocks["tap"], DRIVER_COLUMNS)
+        delay = max(model.buffer_delay(times, outputs, constant) for times, outputs in blocks["responses"])
+        found[level] = (constant, delay)
+    return found
 
 
 def tap_terms(column, blocks, steps):
     """Error that the shared tap adds at each level after the given steps (V)."""
-    time = model.PHASE_TIME - blocks["settle"]
+    delays = tap_delays(column, blocks)
     terms = {}
     for level, step in steps.items():
         path = blocks["path"][level]
         terms[level] = (model.tap_settling_term(step, column.hold_capacitance, column.plate_capacitance, blocks["r2"],
-                                                path, blocks["tap"], DRIVER_COLUMNS, time)
+                                                path, blocks["tap"], DRIVER_COLUMNS, delays[level][1])
                         + model.tap_deviation_term(blocks["input"], path, blocks["tap"], DRIVER_COLUMNS))
     return terms
 
@@ -540,11 +556,11 @@ def tap_figures(column, blocks):
     full = tap_terms(column, blocks, {level: FULL_STEP for level in LEVELS})
     deviation = [model.tap_deviation_term(blocks["input"], blocks["path"][level], blocks["tap"], DRIVER_COLUMNS)
                  for level in LEVELS]
-    constants = [model.tap_time_constant(column.hold_capacitance, column.plate_capacitance, blocks["r2"],
-                                         blocks["path"][level], blocks["tap"], DRIVER_COLUMNS) for level in LEVELS]
+    delays = tap_delays(column, blocks)
     figures = {"tap_term_mv": 1e3 * max(abs(value) for value in full.values()),
                "tap_deviation_uv": 1e6 * max(abs(value) for value in deviation),
-               "tap_time_constant_us": 1e6 * max(constants),
+               "tap_time_constant_us": 1e6 * max(constant for constant, _ in delays.values()),
+               "buffer_delay_us": 1e6 * max(delay for _, delay in delays.values()),
                "buffer_settle_us": 1e6 * blocks["settle"],
                "tap_ohm": blocks["tap"],
                "string_ma": 1e3 * blocks["string"],

@@ -88,25 +88,47 @@ def droop_charge(leakage, time):
 
 # a gamma tap shared by the driver's columns
 #
-# In a uniform image every column changes level at once, so CH charges in phase one
-# through R2, the column's decoder path and the tap's Thevenin impedance times the
-# number of columns. The buffer follows VIN, which still carries the source's drop
-# when T1 opens, so only R2's share of the charging left then is stored on CH.
+# In a uniform image every column changes level at once, so in phase one plate B
+# relaxes towards VIN through R2, the column's decoder path and the tap's Thevenin
+# impedance times the number of columns, with the time constant tau below. INN
+# follows OUT and pushes plate B through CH, so a move of OUT at t leaves
+# exp(-(T - t)/tau) of itself on CH at T1's opening T, and the buffer's step response
+# acts as one step at its delay. The buffer follows VIN, which still carries the
+# source's drop when T1 opens, so only R2's share of what is left is stored on CH.
 
 def tap_time_constant(hold, plate, r2, path, tap, columns):
-    """Time constant of CH's charging through R2, the path and the shared tap (s)."""
+    """Time constant of plate B's relaxation through R2, the path and the shared tap (s)."""
     if hold <= 0 or plate < 0 or r2 <= 0 or path < 0 or tap < 0 or columns < 1:
         raise ModelError(f"tap network CH {hold!r} F, plate {plate!r} F, R2 {r2!r}, path {path!r}, "
                          f"tap {tap!r} Ohm, {columns!r} columns")
     return (r2 + path + columns * tap) * (hold + plate)
 
 
-def tap_settling_term(step, hold, plate, r2, path, tap, columns, time):
-    """Output error from CH's charging left `time` after the buffer has settled a level step."""
-    if time < 0:
-        raise ModelError(f"time {time!r} s before T1 opens is negative")
-    total = r2 + path + columns * tap
-    return -step * math.exp(-time / tap_time_constant(hold, plate, r2, path, tap, columns)) * r2 / total
+def buffer_delay(times, outputs, time_constant):
+    """Delay of a step response as plate B's relaxation weighs it (s).
+
+    times run from the level step, and outputs is OUT up to where it has settled. The
+    delay is the time of the single step that leaves as much on CH.
+    """
+    times, outputs = np.asarray(times, dtype=float), np.asarray(outputs, dtype=float)
+    if time_constant <= 0 or len(times) < 2 or len(times) != len(outputs) or np.any(np.diff(times) <= 0):
+        raise ModelError(f"{len(times)} samples of a step response, time constant {time_constant!r} s")
+    if outputs[-1] == outputs[0]:
+        raise ModelError("the step response does not move")
+    moves = np.diff(outputs)
+    weighted = np.sum(np.exp((times[1:] + times[:-1]) / 2 / time_constant) * moves) / (outputs[-1] - outputs[0])
+    if not np.isfinite(weighted) or weighted <= 0:
+        raise ModelError(f"the step response weighs {weighted:g}, not a delay")
+    return time_constant * math.log(weighted)
+
+
+def tap_settling_term(step, hold, plate, r2, path, tap, columns, delay, phase=PHASE_TIME):
+    """Output error when T1 opens `phase` after a level step that OUT follows after `delay`."""
+    if not 0 <= delay <= phase:
+        raise ModelError(f"buffer delay {delay!r} s lies outside the {phase!r} s phase")
+    time_constant = tap_time_constant(hold, plate, r2, path, tap, columns)
+    left = step * (math.exp(-phase / time_constant) - hold / (hold + plate) * math.exp(-(phase - delay) / time_constant))
+    return -left * r2 / (r2 + path + columns * tap)
 
 
 def tap_deviation_term(current, path, tap, columns):

@@ -24,33 +24,61 @@ RECORD = CASES / "slice_record"
 
 # the shared tap's term
 
-def test_tap_term_at_the_step_is_the_step_in_r2_share():
-    # with nothing settled, the error stored on CH is R2's share of the step
-    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 0.0, 0.0, 256, 0.0) == pytest.approx(-1.1)
-    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 250e3, 0.0, 256, 0.0) == pytest.approx(-0.55)
+def test_a_buffer_that_follows_at_once_leaves_nothing_without_plate_wiring():
+    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 9e3, 310, 256, 0.0) == 0.0
+    # with plate wiring, plate B does not follow INN in full and relaxes from there
+    term = model.tap_settling_term(1.1, 1.9e-12, 0.1e-12, 250e3, 150e3, 100e3 / 256, 256, 0.0, phase=1e-6)
+    assert term == pytest.approx(-1.1 * 0.05 * math.exp(-1) * 0.5, rel=1e-9)
+
+
+def test_a_buffer_that_follows_at_t1_opening_leaves_the_step_in_r2_share():
+    # OUT moves just as T1 opens, long after plate B has reached the old level's step
+    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 0.0, 0.0, 256, 50e-6, phase=50e-6) == pytest.approx(1.1)
+    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 250e3, 0.0, 256, 50e-6, phase=50e-6) == pytest.approx(0.55)
     # 256 columns on a tap of R2/256 take the same share as a path of R2
-    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 0.0, 250e3 / 256, 256, 0.0) == pytest.approx(-0.55)
-    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 0.0, 250e3 / 256, 128, 0.0) == pytest.approx(-1.1 / 1.5)
+    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 0.0, 250e3 / 256, 256, 50e-6,
+                                   phase=50e-6) == pytest.approx(0.55)
+    assert model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 0.0, 250e3 / 256, 128, 50e-6,
+                                   phase=50e-6) == pytest.approx(1.1 / 1.5)
 
 
 def test_tap_term_decays_with_its_time_constant():
     # (250k + 250k) x (1.9 pF + 0.1 pF) = 1 us
     assert model.tap_time_constant(1.9e-12, 0.1e-12, 250e3, 150e3, 100e3 / 256, 256) == pytest.approx(1e-6)
-    term = model.tap_settling_term(1.1, 1.9e-12, 0.1e-12, 250e3, 150e3, 100e3 / 256, 256, 2e-6)
-    assert term == pytest.approx(-0.55 * math.exp(-2), rel=1e-9)
+    term = model.tap_settling_term(1.1, 1.9e-12, 0.1e-12, 250e3, 150e3, 100e3 / 256, 256, 1.9e-6)
+    assert term == pytest.approx(-0.55 * (math.exp(-9.9) - 0.95 * math.exp(-8)), rel=1e-9)
 
 
 def test_tap_term_doubles_with_the_step_and_follows_its_sign():
-    one = model.tap_settling_term(0.55, 2e-12, 60e-15, 250e3, 9e3, 310, 256, 6.9e-6)
-    assert model.tap_settling_term(1.1, 2e-12, 60e-15, 250e3, 9e3, 310, 256, 6.9e-6) == pytest.approx(2 * one)
-    assert model.tap_settling_term(-0.55, 2e-12, 60e-15, 250e3, 9e3, 310, 256, 6.9e-6) == pytest.approx(-one)
-    assert one < 0
+    one = model.tap_settling_term(0.55, 2e-12, 60e-15, 250e3, 9e3, 310, 256, 1.2e-6)
+    assert model.tap_settling_term(1.1, 2e-12, 60e-15, 250e3, 9e3, 310, 256, 1.2e-6) == pytest.approx(2 * one)
+    assert model.tap_settling_term(-0.55, 2e-12, 60e-15, 250e3, 9e3, 310, 256, 1.2e-6) == pytest.approx(-one)
+    # plate B overshoots the new level behind a late OUT, so a rise leaves OUT high
+    assert one > 0
 
 
 def test_no_tap_and_a_settled_step_leave_nothing():
-    assert abs(model.tap_settling_term(1.1, 2e-12, 0.0, 250e3, 0.0, 0.0, 256, 50e-6)) < 1e-15
+    assert abs(model.tap_settling_term(1.1, 2e-12, 60e-15, 250e3, 0.0, 0.0, 256, 1e-6, phase=50e-6)) < 1e-15
     assert model.tap_deviation_term(0.0, 9e3, 310, 256) == 0.0
     assert model.tap_deviation_term(1e-10, 0.0, 0.0, 256) == 0.0
+
+
+def test_buffer_delay_of_a_step_and_of_a_ramp():
+    times = np.linspace(0, 3e-6, 3001)
+    step = np.where(times < 2e-6, 0.0, 1.1)
+    assert model.buffer_delay(times, step, 0.7e-6) == pytest.approx(2e-6, abs=1e-9)
+    assert model.buffer_delay(times, -step, 0.7e-6) == pytest.approx(2e-6, abs=1e-9)
+    # a ramp over 1 us weighs as tau ln((tau / 1 us) (exp(1 us / tau) - 1))
+    ramp = 1.1 * np.clip(times / 1e-6, 0, 1)
+    assert model.buffer_delay(times, ramp, 0.5e-6) == pytest.approx(0.5e-6 * math.log(0.5 * (math.e ** 2 - 1)),
+                                                                    rel=1e-4)
+
+
+@pytest.mark.parametrize("times, outputs", [([0.0, 1e-6, 0.5e-6], [0.0, 0.5, 1.0]), ([0.0, 1e-6], [1.0, 1.0]),
+                                            ([0.0], [1.0]), ([0.0, 1e-6, 2e-6], [0.0, 1.0])])
+def test_a_garbled_step_response_fails(times, outputs):
+    with pytest.raises(model.ModelError):
+        model.buffer_delay(times, outputs, 0.7e-6)
 
 
 def test_tap_deviation_grows_with_the_columns():
@@ -63,7 +91,8 @@ def test_tap_deviation_grows_with_the_columns():
                                        (1.1, 2e-12, 0.0, 0.0, 0.0, 300, 256, 1e-6),
                                        (1.1, 2e-12, 0.0, 250e3, -1.0, 300, 256, 1e-6),
                                        (1.1, 2e-12, 0.0, 250e3, 0.0, 300, 0, 1e-6),
-                                       (1.1, 2e-12, 0.0, 250e3, 0.0, 300, 256, -1e-6)])
+                                       (1.1, 2e-12, 0.0, 250e3, 0.0, 300, 256, -1e-6),
+                                       (1.1, 2e-12, 0.0, 250e3, 0.0, 300, 256, 10e-6)])
 def test_a_tap_network_out_of_range_fails(arguments):
     with pytest.raises(model.ModelError):
         model.tap_settling_term(*arguments)
@@ -157,19 +186,29 @@ def test_a_buffer_that_never_settles_fails():
         model_bench.driver_blocks((CASES / "driver_log.txt").read_text(), table)
 
 
+def exponential_delay(constant, response=0.5e-6):
+    """Delay of an exponential response up to its 1% point, weighed by exp(t / constant)."""
+    rate = 1 / constant - 1 / response
+    end = math.log(100) * response
+    return constant * math.log((math.exp(end * rate) - 1) / rate / response / 0.99)
+
+
 def test_tap_terms_from_the_blocks():
     found = blocks()
     nominal = column(hold_capacitance=2.0e-12, plate_capacitance=0.1e-12)
-    time = model.PHASE_TIME - found["settle"]
-    constant = (found["r2"] + found["path"][2.4] + 256 * found["tap"]) * 2.1e-12
-    share = found["r2"] / (found["r2"] + found["path"][2.4] + 256 * found["tap"])
+    total = {level: found["r2"] + found["path"][level] + 256 * found["tap"] for level in model.LEVELS}
+    constant = total[2.4] * 2.1e-12
+    delay = exponential_delay(constant)
+    left = 1.1 * (math.exp(-model.PHASE_TIME / constant) - 2 / 2.1 * math.exp(-(model.PHASE_TIME - delay) / constant))
     deviation = -(found["path"][2.4] + 256 * found["tap"]) * found["input"]
     terms = model_bench.tap_terms(nominal, found, model_bench.DRIVER_STEPS)
-    assert terms[2.4] == pytest.approx(-1.1 * math.exp(-time / constant) * share + deviation, rel=1e-9)
-    assert terms[1.3] > 0 > terms[2.4]
+    assert terms[2.4] == pytest.approx(-left * found["r2"] / total[2.4] + deviation, rel=2e-3)
     figures = model_bench.tap_figures(nominal, found)
-    assert figures["tap_term_mv"] == pytest.approx(1e3 * abs(terms[2.4]), rel=1e-9)
     assert figures["tap_time_constant_us"] == pytest.approx(1e6 * constant, rel=1e-9)
+    worst = max(exponential_delay(value * 2.1e-12) for value in total.values())
+    assert figures["buffer_delay_us"] == pytest.approx(1e6 * worst, rel=2e-3)
+    full = model_bench.tap_terms(nominal, found, {level: 1.1 for level in model.LEVELS})
+    assert figures["tap_term_mv"] == pytest.approx(1e3 * max(abs(value) for value in full.values()))
 
 
 def test_driver_currents_from_the_blocks():
