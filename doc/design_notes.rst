@@ -530,41 +530,69 @@ The benches first built their error count over several lines, each adding to the
 Shared tap in the driver's prediction
 -------------------------------------
 
-In a uniform image all 256 columns change level together, so in phase one each column charges CH through R2, its decoder path and 256 times the Thevenin impedance of its tap. The buffer follows VIN, which still carries the source's drop when T1 opens, so R2's share of what is left of the charging is stored on CH and returns in phase two. With the step made at PH1 rising and T1 opening 9.9 us later, the model takes::
+In a uniform image all 256 columns change level together. In phase one plate B then relaxes towards VIN through R2, the column's decoder path and 256 times the Thevenin impedance of its tap, while INN follows OUT and pushes plate B through CH. With a level step made at PH1 rising and T1 opening T = 9.9 us later, the charge left on CH is::
 
-    e = -step x exp(-(9.9 us - t_b) / tau) x R2 / (R2 + R_path + 256 R_tap),   tau = (R2 + R_path + 256 R_tap) x (CH + C_plate)
+    e = step x (exp(-T / tau) - CH / (CH + C_plate) x exp(-(T - t_b) / tau)),   tau = (R2 + R_path + 256 R_tap) x (CH + C_plate)
 
-where t_b is the time the buffer takes to bring OUT within 1% of a full 1.1 V step of its final value, in either direction. A column's current into VIN at the end of phase two, drawn by all 256 columns through the tap, moves VIN by -(R_path + 256 R_tap) times that current, which adds directly. Both parts are common to all columns, so they move the driver's mean and leave its spread alone. The calibration is made on a steady level and does not see them.
+where t_b is the buffer's delay, the time of the single step of OUT that leaves as much on CH as its real response: t_b = tau ln(sum of exp(t / tau) dOUT / step), taken over the response from the step until OUT stays within 1% of its final value, the worse of a full rise and a full fall. The buffer follows VIN, which still carries the source's drop when T1 opens, so the output error in phase two is -e x R2 / (R2 + R_path + 256 R_tap). A late buffer leaves plate B past the new level, so a rise leaves the output high. A column's current into VIN at the end of phase two, drawn by all 256 columns through the tap, moves VIN by -(R_path + 256 R_tap) times that current, which adds directly. Both parts are common to all columns, so they move the driver's mean and leave its spread alone. The calibration is made on a steady level and does not see them.
 
-Every figure comes from the nominal run of the model bench at the same corner. A deck of the driver's blocks (benches/driver.sp) measures the string's current at the operating point and the Thevenin impedance of tap 32 from an .ac probe, with the reference buffers' 100 Ohm and the references trimmed as in the gamma bench, the decoder path's resistance at each level from 1 uA drawn through it, R2 copied from the core's netlist with 1 uA through it, and the buffer's settling from full steps at PH1 rising on a column with the 20 kOhm source. CH and the plate wiring are the model's own. Tap 32 is the string's worst tap and is used at every level. Each level is taken after the largest step into it (1.3 V after a fall from 2.4 V, 2.4 V after a rise from 1.3 V, 1.85 V after a rise from 1.3 V). The printed tap_term_mv is the worst level with a full 1.1 V rise. The deck takes about 40 s, and the nominal run took 6 min 13 s at typical with one other simulation beside it.
+The first version of this term took t_b as the whole time to the 1% band (3.05 us at typical), which gave 0.070 mV at typical and 0.47 mV at slow_cold for a full rise (model bench, nominal run). The gamma bench, whose column on the shared tap differs from the same column on its own 20 kOhm by 0.41 uV at typical (steps of 0.55 V, schematic core), showed that this overstates the term by far, because most of OUT's motion is over well before the band is reached. The delay weighed by exp(t / tau) is 1.2 us at typical.
 
-.. list-table:: Model bench, nominal run, typical, extracted core with the other blocks as schematics
+Every figure comes from the nominal run of the model bench at the same corner. A deck of the driver's blocks (benches/driver.sp) measures the string's current at the operating point and the Thevenin impedance of tap 32 from an .ac probe, with the reference buffers' 100 Ohm and the references trimmed as in the gamma bench, the decoder path's resistance at each level from 1 uA drawn through it, R2 copied from the core's netlist with 1 uA through it, and the buffer's settling from full steps at PH1 rising on a column with the 20 kOhm source. CH and the plate wiring are the model's own. Tap 32 is the string's worst tap and is used at every level. Each level is taken after the largest step into it (1.3 V after a fall from 2.4 V, 2.4 V after a rise from 1.3 V, 1.85 V after a rise from 1.3 V). The printed tap_term_mv is the worst level with a full 1.1 V rise.
+
+.. list-table:: Model bench, nominal runs, extracted core with the other blocks as schematics
    :header-rows: 1
 
    * - figure
-     - value
-   * - tap 32 Thevenin impedance
-     - 309.5 Ohm
-   * - string current
-     - 1.059 mA
-   * - decoder path at 1.3 / 1.85 / 2.4 V
-     - 7.26 / 9.00 / 12.62 kOhm
-   * - R2
-     - 252.7 kOhm
-   * - buffer within 1% of a full step
-     - 3.05 us
-   * - time constant, worst level
-     - 0.723 us
-   * - a column's current into VIN at the end of phase two
-     - 90.5 pA
-   * - tap deviation, worst level
-     - 8.3 uV
-   * - tap term, worst level, full 1.1 V rise (tap_term_mv)
-     - 0.070 mV
-   * - driver's mean trimmed residual, worst level (column_mean_trimmed_mv)
-     - 0.529 mV, against 0.458 mV without the tap term
+     - typical
+     - slow_cold
+     - fast_hot
+   * - tap 32 Thevenin impedance (Ohm)
+     - 309.5
+     - 335.1
+     - 283.8
+   * - string current (mA)
+     - 1.059
+     - 0.978
+     - 1.154
+   * - decoder path at 1.3 / 1.85 / 2.4 V (kOhm)
+     - 7.26 / 9.00 / 12.62
+     - 8.26 / 15.16 / 12.77
+     - 7.01 / 7.59 / 9.31
+   * - R2 (kOhm)
+     - 252.7
+     - 275.9
+     - 230.0
+   * - buffer within 1% of a full step (us)
+     - 3.05
+     - 3.44
+     - 2.76
+   * - buffer delay, worst level (us)
+     - 1.23
+     - 1.33
+     - 1.11
+   * - time constant, worst level (us)
+     - 0.723
+     - 0.866
+     - 0.593
+   * - a column's current into VIN at the end of phase two (pA)
+     - 85.0
+     - 85.0
+     - 83.8
+   * - tap deviation, worst level (uV)
+     - 7.8
+     - 8.6
+     - 6.9
+   * - tap term, worst level, full 1.1 V rise, tap_term_mv (mV)
+     - 0.0040
+     - 0.0223
+     - 0.0066
+   * - driver's mean trimmed residual, worst level, column_mean_trimmed_mv (mV)
+     - 0.462
+     - 0.264
+     - 0.527
 
-The spread is unchanged: column_sigma_mv stays 0.377 mV. The term is small because the buffer settles within 3.05 us and leaves 6.85 us, 9.5 time constants, for CH.
+The runs were `signoff sim signoff/isabo.toml model --corner CORNER --samples 0`. At typical the mean trimmed residual was 0.458 mV without the tap term, and the spread is unchanged (column_sigma_mv 0.377 mV). The current into VIN includes rshunt's 1 pA/V on each node of R2's extracted chain, so the deviation is an upper estimate. The driver deck takes about 40 s, and the nominal run took 6 min 2 s at typical with one other simulation beside it.
 
 Supply current of the driver
 ----------------------------
@@ -598,6 +626,42 @@ The driver's VDD current is counted from block figures of the same nominal run. 
 
 With one update a second the driver draws 23.4 uA on average (driver_update_ua), of which 22.8 uA is the 5.12 ms of writing, against 4.46 mA always on. The column bench's iq_ua, 13.7 uA in the release run, is measured on the whole column in the last line of its own run. The 1.5 uA between the two was not traced, and at 13.7 uA a column the update figure would be 25.3 uA.
 
+.. list-table:: Model bench, nominal runs, extracted core with the other blocks as schematics
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - one update a second, driver_update_ua (uA)
+     - 23.4
+     - 22.0
+     - 25.9
+   * - always on, driver_always_on_ua (mA)
+     - 4.46
+     - 4.19
+     - 4.71
+   * - standby, driver_standby_na (nA)
+     - 580
+     - 511
+     - 1768
+   * - a column writing, column_active_ua (uA)
+     - 12.24
+     - 11.51
+     - 12.85
+   * - a column in standby, column_standby_na (nA)
+     - 2.25
+     - 1.98
+     - 6.86
+   * - a column in standby at DC, column_standby_dc_ua (uA)
+     - 8.96
+     - 2.72
+     - 15.4
+   * - one update a second with the DC standby, driver_update_dc_ua (uA)
+     - 2304
+     - 713
+     - 3959
+
 The parts are taken as follows.
 
 * Column: the core, trim DAC (code 16, TRIM_ON high), comparator (off) and the ten level-up shifters on the column's own VDD source, averaged over one line at 1.85 V with no level step, four phase edges included. The logic, its standard-cell buffers and the two level-down shifters run from VDDD and are left out, as is every VDDD current. The logic's own current at a 50 kHz clock is below 10 nA.
@@ -611,9 +675,9 @@ A uniform image draws no current to move the data lines. Every full rising step 
 First-stage output floats in standby
 ------------------------------------
 
-An operating point of the column in standby (STBYH high, phases low, bias off) draws 7 to 9 uA, against 2.25 nA measured 60 to 100 us after entering standby in a transient. At DC the first-stage output (TRIMB) sits near 1.0 V. M7 and M9 then conduct, and current flows from VDD through the diode M14, through M9 backwards into the header's node VDDS, through M7 into the diode M13, and through the mirrors M15 and M17 into the clamps on GC and GD (2.4 to 2.6 uA in each path, core schematic alone, typical, nominal devices). None of these paths passes the header, which carries 0.14 pA.
+An operating point of the column in standby (STBYH high, phases low, bias off) draws 8.96 uA at typical, 2.72 uA at slow_cold and 15.4 uA at fast_hot (column_standby_dc_ua), against 2.25, 1.98 and 6.86 nA measured 60 to 100 us after entering standby in a transient (model bench, nominal runs). On the core's schematic alone at typical, the first-stage output (TRIMB) sits near 1.0 V. M7 and M9 then conduct, and current flows from VDD through the diode M14, through M9 backwards into the header's node VDDS, through M7 into the diode M13, and through the mirrors M15 and M17 into the clamps on GC and GD (2.4 to 2.6 uA in each path, core schematic alone, typical, nominal devices). None of these paths passes the header, which carries 0.14 pA.
 
-TRIMB is high-impedance in standby, and its level is set by leakage of a few femtoamperes. At DC, rshunt (1 pA/V at every node) outweighs the devices' own leakage. With rshunt at 1e11, 1e12 and 1e13 Ohm the operating point put TRIMB at 1.08, 1.04 and 0.99 V and drew 6.6, 7.4 and 8.4 uA, and at 1e15 Ohm only the transient operating point converged, with TRIMB at 3.07 V and 0.6 nA (core schematic alone, typical, outside the project). The standby bench reads its current within 135 us of entering standby, which at femtoampere currents on several picofarads is far too short for TRIMB to leave its active level (an estimate, not simulated). A standby of most of a second, as in a display updated once a second, gives it time to drift, and the direction is set by leakage that the kit models only roughly. A defined level on TRIMB, or on GA and GB, in standby is needed to make the standby current a property of the design. The model bench prints the DC figure as column_standby_dc_ua and the update figure with it as driver_update_dc_ua. The driver's figures above use the transient figure.
+TRIMB is high-impedance in standby, so at DC its level is set by leakage alone, and rshunt (1 pA/V at every node) is part of that leakage. With rshunt at 1e11, 1e12 and 1e13 Ohm the operating point put TRIMB at 1.08, 1.04 and 0.99 V and drew 6.6, 7.4 and 8.4 uA, and at 1e15 Ohm only the transient operating point converged, with TRIMB at 3.07 V and 0.6 nA (core schematic alone, typical, outside the project). The standby bench reads its current within 135 us of entering standby, which at sub-picoampere currents on several picofarads is far too short for TRIMB to leave its active level (an estimate, not simulated). A standby of most of a second, as in a display updated once a second, gives it time to drift, and the direction is set by leakage that the kit models only roughly. A defined level on TRIMB, or on GA and GB, in standby is needed to make the standby current a property of the design. The model bench prints the DC figure as column_standby_dc_ua and the update figure with it as driver_update_dc_ua. The driver's figures above use the transient figure.
 
 Trim bits and the phase-line taps shared names
 ----------------------------------------------
@@ -623,7 +687,7 @@ In the first driver deck the taps of the PH2 line were named b1 to b8, and ngspi
 Phase-two operating point fell back on a transient one
 ------------------------------------------------------
 
-An operating point with PH2 held high, which read VIN's current in phase two, failed gmin and source stepping and finished as a transient operating point, which voids the run. The current is now read as the mean of VIN's current over the last 4.8 us of the first line's phase two in the transient.
+An operating point with PH2 held high, which read VIN's current in phase two, failed gmin and source stepping and finished as a transient operating point, which voids the run. The current is now read in the transient, through a zero-volt source in VIN's lead, as its mean over the last 4.8 us of the first line's phase two. Read at the level's source instead, it also held the source resistor's own leakage, which never reaches VIN (90.5 pA there against 85.0 pA in VIN's lead, typical).
 
 The model's spread beside the slice
 -----------------------------------
