@@ -747,6 +747,8 @@ An operating point of the column in standby (STBYH high, phases low, bias off) d
 
 TRIMB is high-impedance in standby, so at DC its level is set by leakage alone, and rshunt (1 pA/V at every node) is part of that leakage. With rshunt at 1e11, 1e12 and 1e13 Ohm the operating point put TRIMB at 1.08, 1.04 and 0.99 V and drew 6.6, 7.4 and 8.4 uA, and at 1e15 Ohm only the transient operating point converged, with TRIMB at 3.07 V and 0.6 nA (core schematic alone, typical, outside the project). The standby bench reads its current within 135 us of entering standby, which at sub-picoampere currents on several picofarads is far too short for TRIMB to leave its active level (an estimate, not simulated). A standby of most of a second, as in a display updated once a second, gives it time to drift, and the direction is set by leakage that the kit models only roughly. A defined level on TRIMB, or on GA and GB, in standby is needed to make the standby current a property of the design. The model bench prints the DC figure as column_standby_dc_ua and the update figure with it as driver_update_dc_ua. The driver's figures above use the transient figure.
 
+Every one of those paths starts at VDD in the excess mirror M14 and M17, outside the header, so M14 and M17 now take their sources from the header's node VDDS as well, and the header has two fingers (8 um) for their current while writing. The slew stage then has no path to VDD in standby, whatever level TRIMB leaks to. The same standby operating point (core, trim DAC at the first trial code and comparator off, core schematic, rshunt 1e12 Ohm, a deck outside the project) drew 9.67 uA before the change and 1.29 nA after it at typical, and 1.17 nA at slow_cold and 2.16 nA at fast_hot, with TRIMB still near 0.93 V.
+
 Trim bits and the phase-line taps shared names
 ----------------------------------------------
 

@@ -134,11 +134,11 @@ make test       # installs the Python packages, builds, and runs the tests
 | layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
 | benches/ | column, untrimmed, overshoot, stability, supply-order, standby and temperature-crossing benches, the slice (slice.sp and slice_bench.py), the shared stimulus, data line and lines across the driver, the measurement scripts, crossings.toml and slice_calibrated.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
-| benches/model.sp, benches/switches.sp, benches/model_bench.py | model benches: the block figures and, in a mismatch draw, the untrimmed levels in one ngspice session; the hold switches with CH, R2 and the source in a run of their own; the model's prediction; and in the nominal run the 256-column spread from 30 draws |
+| benches/model.sp, benches/switches.sp, benches/driver.sp, benches/model_bench.py | model benches: the block figures and, in a mismatch draw, the untrimmed levels in one ngspice session; the hold switches with CH, R2 and the source in a run of their own; the model's prediction; and in the nominal run the 256-column spread from 30 draws, with the driver's shared blocks (string, decoder path, bias, phase buffers, a column writing and in standby) for the shared tap's term and the driver's supply current |
 | benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
 | model/isabo_model.py | the column model |
 | flow/ | the logic through the stock OpenROAD flow: configuration, constraints and the script that reads route violations and slack |
 | signoff/ | isabo.toml (the column, on the extracted core), core.toml (the drawn core: DRC, LVS, extraction), rest.toml (rest current on the core's schematic), the limits and the pending list |
-| scripts/ | summaries of the rest-current record, tables of the crossings run, and the datasheet's figures |
+| scripts/ | summaries of the rest-current record, tables of the crossings run, the datasheet's figures, and the model's spread beside the slice's columns (slice_record.py, which CI prints) |
 | tests/ | tests of the measurements, rules, model, logic benches, flow script and plots, their input cases, and the planted faults |
 | doc/ | datasheet with its figures, design review, design notes and the crossings record |
