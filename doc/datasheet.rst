@@ -372,7 +372,59 @@ All 256 columns of a uniform image pull their tap at once, so each column's phas
 
 The slice bench (benches/slice.sp and slice_bench.py) runs eight columns, each with its own mismatch draw, and the other 248 as one aggregate (isabo_core, its decoder path, bias source and data line scaled by m=248, with the kit capacitors that m leaves unscaled placed beside it), all on one tap of the string, with the bias master, the two phase buffers and the lines across the driver. In CI the columns are untrimmed: each has its core, its trim DAC at the first trial code with TRIM_ON low and its comparator off, which is what CAL_EN low leaves, and six lines step between taps 0, 32 and 63 (1.3, 1.859 and 2.4 V). The same slice with whole columns calibrating runs outside CI (`make slice-calibrated`, crossings record).
 
-STANDBY_TEXT
+Standby and the driver's supply current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Standby (bench standby, calibration, 140 us of standby with the phases stopped low, then a full step)
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - VDD current in standby, bias source excluded (nA)
+     - STBY_T
+     - STBY_S
+     - STBY_F
+   * - VDDD current in standby (nA), standard cells and level shifters only, the logic's own not simulated
+     - VDDD_T
+     - VDDD_S
+     - VDDD_F
+   * - far end's drift over the standby (mV)
+     - DROOP_T
+     - DROOP_S
+     - DROOP_F
+   * - first line after STBY falls, far end at the end of phase two (mV)
+     - WAKE_T
+     - WAKE_S
+     - WAKE_F
+
+The driver's average VDD current is predicted by the model bench (nominal run) from block figures of the same corner: 256 columns, their bias sources, the string, the master and both phase buffers while the driver writes, and the standby figures of the columns, the master and the sources for the rest of the second, with the string off. The reference buffers, the timing generator and the 1 uA reference are not designed here and are left out, as is everything on VDDD. A uniform image moves no line charge; an image that alternates 1.3 and 2.4 V on every line would add about 0.7 uA to the update figure.
+
+.. list-table:: Driver of 256 columns, VDD current (model bench, nominal run)
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - one full update of 256 lines a second, standby otherwise (uA)
+     - UPD_T
+     - UPD_S
+     - UPD_F
+   * - columns always on (mA)
+     - ON_T
+     - ON_S
+     - ON_F
+   * - the driver in standby (nA)
+     - SBD_T
+     - SBD_S
+     - SBD_F
+   * - shared tap's common error in every column, a full 1.1 V rise (mV)
+     - TAP_T
+     - TAP_S
+     - TAP_F
+
 
 Column model
 ------------
