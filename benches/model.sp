@@ -104,7 +104,7 @@ foreach level 1.3 1.85 2.4
 end
 
 * the hold's share of INN: phase two's loop gain through CH against phase one's, at
-* 100 kHz, where rhold is a hundredth of CH's impedance; mismatch barely moves it and
+* 100 kHz, where rhold is 40 times CH's impedance; mismatch barely moves it and
 * the approach below, so the draws take both from the nominal run
 if full = 1
   option reltol=1e-4 vntol=1e-6
@@ -118,7 +118,8 @@ if full = 1
     destroy
     alter @vph1[pulse] = [ 0 0 1 1n 1n 1 2 ]
     alter @vph2[pulse] = [ $&supply $&supply 1 1n 1n 1 2 ]
-    alter rhold = 100meg
+    * at 100 MOhm one draw's operating point with INN floating failed every stepping
+    alter rhold = 30meg
     ac lin 1 100k 100k
     let two = mag(v(xcore.inn)/(v(vin) - v(xcore.inn)))
     let share = two/$one

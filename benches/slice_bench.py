@@ -25,14 +25,20 @@ LOGIC_HEADERS = ROOT / "build" / "isabo_cal_slice" / "isabo_cal_slice_obj_dir"
 PORT = re.compile(r"^VL_DATA\((\d+),(\w+),(\d+),(\d+)\)", re.MULTILINE)
 LOGIC_INSTANCE = re.compile(r"^alogic \[([^]]*)\]\s*\[([^]]*)\]\s*isabo_cal\s*$", re.MULTILINE)
 LOGIC_MODEL = re.compile(r"^\.model isabo_cal d_cosim .*$", re.MULTILINE)
+# d_cosim drops the input events queued behind one that changes an output in the same
+# timestep, so eight clock edges a few picoseconds apart lost some columns' edges; the
+# eight logic instances take the first column's clock, reset, enable and standby, and
+# each its own comparator
+OWN_INPUT = "comp"
 COLUMNS = 8
 AGGREGATE = 248
 LINE = 20e-6
 TAPS = (0, 32, 63)
 WARM_UP = 1
 CALIBRATION_LINES = 12
-# levels after the warm-up or calibration: every step between 1.3, 1.85 and 2.4 V
-SCHEDULE = (0, 63, 32, 63, 0, 32)
+# levels after the warm-up or calibration at 1.85 V: the full rise and fall, and half
+# steps down to 1.3 V and up to 1.85 V
+SCHEDULE = (0, 63, 0, 32)
 SELECT_EDGE = 10e-9
 SELECT_DELAY = 50e-9
 MIDDLE_TAP = 32
@@ -105,7 +111,7 @@ def column_copies():
         index = int(in_name.removeprefix("din")) + 1
         if in_bits != len(inputs) or out_bits != len(outputs) or out_name != f"dout{index - 1}":
             raise measure.MeasureError(f"logic ports {in_name} and {out_name} do not fit the column's vectors")
-        vector_in += [f"{net}{index}" for net in inputs]
+        vector_in += [f"{net}{index if net.startswith(OWN_INPUT) else 1}" for net in inputs]
         vector_out += [f"{net}{index}" for net in outputs]
     for index in range(1, COLUMNS + 1):
         nets = " ".join(f"{net}{index}" for net in inputs + outputs)

@@ -370,7 +370,7 @@ In a 256-column driver the columns share one gamma reference, one bias line and 
 
 All 256 columns of a uniform image pull their tap at once, so each column's phase-one loop sees its decoder path and 256 times the tap's impedance as its source. R2 (250 kOhm) keeps the phase-one margin at least 45 degrees with up to about 100 kOhm of such source at every corner and crossing (see the design notes), and the string is sized for that. Its current flows only while the driver writes.
 
-The slice bench (benches/slice.sp and slice_bench.py) runs eight columns, each with its own mismatch draw, and the other 248 as one aggregate (isabo_core, its decoder path, bias source and data line scaled by m=248, with the kit capacitors that m leaves unscaled placed beside it), all on one tap of the string, with the bias master, the two phase buffers and the lines across the driver. In CI the columns are untrimmed: each has its core, its trim DAC at the first trial code with TRIM_ON low and its comparator off, which is what CAL_EN low leaves, and six lines step between taps 0, 32 and 63 (1.3, 1.859 and 2.4 V). The same slice with whole columns calibrating runs outside CI (`make slice-calibrated`, crossings record).
+The slice bench (benches/slice.sp and slice_bench.py) runs eight columns, each with its own mismatch draw, and the other 248 as one aggregate (isabo_core, its decoder path, bias source and data line scaled by m=248, with the kit capacitors that m leaves unscaled placed beside it), all on one tap of the string, with the bias master, the two phase buffers and the lines across the driver. In CI the columns are untrimmed: each has its core, its trim DAC at the first trial code with TRIM_ON low and its comparator off, which is what CAL_EN low leaves, and after a warm-up line at tap 32 four lines step to taps 0, 63, 0 and 32 (1.3, 2.4, 1.3 and 1.859 V), which holds the full rise and fall and a half step each way. The same slice with whole columns calibrating runs outside CI (`make slice-calibrated`, crossings record).
 
 Standby and the driver's supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
