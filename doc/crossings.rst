@@ -1185,3 +1185,88 @@ Every row of those benches was met at every crossing. The least shared-tap margi
      - 9.337
      - 0
 
+
+Calibrated slice
+----------------
+
+The slice with every real column calibrating (eight whole columns with their logic, the other 248 as one aggregate, on one gamma tap with the driver's bias and phase lines) ran once at commit b92416e, outside CI, with::
+
+    make slice-calibrated JOBS=6
+
+It ran two mismatch draws at each of typical, slow_cold and fast_hot, on the extracted core with every other block as a schematic, and took about 80 minutes of CPU a run. The core then still had M14 and M17 outside the standby header, which plays no part while STBY is low. Every run reached its end, and the bench printed its figures for slow_cold draw 2 alone (slice_residual_mv 0.776 mV). In the other five some columns never raised DONE. Four of those stopped first at the check of the aggregate's supply current, which compared the aggregate's cores with a whole column in phase two, where its trim DAC draws current (156 to 164 columns' worth against 248), and one at the DONE check. A calibrated column's trim DAC draws about half a core's current in both phases (166 to 173 columns' worth in phase one), so that check must take the calibrated column's own figure before the rerun; it holds for the untrimmed slice in CI, whose columns have their trim DAC off (248.4 columns' worth at typical). The table below was read from the runs' tables with the slice bench's own measurement (lines after the twelve calibration lines at 1.85 V, taps 0, 63, 32, 63, 0 and 32), giving each column's worst residual against the tap's unloaded level. A column marked D raised DONE.
+
+.. list-table:: First calibrated slice, worst residual of each column (mV)
+   :header-rows: 1
+
+   * - run
+     - DONE
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - typical, draw 1
+     - D----DD-
+     - 15.38
+     - 17.13
+     - 4.43
+     - 1.12
+     - 4.25
+     - 1.15
+     - 0.45
+     - 1.34
+   * - typical, draw 2
+     - --DDDDDD
+     - 0.53
+     - 0.76
+     - 1.00
+     - 0.59
+     - 0.35
+     - 0.79
+     - 0.39
+     - 0.65
+   * - slow_cold, draw 1
+     - ----D-D-
+     - 0.93
+     - 6.88
+     - 0.80
+     - 0.93
+     - 11.57
+     - 0.96
+     - 0.26
+     - 1.17
+   * - slow_cold, draw 2
+     - DDDDDDDD
+     - 0.31
+     - 0.68
+     - 0.32
+     - 0.67
+     - 0.31
+     - 0.78
+     - 0.35
+     - 0.62
+   * - fast_hot, draw 1
+     - ----DD--
+     - 5.28
+     - 5.14
+     - 1.22
+     - 1.34
+     - 0.90
+     - 14.04
+     - 0.69
+     - 1.57
+   * - fast_hot, draw 2
+     - --DDDDDD
+     - 12.90
+     - 4.82
+     - 0.98
+     - 14.34
+     - 7.39
+     - 7.05
+     - 28.96
+     - 23.85
+
+These residuals are not the column's: the logic of the columns lost clock edges in d_cosim, so their searches took wrong or too few decisions (design notes, a second logic model crashed ngspice). Only slow_cold draw 2, in which every column raised DONE, calibrated as the column does alone, with 0.26 to 0.78 mV. The slice bench now clocks all eight logic instances from the first column's shifters, and a rerun of the typical draw 1 deck to 70 us with that change moved the trim of all eight columns at their first decision. The whole calibrated slice has not been run again; it stands in the pending list.
