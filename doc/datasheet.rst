@@ -125,7 +125,7 @@ The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss,
 Characteristics
 ---------------
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3e3f7a6, a whole `signoff run` of each configuration), in which every configuration ended SIGNOFF PASS with an empty pending list. That commit is release 1.0, and `signoff run --release` was run once on each configuration of the same clone after it, outside CI (see Release). In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 46bd9e9, a whole `signoff run` of each configuration, 1478 s on 8 cores after the system packages), in which every configuration ended SIGNOFF PASS. Its pending list held one item of the project's own, the calibrated slice's rerun (see Known limits). Release 1.0 (commit 3e3f7a6) is described under Release. In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -138,12 +138,12 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3
      - run and netlist
    * - residual after hold and trim, 1.3, 1.85 and 2.4 V, three corners, 5 seeds
      - at most 4 mV
-     - 0.69 mV
-     - 3.31 mV
-     - bench column (typical, seed 1), extracted core
+     - 1.12 mV
+     - 2.88 mV
+     - bench column (fast_hot, seed 1), extracted core
    * - residual after hold, before trim, three corners, 10 seeds
      - at most 20 mV
-     - 0.82 mV
+     - 0.78 mV
      - 19.2 mV
      - bench untrimmed (fast_hot, seed 8), extracted core
    * - settling of a 1.3 to 2.4 V step made at PH1 rising, to 4 mV of VIN at the far end, from the start of phase two
@@ -153,8 +153,8 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3
      - bench column, every corner, extracted core
    * - overshoot of 100 mV steps at 1.85 V
      - at most 5%
-     - 2.47%
-     - 2.53%
+     - 1.24%
+     - 3.76%
      - bench overshoot (slow_cold), extracted core
    * - quiescent current after calibration, typical
      - at most 20 uA
@@ -168,37 +168,37 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3
      - bench column (every corner), extracted core
    * - model's before-trim residual against the transistors, typical, 10 seeds
      - at most 1 mV
-     - 0.041 mV
-     - 0.96 mV
+     - 0.028 mV
+     - 0.97 mV
      - bench model (seed 2), model from block figures against the extracted core
    * - residual after hold and trim (stretch)
      - at most 2 mV
-     - 0.69 mV
-     - 1.31 mV
-     - bench column (typical, seed 1), extracted core
+     - 1.12 mV
+     - 0.88 mV
+     - bench column (fast_hot, seed 1), extracted core
    * - column-to-column sigma over a 256-column driver (stretch)
      - at most 0.7 mV
-     - 0.37 mV
-     - 0.33 mV
+     - 0.35 mV
+     - 0.35 mV
      - bench model, nominal run at typical, model from 30 draws of the block figures on the extracted core
    * - whole column, typical, nominal devices
      - at most 4 mV
-     - 0.50 mV
-     - 3.50 mV
+     - 0.52 mV
+     - 3.48 mV
      - bench column, extracted core
    * - whole column, every corner, nominal devices
      - at most 4 mV
-     - 0.50 mV (typical)
-     - 3.50 mV
+     - 0.52 mV (typical)
+     - 3.48 mV
      - bench column, extracted core
    * - stability, 20 mV steps at three levels in both phases
      - at most 10%
-     - 2.25%
-     - 7.75%
-     - bench stability (slow_cold), extracted core
+     - 1.56%
+     - 8.44%
+     - bench stability (fast_hot), extracted core
    * - logic's self-checking bench, failed checks
      - 0
-     - 0 of 1097 checks in 184 cases
+     - 0 of 2024 checks in 248 cases
      - met
      - bench logic, RTL in Icarus Verilog around the model
    * - logic outputs unknown after reset
@@ -213,13 +213,13 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3
      - bench logic_flow, stock OpenROAD flow on ihp-sg13g2
    * - worst slack at the slow corner, 5% derate
      - at least 0 ns
-     - 0.411 ns (hold)
-     - 0.411 ns
+     - 0.392 ns (hold)
+     - 0.392 ns
      - bench logic_flow, routed netlist with extracted parasitics
    * - worst slack at the fast corner, 5% derate
      - at least 0 ns
-     - 0.146 ns (hold)
-     - 0.146 ns
+     - 0.136 ns (hold)
+     - 0.136 ns
      - bench logic_flow, routed netlist with extracted parasitics
 
 .. list-table:: Further rows judged in CI
@@ -233,38 +233,38 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3
      - run and netlist
    * - trimmed at -20 C, levels at 85 C, slow_cold and fast_hot, 5 seeds
      - at most 4 mV
-     - 1.50 mV
-     - 2.50 mV
-     - bench crossing_up (fast_hot, seed 3), extracted core
+     - 1.43 mV
+     - 2.57 mV
+     - bench crossing_up (fast_hot, seed 5), extracted core
    * - trimmed at 85 C, levels at -20 C
      - at most 4 mV
-     - 0.80 mV
-     - 3.20 mV
+     - 0.73 mV
+     - 3.27 mV
      - bench crossing_down (slow_cold, seed 1), extracted core
    * - phase-one loop, 20 kOhm source and CH in place, -10 to +10 uA
      - at least 45 deg
-     - 56.3 deg
-     - 11.3 deg
+     - 59.0 deg
+     - 14.0 deg
      - bench core_loop (fast_hot), extracted core
    * - phase-two loop, CH in series with INN
      - at least 45 deg
-     - 60.9 deg
-     - 15.9 deg
+     - 60.7 deg
+     - 15.7 deg
      - bench core_loop (fast_hot), extracted core
    * - phase-one settling of the full steps at PH1 rising, to 4 mV of the far end's own phase-one value
      - at most 8 us
-     - 3.54 us
-     - 4.46 us
+     - 4.05 us
+     - 3.95 us
      - bench column (slow_cold), extracted core
    * - untrimmed residual predicted by the model, nominal, typical
      - at most 3 mV
-     - 0.570 mV
-     - 2.43 mV
+     - 0.563 mV
+     - 2.44 mV
      - bench model_prediction, model from block figures of the extracted core
    * - the model against the transistors, typical, 10 seeds
      - at most 0.25 mV
-     - 0.041 mV
-     - 0.21 mV
+     - 0.028 mV
+     - 0.22 mV
      - bench model (seed 2), model from block figures against the extracted core
    * - supply order: level-up outputs above 10% of VDD while VDDD is absent, HOLD not released, DONE late or the trim off once VDDD is up
      - 0
@@ -313,9 +313,54 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 3
      - bench rest (configuration rest), core schematic
    * - drawn core: DRC errors, LVS, phase-one phase margin at three corners
      - 0, match, at least 45 deg
-     - 0, match, 56.3 deg
+     - 0, match, 59.0 deg
      - met
-     - configuration core, drawn and extracted core (29,856 um2)
+     - configuration core, drawn and extracted core (31,281 um2)
+   * - phase-one loop on gamma tap 32 with the other 255 columns, through the decoder paths
+     - at least 45 deg
+     - 55.8 deg
+     - 10.8 deg
+     - bench core_loop_shared (fast_hot), extracted core
+   * - slice: eight untrimmed columns and 248 as one aggregate on one tap, far end against the unloaded tap, typical and slow_cold, 2 seeds
+     - at most 4 mV
+     - 0.59 mV
+     - 3.41 mV
+     - bench slice (typical, seed 1), extracted core
+   * - VDD current in standby, typical, bias source excluded
+     - at most 10 nA
+     - 1.98 nA
+     - 8.0 nA
+     - bench standby, extracted core
+   * - the same at fast_hot
+     - at most 100 nA
+     - 3.87 nA
+     - 96 nA
+     - bench standby, extracted core
+   * - first line after STBY falls, a full step, trim kept
+     - at most 4 mV
+     - 0.52 mV
+     - 3.48 mV
+     - bench standby (typical), extracted core
+   * - DONE or the trim code lost through standby
+     - 0
+     - 0
+     - met
+     - bench standby, every corner, extracted core
+   * - gamma string and decoder path with 256 columns, errors
+     - 0
+     - 0
+     - met
+     - bench gamma, every corner, schematics and extracted core
+   * - phase buffers on the lines across the driver, errors
+     - 0
+     - 0
+     - met
+     - bench phase_driver, every corner
+   * - bias master with 256 column sources, errors
+     - 0
+     - 0
+     - met
+     - bench bias_master, every corner, schematic
 
 Outside CI, the crossings of the supply, temperature and process ranges and a 100-seed rest-current record are kept in the crossings record (doc/crossings.rst). The rest current's mean lies at least 6.8 sigma above zero at the five corners of that record.
 
@@ -375,6 +420,8 @@ The slice bench (benches/slice.sp and slice_bench.py) runs eight columns, each w
 Standby and the driver's supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+In the CI run the slice's eight untrimmed columns ended within 0.59 mV of the unloaded tap at typical and 0.43 mV at slow_cold (two draws each), the aggregate within 0.52 mV, and the tap itself within 0.019 mV of its unloaded level at the end of every phase (slice_tap_error_mv). The spread of the eight columns' untrimmed residual at 1.85 V, 0.028 and 0.035 mV in the two draws at typical, lies below the model's 0.096 mV for 256 columns with the noise estimates of each line, and near its 0.040 mV from the block figures' mismatch alone (printed by CI, scripts/slice_record.py).
+
 .. list-table:: Standby (bench standby, calibration, 140 us of standby with the phases stopped low, then a full step)
    :header-rows: 1
 
@@ -383,25 +430,25 @@ Standby and the driver's supply current
      - slow_cold
      - fast_hot
    * - VDD current in standby, bias source excluded (nA)
-     - STBY_T
-     - STBY_S
-     - STBY_F
+     - 1.98
+     - 1.77
+     - 3.87
    * - VDDD current in standby (nA), standard cells and level shifters only, the logic's own not simulated
-     - VDDD_T
-     - VDDD_S
-     - VDDD_F
+     - 1.02
+     - 0.15
+     - 59.2
    * - far end's drift over the standby (mV)
-     - DROOP_T
-     - DROOP_S
-     - DROOP_F
+     - -0.54
+     - -0.50
+     - 0.63
    * - first line after STBY falls, far end at the end of phase two (mV)
-     - WAKE_T
-     - WAKE_S
-     - WAKE_F
+     - 0.52
+     - 0.46
+     - 0.41
 
 The driver's average VDD current is predicted by the model bench (nominal run) from block figures of the same corner: 256 columns, their bias sources, the string, the master and both phase buffers while the driver writes, and the standby figures of the columns, the master and the sources for the rest of the second, with the string off. The reference buffers, the timing generator and the 1 uA reference are not designed here and are left out, as is everything on VDDD. A uniform image moves no line charge; an image that alternates 1.3 and 2.4 V on every line would add about 0.7 uA to the update figure.
 
-.. list-table:: Driver of 256 columns, VDD current (model bench, nominal run)
+.. list-table:: Driver of 256 columns, VDD current (model bench, nominal run; typical from the CI run, slow_cold and fast_hot from runs of the bench outside CI before M14 and M17 moved behind the standby header)
    :header-rows: 1
 
    * - figure
@@ -409,21 +456,21 @@ The driver's average VDD current is predicted by the model bench (nominal run) f
      - slow_cold
      - fast_hot
    * - one full update of 256 lines a second, standby otherwise (uA)
-     - UPD_T
-     - UPD_S
-     - UPD_F
+     - 23.4
+     - 22.0
+     - 25.9
    * - columns always on (mA)
-     - ON_T
-     - ON_S
-     - ON_F
+     - 4.46
+     - 4.19
+     - 4.71
    * - the driver in standby (nA)
-     - SBD_T
-     - SBD_S
-     - SBD_F
+     - 564
+     - 511
+     - 1768
    * - shared tap's common error in every column, a full 1.1 V rise (mV)
-     - TAP_T
-     - TAP_S
-     - TAP_F
+     - 0.004
+     - 0.022
+     - 0.007
 
 
 Column model
@@ -535,7 +582,11 @@ Each figure is drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from
 
 .. figure:: ../layout/isabo_core.png
 
-   The drawn core (`make layout-plot`), 29,856 um2, zero DRC errors and an LVS match in the CI run.
+   The drawn core (`make layout-plot`), 31,281 um2, zero DRC errors and an LVS match in the CI run.
+
+.. figure:: figures/slice.png
+
+   The slice at typical, seed 1: the three taps and the eight far ends through the gray levels, and the full rise from 1.3 to 2.4 V against the tap's unloaded level (bench slice, eight untrimmed columns and 248 as one aggregate, extracted core).
 
 Calibration logic
 -----------------
@@ -555,5 +606,7 @@ A level step made as PH2 rises is followed only in the ratio of CH to all of INN
 The benches load the supply monitor's HOLD line with 5 pF for the other 255 columns and the line across the driver, and simulate one column on it.
 
 The slice loads only taps 0, 32 and 63 and a uniform image, and leaves out the tap lines' own resistance across the driver, which adds to the tap's impedance for the columns far from the string. The bias master's line needs 7.9 to 9.3 us to return within 1% after its own standby (bench bias_master at the corners and crossings), and the standby bench feeds the column from an ideal 1 uA source, so the driver must end the master's standby about one line before the columns' STBY falls.
+
+The slice with every column calibrating has been run once and lost clock edges of some columns in d_cosim, a fault of the bench that is now mended; its rerun at the three corners is an open item (crossings record).
 
 A rise of STBY inside the setup window of a PH1 falling edge can leave a search step half taken; the flow times STBY as changing within 4 us after a PH1 falling edge, as it does CAL_EN.

@@ -78,6 +78,19 @@ Rows of the project's own, from the same run:
 | rest_pmos, rest_nmos: output rest current sigma/mean, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold | rest | at most 0.2 | 0.141 (slow_cold), 7.1 sigma | schematic |
 | phase_margin on the core alone, DRC errors, LVS | core | at least 45 deg, 0, match | 56.3 deg (fast_hot), 0 DRC errors, LVS match, area 29,856 um2 | extracted core |
 
+After release 1.0 the column gained a standby mode and was simulated among its neighbours (R2 raised to 250 kOhm, a standby header and clamps in the drawn core, STBY in the logic). Its clean-clone CI run at commit 46bd9e9 (`bash .ci/run`, 1478 s on 8 cores after the system packages: 14 s for the core, 1326 s for the column, 107 s for the rest current) ended SIGNOFF PASS on all three configurations, with one item of the project's own on the pending list, the rerun of the calibrated slice. Every locked row was met again (datasheet, Characteristics); the worst residual after trim is now 1.12 mV (fast_hot, seed 1). The rows added with the driver, from that run:
+
+| row | limit | result | netlist |
+|---|---|---|---|
+| phase_margin_shared, phase-one loop on gamma tap 32 with the other 255 columns | at least 45 deg | 55.8 deg (fast_hot); 48.7 deg at sf_hot in the crossings record | extracted core |
+| slice_residual, eight untrimmed columns and 248 as an aggregate on one tap, typical and slow_cold, 2 seeds | at most 4 mV | 0.59 mV (typical, seed 1); the tap within 0.019 mV of its unloaded level at every phase's end | extracted core |
+| standby_current, VDD, typical | at most 10 nA | 1.98 nA (VDDD 1.02 nA) | extracted core |
+| standby_current_hot, fast_hot | at most 100 nA | 3.87 nA (VDDD 59 nA) | extracted core |
+| wake_residual, first line after STBY falls, a full step | at most 4 mV | 0.52 mV (typical) | extracted core |
+| standby_errors, gamma_errors, phase_driver_errors, bias_master_errors | 0 | 0 at every corner | extracted core and schematics |
+
+The model puts a 256-column driver that writes one full update a second and rests in standby otherwise at 23.4 uA on average at typical, against 4.46 mA with its columns always on (model bench, nominal run).
+
 The six planted faults were caught in that run: miller_on_diode (overshoot, schematic and layout alike), wide_t1_core (core residual), wide_t1_model (the same wide T1, which moves the model's own prediction past model_untrimmed in the short prediction bench), second_not_inverted (logic bench), sink_width (LVS of the drawn core) and skew_reversed (rest current). A 1.3 to 2.4 V step made as PH2 rises, outside the column's operating conditions, is printed by the column bench as settle_residual_mv: 33.0, 29.9 and 36.9 mV at typical, slow_cold and fast_hot. The crossings of the ranges (the comparator and the supply order at every crossing among them), CH halved in the circuit and the model, and the 100-seed rest-current record are in the crossings record. The layout picture, layout/isabo_core.png, is remade by `make layout-plot` from the drawn core.
 
 ## Tools and set-up
