@@ -765,3 +765,8 @@ The model's spread beside the slice
 -----------------------------------
 
 scripts/slice_record.py prints the model's untrimmed sigma at 1.85 V over 256 columns (column_sigma_static_mid_mv, the mismatch of the block figures alone, and column_sigma_untrimmed_mid_mv, with the noise estimates of each line) beside the slice's column_spread_mv over its eight columns, with the number of columns behind each. A sign-off run's spec/values.csv holds only the rows, and no row reads these figures, so the script checks that values.csv is well formed and reads the figures from the lines each bench printed in the same run (spec/model/typical/command.log and spec/slice/typical/command.log). A missing or garbled file, figure or column list stops it with a message and a non-zero exit. Without mismatch the slice's eight columns are alike, so the comparison with the model's mismatch needs a slice run with seeds (spec/slice/typical_sample_N, chosen with --slice-where).
+
+Model deck's phase-two operating point in one draw
+--------------------------------------------------
+
+In the first clean-clone CI run with the standby devices and the longer R2 (commit ecfe356), seed 3 of the model bench lost its run: the operating point of the phase-two .ac that measures the hold's share of INN, with INN held only by rhold (100 MOhm to OUT), failed dynamic and true gmin stepping and source stepping, and fell back on a transient operating point, which the bench refuses. More gmin and source steps or more iterations did not help. With rhold at 30 MOhm, still 40 times CH's impedance at 100 kHz, every stepping converged, and the three shares moved by at most 6e-6 (that seed's deck, typical, outside the project). The model bench then ran all ten seeds in the CI run at commit 46bd9e9.
