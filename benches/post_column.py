@@ -12,15 +12,15 @@ SETTLE_BAND = 4e-3
 FULL_STEP = 1.0
 
 
-def sequence(table, after):
-    """The bench's seven gray-level lines that start after the given time."""
+def sequence(table, after, count=LINES):
+    """The bench's gray-level lines, seven unless given, that start after the given time."""
     time = measure.signal(table, "time")
     ph1 = measure.signal(table, "ph1")
     ph2 = measure.signal(table, "ph2")
     lines = [line for line in measure.phases(time, ph1, ph2, float(ph1.max())) if line[0] > after]
-    if len(lines) < LINES:
-        raise measure.MeasureError(f"{len(lines)} whole lines after {after:g} s, expected {LINES}")
-    return lines[:LINES]
+    if len(lines) < count:
+        raise measure.MeasureError(f"{len(lines)} whole lines after {after:g} s, expected {count}")
+    return lines[:count]
 
 
 def levels(table, lines):

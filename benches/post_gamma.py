@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 import measure
+import post_column
 
 LINES = 4
 FIRST_LINE = 39e-6
@@ -55,13 +56,7 @@ def read_operating_point(path):
 
 
 def measured_lines(table):
-    time = measure.signal(table, "time")
-    ph1 = measure.signal(table, "ph1")
-    ph2 = measure.signal(table, "ph2")
-    lines = [line for line in measure.phases(time, ph1, ph2, float(ph1.max())) if line[0] > FIRST_LINE]
-    if len(lines) < LINES:
-        raise measure.MeasureError(f"{len(lines)} whole lines after {FIRST_LINE:g} s, expected {LINES}")
-    return lines[:LINES]
+    return post_column.sequence(table, FIRST_LINE, LINES)
 
 
 def unloaded_levels(table):
