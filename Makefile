@@ -76,7 +76,8 @@ signoff: all
 
 # block benches at one corner with nominal devices, and the rest-current
 # bench with its seeds
-BLOCKS := core_loop core_hold comparator trim_dac level_shifters supply_monitor logic_cosim
+BLOCKS := core_loop core_loop_shared core_hold comparator trim_dac level_shifters supply_monitor logic_cosim \
+	gamma phase_driver bias_master
 blocks: all
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) --samples 0
 	signoff sim signoff/rest.toml rest --corner $(CORNER)
