@@ -3,9 +3,9 @@ RTL := rtl/isabo_cal.sv rtl/isabo_cal_cosim.sv
 CONFIG := signoff/isabo.toml
 CORNER ?= typical
 
-.PHONY: all clean test column model model-hold signoff blocks layout rest-record crossings datasheet-plots slow-edges slice-calibrated
+.PHONY: all clean test column model model-hold signoff blocks layout rest-record crossings datasheet-plots slow-edges slice-calibrated slice-logic
 
-all: $(BUILD)/isabo_cal.so $(BUILD)/isabo_cal_slice.so
+all: $(BUILD)/isabo_cal.so
 
 # vlnggen names its library after the first source ending in .v and refuses to
 # run beside an old inputs.h, so it runs in a folder of its own on a link.
@@ -19,7 +19,9 @@ $(BUILD)/isabo_cal.so: $(RTL)
 		--top-module isabo_cal_cosim isabo_cal.v $(abspath rtl/isabo_cal_cosim.sv)
 	mv $(BUILD)/isabo_cal/isabo_cal.so $@
 
-# the same logic eight times in one model, for the slice of eight columns
+# the same logic eight times in one model, for the calibrated slice only
+slice-logic: $(BUILD)/isabo_cal_slice.so
+
 $(BUILD)/isabo_cal_slice.so: $(RTL) rtl/isabo_cal_slice_cosim.sv
 	rm -rf $(BUILD)/isabo_cal_slice
 	mkdir -p $(BUILD)/isabo_cal_slice
@@ -88,7 +90,7 @@ crossings: all
 	signoff run $(if $(JOBS),-j $(JOBS)) benches/crossings.toml
 
 # the slice with every real column calibrating, two draws at three corners, outside CI
-slice-calibrated: all layout
+slice-calibrated: all slice-logic layout
 	signoff sim $(if $(JOBS),-j $(JOBS)) benches/slice_calibrated.toml slice_calibrated \
 		--corner typical,slow_cold,fast_hot --samples 2 --out $(BUILD)/slice_calibrated
 

@@ -43,8 +43,10 @@ SELECT_EDGE = 10e-9
 SELECT_DELAY = 50e-9
 MIDDLE_TAP = 32
 UNLOADED = re.compile(r"^unloaded (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
-# a dropped m leaves the aggregate's supply near one column's
-AGGREGATE_RANGE = (0.7 * AGGREGATE, 1.3 * AGGREGATE)
+# a dropped m leaves the aggregate's supply near one column's; a calibrated first column
+# also feeds its trim DAC, about half a core's current, which brings the ratio to about
+# two thirds of 248 (166 to 173 read in the first calibrated run)
+AGGREGATE_RANGE = (0.5 * AGGREGATE, 1.3 * AGGREGATE)
 
 
 def schedule(calibrate):
@@ -93,7 +95,7 @@ def logic_ports():
 def column_copies():
     """Eight copies of the column with the logic taken out, and one logic model for all of them."""
     if not LOGIC.is_file():
-        raise measure.MeasureError(f"no logic model {LOGIC}; run make all")
+        raise measure.MeasureError(f"no logic model {LOGIC}; run make slice-logic")
     text = COLUMN.read_text()
     joined = re.sub(r"\n\+", " ", text)
     instance = LOGIC_INSTANCE.search(joined)
