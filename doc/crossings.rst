@@ -1189,11 +1189,99 @@ Every row of those benches was met at every crossing. The least shared-tap margi
 Calibrated slice
 ----------------
 
-The slice with every real column calibrating (eight whole columns with their logic, the other 248 as one aggregate, on one gamma tap with the driver's bias and phase lines) ran once at commit b92416e, outside CI, with::
+The slice with every real column calibrating (eight whole columns with their logic, the other 248 as one aggregate, on one gamma tap with the driver's bias and phase lines) ran at commit e00f40b, outside CI, with::
 
     make slice-calibrated JOBS=6
 
-It ran two mismatch draws at each of typical, slow_cold and fast_hot, on the extracted core with every other block as a schematic, and took about 80 minutes of CPU a run. The core then still had M14 and M17 outside the standby header, which plays no part while STBY is low. Every run reached its end, and the bench printed its figures for slow_cold draw 2 alone (slice_residual_mv 0.776 mV). In the other five some columns never raised DONE. Four of those stopped first at the check of the aggregate's supply current, which compared the aggregate's cores with a whole column in phase two, where its trim DAC draws current (156 to 164 columns' worth against 248), and one at the DONE check. A calibrated column's trim DAC draws about half a core's current in both phases (166 to 173 columns' worth in phase one), so that check must take the calibrated column's own figure before the rerun; it holds for the untrimmed slice in CI, whose columns have their trim DAC off (248.4 columns' worth at typical). The table below was read from the runs' tables with the slice bench's own measurement (lines after the twelve calibration lines at 1.85 V, taps 0, 63, 32, 63, 0 and 32), giving each column's worst residual against the tap's unloaded level. A column marked D raised DONE.
+It ran two mismatch draws at each of typical, slow_cold and fast_hot, on the extracted core with every other block as a schematic, and took about 73 minutes of CPU a run, six runs side by side. The eight logic instances take one clock, reset, enable and standby, from the first column's shifters, and each its own comparator. In every run all eight columns raised DONE, the last at 229.9 us, within the twelve calibration lines. The table gives each column's worst residual against the tap's unloaded level over the lines after calibration (taps 0, 63, 0 and 32), the tap's largest deviation from its unloaded level at the end of a phase, and the aggregate's supply current in columns' worth of the first column's (which also feeds its trim DAC).
+
+.. list-table:: Calibrated slice at commit e00f40b, worst residual of each column (mV)
+   :header-rows: 1
+
+   * - run
+     - tap error (mV)
+     - aggregate
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - typical, draw 1
+     - 0.017
+     - 215
+     - 0.37
+     - 0.55
+     - 0.42
+     - 0.50
+     - 0.71
+     - 0.40
+     - 0.36
+     - 0.41
+   * - typical, draw 2
+     - 0.014
+     - 226
+     - 0.33
+     - 0.60
+     - 0.34
+     - 0.46
+     - 0.64
+     - 0.37
+     - 0.64
+     - 0.74
+   * - slow_cold, draw 1
+     - 0.015
+     - 212
+     - 0.26
+     - 0.80
+     - 0.40
+     - 0.53
+     - 0.47
+     - 0.28
+     - 0.65
+     - 0.28
+   * - slow_cold, draw 2
+     - 0.016
+     - 225
+     - 0.29
+     - 0.42
+     - 0.24
+     - 0.43
+     - 0.58
+     - 0.25
+     - 0.44
+     - 0.57
+   * - fast_hot, draw 1
+     - 0.019
+     - 215
+     - 0.49
+     - 0.57
+     - 0.34
+     - 0.39
+     - 0.58
+     - 0.54
+     - 0.40
+     - 0.52
+   * - fast_hot, draw 2
+     - 0.014
+     - 225
+     - 0.41
+     - 0.45
+     - 0.46
+     - 1.27
+     - 1.40
+     - 1.04
+     - 0.56
+     - 0.58
+
+The worst residual is 1.40 mV (fast_hot, draw 2, column 5), against 0.594 mV for the untrimmed slice in CI and 1.12 mV for residual_trimmed, the column alone, at fast_hot in that CI run. The standard deviation of the eight columns' mean residual at tap 32 is 0.18 to 0.48 mV, against 0.028 and 0.035 mV for the untrimmed columns in CI.
+
+First run
+~~~~~~~~~
+
+The first calibrated slice ran at commit b92416e, before the one clock, and its residuals are not the column's: the logic of the columns lost clock edges in d_cosim, so their searches took wrong or too few decisions (design notes). Only slow_cold draw 2, in which every column raised DONE, calibrated as the column does alone, with 0.26 to 0.78 mV. Four of the other five runs stopped first at the check of the aggregate's supply current, which then allowed 0.7 to 1.3 times 248 columns' worth and read 156 to 173 for a calibrated first column. The check now allows 0.5 to 1.3 times 248.
 
 .. list-table:: First calibrated slice, worst residual of each column (mV)
    :header-rows: 1
@@ -1268,5 +1356,3 @@ It ran two mismatch draws at each of typical, slow_cold and fast_hot, on the ext
      - 7.05
      - 28.96
      - 23.85
-
-These residuals are not the column's: the logic of the columns lost clock edges in d_cosim, so their searches took wrong or too few decisions (design notes, a second logic model crashed ngspice). Only slow_cold draw 2, in which every column raised DONE, calibrated as the column does alone, with 0.26 to 0.78 mV. The slice bench now clocks all eight logic instances from the first column's shifters, and a rerun of the typical draw 1 deck to 70 us with that change moved the trim of all eight columns at their first decision. The whole calibrated slice has not been run again; it stands in the pending list.

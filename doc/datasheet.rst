@@ -607,6 +607,6 @@ The benches load the supply monitor's HOLD line with 5 pF for the other 255 colu
 
 The slice loads only taps 0, 32 and 63 and a uniform image, and leaves out the tap lines' own resistance across the driver, which adds to the tap's impedance for the columns far from the string. The bias master's line needs 7.9 to 9.3 us to return within 1% after its own standby (bench bias_master at the corners and crossings), and the standby bench feeds the column from an ideal 1 uA source, so the driver must end the master's standby about one line before the columns' STBY falls.
 
-The slice with every column calibrating has been run once and lost clock edges of some columns in d_cosim, a fault of the bench that is now mended; its rerun at the three corners is an open item (crossings record).
+The slice with every column calibrating runs outside CI. At commit e00f40b, two draws at each of typical, slow_cold and fast_hot, every column raised DONE and the worst residual was 1.40 mV, at fast_hot (crossings record).
 
 A rise of STBY inside the setup window of a PH1 falling edge can leave a search step half taken; the flow times STBY as changing within 4 us after a PH1 falling edge, as it does CAL_EN.

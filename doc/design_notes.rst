@@ -590,7 +590,7 @@ A second logic model crashed ngspice
 
 The first slice gave each of its eight columns its own copy of the logic model, because ngspice's Verilator shim keeps the last output values in one static table per library. With two columns ngspice stopped with a segmentation fault as the transient began, also with each column on a renamed copy of the library, while one column ran. The shim creates its Verilator context inside its setup call and releases it on return, and two such models in one process did not survive that. The slice now runs one model, isabo_cal_slice_cosim, which holds eight instances of the logic. The shim takes ports of at most 32 bits and orders them as it likes, so the model has one 5-bit input and one 10-bit output port a column, and the bench reads their order from the shim's generated headers.
 
-The first calibrated slice with that model (`make slice-calibrated JOBS=6` at commit b92416e, two draws at three corners) ran to its end in every run, but in five of the six runs some columns never raised DONE, and the trim of others was wrong: at typical, draw 1, only columns 1, 6 and 7 raised DONE, and columns 1 and 2 ended 15 to 17 mV low. A rerun of that draw's deck to 70 us with the logic's nets written out showed every column's clock at the model's inputs, but only the column whose first decision changed one output bit (column 7) moved its trim. Each column's clock comes from its own level-down shifter, so the eight clock edges reach the model a few picoseconds apart in one timestep. When one of them changes an output, d_cosim cuts the timestep back to that edge and drops the input events queued behind it, and the edges of the other columns evidently did not reach the model again. The eight logic instances now take the clock, reset, enable and standby of the first column's shifters, so all eight edges are one event, and each keeps its own comparator. The other columns' shifters stay in place as loads. The same deck with that change, run again to 70 us, moved the trim of all eight columns at their first decision. The calibrated slice has not yet been run again whole (pending list).
+The first calibrated slice with that model (`make slice-calibrated JOBS=6` at commit b92416e, two draws at three corners) ran to its end in every run, but in five of the six runs some columns never raised DONE, and the trim of others was wrong: at typical, draw 1, only columns 1, 6 and 7 raised DONE, and columns 1 and 2 ended 15 to 17 mV low. A rerun of that draw's deck to 70 us with the logic's nets written out showed every column's clock at the model's inputs, but only the column whose first decision changed one output bit (column 7) moved its trim. Each column's clock comes from its own level-down shifter, so the eight clock edges reach the model a few picoseconds apart in one timestep. When one of them changes an output, d_cosim cuts the timestep back to that edge and drops the input events queued behind it, and the edges of the other columns evidently did not reach the model again. The eight logic instances now take the clock, reset, enable and standby of the first column's shifters, so all eight edges are one event, and each keeps its own comparator. The other columns' shifters stay in place as loads. The same deck with that change, run again to 70 us, moved the trim of all eight columns at their first decision. The whole calibrated slice then ran again at commit e00f40b, and all eight columns raised DONE in each of its six runs (crossings record). That rerun also needed the slice bench's check of the aggregate's supply current to allow 0.5 to 1.3 times 248 columns' worth, because a calibrated first column also feeds its trim DAC, and the check read 156 to 173 columns' worth in the first run.
 
 Whole columns made the slice too slow for CI
 --------------------------------------------
