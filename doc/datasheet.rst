@@ -125,7 +125,7 @@ The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss,
 Characteristics
 ---------------
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 46bd9e9, a whole `signoff run` of each configuration, 1478 s on 8 cores after the system packages), in which every configuration ended SIGNOFF PASS. Its pending list held one item of the project's own, the calibrated slice's rerun (see Known limits). Release 1.0 (commit 3e3f7a6) is described under Release. In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 2f83967, a whole `signoff run` of each configuration, 1534 s on 8 cores after the system packages), in which every configuration ended SIGNOFF PASS with an empty pending list. Release 1.0 (commit 3e3f7a6) is described under Release. In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
 
 .. list-table:: Specification rows
    :header-rows: 1

@@ -78,7 +78,7 @@ Rows of the project's own, from the same run:
 | rest_pmos, rest_nmos: output rest current sigma/mean, 20 seeds at typical, slow_cold, fast_hot, sf_cold and fs_cold | rest | at most 0.2 | 0.141 (slow_cold), 7.1 sigma | schematic |
 | phase_margin on the core alone, DRC errors, LVS | core | at least 45 deg, 0, match | 56.3 deg (fast_hot), 0 DRC errors, LVS match, area 29,856 um2 | extracted core |
 
-After release 1.0 the column gained a standby mode and was simulated among its neighbours (R2 raised to 250 kOhm, a standby header and clamps in the drawn core, STBY in the logic). Its clean-clone CI run at commit 46bd9e9 (`bash .ci/run`, 1478 s on 8 cores after the system packages: 14 s for the core, 1326 s for the column, 107 s for the rest current) ended SIGNOFF PASS on all three configurations, with one item of the project's own on the pending list, the rerun of the calibrated slice. Every locked row was met again (datasheet, Characteristics); the worst residual after trim is now 1.12 mV (fast_hot, seed 1). The rows added with the driver, from that run:
+After release 1.0 the column gained a standby mode and was simulated among its neighbours (R2 raised to 250 kOhm, a standby header and clamps in the drawn core, STBY in the logic). Its clean-clone CI run at commit 2f83967 (`bash .ci/run`, 1534 s on 8 cores after the system packages: 17 s for the core, 1388 s for the column, 103 s for the rest current) ended SIGNOFF PASS on all three configurations, with an empty pending list. The calibrated slice, outside CI, is in the crossings record. Every locked row was met again (datasheet, Characteristics); the worst residual after trim is now 1.12 mV (fast_hot, seed 1). The rows added with the driver, from that run:
 
 | row | limit | result | netlist |
 |---|---|---|---|
