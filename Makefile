@@ -31,20 +31,24 @@ $(BUILD)/isabo_cal_slice.so: $(RTL) rtl/isabo_cal_slice_cosim.sv
 		$(abspath rtl/isabo_cal_slice_cosim.sv)
 	mv $(BUILD)/isabo_cal_slice/isabo_cal_slice.so $@
 
-# the drawn core, in a folder of its own because Magic writes beside its cell
-layout: $(BUILD)/layout/isabo_core.mag
+# every drawn block, each in a folder of its own because Magic writes its subcells beside it
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/isabo_*.tcl))
+layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell)/$(cell).mag)
 
-$(BUILD)/layout/isabo_core.mag: layout/isabo_core.tcl layout/extblock.py
-	rm -rf $(BUILD)/layout
-	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		$(abspath layout/isabo_core.tcl) </dev/null
-	test -f $(BUILD)/layout/isabo_core.mag && test -f $(BUILD)/layout/isabo_core.gds
+define drawn
+$(BUILD)/layout/$(1)/$(1).mag: layout/$(1).tcl layout/strip.tcl layout/extblock.py
+	rm -rf $(BUILD)/layout/$(1)
+	mkdir -p $(BUILD)/layout/$(1)
+	cd $(BUILD)/layout/$(1) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(abspath layout/$(1).tcl) </dev/null
+	test -f $(BUILD)/layout/$(1)/$(1).mag && test -f $(BUILD)/layout/$(1)/$(1).gds
+endef
+$(foreach cell,$(LAYOUT_CELLS),$(eval $(call drawn,$(cell))))
 
-# picture of the drawn core
+# pictures of the drawn blocks
 .PHONY: layout-plot
 layout-plot: layout
-	python3 layout/plot.py $(BUILD)/layout/isabo_core.gds layout/isabo_core.png
+	for cell in $(LAYOUT_CELLS); do python3 layout/plot.py $(BUILD)/layout/$$cell/$$cell.gds layout/$$cell.png || exit 1; done
 
 # the column bench at one corner, as signoff runs it
 column: all

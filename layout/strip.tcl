@@ -1,0 +1,97 @@
+# column strip shared by every drawn block of the column
+#
+# One column of the driver is 40 um wide, so 256 columns fit 10.24 mm. The width is
+# set by the widest rows that cannot fold: the core's MIM units (at most 30 um on a
+# side, with the plate straps beside them) and the trim DAC's 40 um unit channels,
+# laid along the column. Blocks are stacked bottom to top in signal order: level
+# shifters, trim DAC, core, comparator.
+#
+# Supplies and shared lines run on metal4 from the bottom edge to the top edge of
+# every block at the x below, so stacked blocks join by abutment. A block labels a
+# line as a port only where the line is one of its ports; elsewhere the metal is
+# left unlabelled and carries the line past. VSS and VDD stay 0.5 um inside the
+# strip, so the VDD of one column and the VSS of the next are 1 um apart.
+#
+# The column's own wires between blocks use the metal4 tracks of strip_wires. A
+# block keeps its metal4 off those tracks, except a track that carries one of its
+# own ports, which it draws full height (a port met from above and below) or as a
+# pin at the edge where its neighbour meets it.
+
+set strip_width 40.0
+set strip_wire_width 0.6
+
+# name, centre, width
+set strip_lines {
+    VSS  1.5 2.0
+    VBN  3.5 0.6
+    PH1  4.5 0.6
+    PH2  5.5 0.6
+    HOLD 6.5 0.6
+    STBY 7.5 0.6
+    VDDD 8.7 1.0
+    VDD 38.5 2.0
+}
+
+# name, centre
+set strip_wires {
+    TRIM_ON 10.5
+    H 11.5
+    B4 12.5
+    B3 13.5
+    B2 14.5
+    B1 15.5
+    B0 16.5
+    TRIMA 18.5
+    TRIMB 20.5
+    VIN 27.5
+    IBIAS 28.5
+    STBYH 29.5
+    COMP_EN 30.5
+    SWAP 31.5
+    COMPOUT 32.5
+    OUT 33.5
+}
+
+proc strip_x {net} {
+    foreach {name centre width} $::strip_lines {
+        if {$name eq $net} {return $centre}
+    }
+    foreach {name centre} $::strip_wires {
+        if {$name eq $net} {return $centre}
+    }
+    error "strip: no track for $net"
+}
+
+proc strip_box {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# every shared line over the block's height; ports maps a line to the block's port name
+proc strip_lines {height ports} {
+    set labelled {}
+    foreach {name centre width} $::strip_lines {
+        set half [expr {$width / 2.0}]
+        strip_box m4 [expr {$centre - $half}] 0 [expr {$centre + $half}] $height
+        if {[dict exists $ports $name]} {
+            set port [dict get $ports $name]
+            box values [format %.3fum [expr {$centre - 0.1}]] [format %.3fum [expr {$height / 2.0 - 0.1}]] \
+                [format %.3fum [expr {$centre + 0.1}]] [format %.3fum [expr {$height / 2.0 + 0.1}]]
+            label $port c m4
+            lappend labelled $port
+        }
+    }
+    return $labelled
+}
+
+# a port on a column wire's track: from y1 to y2 (the full height, or a pin at an edge)
+proc strip_wire {net port y1 y2} {
+    set centre [strip_x $net]
+    set half [expr {$::strip_wire_width / 2.0}]
+    strip_box m4 [expr {$centre - $half}] $y1 [expr {$centre + $half}] $y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    box values [format %.3fum [expr {$centre - 0.1}]] [format %.3fum [expr {$middle - 0.1}]] \
+        [format %.3fum [expr {$centre + 0.1}]] [format %.3fum [expr {$middle + 0.1}]]
+    label $port c m4
+    return $port
+}

@@ -106,7 +106,7 @@ make column     # builds the logic model and runs the column bench at typical
 make test       # installs the Python packages, builds, and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: it installs the system packages, runs `make test`, draws the core (`make layout`) and checks two of the kit's rules on it (`python3 layout/rules.py build/layout/isabo_core.gds`), then runs `signoff run` whole on each configuration in signoff/ and prints the open items.
+`bash .ci/run` is what CI runs: it installs the system packages, runs `make test`, draws the core (`make layout`) and checks two of the kit's rules on it (`python3 layout/rules.py build/layout/isabo_core/isabo_core.gds`), then runs `signoff run` whole on each configuration in signoff/ and prints the open items.
 
 | command | what it runs |
 |---|---|
@@ -114,7 +114,7 @@ make test       # installs the Python packages, builds, and runs the tests
 | `make model-hold` | the model and the transistors with CH at 2 pF and halved, on the core's schematic, outside CI (crossings record) |
 | `make datasheet-plots` | the datasheet's figures (doc/figures) from the whole signoff run in build/signoff |
 | `make blocks CORNER=slow_cold` | every block bench at one corner with nominal devices (`signoff sim`), and the rest-current bench with its seeds |
-| `make layout` | the drawn core, build/layout/isabo_core.mag and .gds |
+| `make layout` | every drawn block, build/layout/CELL/CELL.mag and .gds |
 | `make layout-plot` | layout/isabo_core.png from the drawn core |
 | `make crossings JOBS=8` | every bench once at the crossings of the ranges, outside CI (crossings record) |
 | `make slow-edges JOBS=2` | the column bench with 10 ns and 50 ns phase edges at typical and slow_cold, and the times at which T1 and T2 open, outside CI (crossings record) |
