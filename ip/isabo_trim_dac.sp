@@ -65,11 +65,4 @@ xtob busb enable_bar TRIMB VDD sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u 
 xparka busa enable vbp VDD sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xparkb busb enable vbp VDD sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* estimated wire loads
-xwa busa VSS cparasitic c=15f
-xwb busb VSS cparasitic c=15f
-xwp vbp VSS cparasitic c=10f
-xwf foot VSS cparasitic c=10f
-xwe enable VSS cparasitic c=5f
-xweb enable_bar VSS cparasitic c=5f
 .ends isabo_trim_dac
