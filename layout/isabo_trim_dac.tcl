@@ -32,7 +32,7 @@ set w_cancel 0.985
 set l_cancel 4.0
 
 # grid
-set pitch 0.8
+set pitch 0.6
 set device_gap 0.8
 set xstart 3.0
 set array_x0 3.5
