@@ -1,15 +1,16 @@
-# The trim DAC is one column wide (40 um). Its height is set by the unit array: 35
+# The trim DAC is one column wide (40 um). The unit array sets most of its height: 35
 # sinks of 0.4 x 40 um and the 80 um half unit, with their channels along the column,
-# do not fit one row at a 1.3 um finger pitch, so they fill two rows of 21 slots
-# (25.9 um with the end dummies). The widest logic row, the PMOS gates and bus
-# switches, takes 14 fingers (28 um).
+# do not fit one row at a 1.3 um slot pitch, so they fill two rows of 21 slots (27.3 um
+# with the end dummies and 91 um tall with their channels). The widest logic row, the
+# PMOS gates and bus switches, takes 14 fingers (28 um), and the five logic rows with
+# their channels take the other 71 um.
 #
 # The array is placed at the bottom and the logic above it, so TRIMA and TRIMB leave
 # the top edge next to the core. The half unit fills the centre slot of both rows.
 # Every other slot pairs with its point reflection through the array's centre, and
 # both slots of a pair hold the same bit, so every bit from 1 to 4 and the four feed
 # units share the array's centroid. Bit 0 has one unit beside the centre, and its
-# reflection is a dummy.
+# reflection is a dummy (X).
 #
 #   row 2: D 3 4 F 4 2 4 3 4 X  H  1 4 3 4 2 4 F 4 3 D
 #   row 1: D 3 4 F 4 2 4 3 4 1  H  0 4 3 4 2 4 F 4 3 D
@@ -27,6 +28,7 @@ set w_inv_n 0.4
 set w_inv_p 0.6
 set w_gate 1.0
 set w_steer 0.5
+set w_narrow 0.5
 set w_foot 1.0
 set w_cancel 0.985
 set l_cancel 4.0
@@ -246,6 +248,9 @@ set y [channel array_low 0 {foot VSS}]
 set row_one_bottom [expr {$y + 1.0}]
 set yc_one [expr {$row_one_bottom + $unit_l / 2.0 + 0.34}]
 channel one_gate [expr {$yc_one - 1.0}] {VBN VSS}
+# Row 1 drains stub up into this channel and row 2 drains down, 0.19 um apart. Where the
+# two slots of a column differ (bits 0 and 1, bit 1 and the dummy), row 1's track is the
+# lower one, so the stubs do not meet.
 set y [channel array_middle [expr {$row_one_bottom + $unit_l + 0.68 + 0.3}] {d0 d1 d2 d3 d4 vbp VSS}]
 set row_two_bottom [expr {$y + 0.3}]
 set yc_two [expr {$row_two_bottom + $unit_l / 2.0 + 0.34}]
@@ -322,7 +327,7 @@ row logic_p p VDD {VDD enable_bar enable b0n b1n b2n b3n b4n hn vbp busa busb TR
     {xinv1p $w_inv_p $l_logic B1 VDD b1n}
     {xinv0p $w_inv_p $l_logic B0 VDD b0n}
     {xinvhp $w_inv_p $l_logic H VDD hn}
-    {xrelease $w_steer $l_logic TRIM_ON VDD vbp}
+    {xrelease $w_narrow $l_logic TRIM_ON VDD vbp}
     {xparka $w_gate $l_logic enable vbp busa}
     {xtoa $w_gate $l_logic enable_bar TRIMA busa}
     {xtob $w_gate $l_logic enable_bar TRIMB busb}
@@ -338,7 +343,7 @@ row logic_n n VSS {VSS nand_mid enable_bar enable b0n b1n b2n b3n b4n hn foot} \
     {PH2 TRIM_ON enable_bar B0 B1 B2 B3 B4 H} [subst {
     {xnandn1 $w_gate $l_logic PH2 nand_mid enable_bar}
     {xnandn2 $w_gate $l_logic TRIM_ON VSS nand_mid}
-    {xenn $w_steer $l_logic enable_bar VSS enable}
+    {xenn $w_narrow $l_logic enable_bar VSS enable}
     {xinv4n $w_inv_n $l_logic B4 VSS b4n}
     {xinv3n $w_inv_n $l_logic B3 VSS b3n}
     {xinv2n $w_inv_n $l_logic B2 VSS b2n}
