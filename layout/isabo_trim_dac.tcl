@@ -30,7 +30,10 @@ set w_gate 1.0
 set w_steer 0.5
 set w_narrow 0.5
 set w_foot 1.0
-set w_cancel 0.985
+# the PCell draws widths on a 10 nm grid, so each 3.94 um cancellation source is two
+# fingers of 0.98 um and two of 0.99 um
+set w_cancel_row_one 0.98
+set w_cancel_row_two 0.99
 set l_cancel 4.0
 
 # grid
@@ -302,17 +305,17 @@ tie_column [expr {$array_x1 + 1.3}] [expr {$array_x1 + 2.3}] [expr {$row_one_bot
 
 # cancellation mirrors with their diode in the middle, in two rows
 row cancel_one p VDD {VDD vbp busa busb} {vbp} [subst {
-    {xcancela_1 $w_cancel $l_cancel vbp VDD busa}
-    {xcancelb_1 $w_cancel $l_cancel vbp VDD busb}
+    {xcancela_1 $w_cancel_row_one $l_cancel vbp VDD busa}
+    {xcancelb_1 $w_cancel_row_one $l_cancel vbp VDD busb}
     {xdiode $w_gate $l_cancel vbp VDD vbp}
-    {xcancelb_2 $w_cancel $l_cancel vbp VDD busb}
-    {xcancela_2 $w_cancel $l_cancel vbp VDD busa}
+    {xcancelb_2 $w_cancel_row_one $l_cancel vbp VDD busb}
+    {xcancela_2 $w_cancel_row_one $l_cancel vbp VDD busa}
 }]
 row cancel_two p VDD {VDD vbp busa busb} {vbp} [subst {
-    {xcancelb_3 $w_cancel $l_cancel vbp VDD busb}
-    {xcancela_3 $w_cancel $l_cancel vbp VDD busa}
-    {xcancela_4 $w_cancel $l_cancel vbp VDD busa}
-    {xcancelb_4 $w_cancel $l_cancel vbp VDD busb}
+    {xcancelb_3 $w_cancel_row_two $l_cancel vbp VDD busb}
+    {xcancela_3 $w_cancel_row_two $l_cancel vbp VDD busa}
+    {xcancela_4 $w_cancel_row_two $l_cancel vbp VDD busa}
+    {xcancelb_4 $w_cancel_row_two $l_cancel vbp VDD busb}
 }]
 
 # gate logic, bit inverters and the bus switches
