@@ -770,3 +770,15 @@ Model deck's phase-two operating point in one draw
 --------------------------------------------------
 
 In the first clean-clone CI run with the standby devices and the longer R2 (commit ecfe356), seed 3 of the model bench lost its run: the operating point of the phase-two .ac that measures the hold's share of INN, with INN held only by rhold (100 MOhm to OUT), failed dynamic and true gmin stepping and source stepping, and fell back on a transient operating point, which the bench refuses. More gmin and source steps or more iterations did not help. With rhold at 30 MOhm, still 40 times CH's impedance at 100 kHz, every stepping converged, and the three shares moved by at most 6e-6 (that seed's deck, typical, outside the project). The model bench then ran all ten seeds in the CI run at commit 46bd9e9.
+
+Trim DAC drawn to the column pitch
+----------------------------------
+
+The trim DAC is drawn by layout/isabo_trim_dac.tcl to the column's 40 um, 162 um tall (6,480 um2). The 35 unit sinks and the half unit are placed in two rows of 21 slots at the bottom of the block, with their 40 um channels along the column, and the five logic rows are placed above them, so TRIMA and TRIMB leave the top edge next to the core and B0 to B4, H and TRIM_ON enter at the bottom edge from the level shifters. Every slot pairs with its point reflection through the array's centre and both slots of a pair hold the same bit, so bits 1 to 4 and the four feed units share one centroid. The half unit fills the centre slot of both rows, bit 0 sits beside it with a dummy as its reflection, and each row ends in a dummy at both sides. The cancellation sources are interleaved around their diode, A B D B A in one row and B A A B in the next.
+
+The six estimated wire loads of the schematic (15 fF on each bus, 10 fF on vbp and on foot, 5 fF on enable and on enable_bar) were removed, because the extraction now gives the wiring. None of them was a timing load. The foot switch is drawn as four fingers of 1 um, and each cancellation source as two fingers of 0.98 um and two of 0.99 um, because the PCell draws widths on a 10 nm grid. The totals equal the schematic's, and the schematic is otherwise unchanged.
+
+Stubs of two rows met in a shared channel
+-----------------------------------------
+
+Flipping alternate logic rows, so that neighbouring rows share one routing channel, took the trim DAC from 162 to 152 um, but LVS then found TRIMA and TRIMB shorted to VSS. Rows of equal finger pitch put their source and drain stubs at the same x, and in the shared channel one row's stubs rise past the tracks that the other row's stubs fall to. DRC cannot see such a short, because the two stubs merge into one shape. The logic rows keep a channel each. The array's middle channel is still shared by the drains of both array rows, whose stubs lie 0.19 um apart, so its tracks are ordered such that wherever the two slots of a column hold different bits, row 1's track lies below row 2's.
