@@ -188,7 +188,7 @@ proc tie_column {x1 x2 y1 y2 channel} {
     terminal $channel VSS [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.3}]
 }
 
-# unit slot: code, bit net
+# drain of each unit code
 set drains {0 d0 1 d1 2 d2 3 d3 4 d4 F vbp}
 set count {}
 
@@ -233,7 +233,8 @@ proc unit {code slot yc orientation low high middle} {
 }
 
 # spines: strip lines and port tracks on metal4, the column's own nets on metal4
-# between x = 17 and 27 or on metal2 right of the rows
+# between x = 17 and 27 or on metal2 right of the rows (d0 to d4 beside the array,
+# enable and enable_bar beside the logic)
 set spines [dict create \
     VSS {m4 1.5} VBN {m4 3.5} PH2 {m4 5.5} VDD {m4 38.5} \
     TRIM_ON [list m4 [strip_x TRIM_ON]] H [list m4 [strip_x H]] \
