@@ -304,6 +304,21 @@ tie_column 1.2 2.2 [expr {$row_one_bottom - 0.5}] [expr {$row_two_top + 0.2}] ar
 tie_column [expr {$array_x1 + 1.3}] [expr {$array_x1 + 2.3}] [expr {$row_one_bottom - 0.5}] \
     [expr {$row_two_top + 0.2}] array_low
 
+# The phase lines and the bit inputs cross the array on metal4 over the unit gates, so
+# each row is shielded under them by metal3 plates on VSS, kept 0.7 um off every track
+# for the wide-metal spacing and tied to the VSS line
+set shield_right 17.9
+foreach {bottom_channel bottom_net top_channel top_net} [list \
+        array_low VSS one_gate VBN  one_gate VSS array_middle d0 \
+        array_middle VSS two_gate VBN  two_gate VSS steer_sd VDD] {
+    set y1 [expr {$track($bottom_channel,$bottom_net) + 0.85}]
+    set y2 [expr {$track($top_channel,$top_net) - 0.85}]
+    rect m3 1.0 $y1 $shield_right $y2
+    for {set yv [expr {$y1 + 0.5}]} {$yv < $y2 - 0.4} {set yv [expr {$yv + 4.0}]} {
+        via via3 1.5 $yv
+    }
+}
+
 # cancellation mirrors with their diode in the middle, in two rows
 row cancel_one p VDD {VDD vbp busa busb} {vbp} [subst {
     {xcancela_1 $w_cancel_row_one $l_cancel vbp VDD busa}
