@@ -782,3 +782,12 @@ Stubs of two rows met in a shared channel
 -----------------------------------------
 
 Flipping alternate logic rows, so that neighbouring rows share one routing channel, took the trim DAC from 162 to 152 um, but LVS then found TRIMA and TRIMB shorted to VSS. Rows of equal finger pitch put their source and drain stubs at the same x, and in the shared channel one row's stubs rise past the tracks that the other row's stubs fall to. DRC cannot see such a short, because the two stubs merge into one shape. The logic rows keep a channel each. The array's middle channel is still shared by the drains of both array rows, whose stubs lie 0.19 um apart, so its tracks are ordered such that wherever the two slots of a column hold different bits, row 1's track lies below row 2's.
+
+Lines across the array coupled into VBN
+---------------------------------------
+
+The first extracted trim DAC read a VBN step of 9.5 mV at PH2 rising in the trim_dac bench at typical, against 0.21 mV for the schematic with its estimated wire loads, and in the column bench at typical (nominal devices, extracted core and DAC) the far end dipped by 4.3 to 6.4 mV after each PH2 rising edge, so settle_us read 0.36 us where the schematic DAC gives 0 us. Two paths were found by tying nets of the extracted netlist in copies of the bench deck.
+
+The bit inputs, TRIM_ON and the phase lines cross the unit array on metal4, right over the unit gates, at about 1 fF each to VBN, and the bits change 100 ns before PH2 rises. Metal3 plates on VSS now lie between the unit gates and those lines, which takes each bit's coupling to VBN to 0.2 to 0.3 fF and PH2's from 0.98 to 0.35 fF. The step fell to 8.3 mV and settle_us to 0.31 us.
+
+The larger path is the strip itself. The PH1 line runs 0.4 um from VBN over the block's whole height, with 20.2 fF to VBN and 20.2 fF to PH2 in this block alone. PH1 is not a port of the trim DAC, so in the extracted netlist that line floats and carries PH2's edges on to VBN. With PH1 and the other unlabelled lines (HOLD, STBY, VDDD) tied to VSS in a copy of the deck, the step is 1.6 mV. In the stacked column the line is PH1 itself, so VBN takes PH1's edges through those 20 fF instead. The lines' places are fixed by the strip, so this path cannot be mended inside the block.
