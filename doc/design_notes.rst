@@ -790,4 +790,4 @@ The first extracted trim DAC read a VBN step of 9.5 mV at PH2 rising in the trim
 
 The bit inputs, TRIM_ON and the phase lines cross the unit array on metal4, right over the unit gates, at about 1 fF each to VBN, and the bits change 100 ns before PH2 rises. Metal3 plates on VSS now lie between the unit gates and those lines, which takes each bit's coupling to VBN to 0.2 to 0.3 fF and PH2's from 0.98 to 0.35 fF. The step fell to 8.3 mV and settle_us to 0.31 us.
 
-The larger path is the strip itself. The PH1 line runs 0.4 um from VBN over the block's whole height, with 20.2 fF to VBN and 20.2 fF to PH2 in this block alone. PH1 is not a port of the trim DAC, so in the extracted netlist that line floats and carries PH2's edges on to VBN. With PH1 and the other unlabelled lines (HOLD, STBY, VDDD) tied to VSS in a copy of the deck, the step is 1.6 mV. In the stacked column the line is PH1 itself, so VBN takes PH1's edges through those 20 fF instead. The lines' places are fixed by the strip, so this path cannot be mended inside the block.
+The larger path is the strip itself. The PH1 line runs 0.4 um from VBN over the block's whole height, with 20.2 fF to VBN and 20.2 fF to PH2 in this block alone. PH1 is not a port of the trim DAC, so in the extracted netlist that line floats and carries PH2's edges on to VBN. With PH1 and the other unlabelled lines (HOLD, STBY, VDDD) tied to VSS in a copy of the deck, the step is 1.6 mV, and in a copy of the column deck so tied the far end's excursions after PH2 rising are those of the schematic DAC again (+0.6 to +2.3 mV and -1.5 mV) and settle_us reads 0 us. In the stacked column the line is PH1 itself, so VBN takes PH1's edges through those 20 fF instead. The lines' places are fixed by the strip, so this path cannot be mended inside the block.
