@@ -21,7 +21,4 @@ xupb OUT x VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * the latch rests with no current while both logic-side pull-downs are off
 xhold OUT HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wiring
-xwirei inb VSS cparasitic c=1f
-xwirex x VSS cparasitic c=2f
 .ends isabo_level_up
