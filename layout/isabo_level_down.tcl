@@ -1,7 +1,7 @@
-# A full-width slice of the 40 um strip, as short as one row of 1 um fingers allows.
-# The 2 um pull-ups are drawn as two 1 um fingers each, so the row is 1 um high and
-# the height is set by the channels: four source and drain tracks below the row and
-# two gate tracks above it.
+# 40 um wide, the strip's pitch, and 5.5 um high. The row holds two NMOS and four PMOS
+# fingers on one VDDD well, from x = 10.5 to 25 um. The 2 um pull-ups are drawn as two
+# 1 um fingers, so the row is 1 um high, and the height is set by the well, which stays
+# 0.9 um inside the cell's edges, over the four source and drain tracks under the row.
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder strip.tcl]
@@ -15,17 +15,15 @@ box values 0 0 0 0
 # channels and row
 set height 1.0
 set below_top [channel below 0 {VSS VDDD mid OUT}]
-set base [expr {$below_top + 2.3}]
-set top [channel above [expr {$base + $height + 0.6}] {IN mid}]
-
-set x 7.8
-jumper mid
+set base [row_base $below_top]
+set top [channel above [gate_channel $base $height] {IN mid}]
+set top [cell_top $top $base $height]
 
 set x 10.5
 group n VSS {
     {xinan 0.5 0.45 IN VSS mid}
     {xoutn 0.5 0.45 mid VSS OUT}
-}
+} {mid}
 group p VDDD {
     {xinap_1 1.0 0.4 IN VDDD mid}
     {xinap_2 1.0 0.4 IN VDDD mid}

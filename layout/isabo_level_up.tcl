@@ -1,8 +1,8 @@
-# A full-width slice of the 40 um strip, as short as one row of 1 um fingers allows.
-# The 2 um pull-downs are drawn as two 1 um fingers each, so the row is 1 um high and
-# the height is set by the channels: six source and drain tracks below the row and
-# five gate tracks above it. The row runs from x = 10.5 to 37 um: six NMOS fingers,
-# then the inverter's PMOS on its VDDD well and the latch loads on their VDD well.
+# 40 um wide, the strip's pitch, and 6.8 um high. The widest row is one row of nine
+# fingers from x = 10.5 to 36 um: six NMOS, the inverter's PMOS on a VDDD well and the
+# latch loads on a VDD well 2.6 um from it. The 2 um pull-downs are drawn as two 1 um
+# fingers, so the row is 1 um high and the height is set by the six source and drain
+# tracks under the row and the five gate tracks over it.
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder strip.tcl]
@@ -16,12 +16,9 @@ box values 0 0 0 0
 # channels and row
 set height 1.0
 set below_top [channel below 0 {VSS VDDD VDD x inb OUT}]
-set base [expr {$below_top + 2.3}]
-set top [channel above [expr {$base + $height + 0.6}] {IN inb OUT x HOLD}]
-
-# nets that meet both channels
-set x 7.0
-foreach net {x inb OUT} {jumper $net}
+set base [row_base $below_top]
+set top [channel above [gate_channel $base $height] {IN inb OUT x HOLD}]
+set top [cell_top $top $base $height]
 
 set x 10.5
 group n VSS {
@@ -31,7 +28,7 @@ group n VSS {
     {xdownb_1 1.0 0.45 inb VSS OUT}
     {xdownb_2 1.0 0.45 inb VSS OUT}
     {xhold 0.5 0.45 HOLD VSS OUT}
-}
+} {x inb OUT}
 group p VDDD {
     {xinvp 1.0 0.4 IN VDDD inb}
 }

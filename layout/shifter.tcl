@@ -1,10 +1,14 @@
 # drawing procedures shared by the level shifters
 
-set pitch 0.6
+set pitch 0.5
+set track_width 0.28
+set edge 0.45
 set device_gap 0.8
 # wells of different nets need 1.8 um of p-well between them (NW.b1)
 set group_gap 4.0
-set well_margin 1.0
+set well_margin 0.7
+# a well stays this far inside the cell, so wells of stacked cells are 1.8 um apart
+set well_edge 0.9
 
 proc um {value} {return [format %.3fum $value]}
 
@@ -35,12 +39,12 @@ proc place {cell name x y} {
 
 # channels: one horizontal metal3 track for each net
 proc channel {name bottom nets} {
-    set y [expr {$bottom + 0.6}]
+    set y [expr {$bottom + $::edge}]
     foreach net $nets {
         set ::track($name,$net) $y
         set y [expr {$y + $::pitch}]
     }
-    return [expr {$y - $::pitch + 0.6}]
+    return [expr {$y - $::pitch + $::edge}]
 }
 
 proc reach {name net x} {
@@ -53,9 +57,25 @@ proc reach {name net x} {
 proc stub {name net x y} {
     set ytrack [reach $name $net $x]
     set bottom [expr {min($y, $ytrack - 0.15)}]
-    set top [expr {max($y, $ytrack + 0.15)}]
+    set top [expr {max($y, $ytrack + 0.15, $bottom + 0.5)}]
     rect m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
     via via2 $x $ytrack
+}
+
+# row height: the lower channel's top track runs just under the row and the upper
+# channel's first track at the gate contacts of the tallest fingers
+proc row_base {below_top} {
+    return [expr {max($below_top - $::edge + 0.1, 1.2 + $::well_margin + $::well_edge)}]
+}
+
+proc gate_channel {base height} {
+    return [expr {$base + $height + 0.29 - $::edge}]
+}
+
+# stacked cells abut, so the height is rounded up to 0.1 um
+proc cell_top {top base height} {
+    set top [expr {max($top, $base + $height + 0.095 + $::well_margin + $::well_edge)}]
+    return [expr {ceil($top * 10.0 - 1e-6) / 10.0}]
 }
 
 # one MOS finger with its source and drain down, its gate up
@@ -84,35 +104,37 @@ proc mos {kind name w l gate source drain} {
     set x [expr {$x + 2 * $half + $::device_gap}]
 }
 
-# tie strip under a group, 1 um of tap diffusion, fed from its left end
+# tie strip under a group, under the lower channel, fed from its left end
 proc tie {kind net x1 x2} {
     global base
-    set y1 [expr {$base - 2.0}]
-    set y2 [expr {$base - 1.0}]
+    set y1 [expr {$base - 1.2}]
+    set y2 [expr {$base - 0.6}]
     rect hv${kind}sd $x1 $y1 $x2 $y2
     rect hv${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     rect m1 [expr {$x1 - 1.3}] [expr {$y1 + 0.07}] [expr {$x2 - 0.02}] [expr {$y2 - 0.07}]
     set xv [expr {$x1 - 0.9}]
-    via via1 $xv [expr {$y1 + 0.5}]
-    stub below $net $xv [expr {$y1 + 0.65}]
+    via via1 $xv [expr {$y1 + 0.3}]
+    stub below $net $xv [expr {$y1 + 0.45}]
 }
 
 # fingers of one kind on one body, with their tie strip; a PMOS group gets its own n-well
-# finger: instance, w, l, gate, source, drain
-proc group {kind body fingers} {
+# finger: instance, w, l, gate, source, drain; jumps go in the gap after the group
+proc group {kind body fingers {jumps {}}} {
     global x base height
     set x1 $x
     foreach finger $fingers {mos $kind {*}$finger}
     set x2 [expr {$x - $::device_gap}]
     tie [expr {$kind eq "n" ? "p" : "n"}] $body $x1 $x2
     if {$kind eq "p"} {
-        rect nwell [expr {$x1 - 1.5}] [expr {$base - 2.0 - $::well_margin}] \
-            [expr {$x2 + $::well_margin}] [expr {$base + $height + 0.5 + $::well_margin}]
+        rect nwell [expr {$x1 - 1.5}] [expr {$base - 1.2 - $::well_margin}] \
+            [expr {$x2 + $::well_margin}] [expr {$base + $height + 0.095 + $::well_margin}]
     }
-    set x [expr {$x + $::group_gap}]
+    set x [expr {$x + 0.6}]
+    foreach net $jumps {jumper $net}
+    set x [expr {$x2 + $::device_gap + $::group_gap}]
 }
 
-# metal2 from a net's track below the row to its track above, clear of the devices
+# metal2 from a net's track below the row to its track above, between two groups
 proc jumper {net} {
     global x
     set y1 [reach below $net $x]
@@ -137,8 +159,9 @@ proc finish {bars} {
             lappend xs 10.0 34.0
             set ::bar($net) $track($key)
         }
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track($key) - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track($key) + 0.15}]
+        set half [expr {$::track_width / 2.0}]
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track($key) - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track($key) + $half}]
     }
     foreach item $::vias {
         lassign $item type xv yv size
