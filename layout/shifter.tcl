@@ -148,10 +148,11 @@ proc jumper {net} {
 # tracks; a shared line's track ends on a via3 under its line, and a port bar spans x = 10 to 34
 proc finish {bars} {
     global track reach
+    set lines [lmap {name centre width} $::strip_lines {set name}]
     foreach key [array names reach] {
         lassign [split $key ,] name net
         set xs $reach($key)
-        if {[lsearch -exact {VSS VDDD VDD HOLD} $net] >= 0} {
+        if {$net in $lines} {
             lappend xs [strip_x $net]
             via via3 [strip_x $net] $track($key)
         }
