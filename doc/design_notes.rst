@@ -770,3 +770,63 @@ Model deck's phase-two operating point in one draw
 --------------------------------------------------
 
 In the first clean-clone CI run with the standby devices and the longer R2 (commit ecfe356), seed 3 of the model bench lost its run: the operating point of the phase-two .ac that measures the hold's share of INN, with INN held only by rhold (100 MOhm to OUT), failed dynamic and true gmin stepping and source stepping, and fell back on a transient operating point, which the bench refuses. More gmin and source steps or more iterations did not help. With rhold at 30 MOhm, still 40 times CH's impedance at 100 kHz, every stepping converged, and the three shares moved by at most 6e-6 (that seed's deck, typical, outside the project). The model bench then ran all ten seeds in the CI run at commit 46bd9e9.
+
+Level shifters drawn to the column strip
+----------------------------------------
+
+Both shifters are full-width slices of the 40 um strip, drawn by layout/isabo_level_up.tcl and layout/isabo_level_down.tcl with the drawing procedures of layout/shifter.tcl. Each cell holds one row of thick-oxide fingers on metal1 to metal3, with the source and drain tracks on metal3 under the row and the gate tracks over it. The 2 um devices of the schematic (the level-up's pull-downs, the level-down's PMOS) are drawn as two 1 um fingers each, which keeps the row 1 um high, and LVS merges the parallel fingers. Every PMOS group has its own n-well (VDDD for the inverters, VDD for the latch loads), and each group has a tie strip under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width (um)
+     - height (um)
+     - area (um2)
+     - wiring (fF)
+   * - isabo_level_up
+     - 40
+     - 6.8
+     - 272
+     - 33.5
+   * - isabo_level_down
+     - 40
+     - 5.5
+     - 220
+     - 21.1
+
+The wiring figure is the sum of the extracted wire capacitances (wiring_fF of the level-shifter sign-off run), and the area is the strip's pitch times the height. VDDD, VDD, VSS and HOLD reach the shared metal4 lines through a via3 at each line's x, and IN and OUT are metal3 bars from x = 10 to 34 um, so that the column can drop a via onto any metal4 track above them. No metal4 is drawn apart from the shared lines. Each n-well stays 0.9 um inside the cell's lower and upper edges, because a VDDD well and a VDD well of two stacked cells must be 1.8 um apart. The height is rounded up to 0.1 um.
+
+The schematics lost their estimated wire loads (1 fF on the level-up's inverted input, 2 fF on its latch node, 1 fF on the level-down's middle node), because extraction now gives them. Nothing else in either schematic changed.
+
+Two rule failures were met. In the first drawing the source and drain pads of the 0.3 um latch loads came within 0.1 um of the metal1 on the gate contact, which the kit's generator draws just over the diffusion (M1.b). A finger narrower than 0.43 um now has its pads lowered below the diffusion. When the gate tracks were moved down to the gate contacts, the metal2 between via1 and via2 on a 1 um finger shrank to 0.3 by 0.3 um, under the 0.144 um2 minimum area (M2.d). Every metal2 stub is now at least 0.5 um long.
+
+A stack of two level-downs, two level-ups and another level-down, with a second such column beside it, had no violation in the kit's three KLayout decks (a check outside the project). The level-shifter configuration (signoff/level_shifters.toml) ends SIGNOFF PASS with both cells extracted.
+
+.. list-table:: Level-shifter bench on the extracted cells, nominal devices, worst of the corner and the four supply extremes
+   :header-rows: 1
+
+   * - corner
+     - up rise (ns)
+     - up fall (ns)
+     - down fall (ns)
+     - static (nA)
+   * - typical
+     - 2.98
+     - 3.27
+     - 5.83
+     - 0.077
+   * - slow_cold
+     - 3.27
+     - 5.07
+     - 6.60
+     - 0.077
+   * - fast_hot
+     - 2.88
+     - 2.31
+     - 5.32
+     - 0.198
+
+On the schematic with its wire estimates the same bench gave 1.79 ns and 1.45 ns at typical for the level-up. The edges of the extracted cells are slower because the latch node and the output carry more wire, and the slowest edge (6.6 ns) is well inside the bench's 50 ns limit. The level-down's rising delay is not shown, because its first inverter switches near VDDD/2, before its input crosses VDD/2, and the bench reads a negative delay.
+
+The column's benches were run once each at typical with nominal devices on the extracted core (signoff sim on the column's configuration), with the level shifters extracted and, for comparison, from their schematics with the wire estimates. The column bench gave the same residual (0.516 mV), calibration time (219.7 us), phase-one settling (3.59 us) and quiescent current (13.71 uA) to within 0.001 uA. The supply-order bench gave 11.573 uA and no error in both cases. The logic co-simulation had no error in both, and its VDDD current rose from 1.67 to 2.67 nA with the extracted shifters.
