@@ -827,6 +827,6 @@ A stack of two level-downs, two level-ups and another level-down, with a second 
      - 5.32
      - 0.198
 
-On the schematic with its wire estimates the same bench gave 1.79 ns and 1.45 ns at typical for the level-up. The edges of the extracted cells are slower because the latch node and the output carry more wire, and the slowest edge (6.6 ns) is well inside the bench's 50 ns limit. The level-down's rising delay is not shown, because its first inverter switches near VDDD/2, before its input crosses VDD/2, and the bench reads a negative delay.
+On the schematic with its wire estimates the same bench gave 1.79 ns and 1.45 ns at typical for the level-up. The edges of the extracted cells are slower because the latch node and the output carry more wire, and the slowest edge (6.6 ns) is well inside the bench's 50 ns limit. The level-down's rising delay is not shown, because its first inverter switches near VDDD/2, before its input crosses VDD/2, and the bench reads a negative delay. The same bench on the extracted cells at the eight corners of the crossings configuration (sf and fs, cold and hot, fast and hot at 3.0 V, slow and cold at 3.6 V, passives against transistors), in a copy of that configuration with the shifters' layout entries added, had no error. At sf, -20 C, 3.6 V and VDDD at 1.08 V, the near tie between the level-up's pull-down and its load, the level-up's slowest edge was 3.31 ns.
 
 The column's benches were run once each at typical with nominal devices on the extracted core (signoff sim on the column's configuration), with the level shifters extracted and, for comparison, from their schematics with the wire estimates. The column bench gave the same residual (0.516 mV), calibration time (219.7 us), phase-one settling (3.59 us) and quiescent current (13.71 uA) to within 0.001 uA. The supply-order bench gave 11.573 uA and no error in both cases. The logic co-simulation had no error in both, and its VDDD current rose from 1.67 to 2.67 nA with the extracted shifters.
