@@ -20,5 +20,4 @@ xupb OUT x VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * HOLD pulls OUT low against xupb, then xupa lifts x and turns xupb off, so
 * the latch rests with no current while both logic-side pull-downs are off
 xhold OUT HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 .ends isabo_level_up
