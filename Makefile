@@ -33,10 +33,11 @@ $(BUILD)/isabo_cal_slice.so: $(RTL) rtl/isabo_cal_slice_cosim.sv
 
 # every drawn block, each in a folder of its own because Magic writes its subcells beside it
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/isabo_*.tcl))
+LAYOUT_SHARED := $(filter-out layout/isabo_%.tcl,$(wildcard layout/*.tcl))
 layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell)/$(cell).mag)
 
 define drawn
-$(BUILD)/layout/$(1)/$(1).mag: layout/$(1).tcl layout/strip.tcl layout/extblock.py
+$(BUILD)/layout/$(1)/$(1).mag: layout/$(1).tcl $(LAYOUT_SHARED) layout/extblock.py
 	rm -rf $(BUILD)/layout/$(1)
 	mkdir -p $(BUILD)/layout/$(1)
 	cd $(BUILD)/layout/$(1) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
