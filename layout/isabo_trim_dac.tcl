@@ -236,7 +236,7 @@ proc unit {code slot yc orientation low high middle} {
 # between x = 17 and 27 or on metal2 right of the rows (d0 to d4 beside the array,
 # enable and enable_bar beside the logic)
 set spines [dict create \
-    VSS {m4 1.5} VBN {m4 3.5} PH2 {m4 5.5} VDD {m4 38.5} \
+    VSS [list m4 [strip_x VSS]] VBN [list m4 [strip_x VBN]] PH2 [list m4 [strip_x PH2]] VDD [list m4 [strip_x VDD]] \
     TRIM_ON [list m4 [strip_x TRIM_ON]] H [list m4 [strip_x H]] \
     B4 [list m4 [strip_x B4]] B3 [list m4 [strip_x B3]] B2 [list m4 [strip_x B2]] \
     B1 [list m4 [strip_x B1]] B0 [list m4 [strip_x B0]] \

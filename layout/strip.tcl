@@ -21,14 +21,16 @@ set strip_width 40.0
 set strip_wire_width 0.6
 
 # name, centre, width
+# VBN lies between VSS and VDDD, 0.6 um from each, because PH1 at 0.4 um beside it
+# put 20 fF from the phase edges onto the bias over the trim DAC alone
 set strip_lines {
     VSS  1.5 2.0
     VBN  3.5 0.6
-    PH1  4.5 0.6
-    PH2  5.5 0.6
-    HOLD 6.5 0.6
-    STBY 7.5 0.6
-    VDDD 8.7 1.0
+    VDDD 4.9 1.0
+    HOLD 6.1 0.6
+    STBY 7.1 0.6
+    PH1  8.1 0.6
+    PH2  9.1 0.6
     VDD 38.5 2.0
 }
 
