@@ -15,8 +15,8 @@ xm2d TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * input pair, weak inversion for gm near 50 uS at 2 uA
 * INN drives the diode side, so the first-stage output TRIMB rises with INN
-xm3 TRIMA INN SA VSS sg13_hv_nmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=32u pd=32u
-xm4 TRIMB VIN SB VSS sg13_hv_nmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=32u pd=32u
+xm3 TRIMA INN SA VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+xm4 TRIMB VIN SB VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 * degeneration halves gm and doubles the linear range, which lowers the
 * unity-gain frequency and the overshoot out of a 100 mV step
 xra SA TAIL VSS rppd w=0.5u l=38u
@@ -30,32 +30,35 @@ xm6 TRIMB TRIMA VDD VDD sg13_hv_pmos w=8u l=2u ng=2 as=1.4p ad=1.4p ps=12u pd=12
 * m8 sinks 7.5% under and m10 7.5% over the 2 uA of m7 and m9 at balance, so
 * each excess mirror idles near 0.3 uA and never starves (see design notes).
 * a smaller skew leaves the wired gate nodes too slow after a large step
-* m7 and m9 have four times the area of m5 at its w/l, for matching
-xm7 GA TRIMB VDDS VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
-xm8 GA VBN VSS VSS sg13_hv_nmos w=3.7u l=4u as=1.3p ad=1.3p ps=8.3u pd=8.3u
-xm9 GB TRIMB VDDS VDD sg13_hv_pmos w=16u l=4u ng=4 as=2.8p ad=2.8p ps=24u pd=24u
-xm10 GB VBN VSS VSS sg13_hv_nmos w=4.3u l=4u as=1.4p ad=1.4p ps=9.1u pd=9.1u
+* m7 and m9 have four times the area of m5 at its w/l, for matching.
+* m8 and m10 are six and seven interdigitated units of 0.62u by 4u, within 1%
+* of 3.7u and 4.3u
+xm7 GA TRIMB VDDS VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+xm8 GA VBN VSS VSS sg13_hv_nmos w=3.72u l=4u ng=6 as=1.26p ad=1.26p ps=11.5u pd=11.5u
+xm9 GB TRIMB VDDS VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+xm10 GB VBN VSS VSS sg13_hv_nmos w=4.34u l=4u ng=7 as=1.48p ad=1.48p ps=13.4u pd=13.4u
 
 * excess-current mirrors
 * only the excess over m8 (or m10) flows in the diodes m13 and m14; one more
 * mirror each makes the second stage inverting, so cc can be a plain Miller
 * cap from the output to TRIMB, and keeps GA to GD low-impedance.
 * each device here scales the output's rest current, so all are sized for
-* matching. m16 and m18 are long, but m11 and m12 keep l=0.5u, because their
-* gate capacitance sets the output pole
+* matching. m11 and m12 keep l=0.5u, because their gate capacitance sets the
+* output pole, so m16 and m18 are one unit of the same length drawn amid the
+* eight units of their output device
 xm13 GA GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 xm15 GC GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-xm16 GC GC VDD VDD sg13_hv_pmos w=6u l=1u as=2p ad=2p ps=13u pd=13u
+xm16 GC GC VDD VDD sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm14 GB GB VDDS VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xm17 GD GB VDDS VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xm18 GD GD VSS VSS sg13_hv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+xm18 GD GD VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * push-pull output, eight times its diode, about 2 uA at rest
-xm11 OUT GC VDD VDD sg13_hv_pmos w=24u l=0.5u ng=4 as=4.1p ad=4.1p ps=34u pd=34u
-xm12 OUT GD VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=1.4p ad=1.4p ps=12u pd=12u
+xm11 OUT GC VDD VDD sg13_hv_pmos w=24u l=0.5u ng=8 as=8.16p ad=8.16p ps=53.4u pd=53.4u
+xm12 OUT GD VSS VSS sg13_hv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.4u pd=21.4u
 
-* compensation
-xcc OUT TRIMB cap_cmim w=65u l=65u
+* compensation, the bottom plate on the low-impedance output
+xcc TRIMB OUT cap_cmim w=65u l=65u
 
 * offset hold
 xch INN CHB cap_cmim w=36.5u l=36.5u

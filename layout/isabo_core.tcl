@@ -1,23 +1,27 @@
+# The core is drawn to the 40 um column strip. The widest rows are the bias and
+# sink rows, seven 4 um fingers side by side, and the M7/M9 row, six. The height
+# is set by the MIM capacitors: CC and CH in 30 um wide units over the transistor
+# rows, CBIAS in the strip left of x = 7 over the shared lines, where its VSS plate
+# screens the phase lines from everything above them.
+
 # device sizes (um)
 set w_bias 2.0
 set l_bias 4.0
-set w_sink_low 3.7
-set w_sink_high 4.3
-set w_pair 5.0
+set w_sink 0.62
+set sink_low_units 6
+set sink_high_units 7
+set w_pair 10.0
 set l_pair 2.0
 set w_load 4.0
 set l_load 2.0
-set w_slew 4.0
+set w_slew 8.0
 set l_slew 4.0
 set w_diode 2.0
 set l_diode 2.0
-set l_m18 1.0
-set w_m16 6.0
-set l_m16 1.0
 set w_m14 4.0
 set l_m14 2.0
-set w_m12 4.0
-set w_m11 6.0
+set w_gc_unit 3.0
+set w_gd_unit 1.0
 set l_out 0.5
 set w_switch 0.6
 set w_header 4.0
@@ -27,23 +31,28 @@ set w_inv_p 1.0
 set l_inv 0.5
 set l_inv_slow 4.0
 set w_res 0.5
-set l_degen 38.0
-set l_rbias 19.0
-set l_r2_segment 38.0
-set r2_segments 13
-set cc_unit 26.54
-set ch_unit 25.81
-set cbias_unit 26.0
+set l_bar 19.0
+set r2_bars 26
+set degen_bars 2
 
-# cap_cmim stops at 30 um, so CC is six units and CH two, each of the schematic's
-# area (65 x 65 and 36.5 x 36.5 um); R2 is thirteen segments of its 494 um
+# MIM units: each capacitor keeps the schematic's area (CC 4225, CH 1332, CBIAS 676 um2)
+set cap_width 30.0
+set cc_area 4225.0
+set ch_unit 22.2
+set cbias_width 5.3
+set cbias_unit 25.5
+set cbias_units 5
 
 # grid
 set pitch 0.8
-set device_gap 0.8
-set spine_left 1.0
+set device_gap 0.6
+set group_gap 3.0
+set res_pitch 1.2
+set row_left 1.0
+set res_left 2.0
 
 set script_folder [file dirname [file normalize [info script]]]
+source [file join $script_folder strip.tcl]
 
 drc off
 load isabo_core
@@ -95,13 +104,13 @@ proc reach {name net x} {
     return $::track($key)
 }
 
-# vertical stub from a terminal to its track; metal2 lands on via2, metal4 on via3
-proc stub {name net x y {layer m2}} {
+# vertical stub from a terminal to its track; metal2 lands on via2
+proc stub {name net x y} {
     set ytrack [reach $name $net $x]
     set bottom [expr {min($y, $ytrack - 0.15)}]
     set top [expr {max($y, $ytrack + 0.15)}]
-    rect $layer [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
-    via [expr {$layer eq "m2" ? "via2" : "via3"}] $x $ytrack
+    rect m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+    via via2 $x $ytrack
 }
 
 # one MOS finger with its source and drain down, its gate up
@@ -128,34 +137,80 @@ proc mos {kind name w l gate source drain} {
     set x [expr {$x + 2 * $half + $::device_gap}]
 }
 
-# tie strip under a transistor row, 1 um of tap diffusion, fed from its left end
+proc tap {kind x1 y1 x2 y2} {
+    rect hv${kind}sd $x1 $y1 $x2 $y2
+    rect hv${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+}
+
+# tie strip under a group, 1 um of tap diffusion, fed from its left end
 proc tie {kind net x1 x2} {
     global base below
     set y1 [expr {$base - 2.0}]
     set y2 [expr {$base - 1.0}]
-    rect hv${kind}sd $x1 $y1 $x2 $y2
-    rect hv${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect m1 [expr {$x1 - 1.3}] [expr {$y1 + 0.07}] [expr {$x2 - 0.02}] [expr {$y2 - 0.07}]
+    tap $kind $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 1.3}] [expr {$y1 + 0.07}] [expr {$x1 + 0.07}] [expr {$y2 - 0.07}]
     set xv [expr {$x1 - 0.9}]
     via via1 $xv [expr {$y1 + 0.5}]
     stub $below $net $xv [expr {$y1 + 0.65}]
 }
 
-# a row of fingers on a common gate bottom, with its tie strip and both channels
-proc row {name kind supply sd_nets gate_nets devices} {
-    global x base below above y xstart
+# closed tie ring round a group, fed from its lower left corner
+proc ring {kind net x1 y1 x2 y2} {
+    global below
+    tap $kind [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] $y1
+    tap $kind [expr {$x1 - 1.0}] $y2 [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    tap $kind [expr {$x1 - 1.0}] $y1 $x1 $y2
+    tap $kind $x2 $y1 [expr {$x2 + 1.0}] $y2
+    rect m1 [expr {$x1 - 0.98}] [expr {$y1 - 0.98}] [expr {$x1 - 0.02}] [expr {$y2 + 0.98}]
+    rect m1 [expr {$x2 + 0.02}] [expr {$y1 - 0.98}] [expr {$x2 + 0.98}] [expr {$y2 + 0.98}]
+    set xv [expr {$x1 - 0.5}]
+    via via1 $xv [expr {$y1 - 0.5}]
+    stub $below $net $xv [expr {$y1 - 0.35}]
+}
+
+# a band of fingers on a common gate bottom: groups side by side, each with its
+# own tie strip or ring, between a source/drain channel below and a gate channel above
+# group: n or p, supply, tie or ring, fingers {instance w l gate source drain}
+proc band {name sd_nets gate_nets groups} {
+    global x base below above y
     set below ${name}_sd
     set y [channel $below $y $sd_nets]
     set base [expr {$y + 2.3}]
     set above ${name}_gate
     set height 0
-    foreach device $devices {set height [expr {max($height, [lindex $device 1])}]}
-    set top [channel $above [expr {$base + $height + 0.6}] $gate_nets]
-    set x $xstart
-    foreach device $devices {mos $kind {*}$device}
-    set ::row_end($name) $x
-    tie [expr {$kind eq "n" ? "p" : "n"}] $supply $xstart [expr {$x - $::device_gap}]
-    set ::row_span($name) [list [expr {$base - 2.0}] [expr {$base + $height + 0.5}]]
+    set ringed 0
+    foreach group $groups {
+        lassign $group kind supply guard devices
+        if {$guard eq "ring"} {set ringed 1}
+        foreach device $devices {set height [expr {max($height, [lindex $device 1])}]}
+    }
+    set top [expr {$base + $height + ($ringed ? 2.6 : 0.6)}]
+    set top [channel $above $top $gate_nets]
+
+    set x $::row_left
+    foreach group $groups {
+        lassign $group kind supply guard devices
+        set margin [expr {$guard eq "ring" ? 2.0 : 1.3}]
+        set x [expr {$x + $margin}]
+        set x1 $x
+        foreach device $devices {mos $kind {*}$device}
+        set x2 [expr {$x - $::device_gap}]
+        set tap_kind [expr {$kind eq "n" ? "p" : "n"}]
+        if {$guard eq "ring"} {
+            ring $tap_kind $supply [expr {$x1 - 1.0}] [expr {$base - 1.0}] [expr {$x2 + 1.0}] [expr {$base + $height + 1.0}]
+            set outer [list [expr {$x1 - 2.0}] [expr {$base - 2.0}] [expr {$x2 + 2.0}] [expr {$base + $height + 2.0}]]
+        } else {
+            tie $tap_kind $supply $x1 $x2
+            set outer [list [expr {$x1 - 1.3}] [expr {$base - 2.0}] $x2 [expr {$base + $height + 0.5}]]
+        }
+        if {$kind eq "p"} {
+            lassign $outer wx1 wy1 wx2 wy2
+            rect nwell [expr {$wx1 - 1.0}] [expr {$wy1 - 1.0}] [expr {$wx2 + 1.0}] [expr {$wy2 + 1.0}]
+        }
+        set x [expr {[lindex $outer 2] + $::group_gap}]
+    }
+    set ::band_span($name) [list [expr {$base - 2.0}] [expr {$base + $height + 2.0}]]
     set y $top
 }
 
@@ -189,230 +244,301 @@ proc jumper {x1 x2 yh} {
     rect m2 [expr {$x1 - 0.18}] [expr {$yh - 0.185}] [expr {$x2 + 0.18}] [expr {$yh + 0.185}]
 }
 
-# MIM unit; its plates are joined to neighbours by straps
-proc mim {name size cx cy} {
-    place [cell_of cap_cmim w $size l $size] $name $cx $cy
-}
-
-# plate terminals above a MIM unit, each ending on metal4 at (x, top of stack)
-proc bottom_plate {cx cy size bx} {
-    set edge [expr {$cy + $size / 2.0}]
-    rect m5 [expr {$bx - 0.75}] $edge [expr {$bx + 0.75}] [expr {$edge + 3.2}]
-    rect m4 [expr {$bx - 0.4}] [expr {$edge + 2.1}] [expr {$bx + 0.4}] [expr {$edge + 2.9}]
-    via via4 $bx [expr {$edge + 2.5}] 0.6
-    return [expr {$edge + 2.5}]
-}
-
-proc top_plate {cx cy size tx} {
-    set edge [expr {$cy + $size / 2.0}]
-    rect m6 [expr {$tx - 1.0}] [expr {$edge - 2.0}] [expr {$tx + 1.0}] [expr {$edge + 6.4}]
-    rect m5 [expr {$tx - 1.0}] [expr {$edge + 3.2}] [expr {$tx + 1.0}] [expr {$edge + 6.2}]
-    rect m4 [expr {$tx - 0.4}] [expr {$edge + 3.4}] [expr {$tx + 0.4}] [expr {$edge + 4.2}]
-    via via4 $tx [expr {$edge + 3.8}] 0.6
-    via via5 $tx [expr {$edge + 5.5}] 1.0
-    return [expr {$edge + 3.8}]
-}
-
-# straps between neighbouring units of one capacitor
-proc join_plates {size x1 y1 x2 y2} {
-    set inner [expr {$size / 2.0 - 1.0}]
-    if {$y1 == $y2} {
-        rect m5 $x1 [expr {$y1 - 1.5}] $x2 [expr {$y1 + 1.5}]
-        rect m6 [expr {$x1 + $inner}] [expr {$y1 - 1.0}] [expr {$x2 - $inner}] [expr {$y1 + 1.0}]
-    } else {
-        rect m5 [expr {$x1 - 1.5}] $y1 [expr {$x1 + 1.5}] $y2
-        rect m6 [expr {$x1 - 1.0}] [expr {$y1 + $inner}] [expr {$x1 + 1.0}] [expr {$y2 - $inner}]
+# a column of MIM units of one capacitor, bottom plates abutting on metal5 and
+# top plates joined on TopMetal1; returns the heights between units
+proc mim_column {name cx bottom w lengths} {
+    set y $bottom
+    set joints {}
+    set index 0
+    foreach l $lengths {
+        set cy [expr {$y + 0.6 + $l / 2.0}]
+        place [cell_of cap_cmim w $w l $l] ${name}_[incr index] $cx $cy
+        if {$index > 1} {lappend joints $y}
+        set y [expr {$y + $l + 1.2}]
     }
+    rect m6 [expr {$cx - $w / 2.0 + 0.2}] [expr {$bottom + 0.8}] [expr {$cx + $w / 2.0 - 0.2}] [expr {$y - 0.8}]
+    return [list $y $joints]
 }
 
-# floor plan, from the bottom: capacitors, resistors, then the transistor rows
-set spine_nets {PH2 PH1 P1F P1FB P1S P1SB P2F P2FB VSS VDD GA GB GC GD TAIL SA SB TRIMA
-    TRIMB VBN IBIAS OUT INN CHB VINS VIN STBYH STBYB VDDS}
-set xstart [expr {$spine_left + [llength $spine_nets] * $pitch + 2.0}]
-
-# compensation CC in 3 x 2 units and hold CH in 2 units
-set cap_pitch [expr {max($cc_unit, $ch_unit) + 3.2}]
-set cap_y0 [expr {$cap_pitch / 2.0}]
-set cap_y1 [expr {$cap_y0 + $cap_pitch}]
-set cap_x {}
-for {set column 0} {$column < 4} {incr column} {
-    lappend cap_x [expr {$xstart + $cap_pitch / 2.0 + $column * $cap_pitch}]
-}
-foreach cy [list $cap_y0 $cap_y1] row {a b} {
-    foreach cx [lrange $cap_x 0 2] column {1 2 3} {mim xcc_$row$column $cc_unit $cx $cy}
-    mim xch_$row $ch_unit [lindex $cap_x 3] $cy
-}
-foreach cx [lrange $cap_x 0 2] {join_plates $cc_unit $cx $cap_y0 $cx $cap_y1}
-foreach x1 [lrange $cap_x 0 1] x2 [lrange $cap_x 1 2] {join_plates $cc_unit $x1 $cap_y1 $x2 $cap_y1}
-join_plates $ch_unit [lindex $cap_x 3] $cap_y0 [lindex $cap_x 3] $cap_y1
-
-set cc_x [lindex $cap_x 1]
-set ch_x [lindex $cap_x 3]
-set cap_terminals [list \
-    TRIMB [bottom_plate $cc_x $cap_y1 $cc_unit [expr {$cc_x - 6}]] [expr {$cc_x - 6}] \
-    OUT [top_plate $cc_x $cap_y1 $cc_unit [expr {$cc_x + 6}]] [expr {$cc_x + 6}] \
-    CHB [bottom_plate $ch_x $cap_y1 $ch_unit [expr {$ch_x - 6}]] [expr {$ch_x - 6}] \
-    INN [top_plate $ch_x $cap_y1 $ch_unit [expr {$ch_x + 6}]] [expr {$ch_x + 6}]]
-set y [channel caps [expr {$cap_y1 + $cap_pitch / 2.0 + 5.0}] {TRIMB OUT INN CHB}]
-foreach {net ystack xstack} $cap_terminals {stub caps $net $xstack $ystack m4}
-
-# resistors: R2 in segments, RA and RB side by side, RBIAS; then CBIAS
-set y [channel res_low $y {VIN TAIL IBIAS}]
-set res_base [expr {$y + 0.5}]
-set res_x {}
-set res_bars [expr {$r2_segments + 3}]
-for {set bar 0} {$bar < $res_bars} {incr bar} {lappend res_x [expr {$xstart + 1.0 + 2.0 * $bar}]}
-set heads {}
-for {set segment 1} {$segment <= $r2_segments} {incr segment} {
-    lappend heads [resistor xr2_$segment $l_r2_segment [lindex $res_x [expr {$segment - 1}]] $res_base]
-}
-set ra_bar $r2_segments
-set rb_bar [expr {$r2_segments + 1}]
-set rbias_bar [expr {$r2_segments + 2}]
-lappend heads [resistor xra $l_degen [lindex $res_x $ra_bar] $res_base]
-lappend heads [resistor xrb $l_degen [lindex $res_x $rb_bar] $res_base]
-lappend heads [resistor xrbias $l_rbias [lindex $res_x $rbias_bar] $res_base]
-set res_top [expr {$res_base + max($l_degen, $l_r2_segment) + 1.0}]
-set y [channel res_high $res_top {VINS SA SB VBN VSS}]
-
-# R2's segments in a meander, joined at alternate ends
-for {set first 0} {$first < $r2_segments - 1} {incr first} {
-    jumper [lindex $res_x $first] [lindex $res_x [expr {$first + 1}]] [lindex $heads $first [expr {1 - $first % 2}]]
-}
-foreach bar [list 0 $ra_bar $rb_bar $rbias_bar] net {VIN TAIL TAIL IBIAS} {
-    stub res_low $net [lindex $res_x $bar] [lindex $heads $bar 0]
-}
-foreach bar [list [expr {$r2_segments - 1}] $ra_bar $rb_bar $rbias_bar] net {VINS SA SB VBN} {
-    stub res_high $net [lindex $res_x $bar] [lindex $heads $bar 1]
+# top plate brought out on a TopMetal1 tab to a metal5 island, then via4 to metal4
+# at x; plate is the metal5 edge of the capacitor, the tab leaves it up or down
+proc top_tab {x plate direction} {
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set inner [expr {$plate - $sign * 1.8}]
+    set outer [expr {$plate + $sign * 3.7}]
+    rect m6 [expr {$x - 1.0}] [expr {min($inner, $outer)}] [expr {$x + 1.0}] [expr {max($inner, $outer)}]
+    set near [expr {$plate + $sign * 0.7}]
+    set far [expr {$plate + $sign * 3.3}]
+    rect m5 [expr {$x - 1.0}] [expr {min($near, $far)}] [expr {$x + 1.0}] [expr {max($near, $far)}]
+    via via5 $x [expr {$plate + $sign * 2.7}] 1.0
+    set yv [expr {$plate + $sign * 1.3}]
+    bottom_via $x $yv
+    return $yv
 }
 
-set cbias_x [expr {[lindex $res_x $rbias_bar] + 4.0 + $cbias_unit / 2.0}]
-set cbias_y [expr {$res_base + $cbias_unit / 2.0 + 1.0}]
-mim xcbias $cbias_unit $cbias_x $cbias_y
-stub res_high VSS [expr {$cbias_x - 6}] [bottom_plate $cbias_x $cbias_y $cbias_unit [expr {$cbias_x - 6}]] m4
-stub res_high VBN [expr {$cbias_x + 6}] [top_plate $cbias_x $cbias_y $cbias_unit [expr {$cbias_x + 6}]] m4
+proc bottom_via {x yv} {
+    rect m4 [expr {$x - 0.2}] [expr {$yv - 0.3}] [expr {$x + 0.2}] [expr {$yv + 0.3}]
+    via via4 $x $yv 0.3
+}
 
-# transistor rows: name, n or p, supply, source/drain tracks, gate tracks, fingers
-# finger: instance, w, l, gate, source, drain
-set y [expr {$y + 0.5}]
-row switch n VSS {P1FB P1F P1SB P1S P2FB P2F VSS GA GC GD OUT INN CHB VINS VBN STBYB} \
-    {GA GD VSS P1F P1S P2F PH1 P1FB P1SB PH2 P2FB STBYH} [subst {
-    {xm13 $w_diode $l_diode GA VSS GA}
-    {xm15 $w_diode $l_diode GA VSS GC}
-    {xm18 $w_diode $l_m18 GD VSS GD}
-    {xm12_1 $w_m12 $l_out GD VSS OUT}
-    {xm12_2 $w_m12 $l_out GD VSS OUT}
-    {xt1n $w_switch $l_switch P1F INN OUT}
-    {xt2n $w_switch $l_switch P1S CHB VINS}
-    {xt3n $w_switch $l_switch P2F CHB OUT}
-    {xi1n $w_inv_n $l_inv PH1 VSS P1FB}
-    {xi2n $w_inv_n $l_inv P1FB VSS P1F}
-    {xi3n $w_inv_n $l_inv_slow PH1 VSS P1SB}
-    {xi4n $w_inv_n $l_inv P1SB VSS P1S}
-    {xi5n $w_inv_n $l_inv PH2 VSS P2FB}
-    {xi6n $w_inv_n $l_inv P2FB VSS P2F}
-    {xsbn $w_switch $l_switch STBYH VSS VBN}
-    {xsgd $w_switch $l_switch STBYH VSS GD}
-    {xsin $w_inv_n $l_inv STBYH VSS STBYB}
-}]
+proc spine_point {net yv} {
+    lappend ::points($net) $yv
+}
 
-# a supply track shields the output-stage gates from the phase lines over the whole row
-reach switch_gate VSS $row_end(switch)
+# floor plan, from the bottom: bias and sinks, output stage, mirrors, resistors,
+# input pair, hold switches, phase inverters
+set y 0.3
 
-# bias row: M1 in the middle, M8 and M10 on either side of it, tail units outside
-row bias n VSS {VSS TAIL GA IBIAS GB} {VSS VBN IBIAS} [subst {
+band bias {VSS TAIL IBIAS} {VSS VBN IBIAS} [list [list n VSS tie [subst {
     {xdn_1 $w_bias $l_bias VSS VSS VSS}
     {xm2a $w_bias $l_bias VBN VSS TAIL}
     {xm2b $w_bias $l_bias VBN VSS TAIL}
-    {xm8 $w_sink_low $l_bias VBN VSS GA}
     {xm1 $w_bias $l_bias IBIAS VSS IBIAS}
-    {xm10 $w_sink_high $l_bias VBN VSS GB}
     {xm2c $w_bias $l_bias VBN VSS TAIL}
     {xm2d $w_bias $l_bias VBN VSS TAIL}
     {xdn_2 $w_bias $l_bias VSS VSS VSS}
+}]]]
+
+# M8 and M10 interdigitated over two rows, one dummy
+set sink_rows {{10 8 10 8 10 8 10} {8 10 8 0 10 8 10}}
+set count [dict create 8 0 10 0]
+foreach pattern $sink_rows index {1 2} {
+    set fingers {}
+    foreach device $pattern {
+        if {$device == 0} {
+            lappend fingers [list xds_$index $w_sink $l_bias VSS VSS VSS]
+            continue
+        }
+        dict incr count $device
+        set drain [expr {$device == 8 ? "GA" : "GB"}]
+        lappend fingers [list xm${device}_[dict get $count $device] $w_sink $l_bias VBN VSS $drain]
+    }
+    band sink$index {VSS GA GB} {VSS VBN} [list [list n VSS tie $fingers]]
+}
+if {[dict get $count 8] != $sink_low_units || [dict get $count 10] != $sink_high_units} {
+    error "sink rows hold [dict get $count 8] units of M8 and [dict get $count 10] of M10"
+}
+
+# output NMOS: M18 amid the eight units of M12
+set fingers [subst {
+    {xm13 $w_diode $l_diode GA VSS GA}
+    {xm15 $w_diode $l_diode GA VSS GC}
+    {xdo_1 $w_gd_unit $l_out VSS VSS VSS}
 }]
-
-# input pair, A B B A A B B A
-set pair {}
-set dummy [subst {$w_pair $l_pair VSS VSS VSS}]
-set finger_a [subst {$w_pair $l_pair INN SA TRIMA}]
-set finger_b [subst {$w_pair $l_pair VIN SB TRIMB}]
-lappend pair [list xdp_1 {*}$dummy]
-foreach side {a b b a a b b a} index {1 1 2 2 3 3 4 4} {
-    set device [expr {$side eq "a" ? "xm3_$index" : "xm4_$index"}]
-    lappend pair [list $device {*}[set finger_$side]]
+for {set unit 1} {$unit <= 8} {incr unit} {
+    lappend fingers [list xm12_$unit $w_gd_unit $l_out GD VSS OUT]
+    if {$unit == 4} {lappend fingers [list xm18 $w_gd_unit $l_out GD VSS GD]}
 }
-lappend pair [list xdp_2 {*}$dummy]
-row pair n VSS {VSS SA SB TRIMA TRIMB} {VSS INN VIN} $pair
+lappend fingers [list xdo_2 $w_gd_unit $l_out VSS VSS VSS] \
+    [list xsbn $w_switch $l_switch STBYH VSS VBN] [list xsgd $w_switch $l_switch STBYH VSS GD]
+band nout {VSS VBN GC GA GD OUT} {VSS GD GA STBYH} [list [list n VSS tie $fingers]]
 
-# mirror row: M7 and M9 around M5 and M6, all on one centroid
-set mirror {}
-set fingers [dict create \
-    7 [subst {$w_slew $l_slew TRIMB VDDS GA}] 9 [subst {$w_slew $l_slew TRIMB VDDS GB}] \
-    5 [subst {$w_load $l_load TRIMA VDD TRIMA}] 6 [subst {$w_load $l_load TRIMA VDD TRIMB}]]
-lappend mirror [subst {xdm_1 $w_slew $l_slew VDD VDD VDD}]
-set count [dict create 5 0 6 0 7 0 9 0]
-foreach device {7 9 9 7 5 6 6 5 7 9 9 7} {
-    dict incr count $device
-    lappend mirror [list xm${device}_[dict get $count $device] {*}[dict get $fingers $device]]
+# output PMOS: M16 amid the eight units of M11, then the header and the clamp
+set fingers [list [list xdp_1 $w_gc_unit $l_out VDD VDD VDD]]
+for {set unit 1} {$unit <= 8} {incr unit} {
+    lappend fingers [list xm11_$unit $w_gc_unit $l_out GC VDD OUT]
+    if {$unit == 4} {lappend fingers [list xm16 $w_gc_unit $l_out GC VDD GC]}
 }
-lappend mirror [subst {xdm_2 $w_slew $l_slew VDD VDD VDD}]
-row mirror p VDD {VDD VDDS GA GB TRIMA TRIMB} {TRIMB TRIMA VDD} $mirror
-reach mirror_gate VDD $row_end(mirror)
+lappend fingers [list xdp_2 $w_gc_unit $l_out VDD VDD VDD] \
+    [list xhead_1 $w_header $l_switch STBYH VDD VDDS] [list xhead_2 $w_header $l_switch STBYH VDD VDDS] \
+    [list xsgc $w_switch $l_switch STBYB VDD GC]
+band pout {VDD OUT GC VDDS} {VDD GC STBYH STBYB} [list [list p VDD tie $fingers]]
 
-row output p VDD {P1FB P1F P1SB P1S P2FB P2F VDD GC GB GD OUT INN CHB VINS STBYB VDDS} \
-    {GC GB VDD P1FB P1SB P2FB PH1 PH2 STBYH STBYB} [subst {
-    {xm16 $w_m16 $l_m16 GC VDD GC}
+# mirror load and the GB mirror
+band load {VDD TRIMA TRIMB VDDS GB GD} {VDD TRIMA GB} [list [list p VDD tie [subst {
+    {xdl_1 $w_load $l_load VDD VDD VDD}
+    {xm5_1 $w_load $l_load TRIMA VDD TRIMA}
+    {xm6_1 $w_load $l_load TRIMA VDD TRIMB}
+    {xm6_2 $w_load $l_load TRIMA VDD TRIMB}
+    {xm5_2 $w_load $l_load TRIMA VDD TRIMA}
+    {xdl_2 $w_load $l_load VDD VDD VDD}
     {xm14 $w_m14 $l_m14 GB VDDS GB}
     {xm17 $w_m14 $l_m14 GB VDDS GD}
-    {xm11_1 $w_m11 $l_out GC VDD OUT}
-    {xm11_2 $w_m11 $l_out GC VDD OUT}
-    {xm11_3 $w_m11 $l_out GC VDD OUT}
-    {xm11_4 $w_m11 $l_out GC VDD OUT}
-    {xt1p $w_switch $l_switch P1FB INN OUT}
-    {xt2p $w_switch $l_switch P1SB CHB VINS}
-    {xt3p $w_switch $l_switch P2FB CHB OUT}
-    {xi1p $w_inv_p $l_inv PH1 VDD P1FB}
-    {xi2p $w_inv_p $l_inv P1FB VDD P1F}
-    {xi3p $w_inv_p $l_inv_slow PH1 VDD P1SB}
-    {xi4p $w_inv_p $l_inv P1SB VDD P1S}
-    {xi5p $w_inv_p $l_inv PH2 VDD P2FB}
-    {xi6p $w_inv_p $l_inv P2FB VDD P2F}
-    {xsgc $w_switch $l_switch STBYB VDD GC}
-    {xsip $w_inv_p $l_inv STBYH VDD STBYB}
-    {xhead_1 $w_header $l_switch STBYH VDD VDDS}
-    {xhead_2 $w_header $l_switch STBYH VDD VDDS}
-}]
+}]]]
 
-reach output_gate VDD $row_end(output)
+# slew stage, M7 and M9 on one centroid
+band slew {VDD VDDS GA GB} {VDD TRIMB} [list [list p VDD tie [subst {
+    {xdm_1 $w_slew $l_slew VDD VDD VDD}
+    {xm7_1 $w_slew $l_slew TRIMB VDDS GA}
+    {xm9_1 $w_slew $l_slew TRIMB VDDS GB}
+    {xm9_2 $w_slew $l_slew TRIMB VDDS GB}
+    {xm7_2 $w_slew $l_slew TRIMB VDDS GA}
+    {xdm_2 $w_slew $l_slew VDD VDD VDD}
+}]]]
 
-# one n-well over both PMOS rows
-set well_right [expr {max($row_end(mirror), $row_end(output)) + 0.5}]
-rect nwell [expr {$xstart - 2.5}] [expr {[lindex $row_span(mirror) 0] - 1.0}] \
-    $well_right [expr {[lindex $row_span(output) 1] + 1.0}]
+# resistors: R2 in bars of 19 um joined at alternate ends, RA and RB in two bars
+# each, RBIAS in one
+set y [channel res [expr {$y + 0.3}] {VIN VINS TAIL SA SB IBIAS}]
+set res_base [expr {$y + 1.0}]
+set bar 0
+set heads {}
+foreach {name segments} [list r2 $r2_bars ra $degen_bars rb $degen_bars rbias 1] {
+    set first($name) $bar
+    for {set index 1} {$index <= $segments} {incr index} {
+        set xc [expr {$res_left + $bar * $res_pitch}]
+        lappend res_x $xc
+        lappend heads [resistor x${name}_$index $l_bar $xc $res_base]
+        incr bar
+    }
+    set last($name) [expr {$bar - 1}]
+}
+foreach name {r2 ra rb} {
+    for {set index $first($name)} {$index < $last($name)} {incr index} {
+        set end [expr {1 - ($index - $first($name)) % 2}]
+        jumper [lindex $res_x $index] [lindex $res_x [expr {$index + 1}]] [lindex $heads $index $end]
+    }
+}
+foreach index [list $first(r2) $last(r2) $first(ra) $last(ra) $first(rb) $last(rb) $first(rbias)] \
+        net {VIN VINS TAIL SA TAIL SB IBIAS} {
+    stub res $net [lindex $res_x $index] [lindex $heads $index 0]
+}
+set y [expr {$res_base + $l_bar + 1.0}]
 
-# tracks, then one metal4 spine for each net that spans channels
+# input pair in its ring, A B B A with dummies; RBIAS ends in the pair's channel
+band pair {VSS VBN SA SB TRIMA TRIMB} {VSS VIN INN} [list [list n VSS ring [subst {
+    {xdp_1 $w_pair $l_pair VSS VSS VSS}
+    {xm3_1 $w_pair $l_pair INN SA TRIMA}
+    {xm4_1 $w_pair $l_pair VIN SB TRIMB}
+    {xm4_2 $w_pair $l_pair VIN SB TRIMB}
+    {xm3_2 $w_pair $l_pair INN SA TRIMA}
+    {xdp_2 $w_pair $l_pair VSS VSS VSS}
+}]]]
+stub pair_sd VBN [lindex $res_x $first(rbias)] [lindex $heads $first(rbias) 1]
+
+# hold switches, each half in its ring; INN between CHB and OUT
+band hold {VSS VINS CHB INN OUT VDD} {VSS P1S P1F P2F P1SB P1FB P2FB} [list \
+    [list n VSS ring [subst {
+        {xt2n $w_switch $l_switch P1S CHB VINS}
+        {xt1n $w_switch $l_switch P1F INN OUT}
+        {xt3n $w_switch $l_switch P2F CHB OUT}
+    }]] \
+    [list p VDD ring [subst {
+        {xt2p $w_switch $l_switch P1SB CHB VINS}
+        {xt1p $w_switch $l_switch P1FB INN OUT}
+        {xt3p $w_switch $l_switch P2FB CHB OUT}
+    }]]]
+set hold_top [lindex $band_span(hold) 1]
+
+# phase and standby inverters in a band of their own
+band phase {VSS P1S P1SB P1F P1FB P2F P2FB STBYB VDD} {PH1 PH2 P1FB P1SB P2FB STBYH} [list \
+    [list n VSS tie [subst {
+        {xi1n $w_inv_n $l_inv PH1 VSS P1FB}
+        {xi2n $w_inv_n $l_inv P1FB VSS P1F}
+        {xi3n $w_inv_n $l_inv_slow PH1 VSS P1SB}
+        {xi4n $w_inv_n $l_inv P1SB VSS P1S}
+        {xi5n $w_inv_n $l_inv PH2 VSS P2FB}
+        {xi6n $w_inv_n $l_inv P2FB VSS P2F}
+        {xsin $w_inv_n $l_inv STBYH VSS STBYB}
+    }]] \
+    [list p VDD tie [subst {
+        {xi1p $w_inv_p $l_inv PH1 VDD P1FB}
+        {xi2p $w_inv_p $l_inv P1FB VDD P1F}
+        {xi3p $w_inv_p $l_inv_slow PH1 VDD P1SB}
+        {xi4p $w_inv_p $l_inv P1SB VDD P1S}
+        {xi5p $w_inv_p $l_inv PH2 VDD P2FB}
+        {xi6p $w_inv_p $l_inv P2FB VDD P2F}
+        {xsip $w_inv_p $l_inv STBYH VDD STBYB}
+    }]]]
+set rows_top $y
+
+# MIM column: CC below and above CH, CH over the input pair and the hold switches
+set cap_x [expr {8.3 + $cap_width / 2.0}]
+set ch_top [expr {$hold_top + 0.2}]
+set ch_bottom [expr {$ch_top - 2 * ($ch_unit + 1.2)}]
+set cc_low_top [expr {$ch_bottom - 4.6}]
+set cc_low_units [expr {int(ceil(($cc_low_top - 0.5) / 31.2))}]
+set cc_low_l [expr {floor((($cc_low_top - 0.5) / $cc_low_units - 1.2) * 100) / 100.0}]
+set cc_high_area [expr {$cc_area - $cap_width * $cc_low_units * $cc_low_l}]
+set cc_high_units [expr {int(ceil($cc_high_area / ($cap_width * 30.0)))}]
+set cc_high_l [expr {round($cc_high_area / ($cap_width * $cc_high_units) * 100) / 100.0}]
+set cc_low_top [expr {0.5 + $cc_low_units * ($cc_low_l + 1.2)}]
+
+lassign [mim_column xcc_low $cap_x 0.5 $cap_width [lrepeat $cc_low_units $cc_low_l]] edge joints
+foreach joint $joints {bottom_via [strip_x OUT] $joint; spine_point OUT $joint}
+spine_point TRIMB [top_tab [strip_x TRIMB] $edge up]
+
+lassign [mim_column xch $cap_x $ch_bottom $cap_width [list $ch_unit $ch_unit]] edge joints
+set inn_x 26.6
+set chb_x 26.0
+spine_point INN [top_tab $inn_x $ch_bottom down]
+foreach joint $joints {bottom_via $chb_x $joint; spine_point CHB $joint}
+
+set cc_high_bottom [expr {$edge + 4.6}]
+lassign [mim_column xcc_high $cap_x $cc_high_bottom $cap_width [lrepeat $cc_high_units $cc_high_l]] edge joints
+foreach joint $joints {bottom_via [strip_x OUT] $joint; spine_point OUT $joint}
+spine_point TRIMB [top_tab [strip_x TRIMB] $cc_high_bottom down]
+set height [expr {ceil(max($edge, $rows_top) + 0.5)}]
+
+# CBIAS over the shared lines, VSS plate down
+set cbias_x [expr {1.1 + $cbias_width / 2.0}]
+lassign [mim_column xcbias $cbias_x 0.5 $cbias_width [lrepeat $cbias_units $cbias_unit]] edge joints
+foreach joint $joints {bottom_via [strip_x VSS] $joint}
+top_tab [strip_x VBN] $edge up
+
+# spines: a net on a line or column track uses it; the others share the free
+# metal4 between x = 17 and 27 wherever their spans do not overlap. The phase
+# nets take the left end, INN, CHB and VINS the right end.
+set free_x {17.2 17.8 19.2 19.8 21.2 21.8 22.4 23.0 23.6 24.2 24.8 25.4 26.0 26.6}
+set own_nets {VSS VDD VBN PH1 PH2 TRIMA TRIMB VIN IBIAS STBYH OUT}
+set spine_order {
+    INN CHB VINS
+    P1F P1FB P1S P1SB P2F P2FB STBYB
+    GA GB GC GD VDDS TAIL SA SB
+}
+foreach net [array names channels] {
+    set ys {}
+    foreach name $channels($net) {lappend ys $track($name,$net)}
+    if {[info exists points($net)]} {lappend ys {*}$points($net)}
+    set span($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+foreach net $spine_order {
+    if {![info exists span($net)]} continue
+    if {[llength $channels($net)] < 2 && ![info exists points($net)]} continue
+    set slots $free_x
+    if {$net in {VINS CHB INN}} {set slots [lreverse $free_x]}
+    if {$net eq "INN"} {set slots [list $inn_x]}
+    if {$net eq "CHB"} {set slots [list $chb_x]}
+    lassign $span($net) low high
+    set spine_x($net) ""
+    foreach slot $slots {
+        set clear 1
+        if {[info exists taken($slot)]} {
+            foreach other $taken($slot) {
+                lassign $other other_low other_high
+                if {$low < $other_high + 1.0 && $high > $other_low - 1.0} {set clear 0}
+            }
+        }
+        if {$clear} {
+            set spine_x($net) $slot
+            lappend taken($slot) $span($net)
+            break
+        }
+    }
+    if {$spine_x($net) eq ""} {error "no free metal4 for the spine of $net"}
+}
+foreach net $own_nets {
+    if {[info exists span($net)]} {set spine_x($net) [strip_x $net]}
+}
+
+# tracks, then the spines
 foreach key [array names reach] {
-    set xs $reach($key)
     set net [lindex [split $key ,] 1]
-    set spine [lsearch $spine_nets $net]
-    if {[llength $channels($net)] > 1} {
-        lappend xs [expr {$spine_left + $spine * $pitch}]
+    set xs $reach($key)
+    if {[info exists spine_x($net)]} {
+        lappend xs $spine_x($net)
+        via via3 $spine_x($net) $track($key)
     }
     set ytrack $track($key)
+    if {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] < 0.6} {
+        lappend xs [expr {[tcl::mathfunc::min {*}$xs] + 0.6}]
+    }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ytrack - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ytrack + 0.15}]
 }
-foreach net $spine_nets {
-    if {[llength $channels($net)] < 2} continue
-    set xs [expr {$spine_left + [lsearch $spine_nets $net] * $pitch}]
-    set ys {}
-    foreach name $channels($net) {
-        lappend ys $track($name,$net)
-        via via3 $xs $track($name,$net)
-    }
-    rect m4 [expr {$xs - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$xs + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+foreach net [array names spine_x] {
+    if {$net in $own_nets} continue
+    lassign $span($net) low high
+    rect m4 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.15}] [expr {$spine_x($net) + 0.15}] [expr {$high + 0.15}]
 }
 
 foreach item $vias {
@@ -421,18 +547,24 @@ foreach item $vias {
     rect $type [expr {$xv - $half}] [expr {$yv - $half}] [expr {$xv + $half}] [expr {$yv + $half}]
 }
 
-# ports, labelled on their spine
+# shared lines and the column wires of the core's own ports
+set labels [strip_lines $height {VSS VSS VBN VBN PH1 PH1 PH2 PH2 VDD VDD}]
+foreach net {TRIMA TRIMB IBIAS STBYH} {
+    strip_wire $net $net 0 [expr {[lindex $span($net) 1] + 0.4}]
+}
+strip_wire VIN VIN 0 $height
+strip_wire OUT OUT [expr {[lindex $span(OUT) 0] - 0.4}] $height
+
+# ports in the schematic's order, found by their labels
 set index 0
 foreach net {VDD VSS VIN OUT PH1 PH2 IBIAS TRIMA TRIMB VBN STBYH} {
-    set xs [expr {$spine_left + [lsearch $spine_nets $net] * $pitch}]
-    set name [lindex $channels($net) 0]
-    set ytrack $track($name,$net)
-    box values [um [expr {$xs - 0.1}]] [um [expr {$ytrack - 0.1}]] [um [expr {$xs + 0.1}]] [um [expr {$ytrack + 0.1}]]
-    label $net c m4
+    select clear
+    findlabel $net
     port make [incr index]
 }
 
 select top cell
 writeall force
 gds write isabo_core
+puts [format "width_um %.1f height_um %.1f area_um2 %.0f" $strip_width $height [expr {$strip_width * $height}]]
 quit -noprompt
