@@ -8,8 +8,6 @@
 set w_bias 2.0
 set l_bias 4.0
 set w_sink 0.62
-set sink_low_units 6
-set sink_high_units 7
 set w_pair 10.0
 set l_pair 2.0
 set w_load 4.0
@@ -299,7 +297,7 @@ band bias {VSS TAIL IBIAS} {VSS VBN IBIAS} [list [list n VSS tie [subst {
     {xdn_2 $w_bias $l_bias VSS VSS VSS}
 }]]]
 
-# M8 and M10 interdigitated over two rows, one dummy
+# M8 in six units and M10 in seven, interdigitated over two rows with one dummy
 set sink_rows {{10 8 10 8 10 8 10} {8 10 8 0 10 8 10}}
 set count [dict create 8 0 10 0]
 foreach pattern $sink_rows index {1 2} {
@@ -314,9 +312,6 @@ foreach pattern $sink_rows index {1 2} {
         lappend fingers [list xm${device}_[dict get $count $device] $w_sink $l_bias VBN VSS $drain]
     }
     band sink$index {VSS GA GB} {VSS VBN} [list [list n VSS tie $fingers]]
-}
-if {[dict get $count 8] != $sink_low_units || [dict get $count 10] != $sink_high_units} {
-    error "sink rows hold [dict get $count 8] units of M8 and [dict get $count 10] of M10"
 }
 
 # output NMOS: M18 amid the eight units of M12
@@ -460,7 +455,7 @@ spine_point TRIMB [top_tab [strip_x TRIMB] $edge up]
 lassign [mim_column xch $cap_x $ch_bottom $cap_width [list $ch_unit $ch_unit]] edge joints
 set inn_x 26.6
 set chb_x 26.0
-spine_point INN [top_tab $inn_x $ch_bottom down]
+spine_point INN [top_tab $inn_x $edge up]
 foreach joint $joints {bottom_via $chb_x $joint; spine_point CHB $joint}
 
 set cc_high_bottom [expr {$edge + 4.6}]
@@ -477,13 +472,28 @@ top_tab [strip_x VBN] $edge up
 
 # spines: a net on a line or column track uses it; the others share the free
 # metal4 between x = 17 and 27 wherever their spans do not overlap. The phase
-# nets take the left end, INN, CHB and VINS the right end.
-set free_x {17.2 17.8 19.2 19.8 21.2 21.8 22.4 23.0 23.6 24.2 24.8 25.4 26.0 26.6}
+# nets take the left end, INN, CHB and VINS the right end, and the output-stage
+# gates stay off the tracks beside TRIMA and TRIMB.
 set own_nets {VSS VDD VBN PH1 PH2 TRIMA TRIMB VIN IBIAS STBYH OUT}
-set spine_order {
-    INN CHB VINS
-    P1F P1FB P1S P1SB P2F P2FB STBYB
-    GA GB GC GD VDDS TAIL SA SB
+set slot_order {
+    INN {26.6}
+    CHB {26.0}
+    VINS {25.4 24.8}
+    P1F {17.2 17.8 19.2 19.8 21.2 21.8}
+    P1FB {17.2 17.8 19.2 19.8 21.2 21.8}
+    P1S {17.2 17.8 19.2 19.8 21.2 21.8}
+    P1SB {17.2 17.8 19.2 19.8 21.2 21.8}
+    P2F {17.2 17.8 19.2 19.8 21.2 21.8}
+    P2FB {17.2 17.8 19.2 19.8 21.2 21.8}
+    GA {23.0 23.6 24.2 24.8 22.4}
+    GB {23.0 23.6 24.2 24.8 22.4}
+    GC {23.0 23.6 24.2 24.8 22.4}
+    GD {23.0 23.6 24.2 24.8 22.4}
+    SA {23.0 23.6 24.2 24.8 22.4}
+    SB {23.0 23.6 24.2 24.8 22.4}
+    VDDS {19.2 19.8 21.2 21.8 17.2 17.8 22.4}
+    TAIL {17.8 19.2 19.8 21.2 21.8 17.2 22.4}
+    STBYB {22.4 21.8 21.2}
 }
 foreach net [array names channels] {
     set ys {}
@@ -491,13 +501,9 @@ foreach net [array names channels] {
     if {[info exists points($net)]} {lappend ys {*}$points($net)}
     set span($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
-foreach net $spine_order {
+foreach {net slots} $slot_order {
     if {![info exists span($net)]} continue
     if {[llength $channels($net)] < 2 && ![info exists points($net)]} continue
-    set slots $free_x
-    if {$net in {VINS CHB INN}} {set slots [lreverse $free_x]}
-    if {$net eq "INN"} {set slots [list $inn_x]}
-    if {$net eq "CHB"} {set slots [list $chb_x]}
     lassign $span($net) low high
     set spine_x($net) ""
     foreach slot $slots {
@@ -518,6 +524,15 @@ foreach net $spine_order {
 }
 foreach net $own_nets {
     if {[info exists span($net)]} {set spine_x($net) [strip_x $net]}
+}
+foreach net [array names channels] {
+    if {[llength $channels($net)] > 1 && ![info exists spine_x($net)]} {error "$net has no spine"}
+}
+foreach key [lsort [array names track]] {
+    puts [format "track %-18s y %6.1f" $key $track($key)]
+}
+foreach net [lsort [array names spine_x]] {
+    puts [format "spine %-6s x %5.1f y %6.1f to %6.1f" $net $spine_x($net) {*}$span($net)]
 }
 
 # tracks, then the spines
