@@ -18,9 +18,9 @@ set w_diode 2.0
 set l_diode 2.0
 set w_m14 4.0
 set l_m14 2.0
-set w_gc_unit 3.0
-set w_gd_unit 1.0
 set l_out 0.5
+set w_gc_unit [expr {6 * $l_out}]
+set w_gd_unit [expr {2 * $l_out}]
 set w_switch 0.6
 set w_header 4.0
 set l_switch 0.5
