@@ -44,18 +44,22 @@ xm10 GB VBN VSS VSS sg13_hv_nmos w=4.34u l=4u ng=7 as=1.48p ad=1.48p ps=13.4u pd
 * cap from the output to TRIMB, and keeps GA to GD low-impedance.
 * each device here scales the output's rest current, so all are sized for
 * matching. m11 and m12 keep l=0.5u, because their gate capacitance sets the
-* output pole, so m16 and m18 are one unit of the same length drawn amid the
-* eight units of their output device
+* output pole. each eight-fold ratio is drawn in equal units of l=0.5u: the
+* diode is two units in series (m16a/b, m18a/b, the former 6/1 and 2/1) amid
+* four in parallel for the output device; one unit of l=0.5u as the diode
+* raised the rest current's sigma/mean from 0.12 to 0.16 at typical
 xm13 GA GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 xm15 GC GA VSS VSS sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-xm16 GC GC VDD VDD sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm16a GC GC GCS VDD sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xm16b GCS GC VDD VDD sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xm14 GB GB VDDS VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xm17 GD GB VDDS VDD sg13_hv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xm18 GD GD VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm18a GD GD GDS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm18b GDS GD VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * push-pull output, eight times its diode, about 2 uA at rest
-xm11 OUT GC VDD VDD sg13_hv_pmos w=24u l=0.5u ng=8 as=8.16p ad=8.16p ps=53.4u pd=53.4u
-xm12 OUT GD VSS VSS sg13_hv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.4u pd=21.4u
+xm11 OUT GC VDD VDD sg13_hv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
+xm12 OUT GD VSS VSS sg13_hv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.7u pd=18.7u
 
 * compensation, the bottom plate on the low-impedance output
 xcc TRIMB OUT cap_cmim w=65u l=65u

@@ -19,8 +19,8 @@ set l_diode 2.0
 set w_m14 4.0
 set l_m14 2.0
 set l_out 0.5
-set w_gc_unit [expr {6 * $l_out}]
-set w_gd_unit [expr {2 * $l_out}]
+set w_gc_unit [expr {12 * $l_out}]
+set w_gd_unit [expr {4 * $l_out}]
 set w_switch 0.6
 set w_header 4.0
 set l_switch 0.5
@@ -314,30 +314,37 @@ foreach pattern $sink_rows index {1 2} {
     band sink$index {VSS GA GB} {VSS VBN} [list [list n VSS tie $fingers]]
 }
 
-# output NMOS: M18 amid the eight units of M12
+# output stage: each diode is two units in series amid the four units of its
+# output device
 set fingers [subst {
     {xm13 $w_diode $l_diode GA VSS GA}
     {xm15 $w_diode $l_diode GA VSS GC}
     {xdo_1 $w_gd_unit $l_out VSS VSS VSS}
+    {xm12_1 $w_gd_unit $l_out GD VSS OUT}
+    {xm18a $w_gd_unit $l_out GD GDS GD}
+    {xm12_2 $w_gd_unit $l_out GD VSS OUT}
+    {xm12_3 $w_gd_unit $l_out GD VSS OUT}
+    {xm18b $w_gd_unit $l_out GD VSS GDS}
+    {xm12_4 $w_gd_unit $l_out GD VSS OUT}
+    {xdo_2 $w_gd_unit $l_out VSS VSS VSS}
+    {xsbn $w_switch $l_switch STBYH VSS VBN}
+    {xsgd $w_switch $l_switch STBYH VSS GD}
 }]
-for {set unit 1} {$unit <= 8} {incr unit} {
-    lappend fingers [list xm12_$unit $w_gd_unit $l_out GD VSS OUT]
-    if {$unit == 4} {lappend fingers [list xm18 $w_gd_unit $l_out GD VSS GD]}
-}
-lappend fingers [list xdo_2 $w_gd_unit $l_out VSS VSS VSS] \
-    [list xsbn $w_switch $l_switch STBYH VSS VBN] [list xsgd $w_switch $l_switch STBYH VSS GD]
-band nout {VSS VBN GC GA GD OUT} {VSS GD GA STBYH} [list [list n VSS tie $fingers]]
+band nout {VSS VBN GC GA GDS GD OUT} {VSS GD GA STBYH} [list [list n VSS tie $fingers]]
 
-# output PMOS: M16 amid the eight units of M11, then the header and the clamp
-set fingers [list [list xdp_1 $w_gc_unit $l_out VDD VDD VDD]]
-for {set unit 1} {$unit <= 8} {incr unit} {
-    lappend fingers [list xm11_$unit $w_gc_unit $l_out GC VDD OUT]
-    if {$unit == 4} {lappend fingers [list xm16 $w_gc_unit $l_out GC VDD GC]}
-}
-lappend fingers [list xdp_2 $w_gc_unit $l_out VDD VDD VDD] \
-    [list xhead_1 $w_header $l_switch STBYH VDD VDDS] [list xhead_2 $w_header $l_switch STBYH VDD VDDS] \
-    [list xsgc $w_switch $l_switch STBYB VDD GC]
-band pout {VDD OUT GC VDDS} {VDD GC STBYH STBYB} [list [list p VDD tie $fingers]]
+band pout {VDD OUT GC GCS VDDS} {VDD GC STBYH STBYB} [list [list p VDD tie [subst {
+    {xdp_1 $w_gc_unit $l_out VDD VDD VDD}
+    {xm11_1 $w_gc_unit $l_out GC VDD OUT}
+    {xm16a $w_gc_unit $l_out GC GCS GC}
+    {xm11_2 $w_gc_unit $l_out GC VDD OUT}
+    {xm11_3 $w_gc_unit $l_out GC VDD OUT}
+    {xm16b $w_gc_unit $l_out GC VDD GCS}
+    {xm11_4 $w_gc_unit $l_out GC VDD OUT}
+    {xdp_2 $w_gc_unit $l_out VDD VDD VDD}
+    {xhead_1 $w_header $l_switch STBYH VDD VDDS}
+    {xhead_2 $w_header $l_switch STBYH VDD VDDS}
+    {xsgc $w_switch $l_switch STBYB VDD GC}
+}]]]
 
 # mirror load and the GB mirror
 band load {VDD TRIMA TRIMB VDDS GB GD} {VDD TRIMA GB} [list [list p VDD tie [subst {
