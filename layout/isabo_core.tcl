@@ -34,12 +34,13 @@ set r2_bars 26
 set degen_bars 2
 
 # MIM units: each capacitor keeps the schematic's area (CC 4225, CH 1332, CBIAS 676 um2)
-set cap_width 30.0
+set cap_left 10.1
+set cap_width 28.8
 set cc_area 4225.0
-set ch_unit 22.2
-set cbias_width 5.3
-set cbias_unit 25.5
-set cbias_units 5
+set ch_unit 23.13
+set cbias_width 7.2
+set cbias_unit 23.47
+set cbias_units 4
 
 # grid
 set pitch 0.8
@@ -444,7 +445,7 @@ band phase {VSS P1S P1SB P1F P1FB P2F P2FB STBYB VDD} {PH1 PH2 P1FB P1SB P2FB ST
 set rows_top $y
 
 # MIM column: CC below and above CH, CH over the input pair and the hold switches
-set cap_x [expr {8.3 + $cap_width / 2.0}]
+set cap_x [expr {$cap_left + $cap_width / 2.0}]
 set ch_top [expr {$hold_top + 0.2}]
 set ch_bottom [expr {$ch_top - 2 * ($ch_unit + 1.2)}]
 set cc_low_top [expr {$ch_bottom - 4.6}]
@@ -476,6 +477,12 @@ set cbias_x [expr {1.1 + $cbias_width / 2.0}]
 lassign [mim_column xcbias $cbias_x 0.5 $cbias_width [lrepeat $cbias_units $cbias_unit]] edge joints
 foreach joint $joints {bottom_via [strip_x VSS] $joint}
 top_tab [strip_x VBN] $edge up
+
+# a VSS plate over the shared lines above CBIAS keeps OUT and CHB off the lines
+# that are no port of the core
+set shield_bottom [expr {$edge + 4.0}]
+rect m5 0.5 $shield_bottom [expr {$cap_left - 1.2}] [expr {$height - 0.3}]
+bottom_via [strip_x VSS] [expr {$shield_bottom + 1.0}]
 
 # spines: a net on a line or column track uses it; the others share the free
 # metal4 between x = 17 and 27 wherever their spans do not overlap. The phase
