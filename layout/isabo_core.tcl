@@ -1,8 +1,8 @@
 # The core is drawn to the 40 um column strip. The widest rows are the bias and
-# sink rows, seven 4 um fingers side by side, and the M7/M9 row, six. The height
-# is set by the MIM capacitors: CC and CH in 30 um wide units over the transistor
-# rows, CBIAS in the strip left of x = 7 over the shared lines, where its VSS plate
-# screens the phase lines from everything above them.
+# sink rows, seven fingers of l=4u side by side, and the M7/M9 row, six. The height
+# is set by the MIM capacitors: CC and CH in units 28.8 um wide over the transistor
+# rows, right of the shared lines that are no port of the core, and CBIAS in units
+# 7.2 um wide over the shared lines, where its VSS plate screens them from above.
 
 # device sizes (um)
 set w_bias 2.0
@@ -541,12 +541,6 @@ foreach net $own_nets {
 }
 foreach net [array names channels] {
     if {[llength $channels($net)] > 1 && ![info exists spine_x($net)]} {error "$net has no spine"}
-}
-foreach key [lsort [array names track]] {
-    puts [format "track %-18s y %6.1f" $key $track($key)]
-}
-foreach net [lsort [array names spine_x]] {
-    puts [format "spine %-6s x %5.1f y %6.1f to %6.1f" $net $spine_x($net) {*}$span($net)]
 }
 
 # tracks, then the spines
