@@ -770,3 +770,64 @@ Model deck's phase-two operating point in one draw
 --------------------------------------------------
 
 In the first clean-clone CI run with the standby devices and the longer R2 (commit ecfe356), seed 3 of the model bench lost its run: the operating point of the phase-two .ac that measures the hold's share of INN, with INN held only by rhold (100 MOhm to OUT), failed dynamic and true gmin stepping and source stepping, and fell back on a transient operating point, which the bench refuses. More gmin and source steps or more iterations did not help. With rhold at 30 MOhm, still 40 times CH's impedance at 100 kHz, every stepping converged, and the three shares moved by at most 6e-6 (that seed's deck, typical, outside the project). The model bench then ran all ten seeds in the CI run at commit 46bd9e9.
+
+Core drawn to the column strip
+------------------------------
+
+The core is drawn 40 um wide to the column strip (layout/strip.tcl), 213 um tall, 8,520 um2 of strip. Its transistors stand in bands of one or two groups, each band between a source and drain channel below and a gate channel on metal3 above, and the MIM capacitors lie over the bands. From the bottom, the bands are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - devices
+   * - bias
+     - M1 amid M2a to M2d, two dummies
+   * - sinks (two bands)
+     - M8 in six units and M10 in seven (0.62 by 4 um), interdigitated, one dummy
+   * - output NMOS
+     - M13, M15, M18a/b amid the four units of M12, two dummies, the standby clamps on VBN and GD
+   * - output PMOS
+     - M16a/b amid the four units of M11, two dummies, the header and the clamp on GC
+   * - load
+     - M5 and M6 in A B B A with dummies, M14 and M17
+   * - slew
+     - M7 and M9 in A B B A with dummies
+   * - resistors
+     - R2 in 26 bars of 19 um, RA and RB in two bars each, RBIAS in one, at a 1.2 um pitch
+   * - input pair
+     - M3 and M4 in A B B A with dummies, in a VSS ring
+   * - hold switches
+     - T1 to T3, the NMOS halves in a VSS ring and the PMOS halves in a VDD ring
+   * - phase inverters
+     - the six phase inverters and the standby inverter, with ties of their own
+
+CC and CH are units 28.8 um wide (CC in six, CH in two of 23.13 um) in one column right of the shared lines that are no port of the core (HOLD, STBY and VDDD), with CH over the input pair and the hold switches. CC's bottom plate is OUT. CH's bottom plate is plate B (CHB), so INN lies only on its top plate and on short wiring under the plate. CBIAS is four units 7.2 um wide over the shared lines, its VSS plate towards them, and a VSS plate on metal5 continues over the lines above it. Nets that span bands run on metal4 between x = 17 and 27 or on the core's own column tracks, with the phase nets at the left end of that window and INN, CHB and VINS at the right end. The faults sink_width, miller_on_diode, wide_t1 and skew_reversed were rewritten against the new script and schematic, with the same slips.
+
+The units forced a few schematic changes, each with the same W/L. M8 and M10 are 3.72 and 4.34 um (six and seven units), within 1% of 3.7 and 4.3 um. M3 and M4 are two fingers of 10 um each and M7 and M9 two of 8 um each, so their junction areas are those of separate fingers. CC's top plate is TRIMB.
+
+The sign-off run of the core's configuration (`signoff run signoff/core.toml`, extracted core) passed with DRC clean, LVS matched and phase margins of 65.3, 68.4 and 60.6 degrees at typical, slow_cold and fast_hot (56.3 degrees at fast_hot before). INN carries 20.5 fF of wiring to nets other than OUT, CHB and the phase nets (the model bench's count), against 26.9 fF in the previous drawing (extracted netlists compared outside the project).
+
+Rest current with a single short diode unit
+-------------------------------------------
+
+The first cut drew each eight-fold output ratio as one unit of l=0.5u for the diode (M16 at 3/0.5, M18 at 1/0.5) amid eight units of the output device. Over 20 seeds of the rest-current bench (schematic), sigma/mean rose from 0.119 to 0.163 at typical and from 0.101 to 0.142 at fast_hot, because the diode's gate area fell to a quarter of the former M16 and M18 at l=1u. At the worst corners of the previous record (0.141 at slow_cold, 0.150 at sf and -20 C), that would have put the row near its limit of 0.2.
+
+Each diode is now two units in series (M16a/b at 6/0.5, M18a/b at 2/0.5), which keeps the former 6/1 and 2/1 and their gate area, and its output device is four such units in parallel, so both sides of every ratio are equal units of one length. The same bench gave 0.090 at typical and 0.077 at fast_hot on a copy of the schematic with these devices, and the figures of the committed schematic are in the next runs named below.
+
+First strip drawing: ring corners and tie ends
+----------------------------------------------
+
+The first DRC run of the strip core found 12 M1.b errors at the corners of the guard rings, where each side's metal1 stopped 0.07 um short of the next side, 14 M1.c1 errors where the tie metal1 ended flush with the contact region, and one M3.d error on a VSS track only as long as its via. LVS then found CC's plates reversed against the schematic, which still named OUT first. The ring sides' metal1 now overlaps at the corners, every tie's metal1 ends 0.05 um past its contacts, a track is at least 0.9 um long, and the schematic names TRIMB first.
+
+Unported shared lines coupled the phase edges into OUT
+------------------------------------------------------
+
+On the first extracted strip core, the stability bench at typical missed its row. Besides the steps at PH1 rising (see the next note), the 20 mV falls in phase two read 14 to 15%, against 1.2% for the whole bench before the redrawing. At the PH2 falling edge, OUT dipped by about 4 mV in the last 5 ns of phase two. HOLD, STBY and VDDD run through the core as lines that are no port of it, so they float in its netlist, and the PH2 line drove them in a chain of about 26 fF from line to line, down to VDDD, which CC's plate overlapped (18 fF to OUT, 5.8 fF to CHB). With those couplings taken out of a copy of the extracted netlist (and PH1 to VBN as well), the falls in phase two read 2.7 to 2.8%.
+
+CC and CH now start right of the VDDD line, and CBIAS and a VSS plate on metal5 cover the lines, which leaves 6.3 fF from VDDD to OUT and 2.0 fF to CHB. The same falls then read 3.4 to 3.8% (extracted core, PH1 to VBN taken out of a copy of its netlist). In a column whose lines are driven, this chain does not exist.
+
+VBN beside PH1 in the strip
+---------------------------
+
+The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The core cannot move the line, so this is open: the strip needs a quiet line between VBN and the phase lines, for example VBN next to VSS on one side and HOLD on the other.
