@@ -806,14 +806,67 @@ CC and CH are units 28.8 um wide (CC in six, CH in two of 23.13 um) in one colum
 
 The units forced a few schematic changes, each with the same W/L. M8 and M10 are 3.72 and 4.34 um (six and seven units), within 1% of 3.7 and 4.3 um. M3 and M4 are two fingers of 10 um each and M7 and M9 two of 8 um each, so their junction areas are those of separate fingers. CC's top plate is TRIMB.
 
-The sign-off run of the core's configuration (`signoff run signoff/core.toml`, extracted core) passed with DRC clean, LVS matched and phase margins of 65.3, 68.4 and 60.6 degrees at typical, slow_cold and fast_hot (56.3 degrees at fast_hot before). INN carries 20.5 fF of wiring to nets other than OUT, CHB and the phase nets (the model bench's count), against 26.9 fF in the previous drawing (extracted netlists compared outside the project).
+The sign-off run of the core's configuration (`signoff run signoff/core.toml`, extracted core) passed, DRC clean and LVS matched, and three cores placed side by side at the 40 um pitch gave no error in the kit's decks. INN carries 20.5 fF of wiring to nets other than OUT, CHB and the phase nets (the model bench's count), against 26.9 fF in the previous drawing (extracted netlists compared outside the project).
+
+The column rows at typical were run once on each drawing, extracted, with nominal devices (`signoff sim signoff/isabo.toml BENCH --corner typical --samples 0`; core_loop from the core's configuration at its three corners, the rest current on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - strip core
+     - previous core
+   * - core_loop.pm_deg, typical, slow_cold, fast_hot
+     - 65.3, 68.5, 60.6 deg
+     - 60.9, 60.6, 59.0 deg
+   * - core_loop.pm_phase2_deg, typical, slow_cold, fast_hot
+     - 66.9, 70.2, 62.3 deg
+     - 62.4, 61.9, 60.7 deg
+   * - core_loop_shared.pm_shared_deg, typical, fast_hot
+     - 61.9, 57.3 deg
+     - 57.9, 55.8 deg
+   * - column.residual_mv
+     - 0.843 mV
+     - 0.516 mV
+   * - column.settle_us
+     - 1.11 us
+     - 0 us
+   * - column.settle_phase1_us
+     - 3.51 us
+     - 3.59 us
+   * - column.iq_ua
+     - 14.16 uA
+     - 13.71 uA
+   * - column.done_us
+     - 219.7 us
+     - 219.7 us
+   * - untrimmed.residual_mv
+     - 0.408 mV
+     - 0.564 mV
+   * - core_hold.residual_mv
+     - 0.396 mV
+     - 0.563 mV
+   * - overshoot.overshoot_pct
+     - 3.05%
+     - 0.98%
+   * - stability.overshoot_pct
+     - 63.7% (missed)
+     - 1.17%
+   * - standby.standby_na, wake_residual_mv
+     - 2.01 nA, 0.842 mV
+     - 1.98 nA, 0.515 mV
+   * - rest.m11_ua sigma/mean, typical, fast_hot (20 seeds, schematic)
+     - 0.090, 0.077
+     - 0.119, 0.101
+
+The stability row is missed, and the overshoot and settling figures move, because of VBN's coupling to PH1 (see the note on VBN beside PH1). With that one capacitor taken out of a copy of the extracted netlist, the same decks gave 1.09% overshoot, a settling time of 0 us and 3.8% in the stability bench, while the residuals stayed (column.residual_mv 0.881 mV, wake_residual_mv 0.879 mV).
 
 Rest current with a single short diode unit
 -------------------------------------------
 
 The first cut drew each eight-fold output ratio as one unit of l=0.5u for the diode (M16 at 3/0.5, M18 at 1/0.5) amid eight units of the output device. Over 20 seeds of the rest-current bench (schematic), sigma/mean rose from 0.119 to 0.163 at typical and from 0.101 to 0.142 at fast_hot, because the diode's gate area fell to a quarter of the former M16 and M18 at l=1u. At the worst corners of the previous record (0.141 at slow_cold, 0.150 at sf and -20 C), that would have put the row near its limit of 0.2.
 
-Each diode is now two units in series (M16a/b at 6/0.5, M18a/b at 2/0.5), which keeps the former 6/1 and 2/1 and their gate area, and its output device is four such units in parallel, so both sides of every ratio are equal units of one length. The same bench gave 0.090 at typical and 0.077 at fast_hot on a copy of the schematic with these devices, and the figures of the committed schematic are in the next runs named below.
+Each diode is now two units in series (M16a/b at 6/0.5, M18a/b at 2/0.5), which keeps the former 6/1 and 2/1 and their gate area, and its output device is four such units in parallel, so both sides of every ratio are equal units of one length. The same bench on the committed schematic (`signoff sim signoff/rest.toml rest --samples 20`) gave 0.090 at typical and 0.077 at fast_hot, against 0.119 and 0.101 for the previous schematic in the same runs. The other three corners of the row were not run.
 
 First strip drawing: ring corners and tie ends
 ----------------------------------------------
