@@ -883,4 +883,4 @@ CC and CH now start right of the VDDD line, and CBIAS and a VSS plate on metal5 
 VBN beside PH1 in the strip
 ---------------------------
 
-The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The core cannot move the line, so this is open: the strip needs a quiet line between VBN and the phase lines, for example VBN next to VSS on one side and HOLD on the other.
+The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The overshoot bench read 5.21% at fast_hot, past its row (1.62% with the capacitor taken out, 1.11% before the redrawing), and 2.16% at slow_cold. The core cannot move the line, so this is open: the strip needs a quiet line between VBN and the phase lines, for example VBN next to VSS on one side and HOLD on the other.
