@@ -244,7 +244,7 @@ proc jumper {x1 x2 yh} {
 }
 
 # a column of MIM units of one capacitor, bottom plates abutting on metal5 and
-# top plates joined on TopMetal1; returns the heights between units
+# top plates joined on TopMetal1; returns its top and the heights between units
 proc mim_column {name cx bottom w lengths} {
     set y $bottom
     set joints {}
