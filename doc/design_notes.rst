@@ -866,7 +866,7 @@ Rest current with a single short diode unit
 
 The first cut drew each eight-fold output ratio as one unit of l=0.5u for the diode (M16 at 3/0.5, M18 at 1/0.5) amid eight units of the output device. Over 20 seeds of the rest-current bench (schematic), sigma/mean rose from 0.119 to 0.163 at typical and from 0.101 to 0.142 at fast_hot, because the diode's gate area fell to a quarter of the former M16 and M18 at l=1u. At the worst corners of the previous record (0.141 at slow_cold, 0.150 at sf and -20 C), that would have put the row near its limit of 0.2.
 
-Each diode is now two units in series (M16a/b at 6/0.5, M18a/b at 2/0.5), which keeps the former 6/1 and 2/1 and their gate area, and its output device is four such units in parallel, so both sides of every ratio are equal units of one length. The same bench on the committed schematic (`signoff sim signoff/rest.toml rest --samples 20`) gave 0.090 at typical and 0.077 at fast_hot, against 0.119 and 0.101 for the previous schematic in the same runs. The other three corners of the row were not run.
+Each diode is now two units in series (M16a/b at 6/0.5, M18a/b at 2/0.5), which keeps the former 6/1 and 2/1 and their gate area, and its output device is four such units in parallel, so both sides of every ratio are equal units of one length. The same bench on the committed schematic (`signoff sim signoff/rest.toml rest --samples 20`) gave 0.090 at typical and 0.077 at fast_hot, against 0.119 and 0.101 for the previous schematic in the same runs. At slow_cold, sf_cold and fs_cold it gave 0.102, 0.101 and 0.101 (the previous record's worst was 0.141 at slow_cold).
 
 First strip drawing: ring corners and tie ends
 ----------------------------------------------
