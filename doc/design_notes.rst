@@ -804,7 +804,7 @@ The core is drawn 40 um wide to the column strip (layout/strip.tcl), 213 um tall
 
 CC and CH are units 28.8 um wide (CC in six, CH in two of 23.13 um) in one column right of the shared lines that are no port of the core (HOLD, STBY and VDDD), with CH over the input pair and the hold switches. CC's bottom plate is OUT. CH's bottom plate is plate B (CHB), so INN lies only on its top plate and on short wiring under the plate. CBIAS is four units 7.2 um wide over the shared lines, its VSS plate towards them, and a VSS plate on metal5 continues over the lines above it. Nets that span bands run on metal4 between x = 17 and 27 or on the core's own column tracks, with the phase nets at the left end of that window and INN, CHB and VINS at the right end. The faults sink_width, miller_on_diode, wide_t1 and skew_reversed were rewritten against the new script and schematic, with the same slips.
 
-The units forced a few schematic changes, each with the same W/L. M8 and M10 are 3.72 and 4.34 um (six and seven units), within 1% of 3.7 and 4.3 um. M3 and M4 are two fingers of 10 um each and M7 and M9 two of 8 um each, so their junction areas are those of separate fingers. CC's top plate is TRIMB.
+The units forced a few schematic changes, each with the same W/L. M8 and M10 are 3.72 and 4.34 um (six and seven units), within 1% of 3.7 and 4.3 um. M16 and M18 are each two devices in series, and M11 and M12 four fingers (see the next note). M3 and M4 are two fingers of 10 um each and M7 and M9 two of 8 um each, and every junction area is that of separate fingers. CC's top plate is TRIMB.
 
 The sign-off run of the core's configuration (`signoff run signoff/core.toml`, extracted core) passed, DRC clean and LVS matched, and three cores placed side by side at the 40 um pitch gave no error in the kit's decks. INN carries 20.5 fF of wiring to nets other than OUT, CHB and the phase nets (the model bench's count), against 26.9 fF in the previous drawing (extracted netlists compared outside the project).
 
@@ -883,4 +883,4 @@ CC and CH now start right of the VDDD line, and CBIAS and a VSS plate on metal5 
 VBN beside PH1 in the strip
 ---------------------------
 
-The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The overshoot bench read 5.21% at fast_hot, past its row (1.62% with the capacitor taken out, 1.11% before the redrawing), and 2.16% at slow_cold. The core cannot move the line, so this is open: the strip needs a quiet line between VBN and the phase lines, for example VBN next to VSS on one side and HOLD on the other.
+The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The overshoot bench read 5.21% at fast_hot, past its row (1.62% with the capacitor taken out, 1.11% before the redrawing), and 2.16% at slow_cold. The core cannot move the line, so this is open. The strip needs VBN away from the phase lines, with a line beside it that every block ties to a supply, because a line that a block leaves unported floats in that block's netlist and passes the edges on (see the previous note).
