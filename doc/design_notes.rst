@@ -797,6 +797,11 @@ Level shifters drawn to the column strip
 
 Both shifters are full-width slices of the 40 um strip, drawn by layout/isabo_level_up.tcl and layout/isabo_level_down.tcl with the drawing procedures of layout/shifter.tcl. Each cell holds one row of thick-oxide fingers on metal1 to metal3, with the source and drain tracks on metal3 under the row and the gate tracks over it. The 2 um devices of the schematic (the level-up's pull-downs, the level-down's PMOS) are drawn as two 1 um fingers each, which keeps the row 1 um high, and LVS merges the parallel fingers. Every PMOS group has its own n-well (VDDD for the inverters, VDD for the latch loads), and each group has a tie strip under it.
 
+Core drawn to the column strip
+------------------------------
+
+The core is drawn 40 um wide to the column strip (layout/strip.tcl), 213 um tall, 8,520 um2 of strip. Its transistors stand in bands of one or two groups, each band between a source and drain channel below and a gate channel on metal3 above, and the MIM capacitors lie over the bands. From the bottom, the bands are:
+
 .. list-table::
    :header-rows: 1
 
@@ -851,3 +856,109 @@ A stack of two level-downs, two level-ups and another level-down, with a second 
 On the schematic with its wire estimates the same bench gave 1.79 ns and 1.45 ns at typical for the level-up. The edges of the extracted cells are slower because the latch node and the output carry more wire, and the slowest edge (6.6 ns) is well inside the bench's 50 ns limit. The level-down's rising delay is not shown, because its first inverter switches near VDDD/2, before its input crosses VDD/2, and the bench reads a negative delay. The same bench on the extracted cells at the eight corners of the crossings configuration (sf and fs, cold and hot, fast and hot at 3.0 V, slow and cold at 3.6 V, passives against transistors), in a copy of that configuration with the shifters' layout entries added, had no error. At sf, -20 C, 3.6 V and VDDD at 1.08 V, the near tie between the level-up's pull-down and its load, the level-up's slowest edge was 3.31 ns.
 
 The column's benches were run once each at typical with nominal devices on the extracted core (signoff sim on the column's configuration), with the level shifters extracted and, for comparison, from their schematics with the wire estimates. The column bench gave the same residual (0.516 mV), calibration time (219.7 us), phase-one settling (3.59 us) and quiescent current (13.71 uA) to within 0.001 uA. The supply-order bench gave 11.573 uA and no error in both cases. The logic co-simulation had no error in both, and its VDDD current rose from 1.67 to 2.67 nA with the extracted shifters.
+
+   * - band
+     - devices
+   * - bias
+     - M1 amid M2a to M2d, two dummies
+   * - sinks (two bands)
+     - M8 in six units and M10 in seven (0.62 by 4 um), interdigitated, one dummy
+   * - output NMOS
+     - M13, M15, M18a/b amid the four units of M12, two dummies, the standby clamps on VBN and GD
+   * - output PMOS
+     - M16a/b amid the four units of M11, two dummies, the header and the clamp on GC
+   * - load
+     - M5 and M6 in A B B A with dummies, M14 and M17
+   * - slew
+     - M7 and M9 in A B B A with dummies
+   * - resistors
+     - R2 in 26 bars of 19 um, RA and RB in two bars each, RBIAS in one, at a 1.2 um pitch
+   * - input pair
+     - M3 and M4 in A B B A with dummies, in a VSS ring
+   * - hold switches
+     - T1 to T3, the NMOS halves in a VSS ring and the PMOS halves in a VDD ring
+   * - phase inverters
+     - the six phase inverters and the standby inverter, with ties of their own
+
+CC and CH are units 28.8 um wide (CC in six, CH in two of 23.13 um) in one column right of the shared lines that are no port of the core (HOLD, STBY and VDDD), with CH over the input pair and the hold switches. CC's bottom plate is OUT. CH's bottom plate is plate B (CHB), so INN lies only on its top plate and on short wiring under the plate. CBIAS is four units 7.2 um wide over the shared lines, its VSS plate towards them, and a VSS plate on metal5 continues over the lines above it. Nets that span bands run on metal4 between x = 17 and 27 or on the core's own column tracks, with the phase nets at the left end of that window and INN, CHB and VINS at the right end. The faults sink_width, miller_on_diode, wide_t1 and skew_reversed were rewritten against the new script and schematic, with the same slips.
+
+The units forced a few schematic changes, each with the same W/L. M8 and M10 are 3.72 and 4.34 um (six and seven units), within 1% of 3.7 and 4.3 um. M16 and M18 are each two devices in series, and M11 and M12 four fingers (see the next note). M3 and M4 are two fingers of 10 um each and M7 and M9 two of 8 um each, and every junction area is that of separate fingers. CC's top plate is TRIMB.
+
+The sign-off run of the core's configuration (`signoff run signoff/core.toml`, extracted core) passed, DRC clean and LVS matched, and three cores placed side by side at the 40 um pitch gave no error in the kit's decks. INN carries 20.5 fF of wiring to nets other than OUT, CHB and the phase nets (the model bench's count), against 26.9 fF in the previous drawing (extracted netlists compared outside the project).
+
+The column rows at typical were run once on each drawing, extracted, with nominal devices (`signoff sim signoff/isabo.toml BENCH --corner typical --samples 0`; core_loop from the core's configuration at its three corners, the rest current on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - strip core
+     - previous core
+   * - core_loop.pm_deg, typical, slow_cold, fast_hot
+     - 65.3, 68.5, 60.6 deg
+     - 60.9, 60.6, 59.0 deg
+   * - core_loop.pm_phase2_deg, typical, slow_cold, fast_hot
+     - 66.9, 70.2, 62.3 deg
+     - 62.4, 61.9, 60.7 deg
+   * - core_loop_shared.pm_shared_deg, typical, fast_hot
+     - 61.9, 57.3 deg
+     - 57.9, 55.8 deg
+   * - column.residual_mv
+     - 0.843 mV
+     - 0.516 mV
+   * - column.settle_us
+     - 1.11 us
+     - 0 us
+   * - column.settle_phase1_us
+     - 3.51 us
+     - 3.59 us
+   * - column.iq_ua
+     - 14.16 uA
+     - 13.71 uA
+   * - column.done_us
+     - 219.7 us
+     - 219.7 us
+   * - untrimmed.residual_mv
+     - 0.408 mV
+     - 0.564 mV
+   * - core_hold.residual_mv
+     - 0.396 mV
+     - 0.563 mV
+   * - overshoot.overshoot_pct
+     - 3.05%
+     - 0.98%
+   * - stability.overshoot_pct
+     - 63.7% (missed)
+     - 1.17%
+   * - standby.standby_na, wake_residual_mv
+     - 2.01 nA, 0.842 mV
+     - 1.98 nA, 0.515 mV
+   * - rest.m11_ua sigma/mean, typical, fast_hot (20 seeds, schematic)
+     - 0.090, 0.077
+     - 0.119, 0.101
+
+The stability row is missed, and the overshoot and settling figures move, because of VBN's coupling to PH1 (see the note on VBN beside PH1). With that one capacitor taken out of a copy of the extracted netlist, the same decks gave 1.09% overshoot, a settling time of 0 us and 3.8% in the stability bench, while the residuals stayed (column.residual_mv 0.881 mV, wake_residual_mv 0.879 mV).
+
+Rest current with a single short diode unit
+-------------------------------------------
+
+The first cut drew each eight-fold output ratio as one unit of l=0.5u for the diode (M16 at 3/0.5, M18 at 1/0.5) amid eight units of the output device. Over 20 seeds of the rest-current bench (schematic), sigma/mean rose from 0.119 to 0.163 at typical and from 0.101 to 0.142 at fast_hot, because the diode's gate area fell to a quarter of the former M16 and M18 at l=1u. At the worst corners of the previous record (0.141 at slow_cold, 0.150 at sf and -20 C), that would have put the row near its limit of 0.2.
+
+Each diode is now two units in series (M16a/b at 6/0.5, M18a/b at 2/0.5), which keeps the former 6/1 and 2/1 and their gate area, and its output device is four such units in parallel, so both sides of every ratio are equal units of one length. The same bench on the committed schematic (`signoff sim signoff/rest.toml rest --samples 20`) gave 0.090 at typical and 0.077 at fast_hot, against 0.119 and 0.101 for the previous schematic in the same runs. At slow_cold, sf_cold and fs_cold it gave 0.102, 0.101 and 0.101 (the previous record's worst was 0.141 at slow_cold).
+
+First strip drawing: ring corners and tie ends
+----------------------------------------------
+
+The first DRC run of the strip core found 12 M1.b errors at the corners of the guard rings, where each side's metal1 stopped 0.07 um short of the next side, 14 M1.c1 errors where the tie metal1 ended flush with the contact region, and one M3.d error on a VSS track only as long as its via. LVS then found CC's plates reversed against the schematic, which still named OUT first. The ring sides' metal1 now overlaps at the corners, every tie's metal1 ends 0.05 um past its contacts, a track is at least 0.9 um long, and the schematic names TRIMB first.
+
+Unported shared lines coupled the phase edges into OUT
+------------------------------------------------------
+
+On the first extracted strip core, the stability bench at typical missed its row. Besides the steps at PH1 rising (see the next note), the 20 mV falls in phase two read 14 to 15%, against 1.2% for the whole bench before the redrawing. At the PH2 falling edge, OUT dipped by about 4 mV in the last 5 ns of phase two. HOLD, STBY and VDDD run through the core as lines that are no port of it, so they float in its netlist, and the PH2 line drove them in a chain of about 26 fF from line to line, down to VDDD, which CC's plate overlapped (18 fF to OUT, 5.8 fF to CHB). With those couplings taken out of a copy of the extracted netlist (and PH1 to VBN as well), the falls in phase two read 2.7 to 2.8%.
+
+CC and CH now start right of the VDDD line, and CBIAS and a VSS plate on metal5 cover the lines, which leaves 6.3 fF from VDDD to OUT and 2.0 fF to CHB. The same falls then read 3.4 to 3.8% (extracted core, PH1 to VBN taken out of a copy of its netlist). In a column whose lines are driven, this chain does not exist.
+
+VBN beside PH1 in the strip
+---------------------------
+
+The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The overshoot bench read 5.21% at fast_hot, past its row (1.62% with the capacitor taken out, 1.11% before the redrawing), and 2.16% at slow_cold. The core cannot move the line, so this is open. The strip needs VBN away from the phase lines, with a line beside it that every block ties to a supply, because a line that a block leaves unported floats in that block's netlist and passes the edges on (see the previous note).
