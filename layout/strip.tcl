@@ -7,10 +7,12 @@
 # shifters, trim DAC, core, comparator.
 #
 # Supplies and shared lines run on metal4 from the bottom edge to the top edge of
-# every block at the x below, so stacked blocks join by abutment. A block labels a
-# line as a port only where the line is one of its ports; elsewhere the metal is
-# left unlabelled and carries the line past. VSS and VDD stay 0.5 um inside the
-# strip, so the VDD of one column and the VSS of the next are 1 um apart.
+# every block at the x below, so stacked blocks join by abutment. A block draws only
+# the lines that are its ports and keeps its metal4 off the tracks of the others,
+# which the column draws past it. Unported lines drawn inside a block floated in its
+# extracted netlist and passed the phase edges from line to line into the core's
+# bias. VSS and VDD stay 0.5 um inside the strip, so the VDD of one column and the
+# VSS of the next are 1 um apart.
 #
 # The column's own wires between blocks use the metal4 tracks of strip_wires. A
 # block keeps its metal4 off those tracks, except a track that carries one of its
@@ -21,16 +23,18 @@ set strip_width 40.0
 set strip_wire_width 0.6
 
 # name, centre, width
-# VBN lies between VSS and VDDD, 0.6 um from each, because PH1 at 0.4 um beside it
-# put 20 fF from the phase edges onto the bias over the trim DAC alone
+# VBN lies between VSS and VDDD, away from the phase lines, because PH1 at 0.4 um
+# beside it put 20 fF from the phase edges onto the bias over the trim DAC alone.
+# HOLD and STBY, still in operation, keep the phase lines away from the core's MIM
+# column at x = 10 um, whose OUT plate took 9 fF from PH2 at 0.6 um.
 set strip_lines {
     VSS  1.5 2.0
     VBN  3.5 0.6
     VDDD 4.9 1.0
-    HOLD 6.1 0.6
-    STBY 7.1 0.6
-    PH1  8.1 0.6
-    PH2  9.1 0.6
+    PH1  6.1 0.6
+    PH2  7.1 0.6
+    HOLD 8.1 0.6
+    STBY 9.1 0.6
     VDD 38.5 2.0
 }
 
@@ -69,13 +73,13 @@ proc strip_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# every shared line over the block's height; ports maps a line to the block's port name
+# the block's own shared lines over its height; ports maps a line to the block's port name
 proc strip_lines {height ports} {
     set labelled {}
     foreach {name centre width} $::strip_lines {
-        set half [expr {$width / 2.0}]
-        strip_box m4 [expr {$centre - $half}] 0 [expr {$centre + $half}] $height
         if {[dict exists $ports $name]} {
+            set half [expr {$width / 2.0}]
+            strip_box m4 [expr {$centre - $half}] 0 [expr {$centre + $half}] $height
             set port [dict get $ports $name]
             box values [format %.3fum [expr {$centre - 0.1}]] [format %.3fum [expr {$height / 2.0 - 0.1}]] \
                 [format %.3fum [expr {$centre + 0.1}]] [format %.3fum [expr {$height / 2.0 + 0.1}]]
