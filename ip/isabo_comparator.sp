@@ -61,10 +61,11 @@ XMPSP SETN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.
 XMPSN RSTN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPXP XP STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPXN XN STROBE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* 20 fF on each side slows precharge and regeneration of SETN and RSTN to match the strobe;
-* it is wiring, since MIM capacitors here stopped the operating point in some draws
-XCSET SETN VSS cparasitic c=20f
-XCRST RSTN VSS cparasitic c=20f
+* a 2 um by 2 um gate on each side, about 19 fF with the node high, slows precharge and
+* regeneration of SETN and RSTN to match the strobe. MIM capacitors here stopped the
+* operating point in some draws.
+XMCSET VSS SETN VSS VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMCRST VSS RSTN VSS VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * latch buffers
 * equal inverter loads on SETN and RSTN, because the holding latch inputs change their
@@ -90,25 +91,5 @@ XMBN2 QB Q VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 * output
 XMOUTN OUT QB VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMOUTP OUT QB VDD VDD sg13_hv_pmos w=1.2u l=0.4u as=0.36p ad=0.36p ps=3u pd=3u
-
-* wire loads
-XCW1 INP VSS cparasitic c=3f
-XCW2 INN VSS cparasitic c=3f
-XCW3 TAIL VSS cparasitic c=2f
-XCW4 LBN VSS cparasitic c=2f
-XCW5 PREP VSS cparasitic c=3f
-XCW6 PREN VSS cparasitic c=3f
-XCW7 LTAIL VSS cparasitic c=1f
-XCW8 XP VSS cparasitic c=1f
-XCW9 XN VSS cparasitic c=1f
-XCW12 Q VSS cparasitic c=1f
-XCW13 QB VSS cparasitic c=1f
-XCW18 SET VSS cparasitic c=1f
-XCW19 RST VSS cparasitic c=1f
-XCW20 PBIAS VSS cparasitic c=1f
-XCW14 STROBE VSS cparasitic c=3f
-XCW15 SWAPN VSS cparasitic c=3f
-XCW16 ENN VSS cparasitic c=1f
-XCW17 OUT VSS cparasitic c=2f
 
 .ends isabo_comparator
