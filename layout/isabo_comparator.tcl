@@ -17,7 +17,7 @@ set w_timing 2.0
 set l_timing 2.0
 
 # grid
-set pitch 0.8
+set pitch 0.6
 set device_gap 0.8
 set xstart 3.5
 
@@ -77,12 +77,16 @@ proc reach {name net x} {
     return $::track($key)
 }
 
+# vertical stub from a terminal to its track; every stub is kept for the check of
+# crossings, since channels between rows serve stubs from both sides
+set stubs {}
 proc stub {name net x y} {
     set ytrack [reach $name $net $x]
     set bottom [expr {min($y, $ytrack - 0.15)}]
     set top [expr {max($y, $ytrack + 0.15)}]
     rect m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
     via via2 $x $ytrack
+    lappend ::stubs [list $x $bottom $top $net]
 }
 
 # one MOS finger with its source and drain down, its gate up
@@ -122,16 +126,17 @@ proc tie {kind net x1 x2} {
     stub $below $net $xv [expr {$y1 + 0.65}]
 }
 
-# a row of fingers on a common gate bottom, with its tie strip and both channels
-proc row {name kind supply sd_nets gate_nets devices} {
+# a row of fingers on a common gate bottom over the channel below, with its tie strip;
+# the channel above, named after the row, serves its gates and the row above it, with
+# the tracks of its own gates lowest
+proc row {name kind supply channel_below nets_above devices} {
     global x base below above y xstart
-    set below ${name}_sd
-    set y [channel $below $y $sd_nets]
+    set below $channel_below
+    set above $name
     set base [expr {$y + 2.3}]
-    set above ${name}_gate
     set height 0
     foreach device $devices {set height [expr {max($height, [lindex $device 1])}]}
-    set top [channel $above [expr {$base + $height + 0.6}] $gate_nets]
+    set top [channel $above [expr {$base + $height + 0.6}] $nets_above]
     set x $xstart
     foreach device $devices {mos $kind {*}$device}
     set ::row_end($name) $x
@@ -177,9 +182,9 @@ proc jumper {x1 x2 yh} {
 
 # transistor rows: name, n or p, supply, source/drain tracks, gate tracks, fingers
 # finger: instance, w, l, gate, source, drain
-set y 0.4
+set y [channel inputs 0.4 {INA INP INB INN VSS SWAPN ENN STROBE}]
 
-row switch n VSS {INA INP INB INN VSS SWAPN ENN STROBE} {SWAPN SWAP EN ENN PH2} {
+row switch n VSS inputs {SWAP EN PH2 SWAPN ENN INA INP INB INN VDD STMID STROBE PBIAS LBN} {
     {xmsan 1.0 0.45 SWAPN INA INP}
     {xmxbn 1.0 0.45 SWAP INB INP}
     {xmxan 1.0 0.45 SWAP INA INN}
@@ -190,7 +195,7 @@ row switch n VSS {INA INP INB INN VSS SWAPN ENN STROBE} {SWAPN SWAP EN ENN PH2} 
     {xmstn2 0.5 5.0 PH2 VSS STROBE}
 }
 
-row control p VDD {INA INP INB INN VDD SWAPN ENN STMID STROBE PBIAS LBN} {SWAP SWAPN EN ENN PH2 PBIAS} {
+row control p VDD switch {SWAP SWAPN EN ENN PH2 PBIAS VSS REFD LBN TAIL} {
     {xmsap 1.0 0.4 SWAP INA INP}
     {xmxbp 1.0 0.4 SWAPN INB INP}
     {xmxap 1.0 0.4 SWAPN INA INN}
@@ -205,12 +210,13 @@ row control p VDD {INA INP INB INN VDD SWAPN ENN STMID STROBE PBIAS LBN} {SWAP S
 }
 well control
 
-row bias n VSS {VSS REFD PBIAS LBN TAIL} {VBN EN ENN LBN} {
+row bias n VSS control {VBN EN ENN LBN VSS TAIL PREN PREP} {
     {xmref 0.5 4.0 VBN VSS REFD}
     {xmrefen 1.0 0.45 EN REFD PBIAS}
     {xmnoff 1.0 0.45 ENN VSS LBN}
     {xmnd 0.5 4.0 LBN VSS LBN}
-    {xmtail 8.0 4.0 LBN VSS TAIL}
+    {xmtail_1 4.0 4.0 LBN VSS TAIL}
+    {xmtail_2 4.0 4.0 LBN VSS TAIL}
 }
 
 # input pair, A B B A A B B A between dummies
@@ -224,10 +230,9 @@ foreach side {a b b a a b b a} index {1 1 2 2 3 3 4 4} {
     lappend pair [list $device {*}[set finger_$side]]
 }
 lappend pair [list xdp_2 {*}$dummy]
-row pair n VSS {VSS TAIL PREN PREP} {VSS INP INN} $pair
+row pair n VSS bias {INP INN VSS VDD} $pair
 
 # load bank: dummy, then XRLP and XRLN segment by segment, then dummy
-set y [channel load_low $y {VSS VDD}]
 set load_base [expr {$y + 0.8}]
 set bar_count [expr {2 * $load_segments + 2}]
 set load_x0 [expr {(40.0 - ($bar_count - 1) * $load_pitch) / 2.0}]
@@ -245,28 +250,27 @@ for {set bar 0} {$bar < $bar_count} {incr bar} {
     }
     lappend heads [resistor $name $l_load $xb [expr {$load_base + $shift}]]
 }
-set y [channel load_high [expr {$load_base + $l_load + $load_shift + 1.2}] {PREP PREN VSS}]
+set y [channel loads [expr {$load_base + $l_load + $load_shift + 1.2}] \
+    {PREP PREN VSS LTAIL XP XN SETN RSTN SET RST Q QB OUT}]
 
 # each meander starts at VDD on the bottom and turns at alternate ends
 foreach first {1 2} net {PREP PREN} {
     set last [expr {$first + 2 * ($load_segments - 1)}]
-    stub load_low VDD [lindex $load_x $first] [lindex $heads $first 0]
+    stub pair VDD [lindex $load_x $first] [lindex $heads $first 0]
     for {set bar $first} {$bar < $last} {incr bar 2} {
         set end [expr {(($bar - $first) / 2) % 2 == 0 ? 1 : 0}]
         jumper [lindex $load_x $bar] [lindex $load_x [expr {$bar + 2}]] [lindex $heads $bar $end]
     }
-    stub load_high $net [lindex $load_x $last] [lindex $heads $last 1]
+    stub loads $net [lindex $load_x $last] [lindex $heads $last 1]
 }
 foreach bar [list 0 [expr {$bar_count - 1}]] {
-    stub load_low VSS [lindex $load_x $bar] [lindex $heads $bar 0]
-    stub load_high VSS [lindex $load_x $bar] [lindex $heads $bar 1]
+    stub pair VSS [lindex $load_x $bar] [lindex $heads $bar 0]
+    stub loads VSS [lindex $load_x $bar] [lindex $heads $bar 1]
 }
-set y [expr {$y + 0.5}]
 
 # regenerative latch, its buffers, the holding latch and the output inverter
 # SETN and RSTN each carry a gate of 2 um by 2 um on VSS as their timing load
-row latch n VSS {VSS LTAIL XP XN SETN RSTN SET RST Q QB OUT} \
-    {STROBE PREP PREN SETN RSTN RST ENN QB SET Q} [subst {
+row latch n VSS loads {STROBE PREP PREN ENN SETN RSTN RST QB SET Q VDD XP XN QM1 QM2 QBM OUT} [subst {
     {xmcset $w_timing $l_timing SETN VSS VSS}
     {xmbsn 0.6 0.45 SETN VSS SET}
     {xmxp 2.0 0.45 RSTN XP SETN}
@@ -284,8 +288,7 @@ row latch n VSS {VSS LTAIL XP XN SETN RSTN SET RST Q QB OUT} \
     {xmoutn 0.6 0.45 QB VSS OUT}
 }]
 
-row hold p VDD {VDD XP XN SETN RSTN SET RST QM1 QM2 Q QBM QB OUT} \
-    {STROBE RSTN SETN RST ENN QB SET Q} {
+row hold p VDD latch {STROBE RSTN SETN RST ENN QB SET Q} {
     {xmbsp 1.2 0.4 SETN VDD SET}
     {xmpsp 1.0 0.4 STROBE VDD SETN}
     {xmyp 2.0 0.4 RSTN VDD SETN}
@@ -304,6 +307,19 @@ row hold p VDD {VDD XP XN SETN RSTN SET RST QM1 QM2 Q QBM QB OUT} \
 well hold
 
 set height [expr {ceil($y + 1.0)}]
+
+set crossings 0
+foreach first $stubs {
+    lassign $first x1 bottom1 top1 net1
+    foreach second $stubs {
+        lassign $second x2 bottom2 top2 net2
+        if {$net1 ne $net2 && abs($x1 - $x2) < 0.51 && $bottom1 < $top2 + 0.21 && $bottom2 < $top1 + 0.21} {
+            puts "stubs of $net1 and $net2 meet at x $x1 $x2, y $bottom1 to $top1"
+            incr crossings
+        }
+    }
+}
+if {$crossings > 0} {error "$crossings stub crossings"}
 
 # ports on the strip's lines and on the column wires below
 set shared {VSS 1.5 VBN 3.5 PH2 5.5 VDD 38.5}
