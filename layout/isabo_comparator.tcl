@@ -180,7 +180,7 @@ proc jumper {x1 x2 yh} {
     rect m2 [expr {$x1 - 0.18}] [expr {$yh - 0.185}] [expr {$x2 + 0.18}] [expr {$yh + 0.185}]
 }
 
-# transistor rows: name, n or p, supply, source/drain tracks, gate tracks, fingers
+# transistor rows: name, n or p, supply, channel below, tracks of the channel above, fingers
 # finger: instance, w, l, gate, source, drain
 set y [channel inputs 0.4 {INA INP INB INN VSS SWAPN ENN STROBE}]
 
