@@ -24,6 +24,12 @@ set xstart 3.5
 # metal4 spines of the internal nets, clear of the strip's tracks
 set spine_slots {17.2 17.8 19.2 19.8 21.2 21.8 22.4 23.0 23.6 24.2 24.8 25.4 26.0 26.6}
 
+# The preamplifier outputs pass the bank on spines of their own between the empty TRIMA
+# and TRIMB tracks, and the next slots stay empty beside them. Beside STROBE, the strobe
+# edge kicked PREN by 95 mV through 27 fF and the latch decided against a 16 mV input.
+set fixed_slots {PREP 19.2 PREN 19.8}
+set guard_slots {17.8 21.2}
+
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder strip.tcl]
 
@@ -270,7 +276,7 @@ foreach bar [list 0 [expr {$bar_count - 1}]] {
 
 # regenerative latch, its buffers, the holding latch and the output inverter
 # SETN and RSTN each carry a gate of 2 um by 2 um on VSS as their timing load
-row latch n VSS loads {STROBE PREP PREN ENN SETN RSTN RST QB SET Q VDD XP XN QM1 QM2 QBM OUT} [subst {
+row latch n VSS loads {PREP PREN ENN STROBE SETN RSTN RST QB SET Q VDD XP XN QM1 QM2 QBM OUT} [subst {
     {xmcset $w_timing $l_timing SETN VSS VSS}
     {xmbsn 0.6 0.45 SETN VSS SET}
     {xmxp 2.0 0.45 RSTN XP SETN}
@@ -341,8 +347,18 @@ foreach net $spine_nets {
 }
 set free {}
 foreach slot $spine_slots {dict set free $slot -1e9}
+foreach span $spans {
+    lassign $span net low high
+    if {[dict exists $fixed_slots $net]} {
+        set spine_x($net) [dict get $fixed_slots $net]
+        foreach slot [list $spine_x($net) {*}$guard_slots] {
+            dict set free $slot [expr {max([dict get $free $slot], $high)}]
+        }
+    }
+}
 foreach span [lsort -real -index 1 $spans] {
     lassign $span net low high
+    if {[dict exists $fixed_slots $net]} continue
     set slot ""
     foreach candidate $spine_slots {
         if {[dict get $free $candidate] < $low - 1.0} {
@@ -366,8 +382,10 @@ foreach key [array names reach] {
         lappend xs $spine_x($net)
         via via3 $spine_x($net) $ytrack
     }
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ytrack - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ytrack + 0.15}]
+    # a track that is only a landing still needs the metal3 minimum area
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 0.6)}]
+    rect m3 $left [expr {$ytrack - 0.15}] $right [expr {$ytrack + 0.15}]
 }
 foreach net $spine_nets {
     set ys {}

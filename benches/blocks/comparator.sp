@@ -87,10 +87,11 @@ while $side < 2
     set trial = $&mid
     alter vtrial dc = $trial
     tran 50n 20.5u
+    * a failed meas leaves -1, while a low OUT can read a few tens of nanovolts below zero
     let outs = -1
     meas tran outs find v(out) at=20.4u > /dev/null
     * a run that stops on 'timestep too small' at the EN edge is repeated at a tighter tolerance
-    if outs lt 0
+    if outs lt -0.5
       destroy
       option reltol=1e-5
       tran 50n 20.5u
@@ -98,7 +99,7 @@ while $side < 2
       let outs = -1
       meas tran outs find v(out) at=20.4u > /dev/null
     end
-    if outs lt 0
+    if outs lt -0.5
       set searchfail = 1
     end
     let above = outs gt ($supply/2)
@@ -159,7 +160,7 @@ while k < 17
   let outk = -1
   let wrong = 1
   meas tran outk find v(out) at=$&sample > /dev/null
-  if outk ge 0
+  if outk gt -0.5
     let wrong = abs((outk gt half) - expect[k])
   end
   let errors = errors + wrong
