@@ -135,7 +135,7 @@ proc tie {kind net x1 x2} {
 # a row of fingers on a common gate bottom over the channel below, with its tie strip;
 # the channel above, named after the row, serves its gates and the row above it, with
 # the tracks of its own gates lowest
-proc row {name kind supply channel_below nets_above devices} {
+proc row {name kind supply channel_below nets_above devices {start ""}} {
     global x base below above y xstart
     set below $channel_below
     set above $name
@@ -143,10 +143,11 @@ proc row {name kind supply channel_below nets_above devices} {
     set height 0
     foreach device $devices {set height [expr {max($height, [lindex $device 1])}]}
     set top [channel $above [expr {$base + $height + 0.6}] $nets_above]
-    set x $xstart
+    set left [expr {$start eq "" ? $xstart : $start}]
+    set x $left
     foreach device $devices {mos $kind {*}$device}
     set ::row_end($name) $x
-    tie [expr {$kind eq "n" ? "p" : "n"}] $supply $xstart [expr {$x - $::device_gap}]
+    tie [expr {$kind eq "n" ? "p" : "n"}] $supply $left [expr {$x - $::device_gap}]
     set ::row_span($name) [list [expr {$base - 2.0}] [expr {$base + $height + 0.5}]]
     set y $top
 }
@@ -190,29 +191,31 @@ proc jumper {x1 x2 yh} {
 # finger: instance, w, l, gate, source, drain
 set y [channel inputs 0.4 {INA INP INB INN VSS SWAPN ENN STROBE}]
 
+# the input switches sit at the right end of their rows, so that no track of the inputs
+# passes under the shared lines, which are left floating in the extracted block
 row switch n VSS inputs {SWAP EN PH2 SWAPN ENN INA INP INB INN VDD STMID STROBE PBIAS LBN} {
+    {xmstn2 0.5 5.0 PH2 VSS STROBE}
+    {xmstn1 0.5 5.0 ENN VSS STROBE}
+    {xmenn 0.5 4.0 EN VSS ENN}
+    {xmswapn 0.6 0.45 SWAP VSS SWAPN}
     {xmsan 1.0 0.45 SWAPN INA INP}
     {xmxbn 1.0 0.45 SWAP INB INP}
     {xmxan 1.0 0.45 SWAP INA INN}
     {xmsbn 1.0 0.45 SWAPN INB INN}
-    {xmswapn 0.6 0.45 SWAP VSS SWAPN}
-    {xmenn 0.5 4.0 EN VSS ENN}
-    {xmstn1 0.5 5.0 ENN VSS STROBE}
-    {xmstn2 0.5 5.0 PH2 VSS STROBE}
 }
 
 row control p VDD switch {SWAP SWAPN EN ENN PH2 PBIAS VSS REFD LBN TAIL} {
+    {xmstp2 1.4 2.0 PH2 STMID STROBE}
+    {xmstp1 1.4 2.0 ENN VDD STMID}
+    {xmenp 1.0 2.0 EN VDD ENN}
+    {xmpoff 1.0 0.4 EN VDD PBIAS}
+    {xmpd 0.5 4.0 PBIAS VDD PBIAS}
+    {xmpm 0.5 4.0 PBIAS VDD LBN}
+    {xmswapp 1.2 0.4 SWAP VDD SWAPN}
     {xmsap 1.0 0.4 SWAP INA INP}
     {xmxbp 1.0 0.4 SWAPN INB INP}
     {xmxap 1.0 0.4 SWAPN INA INN}
     {xmsbp 1.0 0.4 SWAP INB INN}
-    {xmswapp 1.2 0.4 SWAP VDD SWAPN}
-    {xmenp 1.0 2.0 EN VDD ENN}
-    {xmstp1 1.4 2.0 ENN VDD STMID}
-    {xmstp2 1.4 2.0 PH2 STMID STROBE}
-    {xmpoff 1.0 0.4 EN VDD PBIAS}
-    {xmpd 0.5 4.0 PBIAS VDD PBIAS}
-    {xmpm 0.5 4.0 PBIAS VDD LBN}
 }
 well control
 
@@ -236,7 +239,7 @@ foreach side {a b b a a b b a} index {1 1 2 2 3 3 4 4} {
     lappend pair [list $device {*}[set finger_$side]]
 }
 lappend pair [list xdp_2 {*}$dummy]
-row pair n VSS bias {INP INN VSS VDD} $pair
+row pair n VSS bias {INP INN VSS VDD} $pair 5.2
 
 # load bank: dummy, then XRLP and XRLN segment by segment, then dummy
 set load_base [expr {$y + 0.8}]
