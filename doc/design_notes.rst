@@ -770,3 +770,56 @@ Model deck's phase-two operating point in one draw
 --------------------------------------------------
 
 In the first clean-clone CI run with the standby devices and the longer R2 (commit ecfe356), seed 3 of the model bench lost its run: the operating point of the phase-two .ac that measures the hold's share of INN, with INN held only by rhold (100 MOhm to OUT), failed dynamic and true gmin stepping and source stepping, and fell back on a transient operating point, which the bench refuses. More gmin and source steps or more iterations did not help. With rhold at 30 MOhm, still 40 times CH's impedance at 100 kHz, every stepping converged, and the three shares moved by at most 6e-6 (that seed's deck, typical, outside the project). The model bench then ran all ten seeds in the CI run at commit 46bd9e9.
+
+Drawn comparator
+----------------
+
+The comparator is drawn to the column strip by layout/isabo_comparator.tcl, 40 um wide and 225 um tall (9,000 um2 of the strip; the drawn shapes span 39 by 225 um, 8,775 um2). INA, INB, EN, SWAP and OUT are pins on the bottom edge, on the strip's tracks VIN, OUT, COMP_EN, SWAP and COMPOUT, and INB carries the column's OUT on to the top edge. From the bottom, the rows hold the strobe and control inverters with the input switches, the local bias with the tail, and the input pair. The load bank follows, and the regenerative latch, its buffers, the holding latch and the output inverter are at the top. A channel of metal3 tracks between two rows serves the gates of the lower row and the sources and drains of the upper one, and nets that reach several channels rise on metal4 spines between x = 17 and 27 um.
+
+=================  ==========================================================================
+device             drawn as
+=================  ==========================================================================
+XMINP, XMINN       four fingers of 8 by 2 um each, A B B A A B B A, with a dummy finger at each end
+XRLP, XRLN         nine rppd segments of 1 by 127.78 um each (1150.02 um), alternating across one bank of twenty bars 1.9 um apart, with a dummy bar on VSS at each end
+XMTAIL             two fingers of 4 by 4 um
+XMCSET, XMCRST     one gate of 2 by 2 um each
+=================  ==========================================================================
+
+The bars of XRLN sit 1 um higher than those of XRLP, so the metal2 jumpers of each meander pass over the other's bars clear of its heads. LVS merges the fingers and the segments, so the schematic keeps one device each. The bank takes 141 um of the height, and its twenty bars already fill the width at the SalBlock spacing, so a shorter bank needs narrower loads.
+
+The schematic lost its estimated wire loads. XCSET and XCRST, 20 fF of cparasitic on SETN and RSTN, were timing loads rather than wiring. They are now XMCSET and XMCRST, an sg13_hv_nmos gate of 2 by 2 um on each node with source, drain and body on VSS, about 19 fF with the node high. A MOS gate has no inner node, unlike the MIM capacitor that stopped the model bench (see the note on MIM loads on the comparator latch). The extraction adds about 28 fF of wiring to each of the two nodes.
+
+Block bench, nominal devices. The schematic figures are from ``signoff sim signoff/comparator.toml comparator --schematic`` with the gates in place of the 20 fF loads, and the extracted ones from ``signoff run signoff/comparator.toml`` at commit 88e19e3, which ended SIGNOFF PASS.
+
+==========  =========  ======  ==========  ==========  ===========  ===========  ========  ===========
+corner      netlist    errors  offset_mv   residue_mv  decision_ns  preamp_gain  noise_uv  vbn_kick_mv
+==========  =========  ======  ==========  ==========  ===========  ===========  ========  ===========
+typical     schematic  0       0           0.070       3.8          13.58        72.7      0.77
+typical     extracted  0       -0.711      -0.016      8.6          13.42        62.4      40.7
+slow_cold   schematic  0       0           0.039       4.1          15.80        66.6      0.66
+slow_cold   extracted  0       -0.594      0.008       9.4          15.63        57.1      33.8
+fast_hot    schematic  0       0           0.086       3.8          11.26        86.1      0.95
+fast_hot    extracted  0       -0.977      -0.078      8.3          11.11        74.2      48.9
+==========  =========  ======  ==========  ==========  ===========  ===========  ========  ===========
+
+The swap cancels the layout's offset of up to 1 mV. The decision is slower, and OUT alone now carries about 40 fF of its own track down to the bottom edge. The noise estimate falls with the preamplifier's bandwidth, which the wiring on PREP and PREN narrows. The column bench at typical on the extracted core and comparator gave 0.515 mV (0.516 mV with the comparator's schematic, in the sign-off run of the column at commit 2f83967), 219.7 us to DONE and 13.69 uA. With five seeds it gave 0.37 to 1.03 mV, against 0.37 to 1.08 mV in that run. The seeds draw other samples on the drawn comparator, which has more devices than its schematic.
+
+Strobe kicked the preamplifier through a neighbouring spine
+-----------------------------------------------------------
+
+The first extracted comparator made 5 to 7 wrong decisions out of 16 at the three corners. Its spines were handed out in order of height, which put PREN beside STROBE and PREP beside ENN over the whole load bank, 27 fF each. At typical, the strobe edge raised PREN by 95 mV and the latch decided against a 16 mV input, whose preamplified difference was 213 mV. PREP and PREN now run on spines of their own at x = 19.2 and 19.8 um, between the empty TRIMA and TRIMB tracks, and the slots beside them stay empty. Their largest couplings to a net that moves at the decision are now 0.6 fF (to XP and XN) and 0.3 fF (to STROBE), and no decision is wrong at the three corners.
+
+A low output read as a failed measure
+-------------------------------------
+
+The same run printed 'search failed'. With the extracted block, a low OUT read -89 nV at the end of a trial, and the bench took every reading below zero for the -1 that a failed meas leaves. It now counts a reading below -0.5 V as a failed measure.
+
+Input tracks under the floating strip lines
+-------------------------------------------
+
+Once its decisions were right, the extracted comparator left a residue of -0.68 mV after the two searches at typical, against 0.07 mV on the schematic and 0.2 mV in the budget. The column bench at typical then gave 1.31 mV. The input switches and the first fingers of the input pair sat under the strip's PH1, HOLD, STBY and VDDD lines. Those lines are not ports of the comparator, so they float in its extraction and carried the PH2 edge at the decision onto the inputs. With the four lines tied to VSS in a copy of the extracted netlist, the residue was -0.23 mV. The input switches now sit at the right-hand end of their rows and the pair's row starts at x = 5.2 um, so no input track passes under a shared line, and the inputs' couplings to PH2 (0.08 to 0.30 fF each) are gone. The residue is now -0.016 mV, and the column bench at typical gives 0.515 mV.
+
+Floating strip lines couple PH2 onto VBN
+----------------------------------------
+
+In the extracted comparator, PH1 lies 0.4 um from both VBN and PH2 over the block's 225 um, with 28 fF to each. Because PH1 floats in the block, each PH2 edge moves VBN. This is 40 mV in the block bench against 0.8 mV on the schematic. In the column bench at typical, the far end leaves the 4 mV band for 0.37 us after PH2 rises (settle_us), against 0 with the comparator's schematic. With the four lines tied to VSS in a copy of the extracted netlist, the kick was 0.9 mV and settle_us 0. In the drawn column PH1 is driven, and PH1's own edges reach VBN through about 0.12 fF per um of the strip's height. This is still open. The strip needs a quiet line between VBN and PH1, and the shared lines that pass through a block need to be joined in simulation, either as ports or by a tie.
