@@ -83,8 +83,8 @@ proc reach {name net x} {
     return $::track($key)
 }
 
-# vertical stub from a terminal to its track; every stub is kept for the check of
-# crossings, since channels between rows serve stubs from both sides
+# vertical stub from a terminal to its track. Every stub is kept for the check of
+# crossings, since a channel between two rows serves stubs from both sides.
 set stubs {}
 proc stub {name net x y} {
     set ytrack [reach $name $net $x]
@@ -132,9 +132,9 @@ proc tie {kind net x1 x2} {
     stub $below $net $xv [expr {$y1 + 0.65}]
 }
 
-# a row of fingers on a common gate bottom over the channel below, with its tie strip;
-# the channel above, named after the row, serves its gates and the row above it, with
-# the tracks of its own gates lowest
+# a row of fingers on a common gate bottom over the channel below, with its tie strip.
+# The channel above, named after the row, serves its gates and the row above it, with
+# the tracks of its own gates lowest.
 proc row {name kind supply channel_below nets_above devices {start ""}} {
     global x base below above y xstart
     set below $channel_below
@@ -176,7 +176,7 @@ proc bar_cell {l} {
     return $cell
 }
 
-# rppd bar with heads on metal2; returns the head heights
+# rppd bar with heads on metal2, returning the head heights
 proc resistor {name l xc bottom} {
     set yc [expr {$bottom + $l / 2.0 + 0.28}]
     place [bar_cell $l] $name $xc $yc
@@ -334,8 +334,8 @@ if {$crossings > 0} {error "$crossings stub crossings"}
 set shared {VSS 1.5 VBN 3.5 PH2 5.5 VDD 38.5}
 set wires {INA VIN INB OUT EN COMP_EN SWAP SWAP OUT COMPOUT}
 
-# tracks run to their port line or to a spine; spines share slots where their spans
-# do not overlap
+# tracks run to their port line or to a spine, and spines share a slot where their
+# spans do not overlap
 set spine_nets {}
 foreach key [array names reach] {
     set net [lindex [split $key ,] 1]
@@ -405,8 +405,8 @@ foreach item $vias {
 
 strip_lines $height {VSS VSS VBN VBN PH2 PH2 VDD VDD}
 
-# INB carries the column's OUT on to the top edge; the other wires are pins from the
-# bottom edge up to their highest track
+# INB carries the column's OUT on to the top edge. The other wires are pins from the
+# bottom edge up to their highest track.
 foreach {port track_name} $wires {
     set ys {}
     foreach name $channels($port) {lappend ys $track($name,$port)}
