@@ -774,7 +774,7 @@ In the first clean-clone CI run with the standby devices and the longer R2 (comm
 Drawn comparator
 ----------------
 
-The comparator is drawn to the column strip by layout/isabo_comparator.tcl, 40 um wide and 225 um tall (9,000 um2 of the strip; the drawn shapes span 39 by 225 um, 8,775 um2). INA, INB, EN, SWAP and OUT are pins on the bottom edge, on the strip's tracks VIN, OUT, COMP_EN, SWAP and COMPOUT, and INB carries the column's OUT on to the top edge. From the bottom, the rows hold the strobe and control inverters with the input switches, the local bias with the tail, and the input pair. The load bank follows, and the regenerative latch, its buffers, the holding latch and the output inverter are at the top. A channel of metal3 tracks between two rows serves the gates of the lower row and the sources and drains of the upper one, and nets that reach several channels rise on metal4 spines between x = 17 and 27 um.
+The comparator is drawn to the column strip by layout/isabo_comparator.tcl, 40 um wide and 225 um tall (9,000 um2 of the strip, and the drawn shapes span 39 by 225 um, 8,775 um2). INA, INB, EN, SWAP and OUT are pins on the bottom edge, on the strip's tracks VIN, OUT, COMP_EN, SWAP and COMPOUT, and INB carries the column's OUT on to the top edge. From the bottom, the rows hold the strobe and control inverters with the input switches, the local bias with the tail, and the input pair. The load bank follows, and the regenerative latch, its buffers, the holding latch and the output inverter are at the top. A channel of metal3 tracks between two rows serves the gates of the lower row and the sources and drains of the upper one, and nets that reach several channels rise on metal4 spines between x = 17 and 27 um.
 
 =================  ==========================================================================
 device             drawn as
