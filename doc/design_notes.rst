@@ -802,7 +802,7 @@ fast_hot    schematic  0       0           0.086       3.8          11.26       
 fast_hot    extracted  0       -0.977      -0.078      8.3          11.11        74.2      48.9
 ==========  =========  ======  ==========  ==========  ===========  ===========  ========  ===========
 
-The swap cancels the layout's offset of up to 1 mV. The decision is slower, and OUT alone now carries about 40 fF of its own track down to the bottom edge. The noise estimate falls with the preamplifier's bandwidth, which the wiring on PREP and PREN narrows. The column bench at typical on the extracted core and comparator gave 0.515 mV (0.516 mV with the comparator's schematic, in the sign-off run of the column at commit 2f83967), 219.7 us to DONE and 13.69 uA. With five seeds it gave 0.37 to 1.03 mV, against 0.37 to 1.08 mV in that run. The seeds draw other samples on the drawn comparator, which has more devices than its schematic. At typical with nominal devices, the standby bench gave 2.14 nA from VDD in standby (1.98 nA in that run) and 0.514 mV on waking, and the supply-order bench gave no error and 11.57 uA, as before.
+The swap cancels the layout's offset of up to 1 mV. The decision is slower, and OUT alone now carries about 40 fF of its own track down to the bottom edge. The noise estimate falls with the preamplifier's bandwidth, which the wiring on PREP and PREN narrows. The column bench at typical on the extracted core and comparator gave 0.515 mV (0.516 mV with the comparator's schematic, in the sign-off run of the column at commit 2f83967), 219.7 us to DONE and 13.69 uA. With five seeds it gave 0.37 to 1.03 mV, against 0.37 to 1.08 mV in that run. The seeds draw other samples on the drawn comparator, which has more devices than its schematic. At slow_cold and fast_hot with nominal devices, the column bench gave 0.80 and 1.31 mV, against 0.48 and 0.41 mV with the comparator's schematic in that run (0.41 mV at fast_hot also in a run of the column with the gates in place of the 20 fF loads). With the floating strip lines tied to VSS, fast_hot still gave 1.31 mV. With the bench's two source resistors exchanged, as INA and INB see them in the column, the extracted comparator's residue at fast_hot was 0.047 mV (-0.086 mV on the schematic), so the residue does not explain the difference. The likelier cause is the layout's offset of about 1 mV, which sends the two searches to different codes where the schematic's sends them to one, but that was not shown. Every figure is inside the 4 mV limit. At typical with nominal devices, the standby bench gave 2.14 nA from VDD in standby (1.98 nA in that run) and 0.514 mV on waking, and the supply-order bench gave no error and 11.57 uA, as before.
 
 Strobe kicked the preamplifier through a neighbouring spine
 -----------------------------------------------------------
