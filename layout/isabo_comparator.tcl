@@ -331,7 +331,8 @@ foreach first $stubs {
 if {$crossings > 0} {error "$crossings stub crossings"}
 
 # ports on the strip's lines and on the column wires below
-set shared {VSS 1.5 VBN 3.5 PH2 5.5 VDD 38.5}
+set shared {}
+foreach net {VSS VBN PH2 VDD} {lappend shared $net [strip_x $net]}
 set wires {INA VIN INB OUT EN COMP_EN SWAP SWAP OUT COMPOUT}
 
 # tracks run to their port line or to a spine, and spines share a slot where their
