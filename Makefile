@@ -46,10 +46,10 @@ $(BUILD)/layout/$(1)/$(1).mag: layout/$(1).tcl $(LAYOUT_SHARED) layout/extblock.
 endef
 $(foreach cell,$(LAYOUT_CELLS),$(eval $(call drawn,$(cell))))
 
-# pictures of the drawn blocks
+# pictures of the drawn blocks, narrow because the blocks are tall
 .PHONY: layout-plot
 layout-plot: layout
-	for cell in $(LAYOUT_CELLS); do python3 layout/plot.py $(BUILD)/layout/$$cell/$$cell.gds layout/$$cell.png || exit 1; done
+	for cell in $(LAYOUT_CELLS); do python3 layout/plot.py --width 260 $(BUILD)/layout/$$cell/$$cell.gds layout/$$cell.png || exit 1; done
 
 # the column bench at one corner, as signoff runs it
 column: all

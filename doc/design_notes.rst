@@ -1015,3 +1015,10 @@ Floating strip lines couple PH2 onto VBN
 ----------------------------------------
 
 In the extracted comparator, PH1 lies 0.4 um from both VBN and PH2 over the block's 225 um, with 28 fF to each. Because PH1 floats in the block, each PH2 edge moves VBN. This is 40 mV in the block bench against 0.8 mV on the schematic. In the column bench at typical, the far end leaves the 4 mV band for 0.37 us after PH2 rises (settle_us), against 0 with the comparator's schematic. With the four lines tied to VSS in a copy of the extracted netlist, the kick was 0.9 mV and settle_us 0. In the drawn column PH1 is driven, and PH1's own edges reach VBN through about 0.12 fF per um of the strip's height. This is still open. The strip needs a quiet line between VBN and PH1, and the shared lines that pass through a block need to be joined in simulation, either as ports or by a tie.
+
+Shared lines of the strip
+-------------------------
+
+The first strip ran VBN, PH1, PH2, HOLD, STBY and VDDD at a 1 um pitch beside VSS on the left of every block, and every block drew all of them, labelled only where they were its ports. Two faults came out of the first extracted blocks. VBN lay 0.4 um from PH1 over the whole height of each block (20 fF in the trim DAC, 27 fF in the core, 28 fF in the comparator), and VBN holds little more than CBIAS, so each phase edge kicked the bias by tens of millivolts; in the column on the extracted core, the stability bench read 63.7% at typical. The lines that were not a block's ports floated in its extraction, and a phase edge passed from one to the next into whatever lay under them.
+
+The strip now puts VBN between VSS and VDDD, and a block draws only the lines that are its ports. VDDD, HOLD and STBY serve only the level shifters at the bottom of the strip, so above them their tracks stay empty and the column draws past a block only what it needs. The first reordering moved PH2 to x = 9.1 um, 0.6 um from the core's MIM column, whose OUT plate then took 8.9 fF from PH2: at the end of phase two the line's first 4 pF jumped 7 mV, and the stability bench read 39% at typical, on the down steps made in phase two. With PH1 and PH2 at 6.1 and 7.1 um, and HOLD and STBY between them and the MIM column, OUT takes 1.7 fF from PH2 and VBN 5.8 fF from PH1 in the core, and the stability bench reads 5.35, 4.92 and 5.81% at typical, slow_cold and fast_hot (signoff sim of the stability bench, nominal devices, every block extracted). The core's own wiring of OUT beside the phase inverters' outputs (about 2 fF each to p1fb, p1sb and p2fb, against 0.1 fF in the previous core) is the larger part of what is left.

@@ -120,8 +120,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - U3
      - The drawn core is a 141 um column pitch and about 40% empty; a 256-column driver would be 36 mm wide.
      - serious, budget
-     - Not built in this work. Every block is to be drawn to one column pitch, with the MIM capacitors over the transistor rows.
-     - None yet.
+     - Every analog block of the column is drawn to one strip 40 um wide, stacked in signal order (level shifters, trim DAC, core, comparator), with the shared lines at fixed x (layout/strip.tcl). The core is 40 by 213 um with its MIM units over the transistor rows. The drawn blocks of one column add up to 26,529 um2 against the goal of 12,000 um2, which stands in the pending list.
+     - Configurations core, trim_dac, comparator and level_shifters (DRC, LVS, extraction, width and height rows with a goal on the width, one row each from its block bench); the column's configuration simulates every drawn block extracted and sums their areas against the goal column_area_um2.
    * - U4
      - The model restated the hold transient that it was compared with, so halving CH did not move it, model_agreement could not fail, and the spread came from ten draws.
      - serious
@@ -135,18 +135,18 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - U6
      - The Miller capacitor's bottom plate faces the substrate on TRIMB.
      - moderate
-     - Not built in this work; it belongs to the core's redraw.
-     - None yet.
+     - CC's bottom plate (metal5) is on OUT and its top plate on TRIMB, in the schematic (xcc TRIMB OUT) and in the drawn core.
+     - LVS of the drawn core (configuration core), which takes a MIM's top plate first; rows overshoot and stability on the extracted core; the planted fault miller_on_diode.
    * - U7
      - The phase inverters share rows, ties and the n-well with the output pair, and the input pair and hold switches have no ring.
      - moderate
-     - Not built in this work; it belongs to the core's redraw.
-     - None yet.
+     - The six phase inverters and the standby inverter have a band and ties of their own. The input pair sits in a VSS ring, and the hold switches in two rings, VSS round the NMOS halves and VDD round the PMOS halves.
+     - DRC and LVS of the drawn core (configuration core); the column's rows on the extracted core.
    * - U8
      - M8 and M10 are single unequal fingers, and the output ratios mix channel lengths.
      - moderate
-     - Not built in this work; it belongs to the core's redraw.
-     - None yet.
+     - M8 and M10 are six and seven unit fingers of 0.62 by 4 um, interdigitated over two rows. Each eight-fold output ratio is built from units of one length (0.5 um): each diode is two units in series amid the units of its output device, which keeps the diodes' 1 um length (design notes).
+     - Rows rest_pmos and rest_nmos (configuration rest, on the core's schematic, 20 seeds at five corners); LVS of the drawn core with the planted fault sink_width; the planted fault skew_reversed.
    * - U9
      - Every hold bench used 10 ns phase edges.
      - moderate

@@ -32,6 +32,29 @@ In the driver, 256 columns take VIN from one gamma string (isabo_gamma) through 
 
 The DAC level must change at the rising edge of PH1. The hold follows a level step made in phase two only in the ratio of CH to all of INN's capacitance, and a 1.1 V step there leaves about 30 mV (see the design notes).
 
+## Floor plan
+
+Every analog block of the column is drawn to one strip 40 um wide (10.24 mm for 256 columns), stacked in signal order, with the supplies and shared lines on metal4 at the same x in every block that uses them and the column's wires between blocks on metal4 tracks of their own (layout/strip.tcl).
+
+```
+  x (um)   0.5 ... 9.4          shared lines: VSS, VBN, VDDD, PH1, PH2, HOLD, STBY
+          10.5 ... 33.5         column wires: bits, TRIMA, TRIMB, VIN, IBIAS, STBYH,
+          37.5 ... 39.5         VDD            COMP_EN, SWAP, COMPOUT, OUT
+ +----------------------------------------+  top: OUT to the data line
+ | isabo_comparator        40 x 225 um    |  input pair A B B A A B B A with dummies,
+ |                                        |  load meanders interleaved
+ +----------------------------------------+  VIN, OUT, COMP_EN, SWAP, COMPOUT
+ | isabo_core              40 x 213 um    |  MIM units over the transistor rows
+ +----------------------------------------+  TRIMA, TRIMB, IBIAS, STBYH, VIN
+ | isabo_trim_dac          40 x 162 um    |  unit sinks in a common-centroid array
+ +----------------------------------------+  TRIM_ON, H, B4 to B0
+ | isabo_level_up x10      40 x 6.8 um    |
+ | isabo_level_down x2     40 x 5.5 um    |
+ +----------------------------------------+  bottom: VIN, IBIAS and the logic
+```
+
+The drawn blocks add up to 26,529 um2 against a goal of 12,000 um2, which stands in the pending list.
+
 ## Results
 
 Release 1.0 of the column is commit 3e3f7a6, the first with an empty pending list. Its clean-clone CI run (`bash .ci/run` with an empty HOME, 1042 s on 8 cores after the system packages, of which signoff took 13 s for the core, 895 s for the column and 110 s for the rest current) ended SIGNOFF PASS on all three configurations, and `signoff run --release` was then run once on each configuration of the same clone, outside CI, and ended SIGNOFF PASS on all three. The [datasheet](doc/datasheet.rst) gives every row with its margin, the model's error budget and the main curves. Each figure below is from that CI run. In the column's configuration every row simulates the extracted core (`make layout`, extracted by signoff with capacitance only), with the trim DAC, comparator, level shifters, supply monitor and logic buffers as schematics; signoff labels such rows "on the schematic" because part of their netlist is schematic. Rows with seeds give the worst sample.
@@ -106,7 +129,7 @@ make column     # builds the logic model and runs the column bench at typical
 make test       # installs the Python packages, builds, and runs the tests
 ```
 
-`bash .ci/run` is what CI runs: it installs the system packages, runs `make test`, draws the core (`make layout`) and checks two of the kit's rules on it (`python3 layout/rules.py build/layout/isabo_core/isabo_core.gds`), then runs `signoff run` whole on each configuration in signoff/ and prints the open items.
+`bash .ci/run` is what CI runs: it installs the system packages, runs `make test`, draws every block (`make layout`) and checks two of the kit's rules on each (`python3 layout/rules.py build/layout/CELL/CELL.gds`), then runs `signoff run` whole on each configuration in signoff/ and prints the open items.
 
 | command | what it runs |
 |---|---|
@@ -115,7 +138,7 @@ make test       # installs the Python packages, builds, and runs the tests
 | `make datasheet-plots` | the datasheet's figures (doc/figures) from the whole signoff run in build/signoff |
 | `make blocks CORNER=slow_cold` | every block bench at one corner with nominal devices (`signoff sim`), and the rest-current bench with its seeds |
 | `make layout` | every drawn block, build/layout/CELL/CELL.mag and .gds |
-| `make layout-plot` | layout/isabo_core.png from the drawn core |
+| `make layout-plot` | the pictures layout/CELL.png of the drawn blocks |
 | `make crossings JOBS=8` | every bench once at the crossings of the ranges, outside CI (crossings record) |
 | `make slow-edges JOBS=2` | the column bench with 10 ns and 50 ns phase edges at typical and slow_cold, and the times at which T1 and T2 open, outside CI (crossings record) |
 | `make rest-record JOBS=8` | 100 seeds of the rest-current bench at five corners, outside CI (crossings record) |
@@ -144,14 +167,14 @@ make test       # installs the Python packages, builds, and runs the tests
 |---|---|
 | ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, a column's isabo_decoder_path and isabo_bias_tap, the top isabo_column, and the driver's isabo_supply_monitor, isabo_gamma (the gamma string), isabo_phase_driver and isabo_bias_master |
 | rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim, and rtl/isabo_cal_slice_cosim.sv holds eight of them in one model for the slice |
-| layout/ | isabo_core.tcl (the Magic script that draws the core), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules), plot.py and the picture isabo_core.png |
+| layout/ | one Magic script a drawn block (isabo_core.tcl, isabo_trim_dac.tcl, isabo_comparator.tcl, isabo_level_up.tcl, isabo_level_down.tcl) with its picture, strip.tcl (the column strip's width, lines and tracks), shifter.tcl (procedures of the two shifters), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules) and plot.py |
 | benches/ | column, untrimmed, overshoot, stability, supply-order, standby and temperature-crossing benches, the slice (slice.sp and slice_bench.py), the shared stimulus, data line and lines across the driver, the measurement scripts, crossings.toml and slice_calibrated.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
 | benches/model.sp, benches/switches.sp, benches/driver.sp, benches/model_bench.py | model benches: the block figures and, in a mismatch draw, the untrimmed levels in one ngspice session; the hold switches with CH, R2 and the source in a run of their own; the model's prediction; and in the nominal run the 256-column spread from 30 draws, with the driver's shared blocks (string, decoder path, bias, phase buffers, a column writing and in standby) for the shared tap's term and the driver's supply current |
 | benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
 | model/isabo_model.py | the column model |
 | flow/ | the logic through the stock OpenROAD flow: configuration, constraints and the script that reads route violations and slack |
-| signoff/ | isabo.toml (the column, on the extracted core), core.toml (the drawn core: DRC, LVS, extraction), rest.toml (rest current on the core's schematic), the limits and the pending list |
+| signoff/ | isabo.toml (the column, on the extracted blocks), core.toml, trim_dac.toml, comparator.toml and level_shifters.toml (each drawn block: DRC, LVS, extraction, its size and one row from its block bench), rest.toml (rest current on the core's schematic), the limits and the pending list |
 | scripts/ | summaries of the rest-current record, tables of the crossings run, the datasheet's figures, and the model's spread beside the slice's columns (slice_record.py, which CI prints) |
 | tests/ | tests of the measurements, rules, model, logic benches, flow script and plots, their input cases, and the planted faults |
 | doc/ | datasheet with its figures, design review, design notes and the crossings record |
