@@ -580,13 +580,108 @@ Each figure is drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from
 
    The model's 256-column driver at typical: residual before and after trim at each level (bench model, nominal run, 30 draws of the block figures on the extracted core).
 
-.. figure:: ../layout/isabo_core.png
-
-   The drawn core (`make layout-plot`), 31,281 um2, zero DRC errors and an LVS match in the CI run.
-
 .. figure:: figures/slice.png
 
    The slice at typical, seed 1: the three taps and the eight far ends through the gray levels, and the full rise from 1.3 to 2.4 V against the tap's unloaded level (bench slice, eight untrimmed columns and 248 as one aggregate, extracted core).
+
+Layout
+------
+
+Every analog block of the column is drawn to one strip 40 um wide, so 256 columns take 10.24 mm. The blocks are stacked in the order the signals flow, from the level shifters at the bottom through the trim DAC and the core to the comparator at the top. VSS, VBN, VDDD, PH1, PH2, HOLD and STBY run on metal4 at x = 1.5 to 9.1 um and VDD at 38.5 um, each at the same x in every block that uses it, so stacked blocks join by abutment. The column's own wires between blocks (the trim bits, TRIMA, TRIMB, VIN, IBIAS, STBYH, COMP_EN, SWAP, COMPOUT and OUT) run on metal4 tracks of their own at x = 10.5 to 33.5 um, and the column's netlist carries their estimated loads (0.2 fF/um, 8 to 80 fF). VBN lies between VSS and VDDD, and the phase lines are kept 2.6 um from the core's MIM column (design notes).
+
+.. list-table:: Drawn blocks (signoff's bounding box of each block, which stops 0.5 um inside the strip at VSS and VDD)
+   :header-rows: 1
+
+   * - block
+     - width (um)
+     - height (um)
+     - area (um2)
+     - in a column
+     - matching
+   * - isabo_comparator
+     - 39.0
+     - 225
+     - 8,775
+     - 1
+     - input pair in eight fingers A B B A A B B A with a dummy at each end; the two 300 kOhm loads as meanders interleaved bar by bar, with a dummy bar at each end
+   * - isabo_core
+     - 39.5
+     - 213
+     - 8,414
+     - 1
+     - input pair, load mirror and slew stage A B B A with dummies; M8 and M10 in six and seven unit fingers, interdigitated; each eight-fold output ratio in units of one length; rings round the input pair and the hold switches; MIM units over the transistor rows; INN short, under and beside CHB
+   * - isabo_trim_dac
+     - 39.0
+     - 162
+     - 6,318
+     - 1
+     - unit sinks in two rows of 21 slots, each slot paired with its point reflection through the array's centre, dummies at the ends; cancel mirrors interleaved round their diode
+   * - isabo_level_up
+     - 39.0
+     - 6.8
+     - 265
+     - 10
+     - one row
+   * - isabo_level_down
+     - 33.7
+     - 5.5
+     - 185
+     - 2
+     - one row
+
+The blocks of one column add up to 26,529 um2, against the goal of 12,000 um2, which stands in the pending list. The comparator's loads take 141 um of its height, the core's MIM units (CC, CH and CBIAS) most of its 213 um, and the DAC's 40 um unit channels 91 um of its 162 um.
+
+Each block's main figure on its schematic and on its extracted layout, nominal devices, from the block benches of its own configuration (`signoff sim` at commit fb252a6, with and without --schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, figure
+     - corner
+     - schematic
+     - extracted
+   * - core: phase-one phase margin (deg)
+     - typical / slow_cold / fast_hot
+     - 66.1 / 69.0 / 61.6
+     - 65.3 / 68.5 / 60.6
+   * - trim DAC: common-mode current at the worst code (nA)
+     - typical / slow_cold / fast_hot
+     - 1.20 / 0.98 / 1.93
+     - 1.26 / 1.03 / 2.00
+   * - trim DAC: VBN step at PH2 rising (mV)
+     - typical / slow_cold / fast_hot
+     - 0.30 / 0.29 / 0.50
+     - 2.32 / 2.16 / 2.47
+   * - comparator: wrong decisions of 16, residue after the two searches (mV)
+     - typical / slow_cold / fast_hot
+     - 0, 0.070 / 0, 0.039 / 0, 0.086
+     - 0, 0.016 / 0, 0.039 / 0, -0.023
+   * - comparator: decision time (ns), VBN kick (mV)
+     - typical / slow_cold / fast_hot
+     - 3.8, 0.77 / 4.1, 0.66 / 3.8, 0.95
+     - 8.5, 12.1 / 9.4, 10.1 / 8.2, 14.7
+   * - level-up: rise and fall (ns), worst over the supply extremes
+     - typical / slow_cold / fast_hot
+     - 1.72, 1.37 / 1.86, 1.99 / 1.66, 0.99
+     - 2.98, 3.27 / 3.27, 5.05 / 2.88, 2.31
+   * - level-down: fall (ns)
+     - typical / slow_cold / fast_hot
+     - 5.02 / 5.41 / 4.63
+     - 5.83 / 6.60 / 5.32
+
+The drawn comparator has an offset of 0.8 to 1.3 mV from its layout, which the swap of its inputs cancels, and it decides in about twice the time, because OUT carries its own track to the block's bottom edge. The VBN kicks in the trim DAC and the comparator come from the phase and bit lines that cross them (design notes).
+
+.. figure:: ../layout/isabo_core.png
+
+   The drawn core (`make layout-plot`), 40 by 213 um.
+
+.. figure:: ../layout/isabo_trim_dac.png
+
+   The drawn trim DAC, 40 by 162 um.
+
+.. figure:: ../layout/isabo_comparator.png
+
+   The drawn comparator, 40 by 225 um.
 
 Calibration logic
 -----------------
