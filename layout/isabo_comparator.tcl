@@ -32,38 +32,12 @@ set guard_slots {17.8 21.2}
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder strip.tcl]
+source [file join $script_folder draw.tcl]
 
 drc off
 load isabo_comparator
 cellname delete (UNNAMED)
 box values 0 0 0 0
-
-proc um {value} {return [format %.3fum $value]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# vias are painted last, over finished metal
-set vias {}
-proc via {type x y {size 0.2}} {
-    lappend ::vias [list $type $x $y $size]
-}
-
-proc cell_of {kind args} {
-    set key [list $kind {*}$args]
-    if {![info exists ::cells($key)]} {
-        set ::cells($key) [magic::gencell_makecell sg13g2::$kind {*}$args doports 0]
-    }
-    return $::cells($key)
-}
-
-proc place {cell name x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-    identify $name
-}
 
 # channels: one horizontal metal3 track for each net
 proc channel {name bottom nets} {
@@ -398,11 +372,7 @@ foreach net $spine_nets {
         [expr {$spine_x($net) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
 }
 
-foreach item $vias {
-    lassign $item type xv yv size
-    set half [expr {$size / 2.0}]
-    rect $type [expr {$xv - $half}] [expr {$yv - $half}] [expr {$xv + $half}] [expr {$yv + $half}]
-}
+paint_vias
 
 strip_lines $height {VSS VSS VBN VBN PH2 PH2 VDD VDD}
 

@@ -52,38 +52,12 @@ set res_left 2.0
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder strip.tcl]
+source [file join $script_folder draw.tcl]
 
 drc off
 load isabo_core
 cellname delete (UNNAMED)
 box values 0 0 0 0
-
-proc um {value} {return [format %.3fum $value]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# vias are painted last, over finished metal
-set vias {}
-proc via {type x y {size 0.2}} {
-    lappend ::vias [list $type $x $y $size]
-}
-
-proc cell_of {kind args} {
-    set key [list $kind {*}$args]
-    if {![info exists ::cells($key)]} {
-        set ::cells($key) [magic::gencell_makecell sg13g2::$kind {*}$args doports 0]
-    }
-    return $::cells($key)
-}
-
-proc place {cell name x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-    identify $name
-}
 
 # channels: one horizontal metal3 track for each net
 proc channel {name bottom nets} {
@@ -564,11 +538,7 @@ foreach net [array names spine_x] {
     rect m4 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.15}] [expr {$spine_x($net) + 0.15}] [expr {$high + 0.15}]
 }
 
-foreach item $vias {
-    lassign $item type xv yv size
-    set half [expr {$size / 2.0}]
-    rect $type [expr {$xv - $half}] [expr {$yv - $half}] [expr {$xv + $half}] [expr {$yv + $half}]
-}
+paint_vias
 
 # shared lines and the column wires of the core's own ports
 set labels [strip_lines $height {VSS VSS VBN VBN PH1 PH1 PH2 PH2 VDD VDD}]

@@ -1,5 +1,7 @@
 # drawing procedures shared by the level shifters
 
+source [file join $script_folder draw.tcl]
+
 set pitch 0.5
 set track_width 0.28
 set edge 0.45
@@ -9,33 +11,6 @@ set group_gap 4.0
 set well_margin 0.7
 # a well stays this far inside the cell, so wells of stacked cells are 1.8 um apart
 set well_edge 0.9
-
-proc um {value} {return [format %.3fum $value]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# vias are painted last, over finished metal
-set vias {}
-proc via {type x y {size 0.2}} {
-    lappend ::vias [list $type $x $y $size]
-}
-
-proc cell_of {kind args} {
-    set key [list $kind {*}$args]
-    if {![info exists ::cells($key)]} {
-        set ::cells($key) [magic::gencell_makecell sg13g2::$kind {*}$args doports 0]
-    }
-    return $::cells($key)
-}
-
-proc place {cell name x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-    identify $name
-}
 
 # channels: one horizontal metal3 track for each net
 proc channel {name bottom nets} {
@@ -164,11 +139,7 @@ proc finish {bars} {
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track($key) - $half}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track($key) + $half}]
     }
-    foreach item $::vias {
-        lassign $item type xv yv size
-        set half [expr {$size / 2.0}]
-        rect $type [expr {$xv - $half}] [expr {$yv - $half}] [expr {$xv + $half}] [expr {$yv + $half}]
-    }
+    paint_vias
 }
 
 # ports in the schematic's order: shared lines labelled by strip_lines, bars on metal3
