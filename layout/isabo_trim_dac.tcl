@@ -45,29 +45,12 @@ set array_x0 3.5
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder strip.tcl]
 source [file join $script_folder draw.tcl]
+source [file join $script_folder rows.tcl]
 
 drc off
 load isabo_trim_dac
 cellname delete (UNNAMED)
 box values 0 0 0 0
-
-# channels: one horizontal metal3 track for each net
-proc channel {name bottom nets} {
-    set y [expr {$bottom + 0.6}]
-    foreach net $nets {
-        set ::track($name,$net) $y
-        set y [expr {$y + $::pitch}]
-    }
-    return [expr {$y - $::pitch + 0.6}]
-}
-
-proc reach {name net x} {
-    set key $name,$net
-    if {![info exists ::track($key)]} {error "net $net has no track in channel $name"}
-    if {![info exists ::reach($key)]} {lappend ::channels($net) $name}
-    lappend ::reach($key) $x
-    return $::track($key)
-}
 
 # vertical metal2 from a terminal to its track
 proc stub {name net x y} {
@@ -93,30 +76,6 @@ proc gate_via {name net x} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
     via via1 $x $y
     via via2 $x $y
-}
-
-# one MOS finger with its source and drain down, its gate up
-proc mos {kind name w l gate source drain} {
-    global x base below above
-    set half [expr {$l / 2.0 + 0.34}]
-    set xc [expr {$x + $half}]
-    set cell [cell_of sg13_hv_${kind}mos w $w l $l nf 1 topc 1 botc 0 guard 0 \
-                  viasrc 0 viadrn 0 viagate 0]
-    place $cell $name $xc [expr {$base + $w / 2.0 + 0.095}]
-
-    set ygate [expr {$base + $w + 0.29}]
-    rect m1 [expr {$xc - 0.15}] [expr {$ygate - 0.15}] [expr {$xc + 0.15}] [expr {$ygate + 0.15}]
-    via via1 $xc $ygate
-    stub $above $gate $xc [expr {$ygate - 0.15}]
-
-    set offset [expr {$l / 2.0 + 0.19}]
-    foreach net [list $source $drain] side {-1 1} {
-        set xs [expr {$xc + $side * $offset}]
-        rect m1 [expr {$xs - 0.15}] [expr {$base + 0.07}] [expr {$xs + 0.15}] [expr {$base + 0.37}]
-        via via1 $xs [expr {$base + 0.22}]
-        stub $below $net $xs [expr {$base + 0.37}]
-    }
-    set x [expr {$x + 2 * $half + $::device_gap}]
 }
 
 # tie strip under a transistor row, 1 um of tap diffusion, fed from its left end

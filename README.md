@@ -167,7 +167,7 @@ make test       # installs the Python packages, builds, and runs the tests
 |---|---|
 | ip/ | one subcircuit a file: isabo_core, isabo_trim_dac, isabo_comparator, isabo_level_up, isabo_level_down, a column's isabo_decoder_path and isabo_bias_tap, the top isabo_column, and the driver's isabo_supply_monitor, isabo_gamma (the gamma string), isabo_phase_driver and isabo_bias_master |
 | rtl/isabo_cal.sv | calibration logic; rtl/isabo_cal_cosim.sv wraps it with one input and one output vector for d_cosim, and rtl/isabo_cal_slice_cosim.sv holds eight of them in one model for the slice |
-| layout/ | one Magic script a drawn block (isabo_core.tcl, isabo_trim_dac.tcl, isabo_comparator.tcl, isabo_level_up.tcl, isabo_level_down.tcl) with its picture, strip.tcl (the column strip's width, lines and tracks), draw.tcl (drawing procedures of every block), shifter.tcl (procedures of the two shifters), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules) and plot.py |
+| layout/ | one Magic script a drawn block (isabo_core.tcl, isabo_trim_dac.tcl, isabo_comparator.tcl, isabo_level_up.tcl, isabo_level_down.tcl) with its picture, strip.tcl (the column strip's width, lines and tracks), draw.tcl (drawing procedures of every block), rows.tcl (rows of fingers between channels, for the core, trim DAC and comparator), shifter.tcl (procedures of the two shifters), extblock.py (adds EXTBlock to the resistor bars), rules.py (LU.b and the wide-metal spacing rules) and plot.py |
 | benches/ | column, untrimmed, overshoot, stability, supply-order, standby and temperature-crossing benches, the slice (slice.sp and slice_bench.py), the shared stimulus, data line and lines across the driver, the measurement scripts, crossings.toml and slice_calibrated.toml |
 | benches/blocks/ | block benches, benches of the column's configuration |
 | benches/model.sp, benches/switches.sp, benches/driver.sp, benches/model_bench.py | model benches: the block figures and, in a mismatch draw, the untrimmed levels in one ngspice session; the hold switches with CH, R2 and the source in a run of their own; the model's prediction; and in the nominal run the 256-column spread from 30 draws, with the driver's shared blocks (string, decoder path, bias, phase buffers, a column writing and in standby) for the shared tap's term and the driver's supply current |
