@@ -629,7 +629,7 @@ Every analog block of the column is drawn to one strip 40 um wide, so 256 column
      - 2
      - one row
 
-The blocks of one column add up to 26,529 um2, against the goal of 12,000 um2, which stands in the pending list. The comparator's loads take 141 um of its height, the core's MIM units (CC, CH and CBIAS) most of its 213 um, and the DAC's 40 um unit channels 91 um of its 162 um.
+The blocks of one column add up to 26,529 um2, against the goal of 12,000 um2, which stands in the pending list. In the column's configuration every row simulates the drawn core extracted and the other blocks as schematics; the column on all its extracted blocks is an open item (Known limits). The comparator's loads take 141 um of its height, the core's MIM units (CC, CH and CBIAS) most of its 213 um, and the DAC's 40 um unit channels 91 um of its 162 um.
 
 Each block's main figure on its schematic and on its extracted layout, nominal devices, from the block benches of its own configuration (`signoff sim` at commit fb252a6, with and without --schematic):
 
@@ -702,6 +702,6 @@ The benches load the supply monitor's HOLD line with 5 pF for the other 255 colu
 
 The slice loads only taps 0, 32 and 63 and a uniform image, and leaves out the tap lines' own resistance across the driver, which adds to the tap's impedance for the columns far from the string. The bias master's line needs 7.9 to 9.3 us to return within 1% after its own standby (bench bias_master at the corners and crossings), and the standby bench feeds the column from an ideal 1 uA source, so the driver must end the master's standby about one line before the columns' STBY falls.
 
-The slice with every column calibrating runs outside CI. At commit e00f40b, two draws at each of typical, slow_cold and fast_hot, every column raised DONE and the worst residual was 1.40 mV, at fast_hot (crossings record).
+The column's rows have not yet been met on the extracted trim DAC, comparator and level shifters: with all four blocks extracted, one CI run (commit fb252a6) took 2,389 s for the column's configuration, the two crossing rows gave no figure at slow_cold, model_error read 0.43 mV against 0.25 mV and the phase-driver bench ran past its time limit. The slice with every column calibrating runs outside CI. At commit e00f40b, two draws at each of typical, slow_cold and fast_hot, every column raised DONE and the worst residual was 1.40 mV, at fast_hot (crossings record).
 
 A rise of STBY inside the setup window of a PH1 falling edge can leave a search step half taken; the flow times STBY as changing within 4 us after a PH1 falling edge, as it does CAL_EN.

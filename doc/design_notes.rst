@@ -1022,3 +1022,8 @@ Shared lines of the strip
 The first strip ran VBN, PH1, PH2, HOLD, STBY and VDDD at a 1 um pitch beside VSS on the left of every block, and every block drew all of them, labelled only where they were its ports. Two faults came out of the first extracted blocks. VBN lay 0.4 um from PH1 over the whole height of each block (20 fF in the trim DAC, 27 fF in the core, 28 fF in the comparator), and VBN holds little more than CBIAS, so each phase edge kicked the bias by tens of millivolts; in the column on the extracted core, the stability bench read 63.7% at typical. The lines that were not a block's ports floated in its extraction, and a phase edge passed from one to the next into whatever lay under them.
 
 The strip now puts VBN between VSS and VDDD, and a block draws only the lines that are its ports. VDDD, HOLD and STBY serve only the level shifters at the bottom of the strip, so above them their tracks stay empty and the column draws past a block only what it needs. The first reordering moved PH2 to x = 9.1 um, 0.6 um from the core's MIM column, whose OUT plate then took 8.9 fF from PH2: at the end of phase two the line's first 4 pF jumped 7 mV, and the stability bench read 39% at typical, on the down steps made in phase two. With PH1 and PH2 at 6.1 and 7.1 um, and HOLD and STBY between them and the MIM column, OUT takes 1.7 fF from PH2 and VBN 5.8 fF from PH1 in the core, and the stability bench reads 5.35, 4.92 and 5.81% at typical, slow_cold and fast_hot (signoff sim of the stability bench, nominal devices, every block extracted). The core's own wiring of OUT beside the phase inverters' outputs (about 2 fF each to p1fb, p1sb and p2fb, against 0.1 fF in the previous core) is the larger part of what is left.
+
+The column on every extracted block
+-----------------------------------
+
+With the trim DAC, the comparator and both level shifters extracted in the column's configuration as well as the core, the clean-clone CI run at commit fb252a6 took 2,591 s, against 1,534 s before. The column's runs took 15,700 s of CPU against 9,300 s, and each of the slice's four runs 17 minutes against 9.5, because every one of the eight real columns now carries the extracted DAC and comparator, about 1,000 more capacitors a column. The slice's runs also started last, 1,150 s into the run, because signoff starts benches in the order of the rows, and the slice's row was the first of the project's own only after the area rows. Three rows failed in that run: the two crossing rows gave no figure (at slow_cold the comparator's output was between the rails when the bench read a decision), model_error read 0.43 mV against 0.25 mV at typical, and two of the phase-driver bench's runs passed its 3 minutes. The column's configuration now simulates the core extracted and the other blocks as schematics, as before, the slice's row comes first among the project's rows, and the column on every extracted block stands in the pending list.

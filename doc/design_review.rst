@@ -121,7 +121,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - The drawn core is a 141 um column pitch and about 40% empty; a 256-column driver would be 36 mm wide.
      - serious, budget
      - Every analog block of the column is drawn to one strip 40 um wide, stacked in signal order (level shifters, trim DAC, core, comparator), with the shared lines at fixed x (layout/strip.tcl). The core is 40 by 213 um with its MIM units over the transistor rows. The drawn blocks of one column add up to 26,529 um2 against the goal of 12,000 um2, which stands in the pending list.
-     - Configurations core, trim_dac, comparator and level_shifters (DRC, LVS, extraction, width and height rows with a goal on the width, one row each from its block bench); the column's configuration simulates every drawn block extracted and sums their areas against the goal column_area_um2.
+     - Configurations core, trim_dac, comparator and strip (DRC, LVS, extraction, width and height rows with a goal on the width, one row each from its block bench; strip also sums the blocks' areas against the goal column_area_um2). The column's configuration simulates the redrawn core extracted; the column on every extracted block is an open item (pending list).
    * - U4
      - The model restated the hold transient that it was compared with, so halving CH did not move it, model_agreement could not fail, and the spread came from ten draws.
      - serious

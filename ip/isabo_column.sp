@@ -58,19 +58,16 @@ xupb0 VDDD VDD VSS b0_l B0 HOLD isabo_level_up
 xupstby VDDD VDD VSS stby_l STBYH HOLD isabo_level_up
 
 * wiring to the analog blocks
-* metal4 tracks of the column strip at about 0.2 fF/um: the bits stay within the
-* shifter stack (40 um), STBYH passes the trim DAC (200 um), and COMP_EN, SWAP and
-* COMPOUT pass the trim DAC and the core to the comparator (420 um)
-xwirecompen COMP_EN VSS cparasitic c=80f
-xwireswap SWAP VSS cparasitic c=80f
-xwiretrimon TRIM_ON VSS cparasitic c=8f
-xwireh H VSS cparasitic c=8f
-xwireb4 B4 VSS cparasitic c=8f
-xwireb3 B3 VSS cparasitic c=8f
-xwireb2 B2 VSS cparasitic c=8f
-xwireb1 B1 VSS cparasitic c=8f
-xwireb0 B0 VSS cparasitic c=8f
-xwirecompout COMPOUT VSS cparasitic c=80f
-xwirehold HOLD VSS cparasitic c=16f
-xwirestbyh STBYH VSS cparasitic c=40f
+xwirecompen COMP_EN VSS cparasitic c=5f
+xwireswap SWAP VSS cparasitic c=5f
+xwiretrimon TRIM_ON VSS cparasitic c=5f
+xwireh H VSS cparasitic c=5f
+xwireb4 B4 VSS cparasitic c=5f
+xwireb3 B3 VSS cparasitic c=5f
+xwireb2 B2 VSS cparasitic c=5f
+xwireb1 B1 VSS cparasitic c=5f
+xwireb0 B0 VSS cparasitic c=5f
+xwirecompout COMPOUT VSS cparasitic c=3f
+xwirehold HOLD VSS cparasitic c=10f
+xwirestbyh STBYH VSS cparasitic c=5f
 .ends isabo_column

@@ -53,7 +53,7 @@ Every analog block of the column is drawn to one strip 40 um wide (10.24 mm for 
  +----------------------------------------+  bottom: VIN, IBIAS and the logic
 ```
 
-The drawn blocks add up to 26,529 um2 against a goal of 12,000 um2, which stands in the pending list.
+The drawn blocks add up to 26,529 um2 against a goal of 12,000 um2, which stands in the pending list. The column's rows simulate the drawn core extracted, and the trim DAC, comparator and level shifters as schematics; the column on all four extracted blocks is an open item of the pending list, because it took longer than CI allows and missed three rows.
 
 ## Results
 
@@ -174,7 +174,7 @@ make test       # installs the Python packages, builds, and runs the tests
 | benches/logic/ | the logic's self-checking bench around the model and its reset test, both in Icarus Verilog |
 | model/isabo_model.py | the column model |
 | flow/ | the logic through the stock OpenROAD flow: configuration, constraints and the script that reads route violations and slack |
-| signoff/ | isabo.toml (the column, on the extracted blocks), core.toml, trim_dac.toml, comparator.toml and level_shifters.toml (each drawn block: DRC, LVS, extraction, its size and one row from its block bench), rest.toml (rest current on the core's schematic), the limits and the pending list |
+| signoff/ | isabo.toml (the column, on the extracted core), core.toml, trim_dac.toml and comparator.toml (each drawn block: DRC, LVS, extraction, its size and one row from its block bench), strip.toml (the level shifters' configuration, with every drawn block again for the column's area goal), rest.toml (rest current on the core's schematic), the limits and the pending list |
 | scripts/ | summaries of the rest-current record, tables of the crossings run, the datasheet's figures, and the model's spread beside the slice's columns (slice_record.py, which CI prints) |
 | tests/ | tests of the measurements, rules, model, logic benches, flow script and plots, their input cases, and the planted faults |
 | doc/ | datasheet with its figures, design review, design notes and the crossings record |
