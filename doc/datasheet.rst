@@ -587,7 +587,7 @@ Each figure is drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from
 Layout
 ------
 
-Every analog block of the column is drawn to one strip 40 um wide, so 256 columns take 10.24 mm. The blocks are stacked in the order the signals flow, from the level shifters at the bottom through the trim DAC and the core to the comparator at the top. VSS, VBN, VDDD, PH1, PH2, HOLD and STBY run on metal4 at x = 1.5 to 9.1 um and VDD at 38.5 um, each at the same x in every block that uses it, so stacked blocks join by abutment. The column's own wires between blocks (the trim bits, TRIMA, TRIMB, VIN, IBIAS, STBYH, COMP_EN, SWAP, COMPOUT and OUT) run on metal4 tracks of their own at x = 10.5 to 33.5 um, and the column's netlist carries their estimated loads (0.2 fF/um, 8 to 80 fF). VBN lies between VSS and VDDD, and the phase lines are kept 2.6 um from the core's MIM column (design notes).
+Every analog block of the column is drawn to one strip 40 um wide, so 256 columns take 10.24 mm. The blocks are stacked in the order the signals flow, from the level shifters at the bottom through the trim DAC and the core to the comparator at the top. VSS, VBN, VDDD, PH1, HOLD, PH2 and STBY run on metal4 at x = 1.3 to 8.4 um and VDD at 38.5 um, each at the same x in every block that uses it, so stacked blocks join by abutment. The column's own wires between blocks (the trim bits, TRIMA, TRIMB, VIN, IBIAS, STBYH, COMP_EN, SWAP, COMPOUT and OUT) run on metal4 tracks of their own at x = 10.5 to 33.5 um, and the column's netlist carries their estimated loads (0.2 fF/um, 8 to 80 fF). VBN lies 2 um from PH1, HOLD between the two phase lines, and PH2 2.3 um from the core's MIM column (design notes).
 
 .. list-table:: Drawn blocks (signoff's bounding box of each block, which stops 0.5 um inside the strip at VSS and VDD)
    :header-rows: 1

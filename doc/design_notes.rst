@@ -1021,7 +1021,7 @@ Shared lines of the strip
 
 The first strip ran VBN, PH1, PH2, HOLD, STBY and VDDD at a 1 um pitch beside VSS on the left of every block, and every block drew all of them, labelled only where they were its ports. Two faults came out of the first extracted blocks. VBN lay 0.4 um from PH1 over the whole height of each block (20 fF in the trim DAC, 27 fF in the core, 28 fF in the comparator), and VBN holds little more than CBIAS, so each phase edge kicked the bias by tens of millivolts; in the column on the extracted core, the stability bench read 63.7% at typical. The lines that were not a block's ports floated in its extraction, and a phase edge passed from one to the next into whatever lay under them.
 
-The strip now puts VBN between VSS and VDDD, and a block draws only the lines that are its ports. VDDD, HOLD and STBY serve only the level shifters at the bottom of the strip, so above them their tracks stay empty and the column draws past a block only what it needs. The first reordering moved PH2 to x = 9.1 um, 0.6 um from the core's MIM column, whose OUT plate then took 8.9 fF from PH2: at the end of phase two the line's first 4 pF jumped 7 mV, and the stability bench read 39% at typical, on the down steps made in phase two. With PH1 and PH2 at 6.1 and 7.1 um, and HOLD and STBY between them and the MIM column, OUT takes 1.7 fF from PH2 and VBN 5.8 fF from PH1 in the core, and the stability bench reads 5.35, 4.92 and 5.81% at typical, slow_cold and fast_hot (signoff sim of the stability bench, nominal devices, every block extracted). The core's own wiring of OUT beside the phase inverters' outputs (about 2 fF each to p1fb, p1sb and p2fb, against 0.1 fF in the previous core) is the larger part of what is left.
+A block now draws only the lines that are its ports. VDDD, HOLD and STBY serve only the level shifters at the bottom of the strip, so above them their tracks stay empty and the column draws past a block only what it needs. The order of the lines took four tries, each judged by the core's extracted couplings and the stability and phase-driver benches at typical (signoff sim, nominal devices). PH2 at 0.6 um from the core's MIM column gave OUT 8.9 fF from PH2, and the line's first 4 pF jumped 7 mV at the end of phase two (stability 39% on the down steps made in phase two). PH1 and PH2 side by side at 0.4 um coupled 9 fF a column more than with HOLD between them, and over 256 columns PH2's rise lifted the resting PH1 line past 10% of VDD at the far end, which the phase-driver bench counted as two errors. VBN at 1.4 um from PH1 took 8.1 fF, and the kick at PH1's fall lifted the stability bench to 9.5% at fast_hot on the steps made in phase one. The strip now runs VSS, VBN, VDDD, PH1, HOLD, PH2 and STBY at x = 1.3 to 8.4 um: VBN takes 5.8 fF from PH1, PH1 9.4 fF from PH2, and OUT 2.0 fF from PH2. The core's own wiring of OUT beside the phase inverters' outputs (about 2 fF each to p1fb, p1sb and p2fb, against 0.1 fF in the previous core) adds to the kicks.
 
 The column on every extracted block
 -----------------------------------

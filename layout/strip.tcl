@@ -23,18 +23,20 @@ set strip_width 40.0
 set strip_wire_width 0.6
 
 # name, centre, width
-# VBN lies between VSS and VDDD, away from the phase lines, because PH1 at 0.4 um
-# beside it put 20 fF from the phase edges onto the bias over the trim DAC alone.
-# HOLD and STBY, still in operation, keep the phase lines away from the core's MIM
-# column at x = 10 um, whose OUT plate took 9 fF from PH2 at 0.6 um.
+# VBN lies 2 um from PH1, because PH1 at 0.4 um beside it put 20 fF from the phase
+# edges onto the bias over the trim DAC alone, and 8 fF at 1.4 um lifted the stability
+# bench's overshoot to 9.5% at fast_hot. HOLD lies between the two phase lines, which
+# 256 columns would otherwise couple enough to lift the resting phase line past 10% of
+# VDD, and STBY keeps PH2 away from the core's MIM column at x = 10 um, whose OUT
+# plate took 9 fF from PH2 at 0.6 um and 2.8 fF at 1.6 um.
 set strip_lines {
-    VSS  1.5 2.0
-    VBN  3.5 0.6
-    VDDD 4.9 1.0
-    PH1  6.1 0.6
-    PH2  7.1 0.6
-    HOLD 8.1 0.6
-    STBY 9.1 0.6
+    VSS  1.3 1.6
+    VBN  2.8 0.6
+    VDDD 3.8 0.6
+    PH1  5.4 0.6
+    HOLD 6.4 0.6
+    PH2  7.4 0.6
+    STBY 8.4 0.6
     VDD 38.5 2.0
 }
 

@@ -37,7 +37,7 @@ The DAC level must change at the rising edge of PH1. The hold follows a level st
 Every analog block of the column is drawn to one strip 40 um wide (10.24 mm for 256 columns), stacked in signal order, with the supplies and shared lines on metal4 at the same x in every block that uses them and the column's wires between blocks on metal4 tracks of their own (layout/strip.tcl).
 
 ```
-  x (um)   0.5 ... 9.4          shared lines: VSS, VBN, VDDD, PH1, PH2, HOLD, STBY
+  x (um)   0.5 ... 8.7          shared lines: VSS, VBN, VDDD, PH1, HOLD, PH2, STBY
           10.5 ... 33.5         column wires: bits, TRIMA, TRIMB, VIN, IBIAS, STBYH,
           37.5 ... 39.5         VDD            COMP_EN, SWAP, COMPOUT, OUT
  +----------------------------------------+  top: OUT to the data line
