@@ -1026,4 +1026,4 @@ A block now draws only the lines that are its ports. VDDD, HOLD and STBY serve o
 The column on every extracted block
 -----------------------------------
 
-With the trim DAC, the comparator and both level shifters extracted in the column's configuration as well as the core, the clean-clone CI run at commit fb252a6 took 2,591 s, against 1,534 s before. The column's runs took 15,700 s of CPU against 9,300 s, and each of the slice's four runs 17 minutes against 9.5, because every one of the eight real columns now carries the extracted DAC and comparator, about 1,000 more capacitors a column. The slice's runs also started last, 1,150 s into the run, because signoff starts benches in the order of the rows, and the slice's row was the first of the project's own only after the area rows. Three rows failed in that run: the two crossing rows gave no figure (at slow_cold the comparator's output was between the rails when the bench read a decision), model_error read 0.43 mV against 0.25 mV at typical, and two of the phase-driver bench's runs passed its 3 minutes. The column's configuration now simulates the core extracted and the other blocks as schematics, as before, the slice's row comes first among the project's rows, and the column on every extracted block stands in the pending list.
+With the trim DAC, the comparator and both level shifters extracted in the column's configuration as well as the core, the clean-clone CI run at commit fb252a6 took 2,591 s, against 1,534 s before. The column's runs took 15,700 s of CPU against 9,300 s, and each of the slice's four runs 17 minutes against 9.5, because every one of the eight real columns now carries the extracted DAC and comparator, about 1,000 more capacitors a column. The slice's runs also started last, 1,150 s into the run, because signoff starts benches in the order of the rows, and the slice's row was the first of the project's own only after the area rows. Three rows failed in that run: the two crossing rows gave no figure (at slow_cold the comparator's output was between the rails when the bench read a decision), model_error read 0.43 mV against 0.25 mV at typical, and two of the phase-driver bench's runs passed its 3 minutes. The column's configuration now simulates the core extracted and the other blocks as schematics, as before, the slice's row comes first among the project's rows, and the column on every extracted block stands in the pending list. model_error still reads 0.41 to 0.44 mV with the redrawn core alone (model bench, seeds 1 and 2, typical), so that miss belongs to the redrawn core, not to the other blocks, and it stands in the pending list with its figure.
