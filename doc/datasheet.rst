@@ -125,7 +125,7 @@ The corners judged in CI are typical (tt, 3.3 V and 1.2 V, 27 C), slow_cold (ss,
 Characteristics
 ---------------
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 2f83967, a whole `signoff run` of each configuration, 1534 s on 8 cores after the system packages), in which every configuration ended SIGNOFF PASS with an empty pending list. Release 1.0 (commit 3e3f7a6) is described under Release. In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 2f83967, a whole `signoff run` of each configuration, 1534 s on 8 cores after the system packages), in which every configuration ended SIGNOFF PASS with an empty pending list. That run simulated the core as drawn before the column strip; the redrawn core's worst figures, from the CI run at commit 505d628, are in the Layout section. Release 1.0 (commit 3e3f7a6) is described under Release. In the column's configuration every circuit row simulates the drawn core as extracted by signoff (capacitance only), with the trim DAC, comparator, level shifters and buffers as schematics. The rest-current rows simulate the core's schematic in a configuration of their own, because an extracted netlist renumbers the devices whose currents they read. Rows with seeds give the worst sample. The margin is the distance from the worst figure to the limit.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -670,6 +670,104 @@ Each block's main figure on its schematic and on its extracted layout, nominal d
      - 5.83 / 6.60 / 5.32
 
 The drawn comparator has an offset of 0.8 to 1.3 mV from its layout, which the swap of its inputs cancels, and it decides in about twice the time, because OUT carries its own track to the block's bottom edge. The VBN kicks in the trim DAC and the comparator come from the phase and bit lines that cross them (design notes).
+
+The column's rows on the redrawn core, from the clean-clone CI run at commit 505d628 (1604 s on 8 cores after the system packages), with the trim DAC, comparator and level shifters as schematics. Every locked row was met; model_error stands in the pending list.
+
+.. list-table:: Worst figures on the redrawn core
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+   * - residual_trimmed
+     - at most 4 mV
+     - 0.963 mV
+     - fast_hot, seed 1
+   * - residual_untrimmed
+     - at most 20 mV
+     - 0.497 mV
+     - fast_hot, seed 5
+   * - settling
+     - at most 8 us
+     - 0 us
+     - every corner
+   * - overshoot
+     - at most 5%
+     - 1.89%
+     - fast_hot
+   * - quiescent_current
+     - at most 20 uA
+     - 13.8 uA
+     - typical
+   * - calibration_time
+     - at most 240 us
+     - 219.7 us
+     - slow_cold
+   * - model_agreement
+     - at most 1 mV
+     - 0.435 mV
+     - typical, seed 1
+   * - column_sigma_stretch
+     - at most 0.7 mV
+     - 0.376 mV
+     - typical
+   * - stability
+     - at most 10%
+     - 6.89%
+     - fast_hot
+   * - phase_margin_one, phase_margin_two
+     - at least 45 deg
+     - 60.6, 62.3 deg
+     - fast_hot
+   * - phase_margin_shared
+     - at least 45 deg
+     - 57.3 deg
+     - fast_hot
+   * - settle_phase1
+     - at most 8 us
+     - 4.04 us
+     - slow_cold
+   * - crossing_cold_to_hot, crossing_hot_to_cold
+     - at most 4 mV
+     - 0.863, 0.906 mV
+     - slow_cold seed 4, fast_hot seed 5
+   * - slice_residual
+     - at most 4 mV
+     - 0.516 mV
+     - typical, seed 1
+   * - core_residual
+     - at most 3 mV
+     - 0.491 mV
+     - fast_hot
+   * - model_untrimmed
+     - at most 3 mV
+     - 0.373 mV
+     - typical
+   * - model_error
+     - at most 0.25 mV
+     - 0.435 mV (unmet, pending)
+     - typical, seed 1
+   * - standby_current, standby_current_hot
+     - at most 10 nA, 100 nA
+     - 2.00 nA, 3.87 nA
+     - typical, fast_hot
+   * - wake_residual
+     - at most 4 mV
+     - 0.966 mV
+     - fast_hot
+   * - supply_order_current
+     - at most 20 uA
+     - 11.9 uA
+     - fast_hot
+   * - rest_pmos, rest_nmos (configuration rest, core schematic, 20 seeds at five corners)
+     - at most 0.2
+     - 0.102
+     - slow_cold
+   * - phase_margin (configuration core, extracted core alone)
+     - at least 45 deg
+     - 60.6 deg
+     - fast_hot
 
 .. figure:: ../layout/isabo_core.png
 

@@ -116,6 +116,8 @@ The model puts a 256-column driver that writes one full update a second and rest
 
 The six planted faults were caught in that run: miller_on_diode (overshoot, schematic and layout alike), wide_t1_core (core residual), wide_t1_model (the same wide T1, which moves the model's own prediction past model_untrimmed in the short prediction bench), second_not_inverted (logic bench), sink_width (LVS of the drawn core) and skew_reversed (rest current). A 1.3 to 2.4 V step made as PH2 rises, outside the column's operating conditions, is printed by the column bench as settle_residual_mv: 33.0, 29.9 and 36.9 mV at typical, slow_cold and fast_hot. The crossings of the ranges (the comparator and the supply order at every crossing among them), CH halved in the circuit and the model, and the 100-seed rest-current record are in the crossings record. The layout picture, layout/isabo_core.png, is remade by `make layout-plot` from the drawn core.
 
+Every analog block of the column was then drawn to the 40 um strip (Floor plan), the core redrawn with the review's layout repairs. The clean-clone CI run at commit 505d628 (`bash .ci/run`, 1604 s on 8 cores after the system packages: 29 s for the comparator, 17 s for the core, 1398 s for the column, 105 s for the rest current, 7 s for the strip and 19 s for the trim DAC) ended SIGNOFF PASS on the comparator, core, rest-current and trim-DAC configurations and SIGNOFF OPEN on the column's and the strip's, with three items on the pending list: the column's area goal (26,529 um2 against 12,000 um2), the column on the extracted trim DAC, comparator and level shifters, and model_error on the redrawn core (0.435 mV against 0.25 mV). Every locked row was met on the redrawn core, among them residual_trimmed at 0.96 mV (fast_hot, seed 1), overshoot at 1.89% and stability at 6.89% (fast_hot). Each drawn block ended with zero DRC errors and an LVS match, and the seven planted faults were caught, among them dac_unit_bit (one bit-4 unit of the trim DAC drawn as bit 3, caught by its LVS). The rows of the driver above and the datasheet's Characteristics are from the run at 2f83967, on the core as drawn before the strip; the datasheet's Layout section gives the redrawn core's.
+
 ## Tools and set-up
 
 The project needs `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
