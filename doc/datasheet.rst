@@ -800,6 +800,6 @@ The benches load the supply monitor's HOLD line with 5 pF for the other 255 colu
 
 The slice loads only taps 0, 32 and 63 and a uniform image, and leaves out the tap lines' own resistance across the driver, which adds to the tap's impedance for the columns far from the string. The bias master's line needs 7.9 to 9.3 us to return within 1% after its own standby (bench bias_master at the corners and crossings), and the standby bench feeds the column from an ideal 1 uA source, so the driver must end the master's standby about one line before the columns' STBY falls.
 
-The column's rows have not yet been met on the extracted trim DAC, comparator and level shifters: with all four blocks extracted, one CI run (commit fb252a6) took 2,389 s for the column's configuration, the two crossing rows gave no figure at slow_cold, model_error read 0.43 mV against 0.25 mV (as it does on the redrawn core with the other blocks as schematics, pending list) and the phase-driver bench ran past its time limit. The slice with every column calibrating runs outside CI. At commit e00f40b, two draws at each of typical, slow_cold and fast_hot, every column raised DONE and the worst residual was 1.40 mV, at fast_hot (crossings record).
+The column's rows have not yet been met on the extracted trim DAC, comparator and level shifters: with all four blocks extracted, one CI run (commit fb252a6) took 2,389 s for the column's configuration, the two crossing rows gave no figure at slow_cold, model_error read 0.43 mV against 0.25 mV (as it does on the redrawn core with the other blocks as schematics, pending list) and the phase-driver bench ran past its time limit. Until then the column simulates those three blocks as schematics that have lost their estimated wire loads to the extraction, so their wiring is left out of the column's rows. The slice with every column calibrating runs outside CI. At commit e00f40b, two draws at each of typical, slow_cold and fast_hot, every column raised DONE and the worst residual was 1.40 mV, at fast_hot (crossings record).
 
 A rise of STBY inside the setup window of a PH1 falling edge can leave a search step half taken; the flow times STBY as changing within 4 us after a PH1 falling edge, as it does CAL_EN.
