@@ -631,7 +631,7 @@ Every analog block of the column is drawn to one strip 40 um wide, so 256 column
 
 The blocks of one column add up to 26,529 um2, against the goal of 12,000 um2, which stands in the pending list. In the column's configuration every row simulates the drawn core extracted and the other blocks as schematics; the column on all its extracted blocks is an open item (Known limits). The comparator's loads take 141 um of its height, the core's MIM units (CC, CH and CBIAS) most of its 213 um, and the DAC's 40 um unit channels 91 um of its 162 um.
 
-Each block's main figure on its schematic and on its extracted layout, nominal devices, from the block benches of its own configuration (`signoff sim` at commit fb252a6, with and without --schematic):
+Each block's main figure on its schematic and on its extracted layout, nominal devices, from the block benches of its own configuration (`signoff sim` on the schematics at commit fb252a6 and on the extracted blocks at commit 9c4c1e5, the final strip; the schematics did not change between them):
 
 .. list-table::
    :header-rows: 1
@@ -651,23 +651,23 @@ Each block's main figure on its schematic and on its extracted layout, nominal d
    * - trim DAC: VBN step at PH2 rising (mV)
      - typical / slow_cold / fast_hot
      - 0.30 / 0.29 / 0.50
-     - 2.32 / 2.16 / 2.47
+     - 1.67 / 1.49 / 1.96
    * - comparator: wrong decisions of 16, residue after the two searches (mV)
      - typical / slow_cold / fast_hot
      - 0, 0.070 / 0, 0.039 / 0, 0.086
-     - 0, 0.016 / 0, 0.039 / 0, -0.023
+     - 0, 0.023 / 0, 0.031 / 0, -0.031
    * - comparator: decision time (ns), VBN kick (mV)
      - typical / slow_cold / fast_hot
      - 3.8, 0.77 / 4.1, 0.66 / 3.8, 0.95
-     - 8.5, 12.1 / 9.4, 10.1 / 8.2, 14.7
+     - 8.5, 9.2 / 9.3, 7.6 / 8.2, 11.0
    * - level-up: rise and fall (ns), worst over the supply extremes
      - typical / slow_cold / fast_hot
      - 1.72, 1.37 / 1.86, 1.99 / 1.66, 0.99
-     - 2.98, 3.27 / 3.27, 5.05 / 2.88, 2.31
+     - 2.98, 3.27 / 3.27, 5.07 / 2.88, 2.30
    * - level-down: fall (ns)
      - typical / slow_cold / fast_hot
      - 5.02 / 5.41 / 4.63
-     - 5.83 / 6.60 / 5.32
+     - 5.83 / 6.59 / 5.32
 
 The drawn comparator has an offset of 0.8 to 1.3 mV from its layout, which the swap of its inputs cancels, and it decides in about twice the time, because OUT carries its own track to the block's bottom edge. The VBN kicks in the trim DAC and the comparator come from the phase and bit lines that cross them (design notes).
 

@@ -790,7 +790,7 @@ The first extracted trim DAC read a VBN step of 9.5 mV at PH2 rising in the trim
 
 The bit inputs, TRIM_ON and the phase lines cross the unit array on metal4, right over the unit gates, at about 1 fF each to VBN, and the bits change 100 ns before PH2 rises. Metal3 plates on VSS now lie between the unit gates and those lines, which takes each bit's coupling to VBN to 0.2 to 0.3 fF and PH2's from 0.98 to 0.35 fF. The step fell to 8.3 mV and settle_us to 0.31 us.
 
-The larger path is the strip itself. The PH1 line runs 0.4 um from VBN over the block's whole height, with 20.2 fF to VBN and 20.2 fF to PH2 in this block alone. PH1 is not a port of the trim DAC, so in the extracted netlist that line floats and carries PH2's edges on to VBN. With PH1 and the other unlabelled lines (HOLD, STBY, VDDD) tied to VSS in a copy of the deck, the step is 1.6 mV, and in a copy of the column deck so tied the far end's excursions after PH2 rising are those of the schematic DAC again (+0.6 to +2.3 mV and -1.5 mV) and settle_us reads 0 us. In the stacked column the line is PH1 itself, so VBN takes PH1's edges through those 20 fF instead. The lines' places are fixed by the strip, so this path cannot be mended inside the block.
+The larger path is the strip itself. The PH1 line runs 0.4 um from VBN over the block's whole height, with 20.2 fF to VBN and 20.2 fF to PH2 in this block alone. PH1 is not a port of the trim DAC, so in the extracted netlist that line floats and carries PH2's edges on to VBN. With PH1 and the other unlabelled lines (HOLD, STBY, VDDD) tied to VSS in a copy of the deck, the step is 1.6 mV, and in a copy of the column deck so tied the far end's excursions after PH2 rising are those of the schematic DAC again (+0.6 to +2.3 mV and -1.5 mV) and settle_us reads 0 us. In the stacked column the line is PH1 itself, so VBN takes PH1's edges through those 20 fF instead. The lines' places are fixed by the strip, so this path cannot be mended inside the block. The strip was then changed (note on the strip's shared lines below), and the trim_dac bench reads a VBN step of 1.5 to 2.0 mV on the extracted DAC at the three corners (signoff sim at commit 9c4c1e5).
 
 Level shifters drawn to the column strip
 ----------------------------------------
@@ -961,7 +961,7 @@ CC and CH now start right of the VDDD line, and CBIAS and a VSS plate on metal5 
 VBN beside PH1 in the strip
 ---------------------------
 
-The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The overshoot bench read 5.21% at fast_hot, past its row (1.62% with the capacitor taken out, 1.11% before the redrawing), and 2.16% at slow_cold. The core cannot move the line, so this is open. The strip needs VBN away from the phase lines, with a line beside it that every block ties to a supply, because a line that a block leaves unported floats in that block's netlist and passes the edges on (see the previous note).
+The strip places the VBN line 0.4 um from the PH1 line over the whole height of every block, which couples them by 27 fF in the core alone. VBN carries CBIAS (1 pF), so each PH1 edge kicks it by about 80 mV, the tail and sink currents jump several times over for tens of nanoseconds, and the excess mirrors take about a microsecond to recover. On the extracted strip core at typical, the stability bench read 63.7% (the 20 mV steps at PH1 rising; 1.2% before the redrawing), and with only that capacitor taken out of a copy of the netlist, the same steps read 2.4 to 2.6%. The overshoot bench read 5.21% at fast_hot, past its row (1.62% with the capacitor taken out, 1.11% before the redrawing), and 2.16% at slow_cold. The core could not move the line. The strip was then changed: VBN lies 2 um from PH1 and a block draws only its own lines (note on the strip's shared lines below), and the CI run at commit 505d628 read stability 6.89% and overshoot 1.89% at worst.
 
 Drawn comparator
 ----------------
@@ -1014,7 +1014,7 @@ Once its decisions were right, the extracted comparator left a residue of -0.68 
 Floating strip lines couple PH2 onto VBN
 ----------------------------------------
 
-In the extracted comparator, PH1 lies 0.4 um from both VBN and PH2 over the block's 225 um, with 28 fF to each. Because PH1 floats in the block, each PH2 edge moves VBN. This is 40 mV in the block bench against 0.8 mV on the schematic. In the column bench at typical, the far end leaves the 4 mV band for 0.37 us after PH2 rises (settle_us), against 0 with the comparator's schematic. With the four lines tied to VSS in a copy of the extracted netlist, the kick was 0.9 mV and settle_us 0. In the drawn column PH1 is driven, and PH1's own edges reach VBN through about 0.12 fF per um of the strip's height. This is still open. The strip needs a quiet line between VBN and PH1, and the shared lines that pass through a block need to be joined in simulation, either as ports or by a tie.
+In the extracted comparator, PH1 lies 0.4 um from both VBN and PH2 over the block's 225 um, with 28 fF to each. Because PH1 floats in the block, each PH2 edge moves VBN. This is 40 mV in the block bench against 0.8 mV on the schematic. In the column bench at typical, the far end leaves the 4 mV band for 0.37 us after PH2 rises (settle_us), against 0 with the comparator's schematic. With the four lines tied to VSS in a copy of the extracted netlist, the kick was 0.9 mV and settle_us 0. In the drawn column PH1 is driven, and PH1's own edges reach VBN through about 0.12 fF per um of the strip's height. The strip was then changed so that a block draws only its own lines and VBN lies 2 um from PH1 (note on the strip's shared lines below); the comparator bench then read a VBN kick of 7.6 to 11 mV on the extracted block at the three corners (signoff sim at commit 9c4c1e5).
 
 Shared lines of the strip
 -------------------------

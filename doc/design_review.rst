@@ -166,7 +166,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - U1 asked for a case that the product does not operate in. A 1.3 to 2.4 V step made as PH2 rises is followed only in the ratio of CH to all of INN's capacitance, so the far end ended that phase two 30 to 37 mV above VIN. The input device alone leaves about 26 fF on INN that does not follow the level, about 14 mV for 1.1 V against 2.0 pF of CH.
      - serious
      - The level changes at PH1 rising, as a source driver loads it. settle_us is timed on the 1.3 to 2.4 V step at the start of a line, from PH2 rising to the far end's last exit from 4 mV of the level, and reads 0 when the far end is already inside and stays. It still fails for a phase-one offset over 4 mV that phase two removes, a trim or phase-line kick at PH2, a slow phase-two loop or a line still slewing. The step made in phase two stays in the column bench as a printed characterisation (settle_residual_mv) and in the datasheet's operating conditions. The design note on the level step in phase two gives the analysis and the three earlier attempts.
-     - Row settling (column bench, every corner, extracted core); measurement tests in which a far end inside the band at PH2 reads 0, one entering it 9 us after PH2 reads 9 us, and a 5 mV phase-one offset corrected in phase two reads its own settling time.
+     - Row settling (column bench, every corner, extracted core); measurement tests in which a far end inside the band at PH2 reads 0, one entering it 9 us after PH2 reads 9 us, and a 5 mV phase-one offset corrected in phase two reads its own settling time. The redrawn core routes INN short, under CH's CHB plate and beside the CHB spine, which lowers INN's wiring to quiet nets from 26.9 to 20.5 fF in the extracted netlist of configuration core; the column bench's settle_residual_mv, printed in the CI run at commit 505d628, covers the step made in phase two.
    * - V2
      - With VDD up and VDDD at 0, each level-up latch sits at its symmetric point or floats high, so the trim and the comparator turn on (16.4 uA a column at slow_cold). The per-column detector built for it had a nanoampere sense node and stopped the column's operating point in some seeds.
      - serious
