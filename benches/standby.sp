@@ -49,7 +49,8 @@ meas tran vddd_current avg i(vddd) from=300u to=395u
 let standby_na = -1e9*vdd_current
 let vddd_na = -1e9*vddd_current
 
-* the line's level held through standby
+* the far end's drift from 2.5 us after STBY rises to 0.4 us before it falls;
+* the step as STBY rises is left out
 meas tran held_start find v(FAR) at=262u
 meas tran held_end find v(FAR) at=399.5u
 let droop_mv = 1e3*(held_end - held_start)

@@ -170,7 +170,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - V2
      - With VDD up and VDDD at 0, each level-up latch sits at its symmetric point or floats high, so the trim and the comparator turn on (16.4 uA a column at slow_cold). The per-column detector built for it had a nanoampere sense node and stopped the column's operating point in some seeds.
      - serious
-     - One supply monitor for the driver (isabo_supply_monitor): a kit rhigh resistor from VDD against a long device gated by VDDD, with 1.2 to 3 uA in its sense node and no feedback. Its output HOLD is high below about 0.85 V of VDDD and gates a pull-down on each level-up output, after which the latch rests with no current. It draws 4.6 to 11.6 nA a column in a 256-column driver.
+     - One supply monitor for the driver (isabo_supply_monitor): a kit rhigh resistor from VDD against a long device gated by VDDD, with 1.2 to 3 uA in its sense node and no feedback. Its output HOLD is high below about 0.85 V of VDDD and gates a pull-down on each level-up output, after which a latch whose logic-side pull-downs are off rests with no current. It draws 4.6 to 11.6 nA a column in a 256-column driver.
      - Rows supply_order_errors and supply_order_current (bench supply_order, every corner, extracted core); row supply_monitor_errors (monitor alone, every corner); row level_shifter_errors with its 1 nA bar unchanged; the untrimmed bench's operating point in all its seeds.
    * - V3
      - model_agreement could not catch a model that misses its main term, because the transistors' untrimmed residual is under 1 mV. Halving CH was tried only on the formula.

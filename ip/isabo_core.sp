@@ -100,8 +100,9 @@ xi6p P2F P2FB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * with the bias gone, TRIMB floats and leaves m7 and m9 conducting, so they and
 * the excess mirror m14 and m17, through which m9 would be fed backwards from GB,
 * share a header that opens in standby. the output pair's gates are clamped, so
-* OUT floats and the line keeps its level; pulling TRIMB up instead would kick
-* OUT through cc. two fingers halve the header's drop while writing
+* OUT floats, after a step through their gate-drain capacitance as the clamps
+* close; pulling TRIMB up instead would kick OUT through cc. two fingers halve
+* the header's drop while writing
 xhead VDDS STBYH VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2 as=2.8p ad=1.4p ps=17.4u pd=8.7u
 xsbn VBN STBYH VSS VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xsgd GD STBYH VSS VSS sg13_hv_nmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u

@@ -26,7 +26,7 @@ After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at e
 
 Every bias is mirrored from IBIAS through the core's diode M1, so no block needs a start-up circuit. One supply monitor serves the whole driver: while the logic supply is absent, its output HOLD holds the ten level-up outputs of every column low, so VDD may come up first.
 
-STBY puts the column in standby: a header opens the slew stage, the output pair's gates are clamped off and VBN is pulled to ground, so the core, the trim DAC and the comparator draw no current, OUT floats and the line keeps its level. The logic keeps its trim code and DONE, so the first line after standby needs no new calibration, and a calibration that STBY interrupts runs again once STBY falls. The phases may stop while STBY is high.
+STBY puts the column in standby: a header opens the slew stage, the output pair's gates are clamped off and VBN is pulled to ground, so the core, the trim DAC and the comparator draw no current and OUT floats. The clamping moves the line as STBY rises, so STBY may rise only after the pixels have taken the last line (datasheet, Operation). The logic keeps its trim code and DONE, so the first line after standby needs no new calibration, and a calibration that STBY interrupts runs again once STBY falls. The phases may stop while STBY is high.
 
 In the driver, 256 columns take VIN from one gamma string (isabo_gamma) through a 6-bit decoder each (isabo_decoder_path), their bias from one master mirror (isabo_bias_master) through a source each (isabo_bias_tap), and their phases from two buffers (isabo_phase_driver) on lines across the driver. All 256 columns of a uniform image pull one tap at once, so each column's phase-one loop sees 256 times the tap's impedance, and R2 is long enough to keep the loop's margin with it (see the design notes). The slice bench runs eight columns and the other 248 as one aggregate on one tap.
 
@@ -89,7 +89,7 @@ Rows of the project's own, from the same run:
 | model_untrimmed, untrimmed residual predicted by the model, nominal (bench model_prediction) | column | at most 3 mV | 0.570 mV (typical) | model from block figures of the extracted core |
 | model_error, the model against the transistors, typical, 10 seeds | column | at most 0.25 mV | 0.041 mV (seed 2) | model from block figures against the extracted core |
 | supply_order_errors, VDDD absent for 100 us, then reset and calibration | column | 0 | 0 at every corner | extracted core |
-| supply_order_current, VDD current while VDDD is absent | column | at most 20 uA | 12.1 uA (fast_hot); 3.1 mA for 256 columns | extracted core |
+| supply_order_current, VDD current while VDDD is absent, measured with VDDD at 0 V | column | at most 20 uA | 12.1 uA (fast_hot); 3.1 mA for 256 columns | extracted core |
 | supply_monitor_errors, the monitor alone on a slow VDDD ramp | column | 0 | 0 at every corner | schematic |
 | phase_margin_one, phase-one loop with the 20 kOhm source and CH, -10 to +10 uA | column | at least 45 deg | 56.3 deg (fast_hot) | extracted core |
 | phase_margin_two, phase-two loop with CH in series | column | at least 45 deg | 60.9 deg (fast_hot) | extracted core |
