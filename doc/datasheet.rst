@@ -28,7 +28,7 @@ A line lasts 20 us. In phase one (PH1 high, 9.9 us), T1 closes the buffer in uni
 
 After reset with CAL_EN high, VIN is held at 1.85 V. The comparator decides at each falling edge of PH2 whether OUT is above VIN, and the logic takes the decision at the next falling edge of PH1. Two five-bit searches run, the second with the comparator inputs swapped and its decision inverted, and the sum of the two codes plus one is applied in half steps. The trim DAC unbalances the first stage's loads only while PH2 is high, so the hold never sees the trim. DONE rises at most 11 lines after reset release, the comparator then powers down, and the trim stays on. With CAL_EN low the column runs untrimmed. Raising CAL_EN again starts a new calibration, which ends at most 12 lines later.
 
-The driver has one supply monitor (isabo_supply_monitor) for all its columns, so VDD may come up before the logic supply. While VDDD is below about 0.85 V, its output HOLD is high and pulls every level-up output low, so the trim, the swap and the comparator stay off. With VDDD at 0 V the shifters draw no current. While VDDD rises through the range just below HOLD's release, a shifter whose input is already high (TRIM[4], COMP_EN and TRIM_ON while reset is held with CAL_EN high) draws current from VDD through its latch, because its input-side pull-down and HOLD's pull-down conduct together, and the column then draws far more than its VDD current with VDDD at 0 V (Characteristics). Its outputs still stay low. The logic supply should therefore pass through that range quickly. The monitor's sense node carries 1.2 to 3 uA from a kit rhigh resistor once VDDD is up and has no feedback, which is 4.6 to 11.6 nA a column in a 256-column driver. Reset must be held until VDDD is up, and the calibration then runs as after any reset.
+The driver has one supply monitor (isabo_supply_monitor) for all its columns, so VDD may come up before the logic supply. While VDDD is below about 0.85 V, its output HOLD is high and pulls every level-up output low, so the trim, the swap and the comparator stay off. With VDDD at 0 V the shifters draw no current. While VDDD rises through the range just below HOLD's release, a shifter whose input is already high (TRIM[4], COMP_EN and TRIM_ON while reset is held with CAL_EN high) draws current from VDD through its latch, because its input-side pull-down and HOLD's pull-down conduct together, and the column then draws far more than its VDD current with VDDD at 0 V (Characteristics). The shifters' outputs still stay low. The logic supply should therefore pass through that range quickly. The monitor's sense node carries 1.2 to 3 uA from a kit rhigh resistor once VDDD is up and has no feedback, which is 4.6 to 11.6 nA a column in a 256-column driver. Reset must be held until VDDD is up, and the calibration then runs as after any reset.
 
 STBY (logic supply's domain) puts the column in standby between image updates. A level-up shifter takes it to the core, where a header opens the slew stage (M7 and M9), the output pair's gates are clamped off and VBN is pulled to ground, so the core, the trim DAC and the comparator draw no current from VDD and OUT floats with the line's charge. As STBY rises, the clamping of the output pair's gates moves the line through their gate-drain capacitance by more than the column's 4 mV band, so STBY may rise only after the pixels have taken the last line. The phases may stop, low, while STBY is high. The logic keeps its trim code and DONE, so the first line after STBY falls is driven trimmed, with no new calibration. A calibration that STBY interrupts ends, and it runs again from its first trial once STBY falls, with DONE at most 12 lines after the fall. The logic notices STBY through a flag that STBY sets at once, so a pulse is seen even while CLK is stopped.
 
